@@ -1,14 +1,60 @@
-pub fn add(left: u64, right: u64) -> u64 {
-    left + right
+//! IHP SG13G2 technology: the kit's rules, layers and interconnect stack read at run time, and
+//! primitive device drawers (MOSFET, guard ring, MIM capacitor, vias) built only from those rules.
+
+pub mod draw;
+pub mod geom;
+pub mod kit;
+pub mod layers;
+pub mod rules;
+pub mod stack;
+
+pub use geom::{pt, Geom, Layout, Nm, Pt, Rect, Shape, Text};
+pub use kit::{Kit, KitError, KitResult};
+pub use layers::{GdsLayer, Layers};
+pub use rules::Rules;
+pub use stack::Stack;
+
+/// Everything a generator needs to know about the process, loaded once from the kit.
+#[derive(Debug, Clone)]
+pub struct Tech {
+    pub kit: Kit,
+    pub rules: Rules,
+    pub layers: Layers,
+    pub stack: Stack,
 }
 
-#[cfg(test)]
-mod tests {
-    use super::*;
+impl Tech {
+    pub fn load(kit: Kit) -> KitResult<Tech> {
+        let rules = Rules::load(&kit)?;
+        let layers = Layers::load(&kit)?;
+        let stack = Stack::load(&kit)?;
+        let tech = Tech { kit, rules, layers, stack };
+        tech.check()?;
+        Ok(tech)
+    }
+    pub fn from_env() -> KitResult<Tech> {
+        Tech::load(Kit::from_env()?)
+    }
 
-    #[test]
-    fn it_works() {
-        let result = add(2, 2);
-        assert_eq!(result, 4);
+    /// Fail early, with a nokit message, if the kit lacks a rule or layer the drawers use.
+    fn check(&self) -> KitResult<()> {
+        for r in draw::RULES_USED {
+            if !self.rules.has(r) {
+                return Err(KitError(format!("rule {r} missing from {}", self.kit.rules_json().display())));
+            }
+        }
+        for l in draw::LAYERS_USED {
+            if self.layers.try_get(l).is_none() {
+                return Err(KitError(format!("layer {l} missing from {}", self.kit.layer_props().display())));
+            }
+        }
+        Ok(())
+    }
+
+    pub fn layer(&self, name: &str) -> GdsLayer {
+        self.layers.get(name)
+    }
+    pub fn nm(&self, rule: &str) -> Nm {
+        self.rules.nm(rule)
     }
 }

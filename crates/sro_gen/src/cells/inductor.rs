@@ -1,0 +1,669 @@
+//! Single-ended octagonal spiral inductor on TopMetal2, drawn for the kit's LVS `inductor2`
+//! extractor, and the project's stated lumped model for it (the kit has no spiral model).
+//!
+//! # Geometry
+//! `turns` concentric octagonal rings on TopMetal2 (ring 1 innermost). Ring k has the inner
+//! flat-to-flat half-size `H_i = inner_d/2 + (k-1)(w+s)` and outer half-size `H_o = H_i + w`;
+//! horizontal and vertical flats are exact, the 45-degree sides are placed on the 5 nm grid with
+//! the width and the gap never below `w` and `s`. Every ring is open on its bottom flat:
+//! * lead A (port 1, smaller x) comes up from the marker's bottom edge into the outer ring;
+//! * at the right end of its gap each ring k > 1 steps one pitch inwards with a vertical riser;
+//! * the innermost ring ends in lead B (port 2), which runs straight down on TopMetal2 across the
+//!   bottom flats of rings 2..n; each of those rings dives under lead B on TopMetal1
+//!   (TopVia2 arrays on both sides).
+//!
+//! So TopMetal2 inside the marker falls into exactly `turns` separate pieces, the bounding box of
+//! TopMetal2+TopMetal1 inside the marker is the outer flat-to-flat size, and the kit's extractor
+//! reports `nr_r = turns` and `d = inner_d` (see [`SpiralParams::cdl_params`]).
+//!
+//! # Kit LVS facts used (KIT/libs.tech/klayout/tech/lvs/rule_decks)
+//! * core = (TopMetal2 + TopMetal1) inside IND.drawing; ports = IND.pin inside the core, touching
+//!   the marker edge, named by IND.text `LA` / `LB`; the marker must hold TEXT.drawing `inductor2`.
+//! * `nr_r` = number of separate TopMetal2 pieces inside the core (custom_extractor.lvs,
+//!   calc_ind_params: `meas_mk.merged.count`).
+//! * `d` = (width of the core's bounding box) - 2 (nr_r - 1) s - 2 nr_r w: the box edges touching a
+//!   port edge are dropped and so are the two sides touching it; what is left is the top edge.
+//! * `w`, `s` = minimum width / space of TopMetal2 in the core (projection metrics).
+//! * terminal 1 is the port whose merged polygon has the smallest first point (smaller x).
+
+use sg13g2_tech::draw::{cut_array, via_rule, Metal};
+use sg13g2_tech::{pt, Layout, Nm, Pt, Rect, Tech};
+
+/// Spiral parameters (nm). `inner_d` is the inner flat-to-flat diameter, as the kit's LVS reports `d`.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub struct SpiralParams {
+    pub turns: u32,
+    pub width: Nm,
+    pub space: Nm,
+    pub inner_d: Nm,
+}
+
+/// A drawn spiral: layout in its own frame (marker's lower-left corner at the origin).
+#[derive(Debug, Clone)]
+pub struct SpiralDrawn {
+    pub layout: Layout,
+    /// TopMetal2 stub just below the marker where the cell connects: port 1 (smaller x, LVS terminal 1, `LA`).
+    pub port1: Rect,
+    /// Port 2 (`LB`), on the same (bottom) edge.
+    pub port2: Rect,
+    /// The IND.drawing rectangle.
+    pub marker: Rect,
+    /// Bounding box of everything drawn (marker plus the port stubs).
+    pub extent: Rect,
+    /// Outer flat-to-flat size of the spiral (nm).
+    pub outer_d: Nm,
+}
+
+fn um_str(v: Nm) -> String {
+    let s = format!("{:.3}", v as f64 / 1000.0);
+    let s = s.trim_end_matches('0').trim_end_matches('.');
+    format!("{s}u")
+}
+
+impl SpiralParams {
+    /// The instance parameters the kit's LVS compares, for an `L... p1 p2 sub inductor ...` card:
+    /// `w=..u s=..u d=..u nr_r=..` (w, s, d within 5 %, nr_r exactly). With this drawer the
+    /// extractor measures exactly the drawn width, space, inner diameter and turn count.
+    pub fn cdl_params(&self) -> String {
+        format!("w={} s={} d={} nr_r={}", um_str(self.width), um_str(self.space), um_str(self.inner_d), self.turns)
+    }
+}
+
+fn snap_up(g: Nm, v: f64) -> Nm {
+    ((v / g as f64) - 1e-9).ceil() as Nm * g
+}
+fn snap(g: Nm, v: f64) -> Nm {
+    (v / g as f64).round() as Nm * g
+}
+
+/// Everything draw() and the model need, in the spiral's centred frame (octagon centre at 0,0).
+#[derive(Debug, Clone)]
+struct Plan {
+    n: usize,
+    w: Nm,
+    s: Nm,
+    /// Per ring (index 0 = innermost): inner / outer flat half-sizes and 45-degree intercepts
+    /// (the diagonal sides lie on |x| + |y| = c).
+    hi: Vec<Nm>,
+    ho: Vec<Nm>,
+    ci: Vec<Nm>,
+    co: Vec<Nm>,
+    /// Riser from ring k up to ring k-1 (k >= 1): xj[k] - w <= x <= xj[k].
+    xj: Vec<Nm>,
+    /// Lead A spans xa..xa+w, lead B xb..xb+w.
+    xa: Nm,
+    xb: Nm,
+    /// Via landing length on each side of an underpass.
+    lp: Nm,
+    /// TopVia2 cuts per landing.
+    cuts: usize,
+    /// Marker margin around the outer octagon, port stub length, IND.pin half height.
+    margin: Nm,
+    stub: Nm,
+}
+
+impl Plan {
+    fn marker_bottom(&self) -> Nm {
+        -self.ho[self.n - 1] - self.margin
+    }
+    /// Number of TopMetal1 underpasses (rings 2..n each dive under lead B once).
+    fn crossings(&self) -> usize {
+        self.n - 1
+    }
+    fn underpass(&self, k: usize) -> Rect {
+        Rect::new(self.xb - self.s - self.lp, -self.ho[k], self.xb + self.w + self.s + self.lp, -self.hi[k])
+    }
+}
+
+fn plan(t: &Tech, p: &SpiralParams) -> Result<Plan, String> {
+    let g = t.rules.grid;
+    let (w, s, d) = (p.width, p.space, p.inner_d);
+    if p.turns == 0 {
+        return Err("inductor: turns must be at least 1".into());
+    }
+    if w % g != 0 || s % g != 0 || d % (2 * g) != 0 {
+        return Err(format!(
+            "inductor: width {w} nm and space {s} nm must be on the {g} nm grid and inner_d {d} nm on a {} nm step \
+             (the octagon centre must sit on the grid)",
+            2 * g
+        ));
+    }
+    if w < t.nm("TM2_a") {
+        return Err(format!("inductor: width {w} nm is below TM2.a = {} nm", t.nm("TM2_a")));
+    }
+    if w < t.nm("TM1_a") {
+        return Err(format!("inductor: width {w} nm is below TM1.a = {} nm (the underpasses have the line width)", t.nm("TM1_a")));
+    }
+    if s < t.nm("TM2_b") || s < t.nm("TM1_b") {
+        return Err(format!(
+            "inductor: space {s} nm is below TM2.b = {} nm / TM1.b = {} nm",
+            t.nm("TM2_b"),
+            t.nm("TM1_b")
+        ));
+    }
+    let v = via_rule(t, Metal::TM1);
+    let enc = v.enc_below.max(v.enc_above);
+    let fit = |span: Nm| ((span - 2 * enc + v.space) / (v.size + v.space)).max(0) as usize;
+    if fit(w) == 0 {
+        return Err(format!("inductor: width {w} nm cannot hold a TopVia2 cut with its enclosure"));
+    }
+    if d <= 0 {
+        return Err("inductor: inner_d must be positive".into());
+    }
+    let n = p.turns as usize;
+    let r2 = std::f64::consts::SQRT_2;
+    let wj = snap_up(g, w as f64 * r2);
+    let sj = snap_up(g, s as f64 * r2);
+    let (mut hi, mut ho, mut ci, mut co) = (vec![], vec![], vec![], vec![]);
+    for k in 0..n {
+        let h_in = d / 2 + k as Nm * (w + s);
+        let h_out = h_in + w;
+        let c_in = match k {
+            0 => snap(g, h_in as f64 * r2),
+            _ => snap(g, h_in as f64 * r2).max(co[k - 1] + sj),
+        };
+        let c_out = snap(g, h_out as f64 * r2).max(c_in + wj);
+        hi.push(h_in);
+        ho.push(h_out);
+        ci.push(c_in);
+        co.push(c_out);
+    }
+    let lp = w.max(v.size + 2 * enc);
+    let cuts = fit(w) * fit(lp);
+    // Positions with lead A at x = 0; the whole set is shifted sideways afterwards.
+    let mut xj = vec![0; n];
+    let xb;
+    if n == 1 {
+        xb = w + s;
+    } else {
+        // Outer riser s to the right of lead A; each inner riser one pitch further right.
+        xj[n - 1] = 2 * w + s;
+        for k in (1..n - 1).rev() {
+            xj[k] = xj[k + 1] + w + s;
+        }
+        // Ring 2's landing (riser included) holds lp, then s, before lead B.
+        xb = xj[1] - w + lp + s;
+    }
+    // Leftmost and rightmost feature on each ring's bottom flat; all must stay on the flat.
+    let (mut lo, mut hi_lim) = (Nm::MIN, Nm::MAX);
+    for k in 0..n {
+        let left = if k == n - 1 { 0 } else { xj[k + 1] - w };
+        let right = if k == 0 || n == 1 { xb + w } else { xb + w + s + lp };
+        let flat = ci[k] - hi[k]; // inner (shorter) flat half-length
+        lo = lo.max(-flat + g - left);
+        hi_lim = hi_lim.min(flat - g - right);
+    }
+    if lo > hi_lim {
+        let short = lo - hi_lim;
+        let need = snap_up(2 * g, short as f64 / (r2 - 1.0));
+        return Err(format!(
+            "inductor: inner_d {d} nm is too small for the leads, jogs and TopMetal1 underpasses of {n} turn(s) \
+             (w {w}, s {s}): increase inner_d by about {need} nm"
+        ));
+    }
+    let x0 = ((lo + hi_lim) / 2).div_euclid(g) * g;
+    for j in xj.iter_mut().skip(1) {
+        *j += x0;
+    }
+    let margin = t.nm("TM2_bR");
+    let stub = snap_up(2 * g, w as f64);
+    Ok(Plan { n, w, s, hi, ho, ci, co, xj, xa: x0, xb: xb + x0, lp, cuts, margin, stub })
+}
+
+/// One TopMetal2 polygon: ring k with the given ends on its bottom flat. `left` runs from the
+/// ring's outer (lower) edge to its inner (upper) edge at the left end of the gap; `right` from
+/// the inner edge down to the outer edge at the right end. The result is counter-clockwise.
+fn ring_poly(pl: &Plan, k: usize, left: Vec<Pt>, right: Vec<Pt>) -> Vec<Pt> {
+    let (h, c) = (pl.hi[k], pl.ci[k]);
+    let f = c - h;
+    let (ho, co) = (pl.ho[k], pl.co[k]);
+    let fo = co - ho;
+    let mut v = left;
+    // Inner boundary, clockwise from the bottom-left of the flat.
+    v.extend([pt(-f, -h), pt(-h, -f), pt(-h, f), pt(-f, h), pt(f, h), pt(h, f), pt(h, -f), pt(f, -h)]);
+    v.extend(right);
+    // Outer boundary, counter-clockwise from the bottom-right.
+    v.extend([pt(fo, -ho), pt(ho, -fo), pt(ho, fo), pt(fo, ho), pt(-fo, ho), pt(-ho, fo), pt(-ho, -fo), pt(-fo, -ho)]);
+    simplify(v)
+}
+
+/// Drop repeated vertices and vertices in the middle of a straight edge.
+fn simplify(mut v: Vec<Pt>) -> Vec<Pt> {
+    loop {
+        let n = v.len();
+        let drop = (0..n).find(|&i| {
+            let (a, b, c) = (v[(i + n - 1) % n], v[i], v[(i + 1) % n]);
+            b == a || (b.x - a.x) * (c.y - b.y) == (b.y - a.y) * (c.x - b.x)
+        });
+        match drop {
+            Some(i) if n > 3 => {
+                v.remove(i);
+            }
+            _ => return v,
+        }
+    }
+}
+
+/// Draw the spiral. Origin: the marker's lower-left corner.
+pub fn draw(t: &Tech, p: &SpiralParams) -> Result<SpiralDrawn, String> {
+    let pl = plan(t, p)?;
+    let (n, w, s) = (pl.n, pl.w, pl.s);
+    let tm2 = t.layer("TopMetal2.drawing");
+    let tm1 = t.layer("TopMetal1.drawing");
+    let ymb = pl.marker_bottom();
+    let y0 = ymb - pl.stub; // bottom of the port stubs
+    let (xa, xb) = (pl.xa, pl.xb);
+    let mut l = Layout::new();
+    for k in 0..n {
+        let left = if k == n - 1 {
+            // Lead A joins the outer ring.
+            vec![pt(xa, -pl.ho[k]), pt(xa, y0), pt(xa + w, y0), pt(xa + w, -pl.hi[k])]
+        } else {
+            // Riser from ring k+1, carrying ring k+1's landing left of lead B.
+            let j = pl.xj[k + 1];
+            let (ho1, hi1) = (pl.ho[k + 1], pl.hi[k + 1]);
+            vec![
+                pt(j - w, -pl.ho[k]),
+                pt(j - w, -ho1),
+                pt(xb - s, -ho1),
+                pt(xb - s, -hi1),
+                pt(j, -hi1),
+                pt(j, -pl.hi[k]),
+            ]
+        };
+        let right = if k == 0 {
+            // The innermost ring ends in lead B.
+            vec![pt(xb, -pl.hi[0]), pt(xb, y0), pt(xb + w, y0), pt(xb + w, -pl.ho[0])]
+        } else {
+            let x = xb + w + s;
+            vec![pt(x, -pl.hi[k]), pt(x, -pl.ho[k])]
+        };
+        l.poly(tm2, ring_poly(&pl, k, left, right));
+    }
+    let v = via_rule(t, Metal::TM1);
+    let enc = v.enc_below.max(v.enc_above);
+    for k in 1..n {
+        let u = pl.underpass(k);
+        l.rect(tm1, u);
+        let pads = [Rect::new(u.x0, u.y0, u.x0 + pl.lp, u.y1), Rect::new(u.x1 - pl.lp, u.y0, u.x1, u.y1)];
+        for pad in pads {
+            let cnt = cut_array(t, &mut l, v.layer, pad.grow(-enc), v.size, v.space);
+            debug_assert_eq!(cnt, pl.cuts);
+        }
+    }
+    // Marker, ports, labels.
+    let half = pl.ho[n - 1] + pl.margin;
+    let marker_c = Rect::new(-half, -half, half, half);
+    l.rect(t.layer("IND.drawing"), marker_c);
+    let port_a = Rect::new(xa, y0, xa + w, ymb);
+    let port_b = Rect::new(xb, y0, xb + w, ymb);
+    let dp = pl.stub / 2 / t.rules.grid * t.rules.grid;
+    for (r, name) in [(port_a, "LA"), (port_b, "LB")] {
+        let pin = Rect::new(r.x0, ymb - dp, r.x1, ymb + dp);
+        l.rect(t.layer("IND.pin"), pin);
+        l.text(t.layer("IND.text"), name, pt(pin.cx(), ymb));
+    }
+    l.text(t.layer("TEXT.drawing"), "inductor2", pt(0, 0));
+    // Move the marker's lower-left corner to the origin.
+    let (dx, dy) = (half, half);
+    let layout = l.transformed(|q| pt(q.x + dx, q.y + dy));
+    let sh = |r: Rect| r.shift(dx, dy);
+    let extent = layout.bbox().expect("spiral drew nothing");
+    Ok(SpiralDrawn {
+        layout,
+        port1: sh(port_a),
+        port2: sh(port_b),
+        marker: sh(marker_c),
+        extent,
+        outer_d: 2 * pl.ho[n - 1],
+    })
+}
+
+/// The lumped model of a drawn spiral at one frequency (SI units).
+///
+/// Topology (`.subckt name p1 p2 sub`): `Rs` and `Ls` in series from p1 to p2, `Cs` (underpass
+/// feed-through) across p1-p2, `Cox/2` from each port to `sub`. Substrate loss, inter-turn
+/// sidewall capacitance, proximity-effect current crowding and fringing fields are not modelled:
+/// the model is optimistic on Q (it is conductor loss only) and low on C_ox.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LumpedModel {
+    pub turns: u32,
+    pub f_hz: f64,
+    /// Outer / inner flat-to-flat diameters of the drawn octagon (m), d_avg and fill ratio.
+    pub d_out: f64,
+    pub d_in: f64,
+    pub d_avg: f64,
+    pub fill: f64,
+    /// Centre-line length on TopMetal2 (m, marker edge to marker edge) and on TopMetal1.
+    pub len_tm2: f64,
+    pub len_tm1: f64,
+    /// TopMetal2 area inside the marker (m^2).
+    pub area_tm2: f64,
+    pub l_h: f64,
+    pub r_dc: f64,
+    /// Skin factors R_ac/R_dc of TopMetal2 and TopMetal1 at f_hz, and the skin depth of TopMetal2 (m).
+    pub skin_tm2: f64,
+    pub skin_tm1: f64,
+    pub delta_tm2: f64,
+    /// Via resistance (all TopVia2 arrays), and the total series resistance at f_hz.
+    pub r_via: f64,
+    pub r_ac: f64,
+    pub c_ox: f64,
+    pub c_s: f64,
+    pub q: f64,
+    pub f_sr: f64,
+}
+
+const MU0: f64 = 4.0e-7 * std::f64::consts::PI;
+const EPS0: f64 = 8.854_187_8128e-12;
+
+/// R_ac/R_dc for a strip of thickness `t` with current confined to one skin depth `delta`:
+/// t / (delta (1 - exp(-t/delta))).
+fn skin_factor(t: f64, delta: f64) -> f64 {
+    t / (delta * (1.0 - (-t / delta).exp()))
+}
+
+/// Resistance per cut of a via layer, read from the kit's ITF (`VIA name { ... RPV=.. }`).
+fn via_rpv(t: &Tech, via: &str) -> Result<f64, String> {
+    let path = t.kit.stack_itf();
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("nokit: cannot read {}: {e}", path.display()))?;
+    for line in text.lines() {
+        let mut words = line.split_whitespace();
+        if words.next() == Some("VIA") && words.next() == Some(via) {
+            if let Some(i) = line.find("RPV=") {
+                let v = line[i + 4..].split(|c: char| c.is_whitespace() || c == '}').next().unwrap_or("");
+                return v.parse().map_err(|_| format!("nokit: bad RPV for {via} in {}", path.display()));
+            }
+        }
+    }
+    Err(format!("nokit: VIA {via} with RPV not found in {}", path.display()))
+}
+
+/// Thickness and series permittivity of the dielectric between the top of `lower` and the bottom
+/// of `upper` (ITF: a conductor sits at the bottom of the dielectric listed above it).
+fn gap_between(t: &Tech, lower: &str, upper: &str) -> Result<(f64, f64), String> {
+    let (h_up, _) = t.stack.height_and_eps_below(upper).map_err(|e| e.to_string())?;
+    let (h_lo, _) = t.stack.height_and_eps_below(lower).map_err(|e| e.to_string())?;
+    let (t_lo, _) = t.stack.conductor(lower).map_err(|e| e.to_string())?;
+    use sg13g2_tech::stack::StackLayer;
+    let idx = |name: &str| {
+        t.stack.layers.iter().position(|l| matches!(l, StackLayer::Conductor { name: n, .. } if n == name))
+    };
+    let (iu, il) = (idx(upper).unwrap(), idx(lower).unwrap());
+    let (mut tt, mut t_over_er) = (0.0, 0.0);
+    for l in &t.stack.layers[iu + 1..il] {
+        if let StackLayer::Dielectric { thickness_um, er, .. } = l {
+            tt += thickness_um;
+            t_over_er += thickness_um / er;
+        }
+    }
+    let gap = h_up - h_lo - t_lo;
+    if gap <= 0.0 || tt <= 0.0 {
+        return Err(format!("nokit: no dielectric between {lower} and {upper} in the ITF stack"));
+    }
+    Ok((gap * 1e-6, tt / t_over_er))
+}
+
+/// The stated lumped model of the spiral `draw(t, p)` draws, at frequency `f_hz`.
+/// Panics with draw()'s message on parameters draw() rejects; see [`try_lumped_model`].
+pub fn lumped_model(t: &Tech, p: &SpiralParams, f_hz: f64) -> LumpedModel {
+    try_lumped_model(t, p, f_hz).unwrap_or_else(|e| panic!("{e}"))
+}
+
+/// Formulas (geometry from the drawn polygons, process numbers from the kit's ITF):
+///
+/// * L: current-sheet expression of S. S. Mohan, M. del Mar Hershenson, S. P. Boyd, T. H. Lee,
+///   "Simple accurate expressions for planar spiral inductances", IEEE JSSC 34(10), 1999, eq. (3):
+///   `L = mu0 n^2 d_avg c1 / 2 * (ln(c2/rho) + c3 rho + c4 rho^2)`, octagon c1 = 1.07, c2 = 2.29,
+///   c3 = 0, c4 = 0.19; d_out/d_in = outer/inner flat-to-flat size of the drawn octagon,
+///   d_avg = (d_out + d_in)/2, rho = (d_out - d_in)/(d_out + d_in), n = turns.
+/// * R_dc = RPSQ_TM2 len_TM2 / w + RPSQ_TM1 len_TM1 / w + 2 (n-1) RPV_TV2 / cuts, with the
+///   centre-line lengths of the drawn path (rings minus gaps, risers, leads to the marker edge;
+///   each underpass counted on TopMetal1 between its via-array centres).
+/// * Skin effect per metal: rho_e = RPSQ t, delta = sqrt(rho_e / (pi f mu0)),
+///   R_ac = R_dc t / (delta (1 - exp(-t/delta))); vias at DC.
+/// * C_ox = eps0 eps_eff A / h (A = drawn TopMetal2 area in the marker, h and eps_eff = series
+///   permittivity of the ITF dielectrics below TopMetal2), half to each port.
+/// * C_s = (n-1) eps0 eps_r w^2 / t_gap: overlap of each TopMetal1 underpass with lead B
+///   (Yue & Wong, IEEE TED 47(3), 2000), t_gap = TopMetal1 top to TopMetal2 bottom.
+/// * Q = 2 pi f L / R_ac (conductor loss only); f_SR = 1 / (2 pi sqrt(L (C_s + C_ox/2))) with one port grounded.
+pub fn try_lumped_model(t: &Tech, p: &SpiralParams, f_hz: f64) -> Result<LumpedModel, String> {
+    let pl = plan(t, p)?;
+    let m = |v: f64| v * 1e-9; // nm -> m
+    let n = pl.n;
+    let w = pl.w as f64;
+    let s = pl.s as f64;
+    let r2 = std::f64::consts::SQRT_2;
+    // Geometry from the drawn octagons.
+    let d_out = 2.0 * pl.ho[n - 1] as f64;
+    let d_in = 2.0 * pl.hi[0] as f64;
+    let d_avg = (d_out + d_in) / 2.0;
+    let fill = (d_out - d_in) / (d_out + d_in);
+    let (c1, c2, c3, c4) = (1.07, 2.29, 0.0, 0.19);
+    let nf = n as f64;
+    let l_h = MU0 * nf * nf * m(d_avg) * c1 / 2.0 * ((c2 / fill).ln() + c3 * fill + c4 * fill * fill);
+    // Centre-line path length (nm).
+    let ymb = pl.marker_bottom() as f64;
+    let mut len2 = 0.0;
+    for k in 0..n {
+        let h = (pl.hi[k] + pl.ho[k]) as f64 / 2.0;
+        let c = (pl.ci[k] + pl.co[k]) as f64 / 2.0;
+        let f = c - h;
+        let perim = 8.0 * f + 4.0 * r2 * (h - f);
+        let x_left = if k == n - 1 { pl.xa as f64 + w / 2.0 } else { pl.xj[k + 1] as f64 - w / 2.0 };
+        let x_right = if k == 0 { pl.xb as f64 + w / 2.0 } else { pl.xj[k] as f64 - w / 2.0 };
+        len2 += perim - (x_right - x_left);
+        if k > 0 {
+            len2 += w + s; // riser to ring k-1
+        }
+    }
+    let ya = -((pl.hi[n - 1] + pl.ho[n - 1]) as f64) / 2.0;
+    let yb = -((pl.hi[0] + pl.ho[0]) as f64) / 2.0;
+    len2 += (ya - ymb) + (yb - ymb);
+    let span1 = 2.0 * s + w + pl.lp as f64; // via-array centre to centre
+    len2 -= pl.crossings() as f64 * span1;
+    let len1 = pl.crossings() as f64 * span1;
+    let area2 = len2 * w; // nm^2
+    // Process numbers from the ITF.
+    let (t2, rpsq2) = t.stack.conductor("TopMetal2").map_err(|e| e.to_string())?;
+    let (t1, rpsq1) = t.stack.conductor("TopMetal1").map_err(|e| e.to_string())?;
+    let rpv = via_rpv(t, "TopVia2")?;
+    let r_tm2 = rpsq2 * len2 / w;
+    let r_tm1 = rpsq1 * len1 / w;
+    let r_via = 2.0 * pl.crossings() as f64 * rpv / pl.cuts as f64;
+    let r_dc = r_tm2 + r_tm1 + r_via;
+    let skin = |t_um: f64, rpsq: f64| {
+        let t_m = t_um * 1e-6;
+        let rho = rpsq * t_m;
+        let delta = (rho / (std::f64::consts::PI * f_hz * MU0)).sqrt();
+        (skin_factor(t_m, delta), delta)
+    };
+    let (k2, delta2) = skin(t2, rpsq2);
+    let (k1, _) = skin(t1, rpsq1);
+    let r_ac = k2 * r_tm2 + k1 * r_tm1 + r_via;
+    let (h_um, eps_eff) = t.stack.height_and_eps_below("TopMetal2").map_err(|e| e.to_string())?;
+    let c_ox = EPS0 * eps_eff * area2 * 1e-18 / (h_um * 1e-6);
+    let (gap, eps_gap) = gap_between(t, "TopMetal1", "TopMetal2")?;
+    let c_s = pl.crossings() as f64 * EPS0 * eps_gap * m(w) * m(w) / gap;
+    let omega = 2.0 * std::f64::consts::PI * f_hz;
+    let q = omega * l_h / r_ac;
+    let f_sr = 1.0 / (2.0 * std::f64::consts::PI * (l_h * (c_s + c_ox / 2.0)).sqrt());
+    Ok(LumpedModel {
+        turns: p.turns,
+        f_hz,
+        d_out: m(d_out),
+        d_in: m(d_in),
+        d_avg: m(d_avg),
+        fill,
+        len_tm2: m(len2),
+        len_tm1: m(len1),
+        area_tm2: area2 * 1e-18,
+        l_h,
+        r_dc,
+        skin_tm2: k2,
+        skin_tm1: k1,
+        delta_tm2: delta2,
+        r_via,
+        r_ac,
+        c_ox,
+        c_s,
+        q,
+        f_sr,
+    })
+}
+
+impl LumpedModel {
+    /// `.subckt name p1 p2 sub` with the model's R, L, C and a comment block stating it.
+    pub fn spice_subckt(&self, name: &str) -> String {
+        let mut s = String::new();
+        s += &format!("* {name}: lumped model of a drawn {}-turn octagonal spiral (TopMetal2, TopMetal1 underpasses)\n", self.turns);
+        s += &format!(
+            "*   d_out {:.2} um, d_in {:.2} um, d_avg {:.2} um, fill {:.3}; path {:.1} um TM2 + {:.1} um TM1\n",
+            self.d_out * 1e6,
+            self.d_in * 1e6,
+            self.d_avg * 1e6,
+            self.fill,
+            self.len_tm2 * 1e6,
+            self.len_tm1 * 1e6
+        );
+        s += &format!(
+            "*   L = {:.4} nH   (Mohan 1999 current sheet, octagon: mu0 n^2 d_avg 1.07/2 (ln(2.29/fill) + 0.19 fill^2))\n",
+            self.l_h * 1e9
+        );
+        s += &format!(
+            "*   R = {:.4} ohm at {:.3} GHz (R_dc {:.4} ohm incl. vias {:.4} ohm; TM2 skin depth {:.3} um, factor {:.3}, TM1 factor {:.3}:\n\
+             *       R_ac = R_dc t / (delta (1 - exp(-t/delta))), delta = sqrt(RPSQ t / (pi f mu0)), RPSQ/RPV from the kit ITF)\n",
+            self.r_ac,
+            self.f_hz * 1e-9,
+            self.r_dc,
+            self.r_via,
+            self.delta_tm2 * 1e6,
+            self.skin_tm2,
+            self.skin_tm1
+        );
+        s += &format!("*   Q = 2 pi f L / R = {:.2} at {:.3} GHz (conductor loss only, no substrate loss)\n", self.q, self.f_hz * 1e-9);
+        s += &format!(
+            "*   C_ox = eps0 eps_eff A / h = {:.2} fF (half per port); C_s = (n-1) eps w^2 / t_TM1-TM2 = {:.3} fF (port to port)\n",
+            self.c_ox * 1e15,
+            self.c_s * 1e15
+        );
+        s += &format!("*   self-resonance 1/(2 pi sqrt(L (C_s + C_ox/2))) = {:.2} GHz\n", self.f_sr * 1e-9);
+        s += &format!(".subckt {name} p1 p2 sub\n");
+        s += &format!("Rs p1 n1 {:.6e}\n", self.r_ac);
+        s += &format!("Ls n1 p2 {:.6e}\n", self.l_h);
+        s += &format!("Cs p1 p2 {:.6e}\n", self.c_s);
+        s += &format!("Cox1 p1 sub {:.6e}\n", self.c_ox / 2.0);
+        s += &format!("Cox2 p2 sub {:.6e}\n", self.c_ox / 2.0);
+        s += &format!(".ends {name}\n");
+        s
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use sg13g2_tech::Geom;
+
+    fn tech() -> Tech {
+        Tech::from_env().unwrap_or_else(|e| panic!("{e}: set PDK_ROOT to run the inductor tests"))
+    }
+    fn reference() -> SpiralParams {
+        SpiralParams { turns: 3, width: 6000, space: 2500, inner_d: 80000 }
+    }
+
+    #[test]
+    fn inductance_matches_modified_wheeler() {
+        let t = tech();
+        let p = reference();
+        let m = lumped_model(&t, &p, 4.5e9);
+        // Hand computation, modified Wheeler (Mohan 1999 eq. 1), octagon K1 = 2.25, K2 = 3.55,
+        // diameters from the parameters alone: d_out = d_in + 2 n w + 2 (n-1) s.
+        let (n, w, s, din) = (3.0, 6e-6, 2.5e-6, 80e-6);
+        let dout = din + 2.0 * n * w + 2.0 * (n - 1.0) * s; // 126 um
+        let davg = (dout + din) / 2.0;
+        let rho = (dout - din) / (dout + din);
+        let l_wheeler = 2.25 * MU0 * n * n * davg / (1.0 + 3.55 * rho);
+        assert!((m.d_out - dout).abs() < 1e-9, "drawn d_out {} vs {}", m.d_out, dout);
+        let err = (m.l_h - l_wheeler).abs() / l_wheeler;
+        assert!(err < 0.10, "L {} nH vs Wheeler {} nH", m.l_h * 1e9, l_wheeler * 1e9);
+    }
+
+    #[test]
+    fn resistance_and_q_are_sensible() {
+        let t = tech();
+        let p = reference();
+        let m = lumped_model(&t, &p, 4.5e9);
+        // Path length: about n turns of the average octagon perimeter (8 tan(22.5) d_avg).
+        let per_turn = 8.0 * (std::f64::consts::SQRT_2 - 1.0) * m.d_avg;
+        let rough = 3.0 * per_turn;
+        assert!((m.len_tm2 + m.len_tm1 - rough).abs() / rough < 0.15, "length {} vs {}", m.len_tm2, rough);
+        assert!(m.r_ac > m.r_dc && m.skin_tm2 > 1.5 && m.skin_tm2 < 4.0, "{m:?}");
+        assert!(m.q > 5.0 && m.q < 40.0, "Q {}", m.q);
+        assert!(m.f_sr > 10e9, "f_SR {}", m.f_sr);
+        assert!(m.c_ox > 10e-15 && m.c_ox < 500e-15, "C_ox {}", m.c_ox);
+        let dc = lumped_model(&t, &p, 1.0);
+        assert!((dc.r_ac - dc.r_dc).abs() / dc.r_dc < 1e-3);
+        let sp = m.spice_subckt("spiral_x");
+        assert!(sp.contains(".subckt spiral_x p1 p2 sub") && sp.contains("Ls n1 p2") && sp.contains(".ends spiral_x"));
+    }
+
+    #[test]
+    fn ports_on_bottom_edge_and_grid() {
+        let t = tech();
+        let g = t.rules.grid;
+        for turns in 1..=4 {
+            let p = SpiralParams { turns, width: 6000, space: 2500, inner_d: 90000 };
+            let d = draw(&t, &p).unwrap();
+            assert_eq!(d.port1.y1, d.marker.y0);
+            assert_eq!(d.port2.y1, d.marker.y0);
+            assert!(d.port1.x1 < d.port2.x0, "port1 must be left of port2");
+            assert!(d.port1.x0 > d.marker.x0 && d.port2.x1 < d.marker.x1);
+            assert_eq!(d.extent.y0, d.port1.y0);
+            for sh in &d.layout.shapes {
+                let pts: Vec<Pt> = match &sh.geom {
+                    Geom::Rect(r) => vec![pt(r.x0, r.y0), pt(r.x1, r.y1)],
+                    Geom::Poly(v) => v.clone(),
+                };
+                for q in &pts {
+                    assert!(q.x % g == 0 && q.y % g == 0, "off-grid vertex {q:?}");
+                }
+                if let Geom::Poly(v) = &sh.geom {
+                    // Only 0/45/90-degree edges, no zero-length edges.
+                    for i in 0..v.len() {
+                        let (a, b) = (v[i], v[(i + 1) % v.len()]);
+                        let (dx, dy) = ((b.x - a.x).abs(), (b.y - a.y).abs());
+                        assert!(dx + dy > 0, "repeated vertex in turn {turns}");
+                        assert!(dx == 0 || dy == 0 || dx == dy, "non-45 edge {a:?}-{b:?}");
+                    }
+                }
+            }
+            // TopMetal2 pieces in the marker: one per turn (what LVS reports as nr_r).
+            let tm2 = t.layer("TopMetal2.drawing");
+            assert_eq!(d.layout.shapes.iter().filter(|s| s.layer == tm2).count(), turns as usize);
+            // LVS d: width of the core's bounding box minus 2(n-1)s + 2nw.
+            let core = d.layout.bbox_on(tm2).unwrap();
+            let n = turns as Nm;
+            assert_eq!(core.w() - 2 * (n - 1) * p.space - 2 * n * p.width, p.inner_d);
+            assert_eq!(core.w(), d.outer_d);
+        }
+    }
+
+    #[test]
+    fn bad_input_rejected() {
+        let t = tech();
+        let ok = SpiralParams { turns: 2, width: 6000, space: 2500, inner_d: 80000 };
+        assert!(draw(&t, &ok).is_ok());
+        assert!(draw(&t, &SpiralParams { turns: 0, ..ok }).unwrap_err().contains("turns"));
+        assert!(draw(&t, &SpiralParams { width: t.nm("TM2_a") - 5, ..ok }).unwrap_err().contains("TM2.a"));
+        assert!(draw(&t, &SpiralParams { space: t.nm("TM2_b") - 5, ..ok }).unwrap_err().contains("TM2.b"));
+        assert!(draw(&t, &SpiralParams { inner_d: 20000, ..ok }).unwrap_err().contains("too small"));
+        assert!(draw(&t, &SpiralParams { width: 6002, ..ok }).is_err());
+        assert!(try_lumped_model(&t, &SpiralParams { turns: 0, ..ok }, 4.5e9).is_err());
+    }
+
+    #[test]
+    fn cdl_params_text() {
+        let p = SpiralParams { turns: 2, width: 6000, space: 2500, inner_d: 75480 };
+        assert_eq!(p.cdl_params(), "w=6u s=2.5u d=75.48u nr_r=2");
+    }
+}

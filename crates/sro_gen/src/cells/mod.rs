@@ -1,0 +1,32 @@
+//! Cells of the SRO core: the spiral inductor, the negative-gm pair (cross-coupled pair, tail,
+//! mirror and input pair in one guard ring), the tank capacitors, and the core that places and
+//! wires them. Each cell is a function of the circuit description and the technology.
+
+pub mod core;
+pub mod inductor;
+pub mod pair;
+pub mod tank;
+
+use lef21::{LefPinDirection, LefPinUse};
+use sg13g2_tech::draw::{self, Metal};
+use sg13g2_tech::{Layout, Rect, Tech};
+
+/// A block pin: a rectangle on a metal, labelled for LVS, and described for the LEF.
+#[derive(Debug, Clone)]
+pub struct Pin {
+    pub name: String,
+    pub metal: Metal,
+    pub rect: Rect,
+    pub direction: LefPinDirection,
+    pub use_: LefPinUse,
+}
+
+impl Pin {
+    pub fn new(name: &str, metal: Metal, rect: Rect, direction: LefPinDirection, use_: LefPinUse) -> Pin {
+        Pin { name: name.to_string(), metal, rect, direction, use_ }
+    }
+    /// Draw the pin shape and its net-name text.
+    pub fn draw(&self, t: &Tech, l: &mut Layout) {
+        draw::pin(t, l, self.metal, self.rect, &self.name);
+    }
+}

@@ -1,0 +1,196 @@
+//! The negative-gm pair cell: the cross-coupled pair, its tail and mirror, and the input pair, in
+//! one row inside a p+ guard ring tied to VSS.
+//!
+//! Wiring plan (why it is simple to check): every source/drain Metal1 strip drops to a Metal2 track
+//! below the row, every gate bar rises to a Metal2 track above it; a net present above and below is
+//! joined by one Metal3 vertical, which also carries it out of the ring.
+
+use super::Pin;
+use crate::circuit::Circuit;
+use lef21::{LefPinDirection, LefPinUse};
+use sg13g2_tech::draw::{self, nmos, via_rule, Metal, MosDrawn};
+use sg13g2_tech::{Layout, Nm, Rect, Tech};
+use std::collections::BTreeMap;
+
+/// Layout-only faults the pair cell can plant (the netlist is left as the circuit says).
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+pub struct PairFaults {
+    pub no_guard_ring: bool,
+    /// Draw the Metal2 tracks below the row at half the kit's minimum spacing.
+    pub track_spacing_cut: bool,
+    /// A Metal3 bar joining the outp and outn verticals.
+    pub tank_short: bool,
+    /// A gap in the outp vertical between the row and the tank.
+    pub open_outp: bool,
+}
+
+pub struct PairCell {
+    pub layout: Layout,
+    pub ring_outer: Rect,
+    /// Metal3 verticals that leave the ring upward, by net name; each rect ends at its top.
+    pub up: BTreeMap<String, Rect>,
+    pub pins: Vec<Pin>,
+}
+
+/// Device names in their row order, left to right (symmetric about the tail/mirror).
+pub const ROW: [&str; 6] = ["in_n", "pair_p", "tail", "mirror", "pair_n", "in_p"];
+/// Nets on the tracks below the row (source/drain), nearest the devices first.
+const BOTTOM_NETS: [&str; 5] = ["outp", "outn", "tail", "q", "VSS"];
+/// Nets on the tracks above the row (gates), nearest the devices first.
+const TOP_NETS: [&str; 5] = ["q", "outp", "outn", "rfn", "rfp"];
+
+/// Where each net's Metal3 vertical runs: over the centre of this device.
+const VERTICALS: [(&str, &str); 5] =
+    [("outp", "pair_p"), ("outn", "pair_n"), ("q", "tail"), ("rfn", "in_n"), ("rfp", "in_p")];
+
+struct Track {
+    y: Nm,
+    x0: Nm,
+    x1: Nm,
+}
+
+pub fn draw(t: &Tech, c: &Circuit, faults: PairFaults) -> Result<PairCell, String> {
+    let m1 = Metal::M1.drawing(t);
+    let m2 = Metal::M2.drawing(t);
+    let m3 = Metal::M3.drawing(t);
+    let v1 = via_rule(t, Metal::M1);
+    let v2 = via_rule(t, Metal::M2);
+    // A Via1/Via2 landing: cut plus end-cap enclosure on every side.
+    let pad = t.rules.snap_up(v1.size + 2 * v1.enc_below.max(v1.enc_above)).max(v2.size + 2 * v2.enc_below.max(v2.enc_above));
+    let track_w = pad;
+    let track_space = if faults.track_spacing_cut { t.nm("Mn_b") / 2 } else { Metal::M2.safe_space(t) };
+    let track_pitch = t.rules.snap_up(track_w + track_space);
+    let dev_gap = 4 * t.nm("M1_e").max(t.nm("Act_b"));
+    let stub_w = t.rules.snap_up(t.nm("M1_a").max(t.nm("V1_a") + 2 * t.nm("V1_c1")));
+
+    // Place the devices left to right, bottoms of Activ at y = 0.
+    let mut l = Layout::new();
+    let mut placed: Vec<(&str, MosDrawn, Nm)> = Vec::new();
+    let mut x = 0;
+    for name in ROW {
+        let d = nmos(t, c.mos(name)).map_err(|e| format!("{name}: {e}"))?;
+        let dx = x - d.extent.x0;
+        l.place(&d.layout, dx, 0);
+        x = d.extent.x1 + dx + dev_gap;
+        placed.push((name, d, dx));
+    }
+    let dev_bottom = placed.iter().map(|(_, d, _)| d.extent.y0).min().unwrap();
+    let dev_top = placed.iter().map(|(_, d, _)| d.extent.y1).max().unwrap();
+    let clear = t.nm("M1_b").max(t.nm("Mn_b"));
+    let bottom_y = |i: usize| t.rules.snap(dev_bottom - clear - track_w / 2 - i as Nm * track_pitch);
+    let top_y = |i: usize| t.rules.snap(dev_top + clear + track_w / 2 + i as Nm * track_pitch);
+    let net_index = |list: &[&str], n: &str| list.iter().position(|x| *x == n);
+
+    let mut bottom: BTreeMap<String, Track> = BTreeMap::new();
+    let mut top: BTreeMap<String, Track> = BTreeMap::new();
+    let reach = |tracks: &mut BTreeMap<String, Track>, net: &str, y: Nm, x: Nm| {
+        let tr = tracks.entry(net.to_string()).or_insert(Track { y, x0: x, x1: x });
+        tr.x0 = tr.x0.min(x);
+        tr.x1 = tr.x1.max(x);
+    };
+    let via1 = |l: &mut Layout, x: Nm, y: Nm| {
+        l.rect(v1.layer, Rect::centered(x, y, v1.size, v1.size));
+        l.rect(m1, Rect::centered(x, y, pad, pad));
+    };
+
+    // Source/drain strips down to their tracks; gate stubs up to theirs.
+    for (name, d, dx) in &placed {
+        let nets = c.nets(name);
+        let (drain, gate, source) = (&nets[0], &nets[1], &nets[2]);
+        for (j, s) in d.sd.iter().enumerate() {
+            let net = if j % 2 == 0 { source } else { drain };
+            let i = net_index(&BOTTOM_NETS, net).ok_or_else(|| format!("{name}: net {net} has no track"))?;
+            let (sx, y) = (s.cx() + dx, bottom_y(i));
+            l.rect(m1, Rect::new(s.x0 + dx, y, s.x1 + dx, s.y1));
+            via1(&mut l, sx, y);
+            reach(&mut bottom, net, y, sx);
+        }
+        let i = net_index(&TOP_NETS, gate).ok_or_else(|| format!("{name}: gate net {gate} has no track"))?;
+        let gx = t.rules.snap(d.gate.cx() + dx);
+        let y = top_y(i);
+        l.rect(m1, Rect::new(gx - stub_w / 2, d.gate.y0, gx - stub_w / 2 + stub_w, y));
+        via1(&mut l, gx, y);
+        reach(&mut top, gate, y, gx);
+    }
+
+    // Metal3 verticals: join a net's tracks and carry it out of the ring.
+    let centre = |dev: &str| {
+        let (_, d, dx) = placed.iter().find(|(n, _, _)| *n == dev).unwrap();
+        t.rules.snap(d.active.cx() + dx)
+    };
+    let vertical_x: BTreeMap<&str, Nm> = VERTICALS.iter().map(|(n, d)| (*n, centre(d))).collect();
+    for (net, x) in &vertical_x {
+        for tracks in [&mut bottom, &mut top] {
+            if let Some(tr) = tracks.get_mut(*net) {
+                tr.x0 = tr.x0.min(*x);
+                tr.x1 = tr.x1.max(*x);
+            }
+        }
+    }
+
+    // The guard ring around everything drawn so far; the VSS track reaches both of its sides.
+    let last_bottom = bottom_y(BOTTOM_NETS.len() - 1);
+    let last_top = top_y(TOP_NETS.len() - 1);
+    let content = l.bbox().unwrap().union(&Rect::new(0, last_bottom - track_w / 2, 0, last_top + track_w / 2));
+    let ring_w = t.rules.snap_up(pad.max(t.nm("Cnt_a") + 2 * t.nm("Cnt_c")) + t.nm("Cnt_c"));
+    let inner = content.grow(t.rules.snap_up(draw::ring_clearance(t).max(Metal::M1.safe_space(t)) + pad));
+    let (ring, ring_outer) = draw::ptap_ring(t, inner, ring_w);
+    if !faults.no_guard_ring {
+        l.append(ring);
+    }
+    if let Some(vss) = bottom.get_mut("VSS") {
+        vss.x0 = inner.x0 - ring_w / 2;
+        vss.x1 = inner.x1 + ring_w / 2;
+        let y = vss.y;
+        for x in [vss.x0, vss.x1] {
+            l.rect(v1.layer, Rect::centered(x, y, v1.size, v1.size));
+        }
+    }
+    // Tracks at least as long as Metal2's minimum area asks (a lone gate track is otherwise a square).
+    let min_len = t.rules.snap_up((t.rules.um("Mn_d") * 1e6 / track_w as f64).ceil() as Nm);
+    for tr in bottom.values().chain(top.values()) {
+        let half = track_w / 2;
+        let extra = t.rules.snap_up((min_len - (tr.x1 - tr.x0 + track_w)).max(0) / 2);
+        l.rect(m2, Rect::new(tr.x0 - half - extra, tr.y - half, tr.x1 + half + extra, tr.y + half));
+    }
+
+    let mut up = BTreeMap::new();
+    let mut pins = Vec::new();
+    let pin_len = 2 * pad;
+    let v_top = ring_outer.y1 + Metal::M3.safe_space(t);
+    let v_bottom = ring_outer.y0 - pin_len;
+    for (net, x) in &vertical_x {
+        let ys: Vec<Nm> = [bottom.get(*net), top.get(*net)].iter().flatten().map(|tr| tr.y).collect();
+        for y in &ys {
+            l.rect(v2.layer, Rect::centered(*x, *y, v2.size, v2.size));
+        }
+        let is_pin = matches!(*net, "q" | "rfp" | "rfn");
+        let y_lo = if is_pin { v_bottom } else { ys.iter().min().copied().unwrap() - pad / 2 };
+        let y_hi = if is_pin { ys.iter().max().copied().unwrap() + pad / 2 } else { v_top };
+        let w = pad;
+        let vert = Rect::new(x - w / 2, y_lo, x - w / 2 + w, y_hi);
+        if *net == "outp" && faults.open_outp {
+            // Leave out a stretch between the highest track and the ring's top edge.
+            let gap_lo = ys.iter().max().unwrap() + pad;
+            l.rect(m3, Rect::new(vert.x0, vert.y0, vert.x1, gap_lo));
+            l.rect(m3, Rect::new(vert.x0, gap_lo + 2 * pad, vert.x1, vert.y1));
+        } else {
+            l.rect(m3, vert);
+        }
+        if is_pin {
+            let dir = LefPinDirection::Input;
+            pins.push(Pin::new(net, Metal::M3, Rect::new(vert.x0, v_bottom, vert.x1, v_bottom + pin_len), dir, LefPinUse::Signal));
+        } else {
+            up.insert(net.to_string(), vert);
+        }
+    }
+    if faults.tank_short {
+        let (a, b) = (up["outp"], up["outn"]);
+        let y = ring_outer.y1 - ring_w - pad;
+        l.rect(m3, Rect::new(a.x0, y - pad, b.x1, y));
+    }
+    let bottom_side = Rect::new(ring_outer.x0, ring_outer.y0, ring_outer.x1, ring_outer.y0 + ring_w);
+    let vss_pin = Rect::new(bottom_side.cx() - pad, bottom_side.y0, bottom_side.cx() + pad, bottom_side.y1);
+    pins.push(Pin::new("VSS", Metal::M1, vss_pin, LefPinDirection::Inout, LefPinUse::Ground));
+    Ok(PairCell { layout: l, ring_outer, up, pins })
+}
