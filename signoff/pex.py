@@ -95,6 +95,31 @@ def subckt(text, name):
     return None
 
 
+def split_splice(text):
+    """Split a SPICE fragment into top-level element lines and .subckt ... .ends blocks."""
+    inst, defs, depth = [], [], 0
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            if depth:  # keep comments inside model blocks; drop the fragment's header
+                defs.append(line)
+            continue
+        key = tok[0].lower()
+        if key == ".subckt":
+            depth += 1
+        if depth:
+            defs.append(line)
+        else:
+            inst.append(line)
+        if key == ".ends":
+            if depth == 0:
+                raise ValueError(".ends without .subckt")
+            depth -= 1
+    if depth:
+        raise ValueError("unterminated .subckt")
+    return inst, defs
+
+
 def main():
     ap = argparse.ArgumentParser(description="kpex 2.5D RC extraction of one IHP SG13G2 block, "
                                              "wrapped as TOP_pex with the schematic's port order.")
@@ -107,6 +132,9 @@ def main():
     ap.add_argument("--sub-port", default="VSS",
                     help="schematic port that kpex's substrate node sub! is tied to (default VSS)")
     ap.add_argument("--mode", default="RC", choices=["RC", "CC", "R"], help="kpex 2.5D mode (default RC)")
+    ap.add_argument("--splice", help="SPICE fragment to add to the wrapper: its top-level instance lines go "
+                                     "inside TOP_pex (on its port nets), its .subckt blocks after it "
+                                     "(used for devices the extraction cannot see, e.g. our spiral models)")
     args = ap.parse_args()
 
     gds, cdl = Path(args.gds), Path(args.cdl)
@@ -114,6 +142,12 @@ def main():
         ap.error(f"--gds {gds}: no such file")
     if not cdl.is_file():
         ap.error(f"--cdl {cdl}: no such file")
+    splice_inst, splice_defs = [], []
+    if args.splice:
+        try:
+            splice_inst, splice_defs = split_splice(Path(args.splice).read_text())
+        except (OSError, ValueError) as e:
+            ap.error(f"--splice {args.splice}: {e}")
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", args.top):
         ap.error(f"--top {args.top!r}: not a plain cell name")
     try:
@@ -214,9 +248,10 @@ def main():
         "",
         f".SUBCKT {args.top}_pex {' '.join(sch_ports)}",
         f"Xcore {' '.join(conn)} {core}",
+    ] + (["* spliced from " + str(Path(args.splice).resolve())] + splice_inst if splice_inst else []) + [
         f".ENDS {args.top}_pex",
         "",
-    ]
+    ] + (splice_defs + [""] if splice_defs else [])
     # the kpex subckt verbatim, only renamed (keeps the original line wrapping)
     in_sub, renamed = False, []
     for rawline in text.splitlines():

@@ -9,7 +9,7 @@ use crate::Tech;
 pub const RULES_USED: &[&str] = &[
     "grid", "Act_a", "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Cnt_a", "Cnt_b", "Cnt_b1", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f",
     "pSD_c1", "pSD_d", "M1_a", "M1_b", "M1_c1", "M1_e", "V1_a", "V1_b1", "V1_c1", "Vn_a", "Vn_b1", "Vn_c1", "Mn_a", "Mn_b", "Mn_d",
-    "Mn_e", "TV1_a", "TV1_b", "TV1_c", "TV1_d", "TM1_a", "TM1_b", "TV2_a", "TV2_b", "TV2_c", "TV2_d", "TM2_a", "TM2_b",
+    "Mn_e", "TV1_a", "TV1_b", "TV1_c", "TV1_d", "TM1_a", "TM1_b", "TV2_a", "TV2_b", "TV2_c", "TV2_d", "TM2_a", "TM2_b", "TM2_bR",
     "Mim_a", "Mim_b", "Mim_c", "Mim_d", "Mim_e", "LU_b",
 ];
 

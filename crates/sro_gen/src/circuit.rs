@@ -43,6 +43,13 @@ impl Circuit {
             _ => panic!("{name} is not a MOSFET"),
         }
     }
+    /// The same circuit without its spirals (the extraction input; see cells::core::View).
+    pub fn without_spirals(&self) -> Circuit {
+        let mut c = self.clone();
+        c.devices.retain(|d| !matches!(d.kind, DeviceKind::Spiral(_)));
+        c
+    }
+
     /// Nets of a device in its terminal order.
     pub fn nets(&self, name: &str) -> &[String] {
         &self.device(name).nets

@@ -8,7 +8,7 @@ mod cells;
 mod circuit;
 mod views;
 
-use cells::core::{self, CoreParams, LayoutFaults};
+use cells::core::{self, CoreParams, LayoutFaults, View};
 use cells::inductor;
 use circuit::DeviceKind;
 use sg13g2_tech::Tech;
@@ -75,7 +75,8 @@ fn run(args: &Args) -> Result<(), String> {
         _ => {}
     }
     let circuit = core::circuit(&params);
-    let lay = core::layout(&tech, &circuit, &faults)?;
+    let lay = core::layout(&tech, &circuit, &faults, View::Full)?;
+    let pex_in = core::layout(&tech, &circuit, &faults, View::WithoutSpirals)?;
     let bbox = lay.layout.bbox().ok_or("empty layout")?;
 
     let header = format!(
@@ -85,15 +86,22 @@ fn run(args: &Args) -> Result<(), String> {
         tech.kit.root.display(),
         args.fault.as_deref().unwrap_or("none"),
     );
+    let pex_note = "extraction input: the layout and circuit without the spirals (kpex 0.6.12 cannot model\n\
+                    IND.pin in RC mode); sro_spirals.spice puts our lumped spiral models back on the port nets.";
     // Build every view in memory first, so an error leaves no partial set.
     let spice = views::spice::netlist(&tech, &circuit, &header);
     let cdl = views::cdl::netlist(&circuit, &header);
     let lef = views::lef::text(&tech, core::CELL, &lay.layout, &lay.pins)?;
+    let pex_cdl = views::cdl::netlist(&circuit.without_spirals(), &format!("{header}\n{pex_note}"));
+    let splice = views::spice::spiral_splice(&tech, &circuit, &format!("{header}\n{pex_note}"));
     let dir = &args.out;
     views::write_atomic(&dir.join("sro.spice"), spice.as_bytes())?;
     views::write_atomic(&dir.join("sro.cdl"), cdl.as_bytes())?;
     views::write_atomic(&dir.join("sro.lef"), lef.as_bytes())?;
     views::gds::write(&dir.join("sro.gds"), core::CELL, &lay.layout)?;
+    views::write_atomic(&dir.join("sro_pex_in.cdl"), pex_cdl.as_bytes())?;
+    views::write_atomic(&dir.join("sro_spirals.spice"), splice.as_bytes())?;
+    views::gds::write(&dir.join("sro_pex_in.gds"), core::CELL, &pex_in.layout)?;
 
     println!("sro-gen: {} -> {}", core::CELL, dir.display());
     println!("  fault: {}", args.fault.as_deref().unwrap_or("none"));

@@ -87,7 +87,16 @@ pub struct CoreLayout {
     pub pins: Vec<Pin>,
 }
 
-pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults) -> Result<CoreLayout, String> {
+/// Which layout to draw: the real one, or the extraction input without the spirals (kpex 0.6.12
+/// cannot model the kit's IND.pin layer in RC mode; the spirals are simulated with our lumped
+/// model in both views anyway, joined at the pins, which sit where the leads meet the spirals).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum View {
+    Full,
+    WithoutSpirals,
+}
+
+pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Result<CoreLayout, String> {
     let mut drawn = c.clone();
     if let Some(w) = faults.tail_w {
         if let DeviceKind::Nmos(m) = &mut drawn.device_mut("tail").kind {
@@ -146,8 +155,10 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults) -> Result<CoreLayout
     let dy = port_y - spiral.port1.y0.min(spiral.port2.y0);
     let dx_left = cx - half_gap - spiral.extent.x1;
     let dx_right = cx + half_gap - spiral.extent.x0;
-    l.place(&spiral.layout, dx_left, dy);
-    l.place(&spiral.layout, dx_right, dy);
+    if view == View::Full {
+        l.place(&spiral.layout, dx_left, dy);
+        l.place(&spiral.layout, dx_right, dy);
+    }
     let p1_left = spiral.port1.shift(dx_left, dy);
     let p2_left = spiral.port2.shift(dx_left, dy);
     let p1_right = spiral.port1.shift(dx_right, dy);
@@ -174,11 +185,10 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults) -> Result<CoreLayout
         cut_array(t, &mut l, tv2.layer, landing.grow(-tv2.enc_below.max(tv2.enc_above)), tv2.size, tv2.space);
     }
 
-    let pin_h = lead_w;
+    // Pins where the spirals meet their leads (outp, outn) and at the VDD bar's centre.
     pins.push(Pin::new("VDD", Metal::TM1, Rect::centered(cx, y_vdd, 2 * bar_w, bar_w), LefPinDirection::Inout, LefPinUse::Power));
-    let y_pin = (ca_ext.y1 + y_vdd) / 2;
-    for (net, x) in [("outp", leads.x_left), ("outn", leads.x_right)] {
-        let r = Rect::centered(x, y_pin.min(bar.y0 - pin_h), lead_w, pin_h);
+    for (net, port) in [("outp", p2_left), ("outn", p1_right)] {
+        let r = Rect::new(port.cx() - lead_w / 2, port.y1 - lead_w, port.cx() + lead_w / 2, port.y1);
         pins.push(Pin::new(net, Metal::TM2, r, LefPinDirection::Output { tristate: false }, LefPinUse::Analog));
     }
     for p in &pins {

@@ -25,6 +25,13 @@
 //!   port edge are dropped and so are the two sides touching it; what is left is the top edge.
 //! * `w`, `s` = minimum width / space of TopMetal2 in the core (projection metrics).
 //! * terminal 1 is the port whose merged polygon has the smallest first point (smaller x).
+//! * the third terminal is the p-substrate under the marker: with no substrate tie it is an unnamed
+//!   internal net (the schematic must then not list it as a port); with a labelled ptap it is that net.
+//!
+//! The marker is the outer octagon's bounding box grown by TM2.bR on every side; the port stubs
+//! (w x w TopMetal2) hang below its bottom edge. The bottom flats must hold lead A, the risers and
+//! the underpasses with their landings, which sets a minimum inner_d that grows with the turn count
+//! (w 6 um, s 2.5 um: roughly 59 / 71 / 83 / 95 um for 2 / 3 / 4 / 5 turns); draw() reports it.
 
 use sg13g2_tech::draw::{cut_array, via_rule, Metal};
 use sg13g2_tech::{pt, Layout, Nm, Pt, Rect, Tech};
@@ -115,40 +122,74 @@ impl Plan {
     }
 }
 
+enum PlanError {
+    Bad(String),
+    TooSmall,
+}
+
 fn plan(t: &Tech, p: &SpiralParams) -> Result<Plan, String> {
+    match plan_at(t, p) {
+        Ok(pl) => Ok(pl),
+        Err(PlanError::Bad(e)) => Err(e),
+        Err(PlanError::TooSmall) => {
+            // Find the smallest inner_d that fits, for the message.
+            let mut q = *p;
+            let step = 2 * t.rules.grid;
+            let found = loop {
+                q.inner_d += step;
+                match plan_at(t, &q) {
+                    Ok(_) => break Some(q.inner_d),
+                    Err(PlanError::TooSmall) if q.inner_d < p.inner_d + 1_000_000 => continue,
+                    _ => break None,
+                }
+            };
+            let hint = found.map(|d| format!("the smallest inner_d that fits is {d} nm")).unwrap_or_default();
+            Err(format!(
+                "inductor: inner_d {} nm is too small for the leads, risers and TopMetal1 underpasses of {} turn(s) \
+                 (w {}, s {}) on the bottom flats; {hint}",
+                p.inner_d, p.turns, p.width, p.space
+            ))
+        }
+    }
+}
+
+fn plan_at(t: &Tech, p: &SpiralParams) -> Result<Plan, PlanError> {
     let g = t.rules.grid;
     let (w, s, d) = (p.width, p.space, p.inner_d);
     if p.turns == 0 {
-        return Err("inductor: turns must be at least 1".into());
+        return Err(PlanError::Bad("inductor: turns must be at least 1".into()));
     }
     if w % g != 0 || s % g != 0 || d % (2 * g) != 0 {
-        return Err(format!(
+        return Err(PlanError::Bad(format!(
             "inductor: width {w} nm and space {s} nm must be on the {g} nm grid and inner_d {d} nm on a {} nm step \
              (the octagon centre must sit on the grid)",
             2 * g
-        ));
+        )));
     }
     if w < t.nm("TM2_a") {
-        return Err(format!("inductor: width {w} nm is below TM2.a = {} nm", t.nm("TM2_a")));
+        return Err(PlanError::Bad(format!("inductor: width {w} nm is below TM2.a = {} nm", t.nm("TM2_a"))));
     }
     if w < t.nm("TM1_a") {
-        return Err(format!("inductor: width {w} nm is below TM1.a = {} nm (the underpasses have the line width)", t.nm("TM1_a")));
+        return Err(PlanError::Bad(format!(
+            "inductor: width {w} nm is below TM1.a = {} nm (the underpasses have the line width)",
+            t.nm("TM1_a")
+        )));
     }
     if s < t.nm("TM2_b") || s < t.nm("TM1_b") {
-        return Err(format!(
+        return Err(PlanError::Bad(format!(
             "inductor: space {s} nm is below TM2.b = {} nm / TM1.b = {} nm",
             t.nm("TM2_b"),
             t.nm("TM1_b")
-        ));
+        )));
     }
     let v = via_rule(t, Metal::TM1);
     let enc = v.enc_below.max(v.enc_above);
     let fit = |span: Nm| ((span - 2 * enc + v.space) / (v.size + v.space)).max(0) as usize;
     if fit(w) == 0 {
-        return Err(format!("inductor: width {w} nm cannot hold a TopVia2 cut with its enclosure"));
+        return Err(PlanError::Bad(format!("inductor: width {w} nm cannot hold a TopVia2 cut with its enclosure")));
     }
     if d <= 0 {
-        return Err("inductor: inner_d must be positive".into());
+        return Err(PlanError::Bad("inductor: inner_d must be positive".into()));
     }
     let n = p.turns as usize;
     let r2 = std::f64::consts::SQRT_2;
@@ -194,12 +235,7 @@ fn plan(t: &Tech, p: &SpiralParams) -> Result<Plan, String> {
         hi_lim = hi_lim.min(flat - g - right);
     }
     if lo > hi_lim {
-        let short = lo - hi_lim;
-        let need = snap_up(2 * g, short as f64 / (r2 - 1.0));
-        return Err(format!(
-            "inductor: inner_d {d} nm is too small for the leads, jogs and TopMetal1 underpasses of {n} turn(s) \
-             (w {w}, s {s}): increase inner_d by about {need} nm"
-        ));
+        return Err(PlanError::TooSmall);
     }
     let x0 = ((lo + hi_lim) / 2).div_euclid(g) * g;
     for j in xj.iter_mut().skip(1) {
@@ -355,7 +391,7 @@ pub struct LumpedModel {
 }
 
 const MU0: f64 = 4.0e-7 * std::f64::consts::PI;
-const EPS0: f64 = 8.854_187_8128e-12;
+const EPS0: f64 = 8.854_187_812_8e-12;
 
 /// R_ac/R_dc for a strip of thickness `t` with current confined to one skin depth `delta`:
 /// t / (delta (1 - exp(-t/delta))).
@@ -464,7 +500,7 @@ pub fn try_lumped_model(t: &Tech, p: &SpiralParams, f_hz: f64) -> Result<LumpedM
     len2 -= pl.crossings() as f64 * span1;
     let len1 = pl.crossings() as f64 * span1;
     let area2 = len2 * w; // nm^2
-    // Process numbers from the ITF.
+                          // Process numbers from the ITF.
     let (t2, rpsq2) = t.stack.conductor("TopMetal2").map_err(|e| e.to_string())?;
     let (t1, rpsq1) = t.stack.conductor("TopMetal1").map_err(|e| e.to_string())?;
     let rpv = via_rpv(t, "TopVia2")?;
@@ -516,7 +552,10 @@ impl LumpedModel {
     /// `.subckt name p1 p2 sub` with the model's R, L, C and a comment block stating it.
     pub fn spice_subckt(&self, name: &str) -> String {
         let mut s = String::new();
-        s += &format!("* {name}: lumped model of a drawn {}-turn octagonal spiral (TopMetal2, TopMetal1 underpasses)\n", self.turns);
+        s += &format!(
+            "* {name}: lumped model of a drawn {}-turn octagonal spiral (TopMetal2, TopMetal1 underpasses)\n",
+            self.turns
+        );
         s += &format!(
             "*   d_out {:.2} um, d_in {:.2} um, d_avg {:.2} um, fill {:.3}; path {:.1} um TM2 + {:.1} um TM1\n",
             self.d_out * 1e6,
@@ -541,7 +580,11 @@ impl LumpedModel {
             self.skin_tm2,
             self.skin_tm1
         );
-        s += &format!("*   Q = 2 pi f L / R = {:.2} at {:.3} GHz (conductor loss only, no substrate loss)\n", self.q, self.f_hz * 1e-9);
+        s += &format!(
+            "*   Q = 2 pi f L / R = {:.2} at {:.3} GHz (conductor loss only, no substrate loss)\n",
+            self.q,
+            self.f_hz * 1e-9
+        );
         s += &format!(
             "*   C_ox = eps0 eps_eff A / h = {:.2} fF (half per port); C_s = (n-1) eps w^2 / t_TM1-TM2 = {:.3} fF (port to port)\n",
             self.c_ox * 1e15,

@@ -16,12 +16,9 @@ pub fn to_library(top: &str, layout: &Layout) -> Result<GdsLibrary, String> {
     let mut cell = GdsStruct::new(top);
     for s in &layout.shapes {
         let mut pts: Vec<Pt> = match &s.geom {
-            Geom::Rect(r) => vec![
-                Pt { x: r.x0, y: r.y0 },
-                Pt { x: r.x1, y: r.y0 },
-                Pt { x: r.x1, y: r.y1 },
-                Pt { x: r.x0, y: r.y1 },
-            ],
+            Geom::Rect(r) => {
+                vec![Pt { x: r.x0, y: r.y0 }, Pt { x: r.x1, y: r.y0 }, Pt { x: r.x1, y: r.y1 }, Pt { x: r.x0, y: r.y1 }]
+            }
             Geom::Poly(p) => p.clone(),
         };
         // gds21 does not close polygons: repeat the first point.

@@ -8,6 +8,24 @@ use sg13g2_tech::Tech;
 /// Frequency at which the spiral's series resistance (skin effect) is evaluated.
 pub const MODEL_FREQ_HZ: f64 = 4.5e9;
 
+/// The spirals alone, to splice into the extracted netlist: instance lines on the block's port
+/// nets, then their model subcircuits.
+pub fn spiral_splice(t: &Tech, c: &Circuit, header: &str) -> String {
+    let mut s = String::new();
+    for line in header.lines() {
+        s += &format!("* {line}\n");
+    }
+    let mut models = String::new();
+    for d in &c.devices {
+        if let DeviceKind::Spiral(p) = &d.kind {
+            let sub = format!("spiral_{}", d.name);
+            s += &format!("XL{} {} {sub}\n", d.name, d.nets.join(" "));
+            models += &inductor::lumped_model(t, p, MODEL_FREQ_HZ).spice_subckt(&sub);
+        }
+    }
+    s + "\n" + &models
+}
+
 pub fn netlist(t: &Tech, c: &Circuit, header: &str) -> String {
     let mut s = String::new();
     for line in header.lines() {
