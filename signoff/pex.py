@@ -132,6 +132,9 @@ def main():
     ap.add_argument("--sub-port", default="VSS",
                     help="schematic port that kpex's substrate node sub! is tied to (default VSS)")
     ap.add_argument("--mode", default="RC", choices=["RC", "CC", "R"], help="kpex 2.5D mode (default RC)")
+    ap.add_argument("--reduce", default="none", choices=["none", "floating", "ticer"],
+                    help="kpex netlist reduction (ticer: eliminate nodes with time constant <= --reduce-tau)")
+    ap.add_argument("--reduce-tau", default="0.1p", help="TICER time-constant threshold (SPICE number)")
     ap.add_argument("--splice", help="SPICE fragment to add to the wrapper: its top-level instance lines go "
                                      "inside TOP_pex (on its port nets), its .subckt blocks after it "
                                      "(used for devices the extraction cannot see, e.g. our spiral models)")
@@ -180,7 +183,9 @@ def main():
     cmd = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
            "--cell", args.top, "--schematic", str(cdl.resolve()), "--2.5D", "--mode", args.mode,
            "--blackbox", "True", "--out-dir", str(out_dir), "--threads", "1",
-           "--cache-lvs", "False", "--out-netlist", str(raw)]
+           "--cache-lvs", "False", "--out-netlist", str(raw), "--reduce", args.reduce]
+    if args.reduce == "ticer":
+        cmd += ["--reduce-tau", args.reduce_tau]
     log = out_dir / "kpex.out"
     print("run:", " ".join(cmd))
     env = dict(os.environ, COLUMNS="200")

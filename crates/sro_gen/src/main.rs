@@ -28,11 +28,14 @@ const FAULTS: [(&str, &str); 6] = [
 struct Args {
     out: PathBuf,
     fault: Option<String>,
+    /// Size overrides, `name=value` in nm (or a count): for sizing studies, never for sign-off.
+    params: Vec<(String, i64)>,
 }
 
 fn parse_args() -> Result<Args, String> {
     let mut out = None;
     let mut fault = None;
+    let mut params = Vec::new();
     let mut it = std::env::args().skip(1);
     while let Some(a) = it.next() {
         match a.as_str() {
@@ -45,6 +48,12 @@ fn parse_args() -> Result<Args, String> {
                 }
                 fault = Some(f);
             }
+            "--param" => {
+                let kv = it.next().ok_or("--param needs name=value")?;
+                let (k, v) = kv.split_once('=').ok_or_else(|| format!("--param {kv}: expected name=value"))?;
+                let v: i64 = v.parse().map_err(|_| format!("--param {kv}: value must be an integer (nm or a count)"))?;
+                params.push((k.to_string(), v));
+            }
             "--list-faults" => {
                 for (n, d) in FAULTS {
                     println!("{n}\t{d}");
@@ -52,18 +61,22 @@ fn parse_args() -> Result<Args, String> {
                 std::process::exit(0);
             }
             "-h" | "--help" => {
-                println!("usage: sro-gen --out DIR [--fault NAME] [--list-faults]");
+                println!("usage: sro-gen --out DIR [--fault NAME] [--list-faults] [--param name=value ...]");
+                println!("  params (nm or counts): {}", core::PARAM_NAMES.join(", "));
                 std::process::exit(0);
             }
             other => return Err(format!("unknown argument '{other}' (try --help)")),
         }
     }
-    Ok(Args { out: out.ok_or("missing --out DIR")?, fault })
+    Ok(Args { out: out.ok_or("missing --out DIR")?, fault, params })
 }
 
 fn run(args: &Args) -> Result<(), String> {
     let tech = Tech::from_env().map_err(|e| e.to_string())?;
     let mut params = CoreParams::default();
+    for (k, v) in &args.params {
+        params.set(k, *v)?;
+    }
     let mut faults = LayoutFaults::default();
     match args.fault.as_deref() {
         Some("pair-half-width") => params.pair.w /= 2,

@@ -30,16 +30,51 @@ pub struct CoreParams {
 }
 
 impl Default for CoreParams {
+    /// Sizing (hand analysis in bench/README.md): 5 nH spirals (Q about 10 at 4.5 GHz) leave
+    /// about 250 fF per side, most of it the pair's own capacitance, so the MIM share stays small
+    /// and the +-10 % MIM corners move f0 by little more than 1 %.
     fn default() -> Self {
         CoreParams {
-            pair: MosParams { w: 8000, l: 130, ng: 8 },
+            pair: MosParams { w: 30000, l: 130, ng: 15 },
             tail: MosParams { w: 16000, l: 500, ng: 8 },
-            mirror: MosParams { w: 2000, l: 500, ng: 2 },
-            input: MosParams { w: 2000, l: 130, ng: 2 },
-            cap_w: 12000,
-            cap_l: 10000,
-            spiral: SpiralParams { turns: 3, width: 6000, space: 2500, inner_d: 80000 },
+            mirror: MosParams { w: 4000, l: 500, ng: 2 },
+            input: MosParams { w: 2000, l: 130, ng: 1 },
+            cap_w: 3700,
+            cap_l: 3700,
+            spiral: SpiralParams { turns: 5, width: 5000, space: 2000, inner_d: 100000 },
         }
+    }
+}
+
+/// Names accepted by CoreParams::set (sizing studies: `sro-gen --param pair_w=30000`).
+pub const PARAM_NAMES: [&str; 14] = [
+    "pair_w", "pair_l", "pair_ng", "tail_w", "tail_l", "tail_ng", "mirror_w", "mirror_ng", "input_w", "cap_w", "cap_l",
+    "spiral_turns", "spiral_width", "spiral_inner_d",
+];
+
+impl CoreParams {
+    pub fn set(&mut self, name: &str, v: i64) -> Result<(), String> {
+        if v <= 0 {
+            return Err(format!("parameter {name}={v} must be positive"));
+        }
+        match name {
+            "pair_w" => self.pair.w = v,
+            "pair_l" => self.pair.l = v,
+            "pair_ng" => self.pair.ng = v as u32,
+            "tail_w" => self.tail.w = v,
+            "tail_l" => self.tail.l = v,
+            "tail_ng" => self.tail.ng = v as u32,
+            "mirror_w" => self.mirror.w = v,
+            "mirror_ng" => self.mirror.ng = v as u32,
+            "input_w" => self.input.w = v,
+            "cap_w" => self.cap_w = v,
+            "cap_l" => self.cap_l = v,
+            "spiral_turns" => self.spiral.turns = v as u32,
+            "spiral_width" => self.spiral.width = v,
+            "spiral_inner_d" => self.spiral.inner_d = v,
+            _ => return Err(format!("unknown parameter '{name}'; known: {}", PARAM_NAMES.join(", "))),
+        }
+        Ok(())
     }
 }
 
@@ -119,7 +154,7 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
     let tv2 = via_rule(t, Metal::TM1);
     let lead_w = t.rules.snap_up(2 * (tv2.size + tv2.enc_below.max(tv2.enc_above)) + tv2.space);
     let bar_w = lead_w;
-    let gap = 4 * t.nm("TM1_b").max(tm2_space);
+    let gap = 2 * t.nm("TM1_b").max(tm2_space);
 
     // Lead separation: room for a MIM between the leads, and for the jogs to the pair.
     let cx = (xp + xn) / 2;

@@ -1,0 +1,6 @@
+* corner fs: cross: mos_fs, cap_typ, res_typ, 27 C
+.lib cornerMOSlv.lib mos_fs
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.temp 27
+.param corner_temp=27

@@ -1,0 +1,6 @@
+* corner tt: typical, 27 C
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.temp -40
+.param corner_temp=-40

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""Run the SRO benches over views x corners in parallel and write the measured figures.
+
+    run_benches.py --view schematic=build/sro/sro.spice [--view extracted=build/pex/sro_pex.spice:sro_core_pex]
+                   --corners tt,ss,ff --benches fr,env,cur --out build/results_sim.tsv --sim-dir build/sim
+
+One run folder per job (SIM_DIR/<view>/<corner>/<bench>), one ngspice thread per run, at most
+`nproc` jobs at once (or --jobs). Each bench prints `MEAS name value` lines (bench/README.md); this
+script maps them onto the specification rows (no figure typed by hand) and writes
+    row  view  corner  value        (GHz, dB, mA)
+plus SIM_DIR/meas.tsv with every MEAS line of every run. Exit 1 if any run fails or lacks a figure.
+"""
+import argparse
+import concurrent.futures as cf
+import os
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+RUN_BENCH = os.path.join(HERE, "..", "bench", "run_bench.py")
+
+# spec row <- (bench, MEAS name, scale to the row's unit)
+ROWS = [
+    ("f0", "fr", "f0_hz", 1e-9),
+    ("gain", "env", "gain_db", 1.0),
+    ("fm_am", "env", "fmam_db", 1.0),
+    ("i_avg", "cur", "itot_avg_a", 1e3),
+]
+
+
+def run_one(view, dut, cell, corner, bench, sim_dir, sets):
+    wd = os.path.abspath(os.path.join(sim_dir, view, corner, bench))
+    os.makedirs(wd, exist_ok=True)
+    cmd = [sys.executable, RUN_BENCH, bench, corner, "--dut", os.path.abspath(dut), "--workdir", wd]
+    if cell:
+        cmd += ["--wrap", cell]
+    for s in sets:
+        cmd += ["--set", s]
+    t0 = time.time()
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    meas = {}
+    for line in p.stdout.splitlines():
+        tok = line.split()
+        if len(tok) == 3 and tok[0] == "MEAS":
+            meas[tok[1]] = tok[2]
+    return view, corner, bench, p.returncode, meas, time.time() - t0, p.stdout + p.stderr
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--view", action="append", required=True, help="NAME=NETLIST[:CELL]")
+    ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--benches", default="fr,env,cur")
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--sim-dir", required=True)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--set", action="append", default=[], help="bench parameter override name=value")
+    a = ap.parse_args()
+    views = []
+    for v in a.view:
+        if "=" not in v:
+            ap.error(f"--view {v}: expected NAME=NETLIST[:CELL]")
+        name, rest = v.split("=", 1)
+        dut, _, cell = rest.partition(":")
+        if not os.path.isfile(dut):
+            ap.error(f"--view {v}: no netlist {dut}")
+        views.append((name, dut, cell or None))
+    corners = a.corners.split(",")
+    benches = a.benches.split(",")
+    for c in corners:
+        if not os.path.isfile(os.path.join(HERE, "..", "bench", "corners", c + ".inc")):
+            ap.error(f"unknown corner {c}")
+    jobs = [(v, d, cell, c, b) for v, d, cell in views for c in corners for b in benches]
+    results, failed = [], []
+    t0 = time.time()
+    with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+        futs = [ex.submit(run_one, v, d, cell, c, b, a.sim_dir, a.set) for v, d, cell, c, b in jobs]
+        for f in cf.as_completed(futs):
+            view, corner, bench, rc, meas, dt, log = f.result()
+            results.append((view, corner, bench, meas, dt))
+            status = "ok" if rc == 0 else "FAILED"
+            print(f"  sim {view:10s} {corner:3s} {bench:4s} {dt:6.1f} s  {status}")
+            if rc != 0:
+                failed.append(f"{view}/{corner}/{bench}: " + log.strip().splitlines()[-1] if log.strip() else "no output")
+    print(f"  {len(jobs)} runs on {a.jobs} workers, wall {time.time() - t0:.1f} s")
+
+    lines = ["row\tview\tcorner\tvalue"]
+    meas_lines = ["view\tcorner\tbench\tname\tvalue"]
+    for view, corner, bench, meas, dt in sorted(results):
+        for k, v in sorted(meas.items()):
+            meas_lines.append(f"{view}\t{corner}\t{bench}\t{k}\t{v}")
+    for view, _, _ in views:
+        for corner in corners:
+            for row, bench, name, scale in ROWS:
+                if bench not in benches:
+                    continue
+                m = next((r[3] for r in results if r[:3] == (view, corner, bench)), {})
+                try:
+                    val = float(m[name]) * scale
+                except (KeyError, ValueError):
+                    val = float("nan")
+                    failed.append(f"{view}/{corner}/{bench}: no {name}")
+                lines.append(f"{row}\t{view}\t{corner}\t{val:.6g}")
+    os.makedirs(a.sim_dir, exist_ok=True)
+    for path, body in ((a.out, lines), (os.path.join(a.sim_dir, "meas.tsv"), meas_lines)):
+        tmp = path + ".tmp"
+        with open(tmp, "w") as f:
+            f.write("\n".join(body) + "\n")
+        os.replace(tmp, path)
+    if failed:
+        print("bench failures:")
+        for f in failed:
+            print("  " + f)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""Hold every measured figure against the specification table and print the datasheet table.
+
+    spec_table.py --spec spec/spec.tsv --results build/results.tsv --out build/spec.tsv [--strict]
+
+results.tsv (written by the benches and the area measurement, never by hand):
+    row  view  corner  value          (value in the row's unit; 'nan' when a run gave no number)
+Prints, per row: brief figure, limit, the value at every view/corner, worst, margin, status; then the ONE
+list `UNMET:` of binding rows not met (a binding row with no value at all is unmet too). Writes out.tsv with
+header `row view corner value limit status`. Exit 0 unless --strict (from the first release on) and a
+binding row is unmet, or the inputs are bad (exit 2).
+"""
+import argparse
+import math
+import os
+import sys
+
+
+def read_tsv(path):
+    rows = []
+    with open(path) as f:
+        lines = [l.rstrip("\n") for l in f if l.strip() and not l.startswith("#")]
+    if not lines:
+        raise ValueError(f"{path}: empty")
+    head = lines[0].split("\t")
+    for n, l in enumerate(lines[1:], 2):
+        cells = l.split("\t")
+        if len(cells) != len(head):
+            raise ValueError(f"{path}:{n}: {len(cells)} fields, header has {len(head)}")
+        rows.append(dict(zip(head, cells)))
+    return rows
+
+
+def parse_limit(kind, text):
+    if kind == "range":
+        lo, hi = text.split("..")
+        return float(lo), float(hi)
+    if kind in ("min", "max"):
+        return float(text)
+    return None
+
+
+def passes(kind, lim, v):
+    if v is None or math.isnan(v):
+        return False
+    if kind == "min":
+        return v >= lim
+    if kind == "max":
+        return v <= lim
+    if kind == "range":
+        return lim[0] <= v <= lim[1]
+    return True
+
+
+def margin(kind, lim, v, unit):
+    """Distance to the limit in the row's unit (dB rows) or in percent of the limit (others)."""
+    if v is None or math.isnan(v):
+        return "-"
+    if kind == "range":
+        d = min(v - lim[0], lim[1] - v)
+        centre = (lim[0] + lim[1]) / 2
+        return f"{100 * d / centre:+.1f} % of centre"
+    d = v - lim if kind == "min" else lim - v
+    return f"{d:+.2f} {unit}" if unit == "dB" else f"{100 * d / lim:+.1f} %"
+
+
+def worst_of(kind, lim, vals):
+    vals = [v for v in vals if v is not None and not math.isnan(v)]
+    if not vals:
+        return None
+    if kind == "min":
+        return min(vals)
+    if kind == "max":
+        return max(vals)
+    if kind == "range":
+        return min(vals, key=lambda v: min(v - lim[0], lim[1] - v))
+    return vals[0]
+
+
+def fmt(v):
+    if v is None or math.isnan(v):
+        return "n/a"
+    return f"{v:.4g}" if abs(v) < 1000 else f"{v:.0f}"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--spec", required=True)
+    ap.add_argument("--results", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--strict", action="store_true", help="fail when a binding row is unmet (release mode)")
+    a = ap.parse_args()
+    try:
+        spec = read_tsv(a.spec)
+        res = read_tsv(a.results) if os.path.exists(a.results) else []
+        for r in spec:
+            r["lim"] = parse_limit(r["kind"], r["limit"])
+            r["brief_lim"] = parse_limit(r["kind"], r["brief_limit"])
+            if r["lim"] is not None and r["lim"] != r["brief_lim"]:
+                ratio = (r["lim"] / r["brief_lim"]) if r["kind"] != "range" else 1.0
+                if not (0.5 <= ratio <= 2.0) or r["reason"] in ("", "-"):
+                    raise ValueError(f"row {r['row']}: limit moved beyond a factor of 2 or without a reason")
+        values = {}
+        for x in res:
+            v = float(x["value"]) if x["value"] not in ("", "nan") else float("nan")
+            values.setdefault(x["row"], []).append((x["view"], x["corner"], v))
+    except (OSError, ValueError, KeyError) as e:
+        print(f"spec_table: bad input: {e}", file=sys.stderr)
+        sys.exit(2)
+
+    cols = []
+    for r in spec:
+        for view, corner, _ in values.get(r["row"], []):
+            if (view, corner) not in cols:
+                cols.append((view, corner))
+    out_lines = ["row\tview\tcorner\tvalue\tlimit\tstatus"]
+    unmet = []
+    head = ["row", "unit", "brief", "limit"] + [f"{v[:3]}/{c}" for v, c in cols] + ["worst", "margin", "status"]
+    table = [head]
+    for r in spec:
+        kind, lim, unit = r["kind"], r["lim"], r["unit"]
+        got = {(v, c): x for v, c, x in values.get(r["row"], [])}
+        cells = [fmt(got[k]) if k in got else "" for k in cols]
+        if kind == "info":
+            status = "not measured" if not got else "info"
+            table.append([r["row"], unit, r["brief_figure"], "-"] + cells + ["-", "-", status])
+            continue
+        w = worst_of(kind, lim, list(got.values()))
+        ok = bool(got) and all(passes(kind, lim, x) for x in got.values())
+        status = "pass" if ok else ("no data" if not got else "FAIL")
+        for (view, corner), x in got.items():
+            out_lines.append(f"{r['row']}\t{view}\t{corner}\t{x:.6g}\t{r['limit']}\t{'pass' if passes(kind, lim, x) else 'FAIL'}")
+        limit_txt = r["limit"] if r["limit"] == r["brief_limit"] else f"{r['limit']} (brief {r['brief_limit']}: {r['reason']})"
+        table.append([r["row"], unit, r["brief_figure"], limit_txt] + cells + [fmt(w), margin(kind, lim, w, unit), status])
+        if r["binding"] == "binding" and not ok:
+            bad = [f"{v}/{c}={fmt(x)}" for (v, c), x in got.items() if not passes(kind, lim, x)]
+            unmet.append(f"{r['row']} ({r['brief_figure']}): " + (", ".join(bad) if bad else "no measurement"))
+
+    widths = [max(len(row[i]) for row in table) for i in range(len(head))]
+    print("Specification table (values per view/corner; sch = schematic, ext = extracted, lay = layout)")
+    for n, row in enumerate(table):
+        print("  " + "  ".join(c.ljust(widths[i]) for i, c in enumerate(row)))
+        if n == 0:
+            print("  " + "  ".join("-" * w for w in widths))
+    print("UNMET: " + ("none" if not unmet else ""))
+    for u in unmet:
+        print(f"  - {u}")
+    tmp = a.out + ".tmp"
+    os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)
+    with open(tmp, "w") as f:
+        f.write("\n".join(out_lines) + "\n")
+    os.replace(tmp, a.out)
+    sys.exit(1 if (a.strict and unmet) else 0)
+
+
+if __name__ == "__main__":
+    main()

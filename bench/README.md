@@ -1,0 +1,132 @@
+# SRO core benches (ngspice 45, IHP SG13G2)
+
+Benches for the super-regenerative oscillator core `sro_core`
+(ports, in this order: `VDD VSS outp outn rfp rfn q`). The same decks run on
+
+* the hand-sized netlist `bench/sro_core_handsized.spice` (default),
+* the generator output (`--dut build/sro/sro.spice`, same subckt and ports),
+* an extracted netlist whose cell has other port order and a `sub!` port
+  (`--dut X.spice --wrap CELL`: a wrapper `sro_core` is generated that connects by port name,
+  `sub!`/`sub`/`gnd!`/`vsub` -> VSS).
+
+All runs: `.options method=trap` (no gear), fixed step and max step 5 ps
+(`fr` uses 2 ps), `set num_threads=1`, no random sources, run length fixed by a count of
+quench periods / a fixed stop time. Every result is printed by ngspice itself as a line
+`MEAS <name> <value>` (SI units); `run_bench.py` adds `MEAS bench`, `MEAS corner`, `MEAS runtime_s`.
+
+## Files
+
+| file | what |
+|---|---|
+| `run_bench.py BENCH CORNER [--dut F] [--wrap CELL] [--xparams "k=v .."] [--set name=value ..] [--workdir D]` | fills the placeholders, copies the kit `.spiceinit` into the run folder (default `/tmp/sro_bench/<bench>_<corner>_<pid>`), sets `PDK=ihp-sg13g2`, runs `ngspice -b`, prints the MEAS lines; exit 1 on an ngspice error or a missing/NaN value. The log is `<workdir>/ngspice.log`. |
+| `run_all.py [--corners tt,ss,ff,sf,fs] [--benches fr,env,cur,lin] [--set ..] [--xparams ..] [--dut ..] [--wrap ..] [--json F]` | the matrix, at most 2 ngspice jobs at once, one table row per corner with PASS/FAIL against the spec; exit 1 if any corner fails |
+| `fr.cir`, `env.cir`, `cur.cir`, `lin.cir` | the benches (below) |
+| `stimulus.inc` | shared stimulus and quench parameters, pasted in at `@STIM@` (so env/cur/lin always use the same quench) |
+| `corners/*.inc` | one file per corner: `.lib` lines for MOS/CAP/RES, `.temp`, and `.param corner_temp` (used by the PTAT quench) |
+| `sro_core_handsized.spice` | hand-sized `sro_core`; every size and the spiral model (`Lind`, `Rind`, `Csub`, `tcr`) are subckt parameters with the design values as defaults |
+| `results/` | machine-written tables / JSON of the runs quoted in the design report: `main.txt/json` (binding corners), `cross.txt/json` (MIM x MOS crossed corners), `sensitivity.txt` (constant quench, spiral-R temperature coefficient, Rind +-10 %, input common mode), `response_tt.txt` (gain vs input frequency), `lsweep_explore.txt` (L = 3/4/5 nH variants; scripts `explore.py`, `lsweep.py`) |
+
+Placeholders in the decks: `@CORNER@` (absolute path of `corners/<c>.inc`), `@DUT@` (netlist or
+generated wrapper), `@XPARAMS@` (text appended to each `sro_core` instance line; empty by default;
+only for the parameterised hand netlist), `@STIM@` (a line of its own; replaced by `stimulus.inc`).
+`--set name=value` rewrites the one line `.param name=...` of the deck or of `stimulus.inc`.
+
+### Corners (`corners/`)
+
+| name | MOS | MIM | RES | T |
+|---|---|---|---|---|
+| `tt` | mos_tt | cap_typ | res_typ | 27 C |
+| `ss` | mos_ss | cap_wcs (MIM +10 %) | res_wcs | 85 C |
+| `ff` | mos_ff | cap_bcs (MIM -10 %) | res_bcs | -40 C |
+| `sf`, `fs` | mos_sf / mos_fs | cap_typ | res_typ | 27 C |
+| `tt_cw`, `tt_cb` | mos_tt | cap_wcs / cap_bcs | res_typ | 27 C (f0 vs MIM corner alone) |
+| `ff_cw`, `ss_cb` | mos_ff / mos_ss | cap_wcs / cap_bcs | res_typ | -40 / 85 C (MOS and MIM corners crossed: worst f0 shift) |
+| `x_ss27`, `x_ff27`, `x_tt85`, `x_ttm40` | diagnostics: the ss/ff corner at 27 C, tt at 85 / -40 C (separates process from temperature) | | | |
+
+The RES corner does not change anything today (the core has no kit resistor); it is there
+for the later netlists. The spiral model is the project's lumped model, not a kit model.
+
+## Stimulus and quench (`stimulus.inc`)
+
+* `vdd=1.2`; input common mode `vcm=0.5` on rfp/rfn (ideal sources);
+  input `rfp = vcm + vin/2 sin(2 pi f t)`, `rfn = vcm - vin/2 sin`, `vin=100u` = 100 uV peak differential.
+* Quench: ideal current source into `q` (the diode M4; tail M3 = about 4-4.8 x the q current),
+  a sawtooth with a dead time, per period `tq = tq_hold + tq_rise + tq_fall + 1 ps`:
+  hold at `iq_min=0.5u` for `tq_hold=9n` (the oscillation of the previous period dies),
+  linear rise to `iq_pk=27.4u` in `tq_rise=10n` (regeneration), drop in `tq_fall=1n`:
+  20 ns, 50 MHz quench. The first period starts from the DC point at `iq_min`.
+* `q_ptat=1` (default): `iq_min` and `iq_pk` are multiplied by `kq = (T/300.15 K)` of the corner
+  (PTAT, as the quench generator is to deliver); `q_ptat=0` gives constant currents.
+* `nq=3` periods are simulated; the last one is measured (period 2 and 4 give the same
+  envelope within 0.02 dB at tt).
+
+## Benches
+
+### `fr.cir` - free-running frequency
+DC current `iq_dc=30u` into q (tail about 140 uA, oscillates at every corner; threshold is
+about 10.5 uA at tt), a 20 uA x 0.1 ns differential current kick at t=0, 40 ns at 2 ps step.
+After `tskip=18n`, `f0 = nper / (t(rise nper+1) - t(rise 1))` of the zero crossings of
+`v(outp)-v(outn)`, `nper=60`.
+
+| MEAS | meaning |
+|---|---|
+| `f0_hz` | free-running frequency |
+| `amp_diff_v` | differential amplitude (peak) after start-up |
+| `idd_a` | VDD current at that DC tail |
+
+### `env.cir` - envelope gain and FM-to-AM ratio
+Three identical DUT instances in one transient, each with its own quench source and its own
+input tone: A at `fin_c=4.5g`, L at `fin_lo=4.25g`, H at `fin_hi=4.75g`. The envelope is the
+peak of `|v(outp)-v(outn)|` over the ramp + drop of the last period (it peaks at the end of the
+ramp).
+
+| MEAS | meaning |
+|---|---|
+| `env_c_v`, `env_lo_v`, `env_hi_v` | envelope peaks (V, differential) |
+| `gain_db`, `gain_lo_db`, `gain_hi_db` | `20 log10(env / vin)` |
+| `fmam_db` | `20 log10(env_c / max(env_lo, env_hi))` |
+| `env_resid_v`, `resid_rel_db` | max \|vd\| of A in the last ns of the hold, and relative to env_c: must be far below 0 dB (otherwise the previous period has not died out: hang-over) |
+| `f_osc_hz` | oscillation frequency of A over 10 cycles near the envelope peak |
+| `itot_a` | average VDD + quench current of A over the last period |
+
+### `cur.cir` - average supply current
+One DUT with the same quench and the 4.5 GHz input. Averages over the last `nav=2` whole
+quench periods.
+
+| MEAS | meaning |
+|---|---|
+| `idd_avg_a` | average VDD current (tank, tail, input pair) |
+| `iq_avg_a` | average quench-source current into q |
+| `itot_avg_a` | `idd_avg_a + iq_avg_a` (the spec number, assumes the quench current also comes from the 1.2 V supply) |
+| `idd_hold_a` | VDD current during the hold (input pair + leakage) |
+| `idd_peak_a` | peak VDD current in the last period |
+| `ptot_w` | `itot_avg_a * vdd` |
+
+### `lin.cir` - linear-mode check
+Three DUTs at 4.5 GHz: `vin`, `lin_k*vin` (`lin_k=2`), and `vin_sat=20m` (drives the SRO into
+its saturated mode).
+
+| MEAS | meaning |
+|---|---|
+| `env_vin_v`, `env_linkvin_v`, `env_sat_v` | envelopes |
+| `compression_db` | `20 log10(lin_k) - 20 log10(env_linkvin/env_vin)`: about 0 dB when linear |
+| `headroom_db` | `20 log10(env_sat / env_vin)`: distance of the operating envelope below saturation |
+
+## Spec checks in `run_all.py`
+4.05 GHz <= f0 <= 4.95 GHz, gain_db >= 35, fmam_db >= 6, itot_avg_a <= 1.5 mA.
+Linear mode is not a pass/fail column; read `compr`/`headrm` (the hand design keeps
+compression < 0.5 dB and headroom >= 20 dB at tt/ss/ff/sf/fs).
+
+## Run times (one core each, this machine)
+fr about 3 s, env about 4 s, cur about 1.5 s, lin about 5 s; the 5-corner x 4-bench matrix
+takes about 36 s wall on 2 jobs.
+
+## Examples
+```
+python3 bench/run_bench.py env ss
+python3 bench/run_bench.py env tt --set iq_pk=26u --set q_ptat=0
+python3 bench/run_bench.py fr tt --xparams "Lind=4n Rind=10.8 Csub=52f w12=80u ng12=40 cmw=3.995u cml=3.995u"
+python3 bench/run_all.py --json /tmp/r.json
+python3 bench/run_all.py --dut build/sro/sro.spice
+python3 bench/run_all.py --dut pex/sro_top.spice --wrap sro_top
+```
