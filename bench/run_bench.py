@@ -2,7 +2,7 @@
 """Run one SRO ngspice bench on one corner and print its MEAS lines.
 
 usage: run_bench.py BENCH CORNER [--dut NETLIST] [--wrap CELL] [--xparams "k=v ..."]
-                    [--set name=value ...] [--workdir DIR]
+                    [--set name=value ...] [--workdir DIR] [--seed N]
 BENCH  : fr | env | cur | lin  (bench/<BENCH>.cir)
 CORNER : name of bench/corners/<CORNER>.inc
 --dut  : netlist holding .subckt sro_core VDD VSS outp outn rfp rfn q
@@ -14,6 +14,10 @@ CORNER : name of bench/corners/<CORNER>.inc
          which reorders ports and adds a substrate port sub!): a wrapper '.subckt sro_core
          VDD VSS outp outn rfp rfn q' is generated that connects SUBCKT by port NAME
          (case-insensitive; sub!/sub/gnd!/vsub -> VSS). --xparams is then ignored.
+--seed N: random seed of the mismatch draws (agauss in the *_mm corners): the deck's
+         '@SEED@' line (mc.cir; default seed 1 there) or, in a deck without it, a line after
+         the title becomes '.option seed=N' ('set rndseed' in .spiceinit is not reproducible).
+         Without --seed other decks are unchanged.
 Prints the deck's 'MEAS name value' lines plus 'MEAS runtime_s', 'MEAS bench',
 'MEAS corner'. Exit code 1 if ngspice fails or a MEAS value is missing/NaN.
 """
@@ -78,6 +82,7 @@ def main():
     ap.add_argument("--set", action="append", default=[])
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--wrap", default=None)
+    ap.add_argument("--seed", type=int, default=None)
     a = ap.parse_args()
 
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -98,6 +103,11 @@ def main():
     deck = deck.replace("@XPARAMS@", a.xparams)
     stim = open(os.path.join(HERE, "stimulus.inc")).read()
     deck = re.sub(r"(?m)^@STIM@\s*$", lambda m: stim, deck)
+    if "@SEED@" in deck:
+        deck = deck.replace("@SEED@", ".option seed=%d" % (1 if a.seed is None else a.seed))
+    elif a.seed is not None:
+        head, _, rest = deck.partition("\n")
+        deck = head + "\n.option seed=%d\n" % a.seed + rest
     for s in a.set:
         k, v = s.split("=", 1)
         deck, n = re.subn(r"(?m)^\.param\s+%s\s*=.*$" % re.escape(k),
@@ -123,6 +133,8 @@ def main():
         print(l)
     print("MEAS bench %s" % a.bench)
     print("MEAS corner %s" % a.corner)
+    if a.seed is not None or "@SEED@" in open(os.path.join(HERE, a.bench + ".cir")).read():
+        print("MEAS seed %d" % (1 if a.seed is None else a.seed))
     print("MEAS runtime_s %.2f" % dt)
     if not meas:
         ok = False

@@ -25,7 +25,8 @@ ROWS = [
     ("f0", "fr", "f0_hz", 1e-9),
     ("gain", "env", "gain_db", 1.0),
     ("fm_am", "env", "fmam_db", 1.0),
-    ("i_avg", "cur", "itot_avg_a", 1e3),
+    # supply + quench source current of the 4.5 GHz instance, averaged over the last whole quench period
+    ("i_avg", "env", "itot_a", 1e3),
 ]
 
 

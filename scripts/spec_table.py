@@ -77,10 +77,13 @@ def worst_of(kind, lim, vals):
     return vals[0]
 
 
-def fmt(v):
+DECIMALS = {"GHz": 3, "dB": 1, "mA": 3, "mm2": 4}
+
+
+def fmt(v, unit=""):
     if v is None or math.isnan(v):
         return "n/a"
-    return f"{v:.4g}" if abs(v) < 1000 else f"{v:.0f}"
+    return f"{v:.{DECIMALS.get(unit, 3)}f}"
 
 
 def main():
@@ -89,6 +92,9 @@ def main():
     ap.add_argument("--results", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--strict", action="store_true", help="fail when a binding row is unmet (release mode)")
+    ap.add_argument("--binding-views", default="extracted,layout",
+                    help="views whose figures are held against the limits (the brief binds after extraction); "
+                         "other views are printed beside them for information")
     a = ap.parse_args()
     try:
         spec = read_tsv(a.spec)
@@ -108,6 +114,7 @@ def main():
         print(f"spec_table: bad input: {e}", file=sys.stderr)
         sys.exit(2)
 
+    binding_views = set(a.binding_views.split(","))
     cols = []
     for r in spec:
         for view, corner, _ in values.get(r["row"], []):
@@ -120,24 +127,31 @@ def main():
     for r in spec:
         kind, lim, unit = r["kind"], r["lim"], r["unit"]
         got = {(v, c): x for v, c, x in values.get(r["row"], [])}
-        cells = [fmt(got[k]) if k in got else "" for k in cols]
+        cells = [fmt(got[k], unit) if k in got else "" for k in cols]
         if kind == "info":
             status = "not measured" if not got else "info"
             table.append([r["row"], unit, r["brief_figure"], "-"] + cells + ["-", "-", status])
             continue
-        w = worst_of(kind, lim, list(got.values()))
-        ok = bool(got) and all(passes(kind, lim, x) for x in got.values())
-        status = "pass" if ok else ("no data" if not got else "FAIL")
+        held = {k: x for k, x in got.items() if k[0] in binding_views}
+        w = worst_of(kind, lim, list(held.values()))
+        ok = bool(held) and all(passes(kind, lim, x) for x in held.values())
+        status = "pass" if ok else ("no data" if not held else "FAIL")
         for (view, corner), x in got.items():
-            out_lines.append(f"{r['row']}\t{view}\t{corner}\t{x:.6g}\t{r['limit']}\t{'pass' if passes(kind, lim, x) else 'FAIL'}")
+            st = ("pass" if passes(kind, lim, x) else "FAIL") if view in binding_views else (
+                "info-pass" if passes(kind, lim, x) else "info-fail")
+            out_lines.append(f"{r['row']}\t{view}\t{corner}\t{x:.6g}\t{r['limit']}\t{st}")
         limit_txt = r["limit"] if r["limit"] == r["brief_limit"] else f"{r['limit']} (brief {r['brief_limit']}: {r['reason']})"
-        table.append([r["row"], unit, r["brief_figure"], limit_txt] + cells + [fmt(w), margin(kind, lim, w, unit), status])
+        table.append([r["row"], unit, r["brief_figure"], limit_txt] + cells + [fmt(w, unit), margin(kind, lim, w, unit), status])
         if r["binding"] == "binding" and not ok:
-            bad = [f"{v}/{c}={fmt(x)}" for (v, c), x in got.items() if not passes(kind, lim, x)]
+            bad = [f"{v}/{c}={fmt(x, unit)} {unit}" for (v, c), x in held.items() if not passes(kind, lim, x)]
             unmet.append(f"{r['row']} ({r['brief_figure']}): " + (", ".join(bad) if bad else "no measurement"))
 
     widths = [max(len(row[i]) for row in table) for i in range(len(head))]
-    print("Specification table (values per view/corner; sch = schematic, ext = extracted, lay = layout)")
+    info = sorted({v for v, _ in cols} - binding_views)
+    print("Specification table: value per view/corner; worst, margin and status over the binding views ("
+          + ", ".join(sorted(binding_views)) + ")" + (f"; {', '.join(info)} printed for information" if info else ""))
+    print("  corners: tt = mos_tt/cap_typ/res_typ 27 C; ss = mos_ss/cap_wcs/res_wcs 85 C; "
+          "ff = mos_ff/cap_bcs/res_bcs -40 C; all at VDD 1.2 V")
     for n, row in enumerate(table):
         print("  " + "  ".join(c.ljust(widths[i]) for i, c in enumerate(row)))
         if n == 0:
