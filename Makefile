@@ -1,6 +1,6 @@
 # SRO core for a 4.5 GHz FM-UWB receiver, IHP SG13G2.
 #   make sro   generate, simulate, sign off, print the specification table (the main job)
-#   make test  everything `make sro` does, plus unit tests, the Monte Carlo and the planted faults
+#   make test  everything `make sro` does (Monte Carlo included), plus unit tests and the planted faults
 # Outputs go to build/ (never committed). See README.md.
 
 SHELL       := /bin/bash
@@ -28,7 +28,7 @@ include signoff/pex.mk
 # From the first release (a v* tag) on, an unmet binding row fails the flow.
 SPEC_STRICT := $(if $(shell git tag -l 'v*' 2>/dev/null | head -1),--strict,)
 
-.PHONY: sro test flow kit rust model views drc lvs pex sim area spec mc faults unit stages clean
+.PHONY: sro test flow kit rust model views drc lvs pex sim mc area spec faults unit stages clean
 
 kit:
 	@scripts/check_kit.sh
@@ -62,11 +62,18 @@ sim: views pex
 	    --view schematic=$(VIEWS)/sro.spice --view extracted=$(PEXNET):$(TOP)_pex \
 	    --out $(B)/results_sim.tsv --sim-dir $(B)/sim
 
+# Short fixed-seed Monte Carlo of device mismatch on the extracted netlist (gain, and the signal over the
+# envelope that grows from mismatch alone with no input).
+mc: pex
+	@$(STAGE) mc python3 scripts/run_benches.py --jobs $(JOBS) --corners tt_mm --benches mc --seeds 1,2,3 \
+	    --view extracted=$(PEXNET):$(TOP)_pex --out $(B)/results_mc.tsv --sim-dir $(B)/sim_mc \
+	    --show gain_db,selfstart_db,sig_over_selfstart_db
+
 area: views
 	@$(STAGE) area $(PYTHON_EXE) scripts/area.py $(VIEWS)/sro.gds $(TOP) $(B)/results_area.tsv
 
-spec: sim area
-	@{ cat $(B)/results_sim.tsv; tail -n +2 $(B)/results_area.tsv; } > $(B)/results.tsv
+spec: sim mc area
+	@{ cat $(B)/results_sim.tsv; tail -n +2 $(B)/results_mc.tsv; tail -n +2 $(B)/results_area.tsv; } > $(B)/results.tsv
 	@$(STAGE) spec python3 scripts/spec_table.py --spec spec/spec.tsv --results $(B)/results.tsv --out $(B)/spec.tsv $(SPEC_STRICT)
 
 flow: model drc lvs spec
@@ -77,7 +84,7 @@ sro:
 	@$(MAKE) --no-print-directory stages
 
 unit: rust
-	@$(STAGE) unit cargo test --release --workspace --quiet
+	@$(STAGE) unit bash -c "cargo test --release --workspace --quiet && python3 tests/test_spec_table.py"
 
 faults: rust kpex
 	@$(STAGE) faults python3 scripts/faults.py --gen $(GEN) --kpex $(KPEX) --out $(B)/faults --jobs $(JOBS)

@@ -27,17 +27,22 @@ ROWS = [
     ("fm_am", "env", "fmam_db", 1.0),
     # supply + quench source current of the 4.5 GHz instance, averaged over the last whole quench period
     ("i_avg", "env", "itot_a", 1e3),
+    # fixed-seed mismatch Monte Carlo (bench/mc.cir): gain with the devices' mismatch drawn
+    ("gain", "mc", "gain_db", 1.0),
 ]
 
 
-def run_one(view, dut, cell, corner, bench, sim_dir, sets):
-    wd = os.path.abspath(os.path.join(sim_dir, view, corner, bench))
+def run_one(view, dut, cell, corner, bench, sim_dir, sets, seed=None):
+    label = corner if seed is None else f"{corner}#{seed}"
+    wd = os.path.abspath(os.path.join(sim_dir, view, label.replace("#", "_seed"), bench))
     os.makedirs(wd, exist_ok=True)
     cmd = [sys.executable, RUN_BENCH, bench, corner, "--dut", os.path.abspath(dut), "--workdir", wd]
     if cell:
         cmd += ["--wrap", cell]
     for s in sets:
         cmd += ["--set", s]
+    if seed is not None:
+        cmd += ["--seed", str(seed)]
     t0 = time.time()
     p = subprocess.run(cmd, capture_output=True, text=True)
     meas = {}
@@ -45,7 +50,7 @@ def run_one(view, dut, cell, corner, bench, sim_dir, sets):
         tok = line.split()
         if len(tok) == 3 and tok[0] == "MEAS":
             meas[tok[1]] = tok[2]
-    return view, corner, bench, p.returncode, meas, time.time() - t0, p.stdout + p.stderr
+    return view, label, bench, p.returncode, meas, time.time() - t0, p.stdout + p.stderr
 
 
 def main():
@@ -57,6 +62,8 @@ def main():
     ap.add_argument("--sim-dir", required=True)
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--set", action="append", default=[], help="bench parameter override name=value")
+    ap.add_argument("--show", default="", help="comma-separated MEAS names to print per run (diagnostics)")
+    ap.add_argument("--seeds", default="", help="comma-separated Monte Carlo seeds: one run per seed and corner")
     a = ap.parse_args()
     views = []
     for v in a.view:
@@ -72,27 +79,34 @@ def main():
     for c in corners:
         if not os.path.isfile(os.path.join(HERE, "..", "bench", "corners", c + ".inc")):
             ap.error(f"unknown corner {c}")
-    jobs = [(v, d, cell, c, b) for v, d, cell in views for c in corners for b in benches]
+    seeds = [int(x) for x in a.seeds.split(",") if x] or [None]
+    jobs = [(v, d, cell, c, b, sd) for v, d, cell in views for c in corners for b in benches for sd in seeds]
     results, failed = [], []
     t0 = time.time()
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        futs = [ex.submit(run_one, v, d, cell, c, b, a.sim_dir, a.set) for v, d, cell, c, b in jobs]
+        futs = [ex.submit(run_one, v, d, cell, c, b, a.sim_dir, a.set, sd) for v, d, cell, c, b, sd in jobs]
         for f in cf.as_completed(futs):
             view, corner, bench, rc, meas, dt, log = f.result()
             results.append((view, corner, bench, meas, dt))
             status = "ok" if rc == 0 else "FAILED"
-            print(f"  sim {view:10s} {corner:3s} {bench:4s} {dt:6.1f} s  {status}")
+            print(f"  sim {view:10s} {corner:8s} {bench:4s} {dt:6.1f} s  {status}")
             if rc != 0:
                 failed.append(f"{view}/{corner}/{bench}: " + log.strip().splitlines()[-1] if log.strip() else "no output")
     print(f"  {len(jobs)} runs on {a.jobs} workers, wall {time.time() - t0:.1f} s")
 
+    show = [x for x in a.show.split(",") if x]
+    if show:
+        print("  " + "  ".join(["view/corner/bench".ljust(30)] + [n.ljust(22) for n in show]))
+        for view, corner, bench, meas, dt in sorted(results):
+            print("  " + "  ".join([f"{view}/{corner}/{bench}".ljust(30)] + [meas.get(n, "n/a").ljust(22) for n in show]))
     lines = ["row\tview\tcorner\tvalue"]
     meas_lines = ["view\tcorner\tbench\tname\tvalue"]
     for view, corner, bench, meas, dt in sorted(results):
         for k, v in sorted(meas.items()):
             meas_lines.append(f"{view}\t{corner}\t{bench}\t{k}\t{v}")
+    labels = [c if sd is None else f"{c}#{sd}" for c in corners for sd in seeds]
     for view, _, _ in views:
-        for corner in corners:
+        for corner in labels:
             for row, bench, name, scale in ROWS:
                 if bench not in benches:
                     continue

@@ -53,11 +53,13 @@ pub struct SpiralDrawn {
     pub port1: Rect,
     /// Port 2 (`LB`), on the same (bottom) edge.
     pub port2: Rect,
-    /// The IND.drawing rectangle.
+    /// The IND.drawing rectangle (read by examples/inductor_alone).
+    #[allow(dead_code)]
     pub marker: Rect,
     /// Bounding box of everything drawn (marker plus the port stubs).
     pub extent: Rect,
-    /// Outer flat-to-flat size of the spiral (nm).
+    /// Outer flat-to-flat size of the spiral (nm) (read by examples/inductor_alone).
+    #[allow(dead_code)]
     pub outer_d: Nm,
 }
 

@@ -19,6 +19,7 @@ quench periods / a fixed stop time. Every result is printed by ngspice itself as
 | file | what |
 |---|---|
 | `run_bench.py BENCH CORNER [--dut F] [--wrap CELL] [--xparams "k=v .."] [--set name=value ..] [--workdir D]` | fills the placeholders, copies the kit `.spiceinit` into the run folder (default `/tmp/sro_bench/<bench>_<corner>_<pid>`), sets `PDK=ihp-sg13g2`, runs `ngspice -b`, prints the MEAS lines; exit 1 on an ngspice error or a missing/NaN value. The log is `<workdir>/ngspice.log`. |
+| `mc.cir` + `corners/tt_mm.inc` | mismatch Monte-Carlo bench (below); `run_bench.py ... --seed N` |
 | `run_all.py [--corners tt,ss,ff,sf,fs] [--benches fr,env,cur,lin] [--set ..] [--xparams ..] [--dut ..] [--wrap ..] [--json F]` | the matrix, at most 2 ngspice jobs at once, one table row per corner with PASS/FAIL against the spec; exit 1 if any corner fails |
 | `fr.cir`, `env.cir`, `cur.cir`, `lin.cir` | the benches (below) |
 | `stimulus.inc` | shared stimulus and quench parameters, pasted in at `@STIM@` (so env/cur/lin always use the same quench) |
@@ -41,6 +42,7 @@ only for the parameterised hand netlist), `@STIM@` (a line of its own; replaced 
 | `sf`, `fs` | mos_sf / mos_fs | cap_typ | res_typ | 27 C |
 | `tt_cw`, `tt_cb` | mos_tt | cap_wcs / cap_bcs | res_typ | 27 C (f0 vs MIM corner alone) |
 | `ff_cw`, `ss_cb` | mos_ff / mos_ss | cap_wcs / cap_bcs | res_typ | -40 / 85 C (MOS and MIM corners crossed: worst f0 shift) |
+| `tt_mm` | mos_tt_mismatch | cap_typ_mismatch | res_typ | 27 C (local mismatch draws, for `mc.cir` only) |
 | `x_ss27`, `x_ff27`, `x_tt85`, `x_ttm40` | diagnostics: the ss/ff corner at 27 C, tt at 85 / -40 C (separates process from temperature) | | | |
 
 The RES corner does not change anything today (the core has no kit resistor); it is there
@@ -111,6 +113,36 @@ its saturated mode).
 | `env_vin_v`, `env_linkvin_v`, `env_sat_v` | envelopes |
 | `compression_db` | `20 log10(lin_k) - 20 log10(env_linkvin/env_vin)`: about 0 dB when linear |
 | `headroom_db` | `20 log10(env_sat / env_vin)`: distance of the operating envelope below saturation |
+
+### `mc.cir` - mismatch Monte Carlo (self-start floor and gain shift)
+Device mismatch of the cross-coupled pair (and input pair, mirror, MIM caps) turns the
+common-mode quench kick into a differential start-up every quench period: a "self-start"
+envelope that competes with the 100 uV signal, and shifts the gain. One DUT instance, the
+env.cir quench and the `vin` tone at `fin_c`; two transients of the SAME parsed circuit (same
+mismatch draw) in one run: first with the tone, then with the tone switched off by `alter`
+(two instances would draw two different devices). Corner `tt_mm` = the kit's
+`mos_tt_mismatch` + `cap_typ_mismatch`: every `sg13_lv_nmos`/`cap_cmim` instance (also the
+X cards of an extracted netlist, whose default `mm_ok=1` switches the draw on; each finger is its
+own instance) draws `agauss` delvto / factuo (sigma / sqrt(W L)), w (4 nm), l (2 nm), MIM area
+(1 % / sqrt(W L)) at parse time. The draw is fixed by `.option seed=N` in the deck (`@SEED@`,
+`run_bench.py --seed N`, default 1): same seed -> identical results, other seed -> other draw
+(checked). `set rndseed=N` in `.spiceinit` does NOT give reproducible draws in ngspice 45.
+With `tt` (no mismatch) the same bench gives the nominal values.
+
+| MEAS | meaning |
+|---|---|
+| `env_sig_v`, `gain_db` | envelope with the tone and `20 log10(env/vin)` (as env.cir) |
+| `env_noin_v`, `selfstart_db` | envelope with vin = 0 and `20 log10(env_noin / vin)` |
+| `sig_over_selfstart_db` | `20 log10(env_sig / env_noin)` |
+| `resid_rel_db` | hang-over of the tone run (as env.cir) |
+| `vin_pp_run2_v` | check: input peak-peak in the second transient (must be 0) |
+
+N = 3 seeds (1, 2, 3) plus nominal; results of the extracted netlist in `results/mc_pex.txt`.
+About 2.6 s per run on the hand netlist, 38-43 s on the extracted one (one core).
+```
+python3 bench/run_bench.py mc tt_mm --seed 2 --dut sro_pex.spice --wrap sro_core_pex
+python3 bench/run_bench.py mc tt --dut sro_pex.spice --wrap sro_core_pex     # nominal
+```
 
 ## Spec checks in `run_all.py`
 4.05 GHz <= f0 <= 4.95 GHz, gain_db >= 35, fmam_db >= 6, itot_avg_a <= 1.5 mA.
