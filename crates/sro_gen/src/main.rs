@@ -158,3 +158,49 @@ fn main() -> ExitCode {
         }
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn gds_bytes(tech: &Tech) -> Vec<u8> {
+        let c = core::circuit(&CoreParams::default());
+        let lay = core::layout(tech, &c, &LayoutFaults::default(), View::Full).unwrap();
+        let lib = views::gds::to_library(core::CELL, &lay.layout).unwrap();
+        let mut bytes = Vec::new();
+        lib.write(&mut bytes).unwrap();
+        bytes
+    }
+
+    #[test]
+    fn gds_is_byte_identical_on_a_rerun() {
+        let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
+        assert_eq!(gds_bytes(&tech), gds_bytes(&tech));
+    }
+
+    #[test]
+    fn netlists_carry_every_device_once() {
+        let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
+        let c = core::circuit(&CoreParams::default());
+        let spice = views::spice::netlist(&tech, &c, "t");
+        let cdl = views::cdl::netlist(&c, "t");
+        for d in &c.devices {
+            let (x, letter) = match d.kind {
+                DeviceKind::Nmos(_) => ("XM", "MM"),
+                DeviceKind::Cmim { .. } => ("XC", "CC"),
+                DeviceKind::Spiral(_) => ("XL", "LL"),
+            };
+            assert_eq!(spice.matches(&format!("\n{x}{} ", d.name)).count(), 1, "{}", d.name);
+            assert_eq!(cdl.matches(&format!("\n{letter}{} ", d.name)).count(), 1, "{}", d.name);
+        }
+        assert!(!cdl.contains("\nX"), "LVS netlist must use M/C/L letters");
+    }
+
+    #[test]
+    fn unknown_parameter_is_refused() {
+        let mut p = CoreParams::default();
+        assert!(p.set("pair_w", 0).is_err());
+        assert!(p.set("no_such", 5).is_err());
+        assert!(p.set("pair_w", 20000).is_ok());
+    }
+}
