@@ -23,8 +23,6 @@ Exit codes:
   4  the DRC run itself failed (no report)
 """
 import argparse
-import os
-import shutil
 import subprocess
 import sys
 import time
@@ -32,33 +30,11 @@ import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
-EXIT_OK, EXIT_FAIL, EXIT_USAGE, EXIT_NOKIT, EXIT_TOOL = 0, 1, 2, 3, 4
-
-
-def die(code, msg):
-    print(msg, file=sys.stderr if code == EXIT_USAGE else sys.stdout)
-    sys.exit(code)
-
-
-def kit_dir():
-    # Always ihp-sg13g2 under $PDK_ROOT: $PDK may name another kit (it is sky130A here).
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+from kitpaths import EXIT_FAIL, EXIT_OK, EXIT_TOOL, die, kit_klayout_script
 
 
 def find_run_drc():
-    kit = kit_dir()
-    if not kit.is_dir():
-        die(EXIT_NOKIT, f"nokit: kit directory {kit} missing (set PDK_ROOT)")
-    script = kit / "libs.tech/klayout/tech/drc/run_drc.py"
-    if not script.is_file():
-        die(EXIT_NOKIT, f"nokit: {script} missing")
-    if shutil.which("klayout") is None:
-        die(EXIT_NOKIT, "nokit: klayout executable not on PATH (run_drc.py calls `klayout -b`)")
-    try:
-        import klayout.db  # noqa: F401  (run_drc.py imports it)
-    except ImportError:
-        die(EXIT_NOKIT, f"nokit: python module klayout missing in {sys.executable} (use $PYTHON_EXE)")
-    return script
+    return kit_klayout_script('drc/run_drc.py')
 
 
 def top_cells(gds):

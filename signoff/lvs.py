@@ -29,37 +29,18 @@ Exit codes:
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-EXIT_OK, EXIT_FAIL, EXIT_USAGE, EXIT_NOKIT, EXIT_TOOL = 0, 1, 2, 3, 4
+from kitpaths import EXIT_FAIL, EXIT_OK, EXIT_TOOL, die, kit_klayout_script
 MATCH_TXT = "Congratulations! Netlists match."
 MISMATCH_TXT = "ERROR : Netlists don't match"
 
 
-def die(code, msg):
-    print(msg, file=sys.stderr if code == EXIT_USAGE else sys.stdout)
-    sys.exit(code)
-
-
 def find_run_lvs():
-    # Always ihp-sg13g2 under $PDK_ROOT: $PDK may name another kit (it is sky130A here).
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    if not kit.is_dir():
-        die(EXIT_NOKIT, f"nokit: kit directory {kit} missing (set PDK_ROOT)")
-    script = kit / "libs.tech/klayout/tech/lvs/run_lvs.py"
-    if not script.is_file():
-        die(EXIT_NOKIT, f"nokit: {script} missing")
-    if shutil.which("klayout") is None:
-        die(EXIT_NOKIT, "nokit: klayout executable not on PATH (run_lvs.py calls `klayout -b`)")
-    try:
-        import klayout.db  # noqa: F401
-    except ImportError:
-        die(EXIT_NOKIT, f"nokit: python module klayout missing in {sys.executable} (use $PYTHON_EXE)")
-    return script
+    return kit_klayout_script('lvs/run_lvs.py')
 
 
 def dev_desc(dev):

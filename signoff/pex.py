@@ -46,15 +46,10 @@ import tempfile
 import time
 from pathlib import Path
 
-EXIT_OK, EXIT_FAIL, EXIT_USAGE, EXIT_NOKIT = 0, 1, 2, 3
+from kitpaths import EXIT_FAIL, EXIT_NOKIT, EXIT_OK, die, kit_dir
 SUB_NAMES = ("sub!",)
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def die(code, msg):
-    print(msg, file=sys.stderr if code == EXIT_USAGE else sys.stdout)
-    sys.exit(code)
 
 
 def spice_value(tok):
@@ -163,9 +158,7 @@ def main():
     if not sch_ports:
         ap.error(f"--cdl {cdl}: .SUBCKT {args.top} has no ports")
 
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    if not kit.is_dir():
-        die(EXIT_NOKIT, f"nokit: kit directory {kit} missing (set PDK_ROOT)")
+    kit = kit_dir()
     models = kit / "libs.tech/ngspice/models"
     if not models.is_dir():
         die(EXIT_NOKIT, f"nokit: {models} missing (the netlist's X cards need the kit models)")
