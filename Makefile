@@ -28,7 +28,7 @@ include signoff/pex.mk
 # From the first release (a v* tag) on, an unmet binding row fails the flow.
 SPEC_STRICT := $(if $(shell git tag -l 'v*' 2>/dev/null | head -1),--strict,)
 
-.PHONY: sro test flow kit rust model views drc lvs pex sim mc area spec faults unit stages clean
+.PHONY: sro test flow kit rust model views drc lvs pex sim mc diag area spec faults unit stages clean
 
 kit:
 	@scripts/check_kit.sh
@@ -70,6 +70,15 @@ mc: pex
 	    --view extracted=$(PEXNET):$(TOP)_pex --out $(B)/results_mc.tsv --sim-dir $(B)/sim_mc \
 	    --show gain_db,selfstart_db,sig_over_selfstart_db
 
+# The remaining benches, short form: linear-mode check (compression at 2x input, headroom to the saturated
+# envelope) on the extracted view, and the dedicated two-period current bench on the schematic.
+diag: views pex
+	@$(STAGE) diag bash -c "python3 scripts/run_benches.py --jobs $(JOBS) --corners tt --benches lin \
+	    --view extracted=$(PEXNET):$(TOP)_pex --out $(B)/results_lin.tsv --sim-dir $(B)/sim_diag \
+	    --show compression_db,headroom_db,env_vin_v && python3 scripts/run_benches.py --jobs $(JOBS) --corners tt \
+	    --benches cur --view schematic=$(VIEWS)/sro.spice --out $(B)/results_cur.tsv --sim-dir $(B)/sim_diag \
+	    --show itot_avg_a,idd_avg_a,iq_avg_a"
+
 area: views
 	@$(STAGE) area $(PYTHON_EXE) scripts/area.py $(VIEWS)/sro.gds $(TOP) $(B)/results_area.tsv
 
@@ -77,7 +86,7 @@ spec: sim mc area
 	@{ cat $(B)/results_sim.tsv; tail -n +2 $(B)/results_mc.tsv; tail -n +2 $(B)/results_area.tsv; } > $(B)/results.tsv
 	@$(STAGE) spec python3 scripts/spec_table.py --spec spec/spec.tsv --results $(B)/results.tsv --out $(B)/spec.tsv $(SPEC_STRICT)
 
-flow: model drc lvs spec
+flow: model drc lvs spec diag
 
 sro:
 	@rm -f $(B)/stages.tsv

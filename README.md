@@ -20,7 +20,7 @@ needs, klayout-pex, into a venv inside `build/` (`signoff/pex.mk`: Python 3.12, 
 
 | command | what it does | what it prints |
 |---|---|---|
-| `make sro` | The main job, in order: the model reference case; generate the views; full DRC; LVS; RC extraction; benches on the schematic and the extracted netlist at tt/ss/ff; fixed-seed mismatch Monte Carlo; area; the specification table. | The model table against the paper. `DRC sro_core: 0 errors`. `LVS sro_core: match`. Extraction counts. Per-run simulation times. The Monte Carlo table. The specification table with every view and corner, worst case, margin and status. The `UNMET:` list. Each stage's wall time. |
+| `make sro` | The main job, in order: the model reference case; generate the views; full DRC; LVS; RC extraction; benches on the schematic and the extracted netlist at tt/ss/ff; fixed-seed mismatch Monte Carlo; area; the specification table; the `lin` and `cur` diagnostic benches. | The model table against the paper. `DRC sro_core: 0 errors`. `LVS sro_core: match`. Extraction counts. Per-run simulation times. The Monte Carlo table. The specification table with every view and corner, worst case, margin and status. The `UNMET:` list. The diagnostic figures (compression, headroom, currents). Each stage's wall time. |
 | `make test` | Unit tests (Rust crates and the spec-table script), everything in `make sro`, then the planted faults. `.ci/run` calls exactly this. | All of the above, plus the fault table (fault → check → caught) and the stage times. |
 
 Any stage that misses fails the command. That covers a DRC error, an LVS mismatch, a failed extraction, a
@@ -44,7 +44,7 @@ Outputs go to `build/`, which is never committed:
 | `build/stages.tsv` | Stage wall times. |
 
 Run single steps with `make model`, `make views`, `make drc`, `make lvs`, `make pex`, `make sim`, `make mc`,
-`make faults`. `target/release/sro-gen --help` lists the generator's options: `--fault NAME` plants a
+`make diag`, `make faults`. `target/release/sro-gen --help` lists the generator's options: `--fault NAME` plants a
 fault, and `--param name=value` changes a size for sizing studies (never for sign-off).
 
 ## The circuit
@@ -123,6 +123,12 @@ The benches are ngspice decks in `bench/` (see `bench/README.md`). All use trap 
   current includes the quench source, taken over a whole quench period.
 - **`mc`:** a fixed-seed mismatch Monte Carlo (seeds 1–3). It gives the gain and the signal over the
   envelope that mismatch alone grows with no input.
+- **`lin`** (stage `diag`, extracted view, tt): the linear-mode check. It gives the compression at twice the
+  input (about 0 dB when the SRO works in its linear mode) and the headroom to the saturated envelope.
+- **`cur`** (stage `diag`, schematic, tt): the supply and quench currents averaged over two whole quench
+  periods, a cross-check of the `env` figure.
+
+`lin` and `cur` hold no row of the table. They run in their short form so that every bench is exercised.
 
 `scripts/run_benches.py` reads the `MEAS` lines, so no figure is typed by hand, and
 `scripts/spec_table.py` holds them against `spec/spec.tsv`.
