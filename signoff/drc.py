@@ -23,14 +23,12 @@ Exit codes:
   4  the DRC run itself failed (no report)
 """
 import argparse
-import subprocess
 import sys
-import time
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
-from kitpaths import EXIT_FAIL, EXIT_OK, EXIT_TOOL, die, kit_klayout_script
+from kitpaths import EXIT_FAIL, EXIT_OK, EXIT_TOOL, die, kit_klayout_script, log_tail, run_logged
 
 
 def find_run_drc():
@@ -113,18 +111,13 @@ def main():
            f"--run_dir={run_dir}", "--run_mode=deep", "--no_density", "--mp=1",
            f"--density_thr={args.threads}"]
     log = run_dir / "drc.out"
-    print("run:", " ".join(cmd))
-    t0 = time.time()
-    with open(log, "w") as fh:
-        rc = subprocess.call(cmd, stdout=fh, stderr=subprocess.STDOUT)
-    wall = time.time() - t0
+    rc, wall = run_logged(cmd, log)
 
     # run_drc.py names the merged report <stem>_<top>_full.lyrdb (stem = Path.stem).
     fulls = sorted(run_dir.glob("*_full.lyrdb"))
     if len(fulls) != 1:
-        tail = "".join(open(log, errors="replace").readlines()[-15:])
         die(EXIT_TOOL, f"DRC {args.top}: run failed (run_drc.py exit {rc}, "
-                       f"{len(fulls)} *_full.lyrdb in {run_dir}); log {log}:\n{tail}")
+                       f"{len(fulls)} *_full.lyrdb in {run_dir}); log {log}:\n{log_tail(log)}")
     report = fulls[0]
     try:
         counts, cats = parse_lyrdb(report)

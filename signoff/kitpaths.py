@@ -1,7 +1,9 @@
 """Shared by the sign-off wrappers: exit codes, fatal messages, and the kit's scripts found with `nokit:` errors."""
 import os
 import shutil
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 EXIT_OK, EXIT_FAIL, EXIT_USAGE, EXIT_NOKIT, EXIT_TOOL = 0, 1, 2, 3, 4
@@ -32,3 +34,20 @@ def kit_klayout_script(rel):
     except ImportError:
         die(EXIT_NOKIT, f"nokit: python module klayout missing in {sys.executable} (use $PYTHON_EXE)")
     return script
+
+
+def run_logged(cmd, log, env=None):
+    """Print and run a tool with its output to `log`; return (exit code, wall seconds)."""
+    print("run:", " ".join(str(c) for c in cmd))
+    t0 = time.time()
+    with open(log, "w") as fh:
+        rc = subprocess.call(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env)
+    return rc, time.time() - t0
+
+
+def log_tail(log, n=15):
+    """The last n lines of a tool's log, for a failure message."""
+    try:
+        return "".join(open(log, errors="replace").readlines()[-n:])
+    except OSError:
+        return f"(no log at {log})\n"

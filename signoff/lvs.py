@@ -29,12 +29,10 @@ Exit codes:
 import argparse
 import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
-from kitpaths import EXIT_FAIL, EXIT_OK, EXIT_TOOL, die, kit_klayout_script
+from kitpaths import EXIT_FAIL, EXIT_OK, EXIT_TOOL, die, kit_klayout_script, log_tail, run_logged
 MATCH_TXT = "Congratulations! Netlists match."
 MISMATCH_TXT = "ERROR : Netlists don't match"
 
@@ -265,20 +263,15 @@ def main():
            f"--topcell={args.top}", f"--run_dir={run_dir}", "--run_mode=deep",
            "--ignore_top_ports_mismatch"]
     out = run_dir / "lvs.out"
-    print("run:", " ".join(cmd))
-    t0 = time.time()
-    with open(out, "w") as fh:
-        rc = subprocess.call(cmd, stdout=fh, stderr=subprocess.STDOUT)
-    wall = time.time() - t0
+    rc, wall = run_logged(cmd, out)
 
     logtxt = klog.read_text(errors="replace") if klog.is_file() else ""
     log_match = MATCH_TXT in logtxt
     log_mismatch = MISMATCH_TXT in logtxt
     if rc != 0 or not lvsdb.is_file() or log_match == log_mismatch:
-        tail = "".join(open(out, errors="replace").readlines()[-15:])
         die(EXIT_TOOL, f"LVS {args.top}: run failed or outcome unreadable (run_lvs.py exit {rc}, "
                        f"lvsdb {'present' if lvsdb.is_file() else 'missing'}, log verdict "
-                       f"{'none' if not (log_match or log_mismatch) else 'both'}); see {out}:\n{tail}")
+                       f"{'none' if not (log_match or log_mismatch) else 'both'}); see {out}:\n{log_tail(out)}")
 
     try:
         xmatch, reasons, notes = xref_report(lvsdb, args.top)

@@ -40,13 +40,11 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
-import time
 from pathlib import Path
 
-from kitpaths import EXIT_FAIL, EXIT_NOKIT, EXIT_OK, die, kit_dir
+from kitpaths import EXIT_FAIL, EXIT_NOKIT, EXIT_OK, die, kit_dir, log_tail, run_logged
 SUB_NAMES = ("sub!",)
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -180,16 +178,10 @@ def main():
     if args.reduce == "ticer":
         cmd += ["--reduce-tau", args.reduce_tau]
     log = out_dir / "kpex.out"
-    print("run:", " ".join(cmd))
-    env = dict(os.environ, COLUMNS="200")
-    t0 = time.time()
-    with open(log, "w") as fh:
-        rc = subprocess.call(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env)
-    wall = time.time() - t0
+    rc, wall = run_logged(cmd, log, env=dict(os.environ, COLUMNS="200"))
     if rc != 0 or not raw.is_file():
-        tail = "".join(open(log, errors="replace").readlines()[-20:])
         die(EXIT_FAIL, f"PEX {args.top}: kpex failed (exit {rc}, netlist "
-                       f"{'present' if raw.is_file() else 'missing'}); see {log}:\n{tail}")
+                       f"{'present' if raw.is_file() else 'missing'}); see {log}:\n{log_tail(log, 20)}")
 
     text = raw.read_text(errors="replace")
     ext = subckt(text, args.top)
