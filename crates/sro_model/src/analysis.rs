@@ -104,7 +104,8 @@ impl CaseResult {
     }
 }
 
-/// Check the inputs and work out K1, K2, N.
+/// Check the inputs, work out K1, K2, N, and refuse a run above the size
+/// limits (MAX_IMPULSES, MAX_OPERATIONS, MAX_STORAGE) before any solving.
 pub fn resolve_grid(input: &CaseInput) -> Result<Grid, String> {
     let net = &input.network;
     let disc = &input.discretisation;
@@ -136,7 +137,7 @@ pub fn resolve_grid(input: &CaseInput) -> Result<Grid, String> {
     let delta_f = input.fq_hz / m as f64;
     let k2 = (net.f0_hz * disc.r / net.q0 / delta_f).round();
     let k1 = (net.f0_hz * (1.0 - 1.0 / (1.0 + disc.r / net.q0)) / delta_f).round();
-    if k1 + k2 >= 1e7 || !(k1 + k2).is_finite() {
+    if k1 + k2 >= MAX_IMPULSES || !(k1 + k2).is_finite() {
         return Err(format!("noise range needs {} impulses; reduce m or r", k1 + k2 + 1.0));
     }
     let (k1, k2) = (k1 as usize, k2 as usize);
@@ -158,15 +159,13 @@ pub fn resolve_grid(input: &CaseInput) -> Result<Grid, String> {
             grid.n, input.signal_freq_hz
         ));
     }
-    // Every frequency in any solved window must stay positive (only the
-    // positive half-spectrum is modelled; 1/G is singular at 0).
-    let lowest = (net.f0_hz - k1 as f64 * delta_f - grid.n as f64 * input.fq_hz)
-        .min(input.signal_freq_hz - span);
-    if lowest <= 0.0 {
-        return Err(format!(
-            "harmonic window reaches {lowest} Hz <= 0; need fewer harmonics N or a lower f_q"
-        ));
-    }
+    // Windows may reach DC and negative frequencies: the response to the
+    // positive input phasor has components at w_in + n w_q for every n, and
+    // G(jw) at w < 0 is conj(G(-jw)), so those rows are solved like any
+    // other (see factor_system for w = 0 and fold_signal_lines /
+    // noise_class for lines that land at negative frequencies).
+    let work = Workload::estimate(input, &grid);
+    work.check()?;
     Ok(grid)
 }
 
@@ -176,14 +175,110 @@ fn output_band(input: &CaseInput, grid: &Grid) -> (f64, f64) {
     (f0 - grid.k1 as f64 * grid.delta_f, f0 + grid.k2 as f64 * grid.delta_f)
 }
 
+/// Largest noise range accepted, in impulses K1 + K2 (checked first, before
+/// the grid is built).
+pub const MAX_IMPULSES: f64 = 1e7;
+/// Largest run accepted, in estimated complex multiply-adds (factorisations,
+/// solves, envelope search). 1e11 is a few minutes on one core at the rates
+/// measured for this solver; the reference cases need about 6e8, and the
+/// rectangular reference quench at a ten times lower f_q about 2.3e10.
+pub const MAX_OPERATIONS: f64 = 1e11;
+/// Largest run accepted, in complex values held by the factors and solution
+/// blocks of all banded systems together (16 bytes each; at most this, as
+/// only the systems being solved at one time are alive): 1e8 = 1.6 GB.
+pub const MAX_STORAGE: f64 = 1e8;
+
+/// Size of one run, counted from the grid before anything is solved, so
+/// that a run too large to finish is refused at once (by count, not time).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Workload {
+    /// Noise impulses K1 + K2 + 1.
+    pub impulses: f64,
+    /// Estimated complex multiply-adds.
+    pub operations: f64,
+    /// Complex values in factors and solution blocks, summed over systems.
+    pub storage: f64,
+}
+
+impl Workload {
+    /// Counts for the signal system (2N+1 harmonics, one right-hand side,
+    /// envelope search) and the m noise systems (class rho with c impulses:
+    /// c + 2N harmonics, c right-hand sides), each with half-band
+    /// b = min(L, size - 1): factor ~2 size b^2, solve ~3 size b c, plus
+    /// size c to clear and sum the solution block and 1 per class.
+    /// Everything in f64, so absurd inputs cannot overflow.
+    pub fn estimate(input: &CaseInput, grid: &Grid) -> Self {
+        let l = input.quench.harmonics() as f64;
+        let n = grid.n as f64;
+        let m = grid.m as f64;
+        let system = |size: f64, rhs: f64| {
+            if size <= 0.0 {
+                return (0.0, 0.0);
+            }
+            let b = l.min(size - 1.0);
+            let ops = 2.0 * size * b * b + 3.0 * size * b * rhs + size * rhs;
+            let storage = size * (3.0 * b + 1.0) + size * rhs;
+            (ops, storage)
+        };
+        let signal_size = 2.0 * n + 1.0;
+        let (mut operations, mut storage) = system(signal_size, 1.0);
+        // peak_envelope: max(16 S, 256) + 120 Horner sweeps of S terms.
+        operations += ((16.0 * signal_size).max(256.0) + 120.0) * signal_size;
+
+        // Impulses per class: ceil(T/m) for T mod m classes, floor(T/m) for the rest.
+        let impulses = (grid.k1 + grid.k2) as f64 + 1.0;
+        let (lo, hi) = ((impulses / m).floor(), (impulses / m).ceil());
+        let classes_hi = impulses - lo * m; // T mod m
+        for (count, c) in [(classes_hi, hi), (m - classes_hi, lo)] {
+            if count > 0.0 && c > 0.0 {
+                let (ops, st) = system(c + 2.0 * n, c);
+                operations += count * ops;
+                storage += count * st;
+            }
+        }
+        operations += m;
+        Workload { impulses, operations, storage }
+    }
+
+    /// Refuse a run above MAX_OPERATIONS or MAX_STORAGE.
+    pub fn check(&self) -> Result<(), String> {
+        if self.operations.is_nan() || self.operations > MAX_OPERATIONS {
+            return Err(format!(
+                "run too large: about {:.3e} complex multiply-adds ({} noise impulses) exceeds the limit of {:.0e}; \
+                 raise f_q or reduce m, r or N",
+                self.operations, self.impulses, MAX_OPERATIONS
+            ));
+        }
+        if self.storage.is_nan() || self.storage > MAX_STORAGE {
+            return Err(format!(
+                "run too large: about {:.3e} stored complex values ({} noise impulses) exceeds the limit of {:.0e}; \
+                 raise f_q or reduce m, r or N",
+                self.storage, self.impulses, MAX_STORAGE
+            ));
+        }
+        Ok(())
+    }
+}
+
 /// Factor the system (diag(1/G) - D) for `size` harmonics at base_w + k w_q.
+///
+/// Rows may lie at negative frequencies, where 1/G(jw) = conj(1/G(-jw)) is
+/// finite. The only singular row is w = 0: there G(j0) = 0, so that
+/// component is exactly c = G (a + (D c)) = 0, and the row is replaced by
+/// the identity (right-hand sides are zero there: inputs are at w > 0). A
+/// lattice point within the rounding of base_w + k w_q (a few ulps of the
+/// operands) of zero is DC: it cannot be told apart from it in f64.
 fn factor_system(input: &CaseInput, base_w: f64, size: usize) -> Result<BandedLu, String> {
     let wq = 2.0 * PI * input.fq_hz;
     let band = input.quench.harmonics().min(size.saturating_sub(1));
     BandedLu::factor(size, band, band, |i, j| {
+        let w = base_w + i as f64 * wq;
+        if w.abs() <= 16.0 * f64::EPSILON * (base_w.abs() + i as f64 * wq) {
+            return if i == j { Complex::ONE } else { Complex::ZERO };
+        }
         let b = input.quench.coefficient(i as i64 - j as i64);
         if i == j {
-            input.network.inverse_response(base_w + i as f64 * wq) - b
+            input.network.inverse_response(w) - b
         } else {
             -b
         }
@@ -293,22 +388,80 @@ fn noise_class(input: &CaseInput, grid: &Grid, rho: usize) -> Result<Vec<(usize,
     let base_w = input.network.w0() + (rho as f64 / grid.m as f64 + window_lo as f64) * wq;
     let lu = factor_system(input, base_w, size)?;
 
+    // Rows below the impulses that lie at negative frequencies -f with f in
+    // the output band: the real output is the phasor response plus its
+    // conjugate, so such a row is output power at +f. Each noise impulse has
+    // a random phase, so on average this power adds to whatever else lands
+    // at +f, even a line of the same impulse (the cross term averages out).
+    // It goes to the bin at f (the nearest one when 2 f0 is not a multiple
+    // of Delta f; the total power is kept).
+    let (f0, df) = (input.network.f0_hz, grid.delta_f);
+    let images: Vec<(usize, usize)> = (0..grid.n)
+        .filter_map(|row| {
+            let i = rho_i + m * (window_lo + row as i64); // row frequency f0 + i df
+            let f = f0 + i as f64 * df;
+            if f >= 0.0 {
+                return None;
+            }
+            let bin = ((-f - f0) / df).round();
+            (bin >= -(k1 as f64) && bin <= k2 as f64).then(|| (row, (bin as i64 + k1) as usize))
+        })
+        .collect();
+
     // Column c: unit impulse at window position N + c.
     let first_pos = grid.n;
+    let keep_from = images.first().map_or(first_pos, |&(row, _)| row.min(first_pos));
     let mut block = ColumnBlock::zeros(size, impulses);
     let starts: Vec<usize> = (0..impulses).map(|c| first_pos + c).collect();
     for (c, &pos) in starts.iter().enumerate() {
         block.set(pos, c, Complex::ONE);
     }
-    lu.solve_columns(&mut block, &starts, first_pos);
+    lu.solve_columns(&mut block, &starts, keep_from);
 
-    // Output rows in the same range as the impulses (eq. 15-16).
-    Ok((0..impulses)
+    // Output rows in the same range as the impulses (eq. 15-16), then images.
+    let mut out: Vec<(usize, f64)> = (0..impulses)
         .map(|r| {
             let i_prime = rho_i + m * (q_min + r as i64);
             ((i_prime + k1) as usize, block.row_energy(first_pos + r))
         })
-        .collect())
+        .collect();
+    out.extend(images.iter().map(|&(row, idx)| (idx, block.row_energy(row))));
+    Ok(out)
+}
+
+/// Lines of the real output inside the positive output band [f_lo, f_hi].
+///
+/// The real output is sum_n c_n e^{j w_n t} + conj, so a component at
+/// w_n < 0 shows at -w_n with phasor conj(c_n). Such an image lands on a
+/// direct line when 2 f_in is a multiple of f_q; both come from the same
+/// input with a fixed phase, so there they add as phasors, not powers.
+fn fold_signal_lines(input: &CaseInput, grid: &Grid, components: &[Complex]) -> Vec<SpectralLine> {
+    let (f_lo, f_hi) = output_band(input, grid);
+    let tolerance = 1e-9 * grid.delta_f;
+    let in_band = |f: f64| f >= f_lo - tolerance && f <= f_hi + tolerance;
+    let mut phasors: Vec<(f64, Complex)> = components
+        .iter()
+        .enumerate()
+        .filter_map(|(k, &c)| {
+            let f = input.signal_freq_hz + (k as f64 - grid.n as f64) * input.fq_hz;
+            if in_band(f) {
+                Some((f, c))
+            } else if f < 0.0 && in_band(-f) {
+                Some((-f, c.conj()))
+            } else {
+                None
+            }
+        })
+        .collect();
+    phasors.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let mut merged: Vec<(f64, Complex)> = Vec::with_capacity(phasors.len());
+    for (f, c) in phasors {
+        match merged.last_mut() {
+            Some(last) if (f - last.0).abs() <= tolerance.max(1e-12 * f.abs()) => last.1 += c,
+            _ => merged.push((f, c)),
+        }
+    }
+    merged.into_iter().map(|(freq_hz, c)| SpectralLine { freq_hz, power: c.norm_sqr() }).collect()
 }
 
 /// Run one complete case: K, signal and noise power, spectra.
@@ -323,17 +476,7 @@ pub fn analyse_with_threads(input: &CaseInput, threads: usize) -> Result<CaseRes
     let gain = peak_envelope(&components) / input.signal_amplitude;
 
     // Eq. (23)-(25): signal lines inside the output band.
-    let (f_lo, f_hi) = output_band(input, &grid);
-    let tolerance = 1e-9 * grid.delta_f;
-    let signal_lines: Vec<SpectralLine> = components
-        .iter()
-        .enumerate()
-        .map(|(k, c)| SpectralLine {
-            freq_hz: input.signal_freq_hz + (k as f64 - grid.n as f64) * input.fq_hz,
-            power: c.norm_sqr(),
-        })
-        .filter(|l| l.freq_hz >= f_lo - tolerance && l.freq_hz <= f_hi + tolerance)
-        .collect();
+    let signal_lines = fold_signal_lines(input, &grid, &components);
     let signal_power = 2.0 * signal_lines.iter().map(|l| l.power).sum::<f64>();
 
     let noise_lines = noise_output(input, &grid, threads)?;

@@ -1,17 +1,23 @@
 //! `sro-model` command line: reference table, one arbitrary case, benchmark.
 
-use sro_model::analysis::{analyse, CaseInput, CaseResult, Discretisation};
+use sro_model::analysis::{
+    analyse, resolve_grid, CaseInput, CaseResult, Discretisation, MAX_IMPULSES, MAX_OPERATIONS,
+    MAX_STORAGE,
+};
 use sro_model::network::Network;
 use sro_model::quench::{Quench, QuenchShape, PAPER_HARMONICS};
 use sro_model::reference;
 use std::collections::HashMap;
 use std::fs;
-use std::io::Write;
+use std::io::{self, Write};
 use std::path::Path;
 use std::process::ExitCode;
 use std::time::Instant;
 
-const USAGE: &str = "\
+/// Usage text; the size limits are those of the analysis module.
+fn usage() -> String {
+    format!(
+        "\
 sro-model: frequency-domain signal/noise model of a super-regenerative oscillator
 
 USAGE:
@@ -33,38 +39,66 @@ USAGE:
       --spectrum writes signal lines (V^2) and noise PSD (V^2/Hz) vs frequency.
   sro-model bench [--repeat N]
       Times the three reference cases (release build recommended).
-";
+
+LIMITS:
+  A case is refused before any solving if its size, counted from K1+K2, m,
+  N and the quench harmonics L, exceeds {MAX_OPERATIONS:.0e} complex multiply-adds or
+  {MAX_STORAGE:.0e} stored complex values (16 bytes each), or if K1+K2 >= {MAX_IMPULSES:.0e}.
+  Output folders (--out, --spectrum) must exist; they are not created.
+"
+    )
+}
+
+/// writeln! to the command output; a failed write (closed pipe, full disk)
+/// becomes the command's error instead of a panic.
+macro_rules! say {
+    ($out:expr) => {
+        writeln!($out).map_err(stdout_error)?
+    };
+    ($out:expr, $($arg:tt)*) => {
+        writeln!($out, $($arg)*).map_err(stdout_error)?
+    };
+}
+
+fn stdout_error(e: io::Error) -> String {
+    format!("cannot write to stdout: {e}")
+}
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
-    match run_cli(&args) {
+    // All output goes through this writer (never println!, which panics on
+    // a closed stdout); it is flushed before reporting success.
+    let mut out = io::stdout().lock();
+    let result = run_cli(&args, &mut out).and_then(|()| out.flush().map_err(stdout_error));
+    match result {
         Ok(()) => ExitCode::SUCCESS,
         Err(msg) => {
-            eprintln!("error: {msg}");
+            // Not eprintln!: a closed stderr must not panic either.
+            let _ = writeln!(io::stderr(), "error: {msg}");
             ExitCode::from(2)
         }
     }
 }
 
-fn run_cli(args: &[String]) -> Result<(), String> {
+fn run_cli(args: &[String], out: &mut impl Write) -> Result<(), String> {
     let Some((command, rest)) = args.split_first() else {
-        print!("{USAGE}");
+        write!(out, "{}", usage()).map_err(stdout_error)?;
         return Err("missing subcommand".into());
     };
     match command.as_str() {
-        "reference" => cmd_reference(&parse_flags(rest, &["out", "r", "n"])?),
-        "run" => cmd_run(&parse_flags(
-            rest,
-            &[
-                "shape", "b0", "pp", "b1", "harmonics", "k0", "q0", "f0", "fq", "amp", "fin",
-                "noise-psd", "m", "r", "n", "spectrum",
-            ],
-        )?),
-        "bench" => cmd_bench(&parse_flags(rest, &["repeat"])?),
-        "help" | "--help" | "-h" => {
-            print!("{USAGE}");
-            Ok(())
-        }
+        "reference" => cmd_reference(&parse_flags(rest, &["out", "r", "n"])?, out),
+        "run" => cmd_run(
+            &parse_flags(
+                rest,
+                &[
+                    "shape", "b0", "pp", "b1", "harmonics", "k0", "q0", "f0", "fq", "amp", "fin",
+                    "noise-psd", "m", "r", "n", "spectrum",
+                ],
+            )?,
+            out,
+        ),
+        "bench" => cmd_bench(&parse_flags(rest, &["repeat"])?, out),
+        "help" | "--help" | "-h" => write!(out, "{}", usage()).map_err(stdout_error),
         other => Err(format!("unknown subcommand '{other}' (try: sro-model help)")),
     }
 }
@@ -145,28 +179,40 @@ struct ReferenceRow {
     result: CaseResult,
 }
 
-fn run_reference_cases(
-    flags: &HashMap<String, String>,
-) -> Result<(Vec<ReferenceRow>, std::time::Duration), String> {
+/// The three reference cases with the discretisation flags applied; the
+/// inputs and size limits of all three are checked before any is run.
+fn reference_cases(flags: &HashMap<String, String>) -> Result<Vec<(QuenchShape, CaseInput)>, String> {
     let mut cases = Vec::new();
     for shape in QuenchShape::ALL {
         let mut case = reference::case(shape);
         apply_discretisation_flags(&mut case, flags)?;
+        resolve_grid(&case).map_err(|e| format!("{shape}: {e}"))?;
         cases.push((shape, case));
     }
+    Ok(cases)
+}
+
+fn run_reference_cases(
+    cases: &[(QuenchShape, CaseInput)],
+) -> Result<(Vec<ReferenceRow>, std::time::Duration), String> {
     let start = Instant::now();
     let mut rows = Vec::new();
-    for (shape, case) in &cases {
+    for (shape, case) in cases {
         let result = analyse(case).map_err(|e| format!("{shape}: {e}"))?;
         rows.push(ReferenceRow { shape: *shape, result });
     }
     Ok((rows, start.elapsed()))
 }
 
-fn cmd_reference(flags: &HashMap<String, String>) -> Result<(), String> {
-    let (rows, elapsed) = run_reference_cases(flags)?;
+fn cmd_reference(flags: &HashMap<String, String>, out: &mut impl Write) -> Result<(), String> {
+    let cases = reference_cases(flags)?;
+    if let Some(path) = flags.get("out") {
+        check_output_folder(Path::new(path))?;
+    }
+    let (rows, elapsed) = run_reference_cases(&cases)?;
     let grid = rows[0].result.grid;
-    println!(
+    say!(
+        out,
         "Reference case: k0=1 Q0=50 f0=2.4 GHz fq=2.4 MHz B0=0.8, m={} r={} K1={} K2={} N={}",
         grid.m,
         reference::case(QuenchShape::Sinusoidal).discretisation.r,
@@ -174,17 +220,19 @@ fn cmd_reference(flags: &HashMap<String, String>) -> Result<(), String> {
         grid.k2,
         grid.n
     );
-    println!("Input: -80 dBm/50 ohm (A0^2 = 2.5e-10 V^2), noise eta/2 = {:.4e} V^2/Hz", reference::input_noise_psd());
-    println!();
-    println!(
+    say!(out, "Input: -80 dBm/50 ohm (A0^2 = 2.5e-10 V^2), noise eta/2 = {:.4e} V^2/Hz", reference::input_noise_psd());
+    say!(out);
+    say!(
+        out,
         "{:<12} | {:>8} {:>8} | {:>10} {:>10} | {:>12} {:>10} | {:>8} {:>8}",
         "quench", "K_dB", "paper", "Psig_dBV", "paper", "Pnoise_dBV", "paper", "SNR_dB", "paper"
     );
-    println!("{}", "-".repeat(106));
+    say!(out, "{}", "-".repeat(106));
     for row in &rows {
         let paper = reference::paper_figures(row.shape);
         let r = &row.result;
-        println!(
+        say!(
+            out,
             "{:<12} | {:>8.2} {:>8.1} | {:>10.2} {:>10.1} | {:>12.2} {:>10.1} | {:>8.2} {:>8.1}",
             row.shape.name(),
             r.gain_db(),
@@ -197,10 +245,10 @@ fn cmd_reference(flags: &HashMap<String, String>) -> Result<(), String> {
             paper.snr_db
         );
     }
-    println!("(columns 'paper' = paper (compared only): figures printed in Bonet-Dalmau et al., not used as pass marks)");
-    println!("wall time, three cases: {:.3} s", elapsed.as_secs_f64());
+    say!(out, "(columns 'paper' = paper (compared only): figures printed in Bonet-Dalmau et al., not used as pass marks)");
+    say!(out, "wall time, three cases: {:.3} s", elapsed.as_secs_f64());
 
-    if let Some(out) = flags.get("out") {
+    if let Some(path) = flags.get("out") {
         let mut tsv = String::from("quench\tK_dB\tPsig_dBV\tPnoise_dBV\tSNR_dB\n");
         for row in &rows {
             let r = &row.result;
@@ -213,13 +261,13 @@ fn cmd_reference(flags: &HashMap<String, String>) -> Result<(), String> {
                 r.snr_db()
             ));
         }
-        write_atomically(Path::new(out), &tsv)?;
-        println!("wrote {out}");
+        write_atomically(Path::new(path), &tsv)?;
+        say!(out, "wrote {path}");
     }
     Ok(())
 }
 
-fn cmd_run(flags: &HashMap<String, String>) -> Result<(), String> {
+fn cmd_run(flags: &HashMap<String, String>, out: &mut impl Write) -> Result<(), String> {
     let shape: QuenchShape = flags.get("shape").map(|s| s.parse()).transpose()?.unwrap_or(QuenchShape::Sinusoidal);
     let b0 = float_flag(flags, "b0")?.unwrap_or(reference::B0);
     let harmonics = count_flag(flags, "harmonics")?.unwrap_or(PAPER_HARMONICS);
@@ -253,11 +301,17 @@ fn cmd_run(flags: &HashMap<String, String>) -> Result<(), String> {
         discretisation: Discretisation { m: reference::M, r: reference::R, harmonics: None },
     };
     apply_discretisation_flags(&mut case, flags)?;
+    // Inputs and size limit, then the output folder, before any solving.
+    resolve_grid(&case)?;
+    if let Some(path) = flags.get("spectrum") {
+        check_output_folder(Path::new(path))?;
+    }
 
     let start = Instant::now();
     let r = analyse(&case)?;
     let elapsed = start.elapsed();
-    println!(
+    say!(
+        out,
         "quench {shape} (L={}), m={} r={} K1={} K2={} N={}",
         case.quench.harmonics(),
         r.grid.m,
@@ -266,11 +320,11 @@ fn cmd_run(flags: &HashMap<String, String>) -> Result<(), String> {
         r.grid.k2,
         r.grid.n
     );
-    println!("K      = {:.3} dB  (peak envelope amplitude gain {:.4e})", r.gain_db(), r.gain);
-    println!("Psig   = {:.3} dBV ({:.4e} V^2)", r.signal_dbv(), r.signal_power);
-    println!("Pnoise = {:.3} dBV ({:.4e} V^2)", r.noise_dbv(), r.noise_power);
-    println!("SNR    = {:.3} dB", r.snr_db());
-    println!("time   = {:.3} s", elapsed.as_secs_f64());
+    say!(out, "K      = {:.3} dB  (peak envelope amplitude gain {:.4e})", r.gain_db(), r.gain);
+    say!(out, "Psig   = {:.3} dBV ({:.4e} V^2)", r.signal_dbv(), r.signal_power);
+    say!(out, "Pnoise = {:.3} dBV ({:.4e} V^2)", r.noise_dbv(), r.noise_power);
+    say!(out, "SNR    = {:.3} dB", r.snr_db());
+    say!(out, "time   = {:.3} s", elapsed.as_secs_f64());
 
     if let Some(path) = flags.get("spectrum") {
         let mut tsv = String::from("kind\tfreq_Hz\tvalue\tunit\n");
@@ -281,40 +335,62 @@ fn cmd_run(flags: &HashMap<String, String>) -> Result<(), String> {
             tsv.push_str(&format!("noise_psd\t{:.6}\t{:.6e}\tV^2/Hz\n", bin.freq_hz, bin.psd));
         }
         write_atomically(Path::new(path), &tsv)?;
-        println!("wrote {path}");
+        say!(out, "wrote {path}");
     }
     Ok(())
 }
 
-fn cmd_bench(flags: &HashMap<String, String>) -> Result<(), String> {
+fn cmd_bench(flags: &HashMap<String, String>, out: &mut impl Write) -> Result<(), String> {
     let repeat = count_flag(flags, "repeat")?.unwrap_or(5).max(1);
+    let cases = reference_cases(&HashMap::new())?;
     let mut times = Vec::with_capacity(repeat);
     for _ in 0..repeat {
-        let (_, elapsed) = run_reference_cases(&HashMap::new())?;
+        let (_, elapsed) = run_reference_cases(&cases)?;
         times.push(elapsed.as_secs_f64());
     }
     times.sort_by(f64::total_cmp);
     let threads = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    println!(
+    say!(
+        out,
         "three reference cases, {repeat} runs on {threads} threads: min {:.3} s, median {:.3} s, max {:.3} s",
         times[0],
         times[times.len() / 2],
         times[times.len() - 1]
     );
     if cfg!(debug_assertions) {
-        println!("(debug build: timings are not representative; use --release)");
+        say!(out, "(debug build: timings are not representative; use --release)");
     }
     Ok(())
+}
+
+/// Folder that will hold an output file.
+fn output_folder(path: &Path) -> &Path {
+    match path.parent() {
+        Some(d) if !d.as_os_str().is_empty() => d,
+        _ => Path::new("."),
+    }
+}
+
+/// An output file's folder must already exist: a mistyped path is an error,
+/// not a new directory tree. Checked before the analysis runs.
+fn check_output_folder(path: &Path) -> Result<(), String> {
+    let dir = output_folder(path);
+    if dir.is_dir() {
+        Ok(())
+    } else {
+        Err(format!(
+            "cannot write {}: output folder {} does not exist (it is not created)",
+            path.display(),
+            dir.display()
+        ))
+    }
 }
 
 /// Write via a temporary file in the same directory and rename, so a reader
 /// never sees a half-written file and a failure leaves nothing behind.
 fn write_atomically(path: &Path, contents: &str) -> Result<(), String> {
-    let dir = match path.parent() {
-        Some(d) if !d.as_os_str().is_empty() => d.to_path_buf(),
-        _ => Path::new(".").to_path_buf(),
-    };
-    fs::create_dir_all(&dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
+    check_output_folder(path)?;
+    let dir = output_folder(path);
     let file_name = path
         .file_name()
         .ok_or_else(|| format!("'{}' is not a file path", path.display()))?;

@@ -1,8 +1,10 @@
 //! Command-line behaviour: output files, error handling, exit codes.
 
+use sro_model::analysis::{MAX_OPERATIONS, MAX_STORAGE};
 use std::fs;
 use std::path::PathBuf;
-use std::process::{Command, Output};
+use std::process::{Command, Output, Stdio};
+use std::time::{Duration, Instant};
 
 fn sro_model(args: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_sro-model")).args(args).output().expect("run sro-model")
@@ -22,6 +24,7 @@ fn stderr(o: &Output) -> String {
 fn reference_writes_tsv_table() {
     let dir = scratch_dir("reference");
     let out = dir.join("nested/reference.tsv");
+    fs::create_dir_all(out.parent().unwrap()).unwrap(); // output folders are not created
     let o = sro_model(&["reference", "--out", out.to_str().unwrap()]);
     assert!(o.status.success(), "{}", stderr(&o));
     let stdout = String::from_utf8_lossy(&o.stdout);
@@ -49,6 +52,7 @@ fn reference_writes_tsv_table() {
 #[test]
 fn run_prints_figures_with_units_and_spectrum() {
     let dir = scratch_dir("run");
+    fs::create_dir_all(&dir).unwrap(); // output folders are not created
     let spectrum = dir.join("spec.tsv");
     let o = sro_model(&[
         "run", "--shape", "rectangular", "--harmonics", "15", "--r", "1", "--m", "4",
@@ -113,4 +117,98 @@ fn bench_reports_time() {
     let o = sro_model(&["bench", "--repeat", "1"]);
     assert!(o.status.success(), "{}", stderr(&o));
     assert!(String::from_utf8_lossy(&o.stdout).contains("three reference cases"));
+}
+
+#[test]
+fn project_operating_point_runs() {
+    // Its harmonic windows reach negative frequencies; this used to be refused.
+    let o = sro_model(&["run", "--f0", "4.5e9", "--fq", "50e6", "--q0", "8"]);
+    assert!(o.status.success(), "{}", stderr(&o));
+    let stdout = String::from_utf8_lossy(&o.stdout);
+    let k: f64 = stdout
+        .lines()
+        .find_map(|l| l.strip_prefix("K      = "))
+        .and_then(|rest| rest.split_whitespace().next())
+        .and_then(|v| v.parse().ok())
+        .unwrap_or_else(|| panic!("no K in {stdout}"));
+    // Time-domain K of this case is 41.20 dB (tests/powers.rs).
+    assert!((k - 41.2).abs() < 0.1, "K = {k} dB");
+}
+
+#[test]
+fn oversized_run_is_refused_at_once_naming_the_limit() {
+    let limit = format!("limit of {MAX_OPERATIONS:.0e}");
+    // f_q = 1 kHz: 3.7e6 noise impulses, ~2.5e13 multiply-adds (hours, and TB of
+    // memory). --n 100000 in the reference: the envelope search alone is 6.4e11.
+    for args in [&["run", "--fq", "1e3"][..], &["reference", "--n", "100000"][..]] {
+        let start = Instant::now();
+        let o = sro_model(args);
+        let elapsed = start.elapsed();
+        assert!(!o.status.success(), "{args:?} should be refused");
+        let err = stderr(&o);
+        assert!(err.contains("run too large") && err.contains(&limit), "{args:?}: {err}");
+        assert!(err.contains("complex multiply-adds"), "{args:?}: the count is named: {err}");
+        assert!(o.stdout.is_empty(), "{args:?}: nothing run");
+        // Refused before any solving (the run itself would take hours).
+        assert!(elapsed < Duration::from_secs(10), "{args:?} took {elapsed:?}");
+    }
+    // The limits are in the usage text.
+    let o = sro_model(&["help"]);
+    let usage = String::from_utf8_lossy(&o.stdout);
+    assert!(usage.contains(&format!("{MAX_OPERATIONS:.0e} complex multiply-adds")), "{usage}");
+    assert!(usage.contains(&format!("{MAX_STORAGE:.0e} stored complex values")), "{usage}");
+}
+
+/// Run with stdout connected to `stdout`; it must fail cleanly.
+fn assert_clean_stdout_failure(args: &[&str], stdout: Stdio, what: &str) {
+    let o = Command::new(env!("CARGO_BIN_EXE_sro-model"))
+        .args(args)
+        .stdout(stdout)
+        .stderr(Stdio::piped())
+        .output()
+        .expect("run sro-model");
+    let err = stderr(&o);
+    assert!(!o.status.success(), "{args:?} to {what} should fail");
+    assert!(o.status.code().is_some(), "{args:?} to {what}: killed by a signal: {:?}", o.status);
+    assert!(err.contains("error: cannot write to stdout: "), "{args:?} to {what}: {err}");
+    assert!(!err.contains("panicked") && !err.contains("backtrace"), "{args:?} to {what}: {err}");
+}
+
+#[test]
+fn closed_or_full_stdout_is_a_clean_error() {
+    let commands: &[&[&str]] = &[
+        &["reference"],
+        &["run", "--r", "1", "--m", "4"],
+        &["help"],
+        &[], // usage, then "missing subcommand"
+    ];
+    for args in commands {
+        // Pipe whose read end is closed before the program starts: EPIPE.
+        let (reader, writer) = std::io::pipe().unwrap();
+        drop(reader);
+        assert_clean_stdout_failure(args, Stdio::from(writer), "a closed pipe");
+        // /dev/full: ENOSPC.
+        let full = fs::OpenOptions::new().write(true).open("/dev/full").unwrap();
+        assert_clean_stdout_failure(args, Stdio::from(full), "/dev/full");
+    }
+}
+
+#[test]
+fn missing_output_folder_is_an_error_and_not_created() {
+    let dir = scratch_dir("missing");
+    let cases: [(&[&str], &str, PathBuf); 2] = [
+        (&["run", "--r", "1", "--m", "4", "--spectrum"], "spectrum", dir.join("a/b/spec.tsv")),
+        (&["reference", "--out"], "reference", dir.join("c/table.tsv")),
+    ];
+    for (args, name, path) in cases {
+        let mut full: Vec<&str> = args.to_vec();
+        full.push(path.to_str().unwrap());
+        let o = sro_model(&full);
+        assert!(!o.status.success(), "{name}: should fail");
+        let err = stderr(&o);
+        assert!(err.contains("does not exist"), "{name}: {err}");
+        assert!(o.stdout.is_empty(), "{name}: refused before the analysis");
+        assert!(!path.parent().unwrap().exists(), "{name}: folder was created");
+    }
+    assert!(!dir.exists(), "scratch folder was created");
 }
