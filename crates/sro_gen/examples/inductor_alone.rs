@@ -12,7 +12,7 @@ mod inductor;
 #[path = "../src/views/gds.rs"]
 mod gds;
 
-/// Same as write_atomic (views/mod.rs pulls in the whole crate); gds.rs calls it as super::.
+/// Write one file, creating its folder (views/mod.rs would pull in the whole crate).
 pub fn write_atomic(path: &std::path::Path, bytes: &[u8]) -> Result<(), String> {
     if let Some(dir) = path.parent() {
         std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
@@ -47,7 +47,7 @@ fn main() -> Result<(), String> {
     let (ring, outer) = ptap_ring(&t, inner, width);
     l.append(ring);
     l.text(Metal::M1.text(&t), "VSS", pt(outer.cx(), outer.y0 + width / 2));
-    gds::write(&out.join("ind.gds"), "ind_test", &l)?;
+    write_atomic(&out.join("ind.gds"), &gds::to_bytes("ind_test", &l)?)?;
     let cdl = format!(
         "* spiral {:?}\n.SUBCKT ind_test LA LB VSS\nL1 LA LB VSS inductor {}\n.ENDS ind_test\n",
         p,

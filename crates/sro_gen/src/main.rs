@@ -1,8 +1,9 @@
 //! sro-gen: writes the SRO core's views (SPICE, CDL, GDS, LEF) from one circuit description.
 //!
-//!   sro-gen --out DIR [--fault NAME]
+//!   sro-gen --out DIR [--fault NAME] [--param name=value ...]
 //!
-//! Faults are planted through the generator, never by editing files: see FAULTS.
+//! Faults are planted through the generator, never by editing files: see FAULTS. Every view is
+//! built in memory and written as one set (views::write_set): a failed run writes nothing.
 
 mod cells;
 mod circuit;
@@ -10,26 +11,44 @@ mod views;
 
 use cells::core::{self, CoreParams, LayoutFaults, View};
 use cells::inductor;
+use cells::pair::TrackSpace;
 use circuit::DeviceKind;
 use sg13g2_tech::Tech;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
 /// Planted faults: name, what it changes, and which check must catch it.
-const FAULTS: [(&str, &str); 6] = [
+const FAULTS: [(&str, &str); 9] = [
     ("pair-half-width", "cross-coupled pair drawn and netlisted at half width (gain row must fail)"),
     ("tank-short", "Metal3 bar shorting outp to outn in the layout (LVS must fail)"),
-    ("spacing-cut", "Metal2 tracks under the pair at half the minimum spacing (DRC must fail)"),
+    ("spacing-cut", "Metal2 tracks above and below the row one grid step under the kit's minimum Metal2 space Mn_b (DRC M2.b must fail)"),
+    ("spacing-min", "not a fault: the same Metal2 tracks at exactly the kit's minimum space Mn_b (DRC must pass)"),
     ("no-guard-ring", "guard ring left out of the layout (DRC LU.b must fail)"),
     ("net-open", "gap in the outp Metal3 vertical in the layout (LVS must fail)"),
     ("tail-mis-sized", "tail drawn at twice the netlist width (LVS must fail)"),
+    ("width-step", "input device in_p (one finger) drawn one grid step wider than the netlist says (LVS must fail)"),
+    ("pin-wrong-net", "the q pin's net-name text put on the rfp pin's Metal3, shapes unchanged (LVS must fail)"),
 ];
 
 struct Args {
     out: PathBuf,
     fault: Option<String>,
-    /// Size overrides, `name=value` in nm (or a count): for sizing studies, never for sign-off.
+    /// Size overrides, `name=value` in nm (or a count), each checked against its range in
+    /// core::PARAMS: for sizing studies, never for sign-off.
     params: Vec<(String, i64)>,
+}
+
+fn usage() -> String {
+    let mut s = String::from("usage: sro-gen --out DIR [--fault NAME] [--list-faults] [--param name=value ...]\n");
+    s += "  --param name=value  change a size (integer, nm or a count); each parameter has a stated range,\n";
+    s += "                      checked before anything is drawn (the kit's minimum sizes and grid are\n";
+    s += "                      checked by the drawers, also before any view is written):\n";
+    s += &core::params_help();
+    s += "  --fault NAME        plant a fault (a failed run writes no view):\n";
+    for (n, d) in FAULTS {
+        s += &format!("    {n:16} {d}\n");
+    }
+    s
 }
 
 fn parse_args() -> Result<Args, String> {
@@ -50,9 +69,7 @@ fn parse_args() -> Result<Args, String> {
             }
             "--param" => {
                 let kv = it.next().ok_or("--param needs name=value")?;
-                let (k, v) = kv.split_once('=').ok_or_else(|| format!("--param {kv}: expected name=value"))?;
-                let v: i64 = v.parse().map_err(|_| format!("--param {kv}: value must be an integer (nm or a count)"))?;
-                params.push((k.to_string(), v));
+                params.push(core::parse_param(&kv)?);
             }
             "--list-faults" => {
                 for (n, d) in FAULTS {
@@ -61,8 +78,7 @@ fn parse_args() -> Result<Args, String> {
                 std::process::exit(0);
             }
             "-h" | "--help" => {
-                println!("usage: sro-gen --out DIR [--fault NAME] [--list-faults] [--param name=value ...]");
-                println!("  params (nm or counts): {}", core::PARAM_NAMES.join(", "));
+                print!("{}", usage());
                 std::process::exit(0);
             }
             other => return Err(format!("unknown argument '{other}' (try --help)")),
@@ -71,21 +87,34 @@ fn parse_args() -> Result<Args, String> {
     Ok(Args { out: out.ok_or("missing --out DIR")?, fault, params })
 }
 
+/// Plant a fault of FAULTS: in the sizes (netlist and layout) or in the layout alone.
+fn apply_fault(name: &str, grid: i64, params: &mut CoreParams, faults: &mut LayoutFaults) -> Result<(), String> {
+    match name {
+        "pair-half-width" => params.pair.w /= 2,
+        "tank-short" => faults.pair.tank_short = true,
+        "spacing-cut" => faults.pair.track_space = TrackSpace::OneStepUnderMinimum,
+        "spacing-min" => faults.pair.track_space = TrackSpace::Minimum,
+        "no-guard-ring" => faults.pair.no_guard_ring = true,
+        "net-open" => faults.pair.open_outp = true,
+        "tail-mis-sized" => faults.drawn_w.push(("tail", 2 * params.tail.w)),
+        // A one-finger device, so that its total width moves by exactly one grid step.
+        "width-step" => faults.drawn_w.push(("in_p", params.input.w + params.input.ng as i64 * grid)),
+        "pin-wrong-net" => faults.label_on = Some(("q", "rfp")),
+        other => return Err(format!("fault '{other}' is not planted by this generator")),
+    }
+    Ok(())
+}
+
 fn run(args: &Args) -> Result<(), String> {
-    let tech = Tech::from_env().map_err(|e| e.to_string())?;
+    // Sizes first: a bad size is refused before the kit is read or anything is drawn.
     let mut params = CoreParams::default();
     for (k, v) in &args.params {
         params.set(k, *v)?;
     }
+    let tech = Tech::from_env().map_err(|e| e.to_string())?;
     let mut faults = LayoutFaults::default();
-    match args.fault.as_deref() {
-        Some("pair-half-width") => params.pair.w /= 2,
-        Some("tank-short") => faults.pair.tank_short = true,
-        Some("spacing-cut") => faults.pair.track_spacing_cut = true,
-        Some("no-guard-ring") => faults.pair.no_guard_ring = true,
-        Some("net-open") => faults.pair.open_outp = true,
-        Some("tail-mis-sized") => faults.tail_w = Some(2 * params.tail.w),
-        _ => {}
+    if let Some(f) = args.fault.as_deref() {
+        apply_fault(f, tech.rules.grid, &mut params, &mut faults)?;
     }
     let circuit = core::circuit(&params);
     let lay = core::layout(&tech, &circuit, &faults, View::Full)?;
@@ -101,40 +130,49 @@ fn run(args: &Args) -> Result<(), String> {
     );
     let pex_note = "extraction input: the layout and circuit without the spirals (kpex 0.6.12 cannot model\n\
                     IND.pin in RC mode); sro_spirals.spice puts our lumped spiral models back on the port nets.";
-    // Build every view in memory first, so an error leaves no partial set.
-    let spice = views::spice::netlist(&tech, &circuit, &header);
+    // Build every view in memory first, then write them as one set: an error leaves no view.
+    let spice = views::spice::netlist(&tech, &circuit, &header)?;
     let cdl = views::cdl::netlist(&circuit, &header);
     let lef = views::lef::text(&tech, core::CELL, &lay.layout, &lay.pins)?;
+    let gds = views::gds::to_bytes(core::CELL, &lay.layout)?;
     let pex_cdl = views::cdl::netlist(&circuit.without_spirals(), &format!("{header}\n{pex_note}"));
-    let splice = views::spice::spiral_splice(&tech, &circuit, &format!("{header}\n{pex_note}"));
-    let dir = &args.out;
-    views::write_atomic(&dir.join("sro.spice"), spice.as_bytes())?;
-    views::write_atomic(&dir.join("sro.cdl"), cdl.as_bytes())?;
-    views::write_atomic(&dir.join("sro.lef"), lef.as_bytes())?;
-    views::gds::write(&dir.join("sro.gds"), core::CELL, &lay.layout)?;
-    views::write_atomic(&dir.join("sro_pex_in.cdl"), pex_cdl.as_bytes())?;
-    views::write_atomic(&dir.join("sro_spirals.spice"), splice.as_bytes())?;
-    views::gds::write(&dir.join("sro_pex_in.gds"), core::CELL, &pex_in.layout)?;
+    let splice = views::spice::spiral_splice(&tech, &circuit, &format!("{header}\n{pex_note}"))?;
+    let pex_gds = views::gds::to_bytes(core::CELL, &pex_in.layout)?;
 
-    println!("sro-gen: {} -> {}", core::CELL, dir.display());
-    println!("  fault: {}", args.fault.as_deref().unwrap_or("none"));
+    let dir = &args.out;
+    let mut report = format!("sro-gen: {} -> {}\n", core::CELL, dir.display());
+    report += &format!("  fault: {}\n", args.fault.as_deref().unwrap_or("none"));
     for d in &circuit.devices {
         let size = match &d.kind {
             DeviceKind::Nmos(m) => format!("sg13_lv_nmos W={:.2} um L={:.2} um ng={}", m.w as f64 / 1e3, m.l as f64 / 1e3, m.ng),
             DeviceKind::Cmim { w, l } => format!("cap_cmim {:.2} x {:.2} um", *w as f64 / 1e3, *l as f64 / 1e3),
             DeviceKind::Spiral(p) => {
-                let m = inductor::lumped_model(&tech, p, views::spice::MODEL_FREQ_HZ);
+                let m = inductor::try_lumped_model(&tech, p, views::spice::MODEL_FREQ_HZ)?;
                 format!("spiral {} ; model L={:.3} nH R={:.2} ohm Q={:.1} at 4.5 GHz", p.cdl_params(), m.l_h * 1e9, m.r_ac, m.q)
             }
         };
-        println!("  {:8} {:28} {}", d.name, d.nets.join(" "), size);
+        report += &format!("  {:8} {:28} {}\n", d.name, d.nets.join(" "), size);
     }
-    println!(
-        "  area: {:.1} x {:.1} um = {:.4} mm2 (bounding box)",
+    report += &format!(
+        "  area: {:.1} x {:.1} um = {:.4} mm2 (bounding box)\n",
         bbox.w() as f64 / 1e3,
         bbox.h() as f64 / 1e3,
         bbox.area_um2() / 1e6
     );
+
+    views::write_set(
+        dir,
+        &[
+            ("sro.spice", spice.as_bytes()),
+            ("sro.cdl", cdl.as_bytes()),
+            ("sro.lef", lef.as_bytes()),
+            ("sro.gds", &gds),
+            ("sro_pex_in.cdl", pex_cdl.as_bytes()),
+            ("sro_spirals.spice", splice.as_bytes()),
+            ("sro_pex_in.gds", &pex_gds),
+        ],
+    )?;
+    print!("{report}");
     Ok(())
 }
 
@@ -182,7 +220,7 @@ mod tests {
     fn netlists_carry_every_device_once() {
         let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
         let c = core::circuit(&CoreParams::default());
-        let spice = views::spice::netlist(&tech, &c, "t");
+        let spice = views::spice::netlist(&tech, &c, "t").unwrap();
         let cdl = views::cdl::netlist(&c, "t");
         for d in &c.devices {
             let (x, letter) = match d.kind {
@@ -194,6 +232,28 @@ mod tests {
             assert_eq!(cdl.matches(&format!("\n{letter}{} ", d.name)).count(), 1, "{}", d.name);
         }
         assert!(!cdl.contains("\nX"), "LVS netlist must use M/C/L letters");
+    }
+
+    #[test]
+    fn every_fault_is_planted_and_changes_something() {
+        let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
+        let p0 = CoreParams::default();
+        let c0 = core::circuit(&p0);
+        let g0 = gds_bytes(&tech);
+        for (name, _) in FAULTS {
+            let (mut p, mut f) = (p0.clone(), LayoutFaults::default());
+            apply_fault(name, tech.rules.grid, &mut p, &mut f).unwrap();
+            let c = core::circuit(&p);
+            let lay = core::layout(&tech, &c, &f, View::Full).unwrap_or_else(|e| panic!("{name}: {e}"));
+            core::layout(&tech, &c, &f, View::WithoutSpirals).unwrap_or_else(|e| panic!("{name}: {e}"));
+            let lib = views::gds::to_library(core::CELL, &lay.layout).unwrap();
+            let mut g = Vec::new();
+            lib.write(&mut g).unwrap();
+            assert_ne!(g, g0, "{name}: layout unchanged");
+            // Only pair-half-width changes the netlist; every other fault is in the layout alone.
+            assert_eq!(c == c0, name != "pair-half-width", "{name}");
+        }
+        assert!(apply_fault("no-such", 5, &mut p0.clone(), &mut LayoutFaults::default()).is_err());
     }
 
     #[test]

@@ -11,7 +11,7 @@ use super::Pin;
 use crate::circuit::{Circuit, Device, DeviceKind};
 use lef21::{LefPinDirection, LefPinUse};
 use sg13g2_tech::draw::{cut_array, via_rule, via_stack, via_stack_min, Metal, MosParams};
-use sg13g2_tech::{Layout, Nm, Rect, Tech};
+use sg13g2_tech::{pt, Layout, Nm, Rect, Tech};
 
 pub const CELL: &str = "sro_core";
 pub const PORTS: [&str; 7] = ["VDD", "VSS", "outp", "outn", "rfp", "rfn", "q"];
@@ -46,33 +46,148 @@ impl Default for CoreParams {
     }
 }
 
-/// Names accepted by CoreParams::set (sizing studies: `sro-gen --param pair_w=30000`).
-pub const PARAM_NAMES: [&str; 14] = [
-    "pair_w", "pair_l", "pair_ng", "tail_w", "tail_l", "tail_ng", "mirror_w", "mirror_ng", "input_w", "cap_w", "cap_l",
-    "spiral_turns", "spiral_width", "spiral_inner_d",
+/// One sizing parameter of `sro-gen --param name=value`: its stated range (inclusive, nm or a
+/// count) and what it sizes.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct ParamRange {
+    pub name: &'static str,
+    pub min: i64,
+    pub max: i64,
+    /// "nm" or "count".
+    pub unit: &'static str,
+    pub what: &'static str,
+}
+
+/// Every parameter CoreParams::set accepts, with its range. The ranges bound memory and run time
+/// by count, before anything is drawn: the largest drawing they allow holds a few 10^5 shapes
+/// (worst case in the `worst_case_sizes_stay_bounded` test), and every coordinate stays below
+/// about 10^8 nm, so no product of two coordinates (about 10^16) comes near i64's 9.2 * 10^18
+/// and every coordinate fits GDSII's i32. The lower limits only keep a value positive: the kit's
+/// own minimum sizes and its grid are checked by the drawers, also before any view is written.
+pub const PARAMS: [ParamRange; 14] = [
+    ParamRange { name: "pair_w", min: 1, max: MAX_MOS_W, unit: "nm", what: "cross-coupled pair, total gate width of each device" },
+    ParamRange { name: "pair_l", min: 1, max: MAX_MOS_L, unit: "nm", what: "cross-coupled pair, gate length" },
+    ParamRange { name: "pair_ng", min: 1, max: MAX_MOS_NG, unit: "count", what: "cross-coupled pair, gate fingers per device" },
+    ParamRange { name: "tail_w", min: 1, max: MAX_MOS_W, unit: "nm", what: "tail NMOS, total gate width" },
+    ParamRange { name: "tail_l", min: 1, max: MAX_MOS_L, unit: "nm", what: "tail NMOS, gate length" },
+    ParamRange { name: "tail_ng", min: 1, max: MAX_MOS_NG, unit: "count", what: "tail NMOS, gate fingers" },
+    ParamRange { name: "mirror_w", min: 1, max: MAX_MOS_W, unit: "nm", what: "mirror NMOS on q, total gate width" },
+    ParamRange { name: "mirror_ng", min: 1, max: MAX_MOS_NG, unit: "count", what: "mirror NMOS on q, gate fingers" },
+    ParamRange { name: "input_w", min: 1, max: MAX_MOS_W, unit: "nm", what: "input pair, gate width of each device (one finger)" },
+    ParamRange { name: "cap_w", min: 1, max: MAX_CAP_SIDE, unit: "nm", what: "each tank cap_cmim, MIM width" },
+    ParamRange { name: "cap_l", min: 1, max: MAX_CAP_SIDE, unit: "nm", what: "each tank cap_cmim, MIM length" },
+    ParamRange { name: "spiral_turns", min: 1, max: 20, unit: "count", what: "each spiral, turns" },
+    ParamRange { name: "spiral_width", min: 1, max: 50_000, unit: "nm", what: "each spiral, TopMetal2 line width" },
+    ParamRange { name: "spiral_inner_d", min: 1, max: 1_000_000, unit: "nm", what: "each spiral, inner flat-to-flat diameter" },
 ];
 
-impl CoreParams {
-    pub fn set(&mut self, name: &str, v: i64) -> Result<(), String> {
-        if v <= 0 {
-            return Err(format!("parameter {name}={v} must be positive"));
+/// 1 mm of total gate width: at most about 6000 contacts per device (Cont.a + Cont.b pitch).
+const MAX_MOS_W: i64 = 1_000_000;
+/// 20 um gate length.
+const MAX_MOS_L: i64 = 20_000;
+/// 500 fingers: with the largest length, a device row of about 10 mm.
+const MAX_MOS_NG: i64 = 500;
+/// 200 um MIM side (about 60 pF): at most about 57 000 Vmim cuts per capacitor.
+const MAX_CAP_SIDE: i64 = 200_000;
+
+/// The range of a parameter, by name.
+pub fn param_range(name: &str) -> Result<&'static ParamRange, String> {
+    PARAMS.iter().find(|p| p.name == name).ok_or_else(|| {
+        let names: Vec<_> = PARAMS.iter().map(|p| p.name).collect();
+        format!("unknown parameter '{name}'; known: {}", names.join(", "))
+    })
+}
+
+fn unit_text(r: &ParamRange) -> &'static str {
+    if r.unit == "nm" {
+        " nm"
+    } else {
+        ""
+    }
+}
+
+fn limit_text(r: &ParamRange) -> String {
+    format!("{}..{}{}", r.min, r.max, unit_text(r))
+}
+
+/// `--help` text: one line per parameter with its range.
+pub fn params_help() -> String {
+    let w = PARAMS.iter().map(|p| p.name.len()).max().unwrap_or(0);
+    PARAMS
+        .iter()
+        .map(|p| format!("    {:w$}  {:>18}  {}\n", p.name, limit_text(p), p.what))
+        .collect()
+}
+
+/// Parse `name=value` from the command line: the name must be known and the value an integer in
+/// the parameter's range. Values too large for any integer type are refused with the limit too.
+pub fn parse_param(kv: &str) -> Result<(String, i64), String> {
+    let (k, v) = kv.split_once('=').ok_or_else(|| format!("--param {kv}: expected name=value"))?;
+    let r = param_range(k)?;
+    let v = v.trim();
+    let n: i64 = match v.parse() {
+        Ok(n) => n,
+        Err(_) => {
+            let digits = v.strip_prefix(['-', '+']).unwrap_or(v);
+            let what = if !digits.is_empty() && digits.bytes().all(|b| b.is_ascii_digit()) {
+                "is out of range"
+            } else {
+                "is not an integer"
+            };
+            return Err(format!("parameter {k}={v} {what}: its range is {} ({})", limit_text(r), r.what));
         }
+    };
+    check_range(r, n)?;
+    Ok((k.to_string(), n))
+}
+
+fn check_range(r: &ParamRange, v: i64) -> Result<(), String> {
+    if v < r.min {
+        return Err(format!(
+            "parameter {}={v} is below its limit {}{} (range {}; {})",
+            r.name,
+            r.min,
+            unit_text(r),
+            limit_text(r),
+            r.what
+        ));
+    }
+    if v > r.max {
+        return Err(format!(
+            "parameter {}={v} is above its limit {}{} (range {}; {})",
+            r.name,
+            r.max,
+            unit_text(r),
+            limit_text(r),
+            r.what
+        ));
+    }
+    Ok(())
+}
+
+impl CoreParams {
+    /// Set one parameter; refuses unknown names and values outside the stated range (see PARAMS).
+    pub fn set(&mut self, name: &str, v: i64) -> Result<(), String> {
+        let r = param_range(name)?;
+        check_range(r, v)?;
+        // In range, so counts fit u32 (the largest count limit is far below u32::MAX).
+        let count = || u32::try_from(v).map_err(|_| format!("parameter {name}={v} does not fit a count"));
         match name {
             "pair_w" => self.pair.w = v,
             "pair_l" => self.pair.l = v,
-            "pair_ng" => self.pair.ng = v as u32,
+            "pair_ng" => self.pair.ng = count()?,
             "tail_w" => self.tail.w = v,
             "tail_l" => self.tail.l = v,
-            "tail_ng" => self.tail.ng = v as u32,
+            "tail_ng" => self.tail.ng = count()?,
             "mirror_w" => self.mirror.w = v,
-            "mirror_ng" => self.mirror.ng = v as u32,
+            "mirror_ng" => self.mirror.ng = count()?,
             "input_w" => self.input.w = v,
             "cap_w" => self.cap_w = v,
             "cap_l" => self.cap_l = v,
-            "spiral_turns" => self.spiral.turns = v as u32,
+            "spiral_turns" => self.spiral.turns = count()?,
             "spiral_width" => self.spiral.width = v,
             "spiral_inner_d" => self.spiral.inner_d = v,
-            _ => return Err(format!("unknown parameter '{name}'; known: {}", PARAM_NAMES.join(", "))),
+            _ => unreachable!("PARAMS lists {name} but set() does not handle it"),
         }
         Ok(())
     }
@@ -113,8 +228,11 @@ pub fn circuit(p: &CoreParams) -> Circuit {
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct LayoutFaults {
     pub pair: PairFaults,
-    /// Draw the tail at this width instead of the circuit's.
-    pub tail_w: Option<Nm>,
+    /// Draw these MOSFETs at these total widths instead of the circuit's (device name, W in nm).
+    pub drawn_w: Vec<(&'static str, Nm)>,
+    /// Put the net-name text of the first pin on the second pin's shape (both pins on one metal);
+    /// the shapes stay as they are.
+    pub label_on: Option<(&'static str, &'static str)>,
 }
 
 pub struct CoreLayout {
@@ -133,9 +251,10 @@ pub enum View {
 
 pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Result<CoreLayout, String> {
     let mut drawn = c.clone();
-    if let Some(w) = faults.tail_w {
-        if let DeviceKind::Nmos(m) = &mut drawn.device_mut("tail").kind {
-            m.w = w;
+    for (name, w) in &faults.drawn_w {
+        match &mut drawn.device_mut(name).kind {
+            DeviceKind::Nmos(m) => m.w = *w,
+            _ => return Err(format!("core: fault resizes {name}, which is not a MOSFET")),
         }
     }
     let pair = pair::draw(t, &drawn, faults.pair)?;
@@ -226,8 +345,221 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
         let r = Rect::new(port.cx() - lead_w / 2, port.y1 - lead_w, port.cx() + lead_w / 2, port.y1);
         pins.push(Pin::new(net, Metal::TM2, r, LefPinDirection::Output { tristate: false }, LefPinUse::Analog));
     }
-    for p in &pins {
-        p.draw(t, &mut l);
+    match faults.label_on {
+        None => {
+            for p in &pins {
+                p.draw(t, &mut l);
+            }
+        }
+        Some((label, on)) => {
+            let find = |n: &str| pins.iter().find(|p| p.name == n).ok_or_else(|| format!("core: no pin {n}"));
+            let (from, to) = (find(label)?, find(on)?);
+            if from.metal != to.metal {
+                return Err(format!("core: pins {label} and {on} are on different metals"));
+            }
+            for p in &pins {
+                if p.name == label {
+                    // The pin shape stays; only its net-name text moves onto the other net's shape.
+                    l.rect(p.metal.pin(t), p.rect);
+                    l.text(p.metal.text(t), &p.name, pt(to.rect.cx(), to.rect.cy()));
+                } else {
+                    p.draw(t, &mut l);
+                }
+            }
+        }
     }
     Ok(CoreLayout { layout: l, pins })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::pair::TrackSpace;
+    use sg13g2_tech::Geom;
+
+    fn tech() -> Tech {
+        Tech::from_env().unwrap_or_else(|e| panic!("{e}: set PDK_ROOT to run the core tests"))
+    }
+
+    #[test]
+    fn every_parameter_has_a_range_and_is_set() {
+        for r in PARAMS {
+            assert!(r.min >= 1 && r.min <= r.max, "{}", r.name);
+            let mut p = CoreParams::default();
+            p.set(r.name, r.max).unwrap();
+            assert_ne!(p, CoreParams::default(), "{} did not change anything", r.name);
+            assert!(p.set(r.name, r.max + 1).is_err());
+            assert!(p.set(r.name, r.min - 1).is_err());
+        }
+        assert!(help_names_every_parameter());
+    }
+
+    fn help_names_every_parameter() -> bool {
+        let h = params_help();
+        PARAMS.iter().all(|r| h.contains(r.name) && h.contains(&limit_text(r)))
+    }
+
+    #[test]
+    fn counts_that_do_not_fit_are_refused_not_wrapped() {
+        let mut p = CoreParams::default();
+        // 2^32 + 1 would wrap to 1 as a u32.
+        let e = p.set("pair_ng", 4_294_967_297).unwrap_err();
+        assert!(e.contains("pair_ng=4294967297") && e.contains("limit 500"), "{e}");
+        assert_eq!(p, CoreParams::default());
+        let e = parse_param("spiral_turns=18446744073709551617").unwrap_err();
+        assert!(e.contains("spiral_turns") && e.contains("out of range") && e.contains("1..20"), "{e}");
+        let e = parse_param("tail_w=1000000000000").unwrap_err();
+        assert!(e.contains("tail_w=1000000000000") && e.contains("limit 1000000 nm"), "{e}");
+        let e = parse_param("spiral_inner_d=4000000000").unwrap_err();
+        assert!(e.contains("spiral_inner_d=4000000000") && e.contains("limit 1000000 nm"), "{e}");
+        assert!(parse_param("cap_w=0").unwrap_err().contains("below its limit 1 nm"));
+        assert!(parse_param("cap_w=1e3").unwrap_err().contains("not an integer"));
+        assert!(parse_param("nope=3").unwrap_err().contains("unknown parameter"));
+        assert_eq!(parse_param("pair_ng=16").unwrap(), ("pair_ng".to_string(), 16));
+    }
+
+    /// Largest coordinate and shape count of a drawing (both views).
+    fn size_of(t: &Tech, p: &CoreParams) -> Result<(usize, i64), String> {
+        let c = circuit(p);
+        let mut shapes = 0;
+        let mut reach = 0;
+        for view in [View::Full, View::WithoutSpirals] {
+            let l = layout(t, &c, &LayoutFaults::default(), view)?.layout;
+            shapes += l.shapes.len();
+            for s in &l.shapes {
+                let b = s.geom.bbox();
+                reach = reach.max(b.x0.abs()).max(b.x1.abs()).max(b.y0.abs()).max(b.y1.abs());
+            }
+        }
+        Ok((shapes, reach))
+    }
+
+    #[test]
+    fn worst_case_sizes_stay_bounded() {
+        let t = tech();
+        // The limits the ranges promise: shapes (both views) and coordinates (i32 for GDSII, and
+        // small enough that no product of two coordinates overflows i64).
+        const MAX_SHAPES: usize = 1_000_000;
+        const MAX_REACH: i64 = 200_000_000; // 20 cm: products stay below 4e16
+        let mut cases: Vec<(String, CoreParams)> = Vec::new();
+        for r in PARAMS {
+            let mut p = CoreParams::default();
+            p.set(r.name, r.max).unwrap();
+            cases.push((format!("{}={}", r.name, r.max), p));
+        }
+        let all = |turns: i64, inner: i64| {
+            let mut p = CoreParams::default();
+            for r in PARAMS {
+                p.set(r.name, r.max).unwrap();
+            }
+            p.set("spiral_turns", turns).unwrap();
+            p.set("spiral_inner_d", inner).unwrap();
+            p
+        };
+        cases.push(("all at their limits".into(), all(20, 1_000_000)));
+        cases.push(("all at their limits, 8 turns".into(), all(8, 1_000_000)));
+        let mut big_tank = CoreParams::default();
+        for (k, v) in [("cap_w", 200_000), ("cap_l", 200_000), ("spiral_width", 50_000), ("spiral_inner_d", 1_000_000), ("spiral_turns", 8)] {
+            big_tank.set(k, v).unwrap();
+        }
+        cases.push(("largest tank".into(), big_tank.clone()));
+        let mut big_mos = big_tank;
+        for (k, v) in [("pair_w", 1_000_000), ("pair_ng", 500), ("tail_w", 1_000_000), ("mirror_w", 1_000_000), ("input_w", 1_000_000)] {
+            big_mos.set(k, v).unwrap();
+        }
+        cases.push(("largest tank and devices".into(), big_mos));
+        let mut drawn = 0;
+        for (name, p) in &cases {
+            match size_of(&t, p) {
+                Ok((shapes, reach)) => {
+                    drawn += 1;
+                    println!("{name}: {shapes} shapes, coordinates up to {reach} nm");
+                    assert!(shapes <= MAX_SHAPES, "{name}: {shapes} shapes");
+                    assert!(reach <= MAX_REACH, "{name}: coordinate {reach} nm");
+                }
+                Err(e) => println!("{name}: refused: {e}"),
+            }
+        }
+        assert!(drawn >= 3, "the worst-case test drew too few cases to mean anything");
+    }
+
+    /// Smallest space between two Metal2 shapes that face each other over a positive length,
+    /// with that length.
+    fn m2_facing_space(t: &Tech, l: &Layout) -> (Nm, Nm) {
+        let m2 = Metal::M2.drawing(t);
+        let rects: Vec<Rect> = l
+            .shapes
+            .iter()
+            .filter(|s| s.layer == m2)
+            .map(|s| match &s.geom {
+                Geom::Rect(r) => *r,
+                Geom::Poly(_) => panic!("Metal2 polygon"),
+            })
+            .collect();
+        let mut best = (Nm::MAX, 0);
+        for (i, a) in rects.iter().enumerate() {
+            for b in &rects[i + 1..] {
+                let run = a.x1.min(b.x1) - a.x0.max(b.x0);
+                let gap = (b.y0 - a.y1).max(a.y0 - b.y1);
+                if run > 0 && gap > 0 && (gap < best.0 || (gap == best.0 && run > best.1)) {
+                    best = (gap, run);
+                }
+            }
+        }
+        best
+    }
+
+    #[test]
+    fn metal2_track_space_follows_the_kit_rule() {
+        let t = tech();
+        let c = circuit(&CoreParams::default());
+        let space = |ts: TrackSpace| {
+            let f = PairFaults { track_space: ts, ..Default::default() };
+            m2_facing_space(&t, &pair::draw(&t, &c, f).unwrap().layout)
+        };
+        let (safe, _) = space(TrackSpace::Safe);
+        assert_eq!(safe, Metal::M2.safe_space(&t));
+        let (min, run_min) = space(TrackSpace::Minimum);
+        assert_eq!(min, t.nm("Mn_b"));
+        let (cut, run_cut) = space(TrackSpace::OneStepUnderMinimum);
+        assert_eq!(cut, t.nm("Mn_b") - t.rules.grid);
+        // The tracks face each other over microns, so the space rule sees a real edge pair.
+        assert!(run_min > 1000 && run_cut > 1000, "facing runs {run_min} / {run_cut} nm");
+    }
+
+    #[test]
+    fn a_layout_resize_leaves_the_netlist_alone() {
+        let t = tech();
+        let p = CoreParams::default();
+        let c = circuit(&p);
+        let g = t.rules.grid;
+        let faults = LayoutFaults { drawn_w: vec![("pair_p", p.pair.w + p.pair.ng as Nm * g)], ..Default::default() };
+        let activ = t.layer("Activ.drawing");
+        let heights = |f: &LayoutFaults| -> Vec<Nm> {
+            let l = layout(&t, &c, f, View::Full).unwrap().layout;
+            l.shapes.iter().filter(|s| s.layer == activ).map(|s| s.geom.bbox().h()).collect()
+        };
+        let (before, after) = (heights(&LayoutFaults::default()), heights(&faults));
+        let wf = p.pair.w / p.pair.ng as Nm;
+        let count = |v: &[Nm], h: Nm| v.iter().filter(|x| **x == h).count();
+        assert_eq!(count(&before, wf + g), 0);
+        assert_eq!(count(&after, wf + g), 1, "one device with fingers one grid step wider");
+        assert_eq!(count(&after, wf), count(&before, wf) - 1, "every other device as drawn before");
+        assert_eq!(c, circuit(&p));
+    }
+
+    #[test]
+    fn a_misplaced_label_moves_only_the_text() {
+        let t = tech();
+        let c = circuit(&CoreParams::default());
+        let good = layout(&t, &c, &LayoutFaults::default(), View::Full).unwrap();
+        let faults = LayoutFaults { label_on: Some(("q", "rfp")), ..Default::default() };
+        let bad = layout(&t, &c, &faults, View::Full).unwrap();
+        assert_eq!(good.layout.shapes, bad.layout.shapes);
+        let rfp = good.pins.iter().find(|p| p.name == "rfp").unwrap().rect;
+        let q = bad.layout.texts.iter().find(|x| x.text == "q").unwrap();
+        assert_eq!(q.layer, Metal::M3.text(&t));
+        assert!(q.at.x > rfp.x0 && q.at.x < rfp.x1 && q.at.y > rfp.y0 && q.at.y < rfp.y1);
+        assert_eq!(good.layout.texts.len(), bad.layout.texts.len());
+    }
 }

@@ -443,7 +443,9 @@ fn gap_between(t: &Tech, lower: &str, upper: &str) -> Result<(f64, f64), String>
 }
 
 /// The stated lumped model of the spiral `draw(t, p)` draws, at frequency `f_hz`.
-/// Panics with draw()'s message on parameters draw() rejects; see [`try_lumped_model`].
+/// Panics with draw()'s message on parameters draw() rejects; see [`try_lumped_model`], which the
+/// generator uses (this one is for the tests and examples/inductor_alone).
+#[allow(dead_code)]
 pub fn lumped_model(t: &Tech, p: &SpiralParams, f_hz: f64) -> LumpedModel {
     try_lumped_model(t, p, f_hz).unwrap_or_else(|e| panic!("{e}"))
 }

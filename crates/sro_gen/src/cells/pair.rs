@@ -12,12 +12,24 @@ use sg13g2_tech::draw::{self, nmos, via_rule, Metal, MosDrawn};
 use sg13g2_tech::{Layout, Nm, Rect, Tech};
 use std::collections::BTreeMap;
 
+/// Space between neighbouring Metal2 tracks (above and below the row).
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+pub enum TrackSpace {
+    /// The wide-metal space (Mn.e), which holds whatever the tracks' widths: the design.
+    #[default]
+    Safe,
+    /// Exactly the kit's minimum Metal2 space (Mn_b, checked as M2.b): must pass DRC.
+    Minimum,
+    /// One grid step under the kit's minimum Metal2 space: must fail M2.b.
+    OneStepUnderMinimum,
+}
+
 /// Layout-only faults the pair cell can plant (the netlist is left as the circuit says).
 #[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
 pub struct PairFaults {
     pub no_guard_ring: bool,
-    /// Draw the Metal2 tracks below the row at half the kit's minimum spacing.
-    pub track_spacing_cut: bool,
+    /// Space between the Metal2 tracks.
+    pub track_space: TrackSpace,
     /// A Metal3 bar joining the outp and outn verticals.
     pub tank_short: bool,
     /// A gap in the outp vertical between the row and the tank.
@@ -58,7 +70,12 @@ pub fn draw(t: &Tech, c: &Circuit, faults: PairFaults) -> Result<PairCell, Strin
     // A Via1/Via2 landing: cut plus end-cap enclosure on every side.
     let pad = t.rules.snap_up(v1.size + 2 * v1.enc_below.max(v1.enc_above)).max(v2.size + 2 * v2.enc_below.max(v2.enc_above));
     let track_w = pad;
-    let track_space = if faults.track_spacing_cut { t.nm("Mn_b") / 2 } else { Metal::M2.safe_space(t) };
+    let track_space = match faults.track_space {
+        TrackSpace::Safe => Metal::M2.safe_space(t),
+        TrackSpace::Minimum => t.nm("Mn_b"),
+        TrackSpace::OneStepUnderMinimum => t.nm("Mn_b") - t.rules.grid,
+    };
+    // Both terms are on the grid, so the pitch is exact and the drawn space is track_space.
     let track_pitch = t.rules.snap_up(track_w + track_space);
     let dev_gap = 4 * t.nm("M1_e").max(t.nm("Act_b"));
     let stub_w = t.rules.snap_up(t.nm("M1_a").max(t.nm("V1_a") + 2 * t.nm("V1_c1")));

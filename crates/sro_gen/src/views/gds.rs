@@ -2,7 +2,6 @@
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
 use sg13g2_tech::{Geom, Layout, Pt};
-use std::path::Path;
 
 /// A fixed timestamp (2026-01-01 00:00:00, stored as GDSII's years-since-1900).
 const FIXED_DATE: [i16; 6] = [126, 1, 1, 0, 0, 0];
@@ -46,9 +45,10 @@ pub fn to_library(top: &str, layout: &Layout) -> Result<GdsLibrary, String> {
     Ok(lib)
 }
 
-pub fn write(path: &Path, top: &str, layout: &Layout) -> Result<(), String> {
+/// The GDS stream of one flat top cell, in memory (the caller writes it with the other views).
+pub fn to_bytes(top: &str, layout: &Layout) -> Result<Vec<u8>, String> {
     let lib = to_library(top, layout)?;
     let mut bytes = Vec::new();
     lib.write(&mut bytes).map_err(|e| format!("GDS write failed: {e:?}"))?;
-    super::write_atomic(path, &bytes)
+    Ok(bytes)
 }

@@ -10,7 +10,7 @@ pub const MODEL_FREQ_HZ: f64 = 4.5e9;
 
 /// The spirals alone, to splice into the extracted netlist: instance lines on the block's port
 /// nets, then their model subcircuits.
-pub fn spiral_splice(t: &Tech, c: &Circuit, header: &str) -> String {
+pub fn spiral_splice(t: &Tech, c: &Circuit, header: &str) -> Result<String, String> {
     let mut s = String::new();
     for line in header.lines() {
         s += &format!("* {line}\n");
@@ -20,13 +20,13 @@ pub fn spiral_splice(t: &Tech, c: &Circuit, header: &str) -> String {
         if let DeviceKind::Spiral(p) = &d.kind {
             let sub = format!("spiral_{}", d.name);
             s += &format!("XL{} {} {sub}\n", d.name, d.nets.join(" "));
-            models += &inductor::lumped_model(t, p, MODEL_FREQ_HZ).spice_subckt(&sub);
+            models += &inductor::try_lumped_model(t, p, MODEL_FREQ_HZ)?.spice_subckt(&sub);
         }
     }
-    s + "\n" + &models
+    Ok(s + "\n" + &models)
 }
 
-pub fn netlist(t: &Tech, c: &Circuit, header: &str) -> String {
+pub fn netlist(t: &Tech, c: &Circuit, header: &str) -> Result<String, String> {
     let mut s = String::new();
     for line in header.lines() {
         s += &format!("* {line}\n");
@@ -43,10 +43,10 @@ pub fn netlist(t: &Tech, c: &Circuit, header: &str) -> String {
             DeviceKind::Spiral(p) => {
                 let sub = format!("spiral_{}", d.name);
                 s += &format!("XL{} {nets} {sub}\n", d.name);
-                models += &inductor::lumped_model(t, p, MODEL_FREQ_HZ).spice_subckt(&sub);
+                models += &inductor::try_lumped_model(t, p, MODEL_FREQ_HZ)?.spice_subckt(&sub);
             }
         }
     }
     s += &format!(".ends {}\n\n", c.name);
-    s + &models
+    Ok(s + &models)
 }

@@ -1,0 +1,176 @@
+//! The built `sro-gen` binary: bad sizes and a missing kit are refused with a clear message and a
+//! non-zero exit, and a failed run leaves its output folder as it was (no view, no temporary).
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+const GEN: &str = env!("CARGO_BIN_EXE_sro-gen");
+const VIEWS: [&str; 7] = ["sro.spice", "sro.cdl", "sro.lef", "sro.gds", "sro_pex_in.cdl", "sro_spirals.spice", "sro_pex_in.gds"];
+
+/// A fresh, empty folder for one test.
+fn scratch(name: &str) -> PathBuf {
+    let d = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("cli_{name}_{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+/// The kit as the flow finds it: $PDK_ROOT, default /opt/pdk (README).
+fn pdk_root() -> String {
+    std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())
+}
+
+fn gen(out: &Path, args: &[&str]) -> Output {
+    Command::new(GEN)
+        .arg("--out")
+        .arg(out)
+        .args(args)
+        .env("PDK_ROOT", pdk_root())
+        .env_remove("SG13G2_KIT")
+        .output()
+        .expect("cannot run sro-gen")
+}
+
+fn listing(d: &Path) -> Vec<String> {
+    let mut v: Vec<String> = std::fs::read_dir(d).unwrap().map(|e| e.unwrap().file_name().into_string().unwrap()).collect();
+    v.sort();
+    v
+}
+
+fn stderr(o: &Output) -> String {
+    String::from_utf8_lossy(&o.stderr).into_owned()
+}
+
+/// Run with one bad parameter: non-zero exit, a message naming the parameter, the value and the
+/// limit, and an output folder left empty.
+fn refused(test: &str, param: &str, limit: &str) {
+    let d = scratch(test);
+    let o = gen(&d, &["--param", param]);
+    let e = stderr(&o);
+    assert!(!o.status.success(), "{param}: exit {:?}", o.status);
+    let (name, value) = param.split_once('=').unwrap();
+    assert!(e.contains(name) && e.contains(value) && e.contains(limit), "{param}: message '{e}' must name the limit {limit}");
+    assert!(listing(&d).is_empty(), "{param}: left {:?}", listing(&d));
+    std::fs::remove_dir_all(&d).unwrap();
+}
+
+#[test]
+fn finger_count_that_would_wrap_is_refused() {
+    // 2^32 + 1: cast to u32 it used to become ng = 1.
+    refused("ng_wrap", "pair_ng=4294967297", "limit 500");
+}
+
+#[test]
+fn huge_width_is_refused_before_drawing() {
+    // Used to draw until it held 24 GB.
+    refused("huge_w", "tail_w=1000000000000", "limit 1000000 nm");
+}
+
+#[test]
+fn huge_spiral_is_refused_and_writes_no_view() {
+    // Used to fail at the GDS after writing sro.spice, sro.cdl and sro.lef.
+    refused("huge_d", "spiral_inner_d=4000000000", "limit 1000000 nm");
+}
+
+#[test]
+fn values_beyond_any_integer_and_below_the_range_are_refused() {
+    refused("beyond_i64", "cap_w=99999999999999999999999", "1..200000 nm");
+    refused("zero", "spiral_turns=0", "limit 1");
+    refused("negative", "input_w=-2000", "limit 1 nm");
+}
+
+#[test]
+fn bad_size_into_a_new_folder_creates_nothing() {
+    let d = scratch("new_folder");
+    let out = d.join("a/b");
+    let o = gen(&out, &["--param", "mirror_ng=501"]);
+    assert!(!o.status.success());
+    assert!(stderr(&o).contains("limit 500"), "{}", stderr(&o));
+    assert!(listing(&d).is_empty(), "left {:?}", listing(&d));
+    std::fs::remove_dir_all(&d).unwrap();
+}
+
+#[test]
+fn a_size_the_drawer_refuses_writes_no_view() {
+    // In range, but too small for 5 turns: refused by the spiral drawer, after the netlists could
+    // have been built; nothing may be written.
+    let d = scratch("drawer");
+    let o = gen(&d, &["--param", "spiral_inner_d=20000"]);
+    assert_eq!(o.status.code(), Some(1), "{}", stderr(&o));
+    assert!(stderr(&o).contains("too small"), "{}", stderr(&o));
+    assert!(listing(&d).is_empty(), "left {:?}", listing(&d));
+    std::fs::remove_dir_all(&d).unwrap();
+}
+
+#[test]
+fn a_view_that_cannot_be_written_leaves_the_folder_as_it_was() {
+    // A folder named like the GDS view is in the way: every other view was already built, and none
+    // may appear; an older view in the folder stays as it was.
+    let d = scratch("in_the_way");
+    std::fs::create_dir(d.join("sro.gds")).unwrap();
+    std::fs::write(d.join("sro.cdl"), b"older run").unwrap();
+    let o = gen(&d, &[]);
+    assert_eq!(o.status.code(), Some(1), "{}", stderr(&o));
+    assert!(stderr(&o).contains("sro.gds"), "{}", stderr(&o));
+    assert_eq!(listing(&d), ["sro.cdl", "sro.gds"]);
+    assert_eq!(std::fs::read(d.join("sro.cdl")).unwrap(), b"older run");
+    std::fs::remove_dir_all(&d).unwrap();
+}
+
+#[test]
+fn a_good_run_writes_every_view_and_no_temporary() {
+    let d = scratch("good");
+    let o = gen(&d, &[]);
+    assert!(o.status.success(), "{}", stderr(&o));
+    let mut want: Vec<String> = VIEWS.iter().map(|s| s.to_string()).collect();
+    want.sort();
+    assert_eq!(listing(&d), want);
+    // A failed rerun into the same folder leaves the good views untouched.
+    let before: Vec<Vec<u8>> = VIEWS.iter().map(|v| std::fs::read(d.join(v)).unwrap()).collect();
+    let o = gen(&d, &["--param", "spiral_turns=21"]);
+    assert!(!o.status.success());
+    let after: Vec<Vec<u8>> = VIEWS.iter().map(|v| std::fs::read(d.join(v)).unwrap()).collect();
+    assert!(before == after, "a failed run changed a view");
+    assert_eq!(listing(&d), want);
+    std::fs::remove_dir_all(&d).unwrap();
+}
+
+/// PDK_ROOT set to `root`: a `nokit:` line, exit 3, no view.
+fn nokit(test: &str, root: &Path) {
+    let d = scratch(test);
+    let out = d.join("out");
+    let o = Command::new(GEN).arg("--out").arg(&out).env("PDK_ROOT", root).env_remove("SG13G2_KIT").output().unwrap();
+    let e = stderr(&o);
+    assert_eq!(o.status.code(), Some(3), "{e}");
+    assert!(e.lines().any(|l| l.starts_with("nokit:")), "no line starting 'nokit:' in '{e}'");
+    assert!(!out.exists(), "output folder created");
+    std::fs::remove_dir_all(&d).unwrap();
+}
+
+#[test]
+fn empty_pdk_root_is_nokit() {
+    let root = scratch("pdk_empty");
+    nokit("nokit_empty", &root);
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn pdk_root_with_another_kit_only_is_nokit() {
+    let root = scratch("pdk_other");
+    std::fs::create_dir_all(root.join("nokit/libs.tech/klayout/tech")).unwrap();
+    nokit("nokit_other", &root);
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn help_states_every_range() {
+    let o = Command::new(GEN).arg("--help").output().unwrap();
+    assert!(o.status.success());
+    let h = String::from_utf8_lossy(&o.stdout);
+    for (name, range) in [("pair_ng", "1..500"), ("tail_w", "1..1000000 nm"), ("spiral_inner_d", "1..1000000 nm"), ("cap_w", "1..200000 nm")] {
+        assert!(h.lines().any(|l| l.contains(name) && l.contains(range)), "--help lacks {name} {range}:\n{h}");
+    }
+    for f in ["spacing-cut", "spacing-min", "width-step", "pin-wrong-net"] {
+        assert!(h.contains(f), "--help lacks fault {f}");
+    }
+}
