@@ -1,6 +1,6 @@
 # SRO core for a 4.5 GHz FM-UWB receiver, IHP SG13G2.
-#   make sro   generate, simulate, sign off, print the specification table (the main job)
-#   make test  everything `make sro` does (Monte Carlo included), plus unit tests and the planted faults
+#   make sro   generate, sign off, simulate, print the specification table, the cross-checks and the router test
+#   make test  everything `make sro` does, plus the unit and gate tests, the repeat extraction and the planted faults
 # Outputs go to build/ (never committed). See README.md.
 
 SHELL       := /bin/bash
@@ -11,10 +11,12 @@ export PDK_ROOT ?= /opt/pdk
 # The kit's .spiceinit reads $PDK; this machine's default ($PDK=sky130A) would load the wrong kit.
 export PDK      := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
+export FLOW_HOME ?= /opt/orfs/flow
+CARGO       ?= cargo
 # Shared out among ngspice/DRC runs (one thread each).
 JOBS        ?= $(shell nproc)
-CORNERS     ?= tt,ss,ff
 
+# The block the flow signs off: its generator's output stem, top cell, and netlist of views.
 B       := build
 TOP     := sro_core
 GEN     := target/release/sro-gen
@@ -22,19 +24,25 @@ MODEL   := target/release/sro-model
 STAGE   := scripts/stage.sh
 VIEWS   := $(B)/sro
 PEXNET  := $(B)/pex/sro_pex.spice
+SPECQ   := python3 scripts/specdb.py
+# The corners, seeds and conditions live in spec/spec.tsv (cond rows); nothing here restates them.
+CORNERS ?= $(shell $(SPECQ) corners)
+SEEDS   := $(shell $(SPECQ) seeds)
+EXT     := extracted=$(PEXNET):$(TOP)_pex
 
 include signoff/pex.mk
 
 # From the first release (a v* tag) on, an unmet binding row fails the flow.
 SPEC_STRICT := $(if $(shell git tag -l 'v*' 2>/dev/null | head -1),--strict,)
 
-.PHONY: sro test flow kit rust model views drc lvs pex sim mc diag area spec faults unit stages clean
+.PHONY: sro test flow kit rust model views drc lvs pex pexrepeat sim mc diag area spec xcheck route faults unit \
+        gates stages clean
 
 kit:
 	@scripts/check_kit.sh
 
 rust:
-	@$(STAGE) build cargo build --release --workspace --quiet
+	@$(STAGE) build $(CARGO) build --release --workspace --quiet
 
 # The SRO analysis model: the paper's reference case, ours beside the paper's figures, and its run time.
 model: rust
@@ -43,7 +51,7 @@ model: rust
 # One command writes every view of the core from one circuit description.
 views: kit rust
 	@$(STAGE) views $(GEN) --out $(VIEWS)
-	@$(PYTHON_EXE) scripts/lef_check.py $(VIEWS)/sro.lef $(VIEWS)/sro.gds $(TOP) VDD VSS outp outn rfp rfn q
+	@$(PYTHON_EXE) scripts/lef_check.py $(VIEWS)/sro.lef $(VIEWS)/sro.gds $(VIEWS)/sro.cdl $(TOP)
 
 drc: views
 	@$(STAGE) drc $(PYTHON_EXE) signoff/drc.py --gds $(VIEWS)/sro.gds --top $(TOP) --run-dir $(B)/drc
@@ -51,61 +59,80 @@ drc: views
 lvs: views
 	@$(STAGE) lvs $(PYTHON_EXE) signoff/lvs.py --gds $(VIEWS)/sro.gds --cdl $(VIEWS)/sro.cdl --top $(TOP) --run-dir $(B)/lvs
 
-# RC extraction of the layout (spirals spliced back as our lumped model, see README).
+# RC extraction of the layout (spirals spliced back as our lumped model, see README), in a canonical order.
+PEXARGS = --kpex $(KPEX) --gds $(VIEWS)/sro_pex_in.gds --cdl $(VIEWS)/sro_pex_in.cdl --top $(TOP) \
+          --splice $(VIEWS)/sro_spirals.spice --reduce ticer
 pex: views kpex
-	@$(STAGE) pex $(PEX_VENV)/bin/python signoff/pex.py --kpex $(KPEX) --gds $(VIEWS)/sro_pex_in.gds \
-	    --cdl $(VIEWS)/sro_pex_in.cdl --top $(TOP) --out-dir $(B)/pex/run --out $(PEXNET) \
-	    --splice $(VIEWS)/sro_spirals.spice --reduce ticer
+	@$(STAGE) pex $(PEX_VENV)/bin/python signoff/pex.py $(PEXARGS) --out-dir $(B)/pex/run --out $(PEXNET)
 
-# Benches on the schematic and the extracted netlist at the corners.
+# A second extraction of the same GDS must give the same netlist, byte for byte.
+pexrepeat: pex
+	@$(STAGE) pexrepeat bash -c "$(PEX_VENV)/bin/python signoff/pex.py $(PEXARGS) --out-dir $(B)/pex2/run \
+	    --out $(B)/pex2/sro_pex.spice > $(B)/pex2.log && sha256sum $(PEXNET) $(B)/pex2/sro_pex.spice && \
+	    cmp $(PEXNET) $(B)/pex2/sro_pex.spice && echo 'two extractions of one GDS: identical netlists'"
+
+# Benches on the schematic and the extracted netlist at the spec's corners.
 sim: views pex
 	@$(STAGE) sim python3 scripts/run_benches.py --jobs $(JOBS) --corners $(CORNERS) --benches fr,env \
-	    --view schematic=$(VIEWS)/sro.spice --view extracted=$(PEXNET):$(TOP)_pex \
-	    --out $(B)/results_sim.tsv --sim-dir $(B)/sim
+	    --view schematic=$(VIEWS)/sro.spice --view $(EXT) --out $(B)/results_sim.tsv --sim-dir $(B)/sim
 
-# Short fixed-seed Monte Carlo of device mismatch on the extracted netlist (gain, and the signal over the
-# envelope that grows from mismatch alone with no input).
+# Fixed-seed mismatch Monte Carlo on the extracted netlist (seeds 1..mc_seeds, seed 1 twice): gain statistics,
+# and the signal over the envelope that grows from mismatch alone with no input.
 mc: pex
-	@$(STAGE) mc python3 scripts/run_benches.py --jobs $(JOBS) --corners tt_mm --benches mc --seeds 1,2,3 \
-	    --view extracted=$(PEXNET):$(TOP)_pex --out $(B)/results_mc.tsv --sim-dir $(B)/sim_mc \
-	    --show gain_db,selfstart_db,sig_over_selfstart_db
+	@$(STAGE) mc bash -c "python3 scripts/run_benches.py --jobs $(JOBS) --corners tt_mm --benches mc --seeds $(SEEDS) \
+	    --rerun 1 --view $(EXT) --out $(B)/sim_mc.tsv --sim-dir $(B)/sim_mc && \
+	    python3 scripts/mc_stats.py --meas $(B)/sim_mc/meas.tsv --out $(B)/results_mc.tsv"
 
-# The remaining benches, short form: linear-mode check (compression at 2x input, headroom to the saturated
-# envelope) on the extracted view, and the dedicated two-period current bench on the schematic.
-diag: views pex
-	@$(STAGE) diag bash -c "python3 scripts/run_benches.py --jobs $(JOBS) --corners tt --benches lin \
-	    --view extracted=$(PEXNET):$(TOP)_pex --out $(B)/results_lin.tsv --sim-dir $(B)/sim_diag \
-	    --show compression_db,headroom_db,env_vin_v && python3 scripts/run_benches.py --jobs $(JOBS) --corners tt \
-	    --benches cur --view schematic=$(VIEWS)/sro.spice --out $(B)/results_cur.tsv --sim-dir $(B)/sim_diag \
-	    --show itot_avg_a,idd_avg_a,iq_avg_a"
+# The other benches on the extracted view at tt, for the cross-checks: linear-mode check (compression at 2x
+# input, headroom to the saturated envelope), the two-period current, and the mc deck's nominal run.
+diag: pex
+	@$(STAGE) diag python3 scripts/run_benches.py --jobs $(JOBS) --corners tt --benches lin,cur,mc --view $(EXT) \
+	    --out $(B)/results_diag.tsv --sim-dir $(B)/sim_diag \
+	    --show compression_db,headroom_db,itot_avg_a,idd_avg_a,iq_avg_a,gain_db
 
 area: views
-	@$(STAGE) area $(PYTHON_EXE) scripts/area.py $(VIEWS)/sro.gds $(TOP) $(B)/results_area.tsv
+	@$(STAGE) area $(PYTHON_EXE) scripts/area.py $(VIEWS)/sro.gds $(TOP) $(B)/results_area.tsv $(VIEWS)/sro.lef $(B)/area_meas.tsv
 
 spec: sim mc area
-	@{ cat $(B)/results_sim.tsv; tail -n +2 $(B)/results_mc.tsv; tail -n +2 $(B)/results_area.tsv; } > $(B)/results.tsv
+	@python3 scripts/pvt_cover.py --results $(B)/results_sim.tsv --view extracted --out $(B)/results_pvt.tsv
+	@{ cat $(B)/results_sim.tsv; for f in mc area pvt; do tail -n +2 $(B)/results_$$f.tsv; done; } > $(B)/results.tsv
 	@$(STAGE) spec python3 scripts/spec_table.py --spec spec/spec.tsv --results $(B)/results.tsv --out $(B)/spec.tsv $(SPEC_STRICT)
 
-flow: model drc lvs spec diag
+# Every figure against an independent bench or method.
+xcheck: sim diag area
+	@$(STAGE) xcheck python3 scripts/crosscheck.py --meas $(B)/sim/meas.tsv --meas $(B)/sim_diag/meas.tsv \
+	    --meas $(B)/area_meas.tsv --view extracted --corner tt --out $(B)/crosscheck.tsv
+
+# The LEF in a real client: OpenROAD places the macro and routes a net to each signal pin.
+route: views
+	@$(STAGE) route python3 signoff/route_lef.py --lef $(VIEWS)/sro.lef --top $(TOP) --run-dir $(B)/route
+
+flow: model drc lvs spec xcheck route
 
 sro:
 	@rm -f $(B)/stages.tsv
 	@$(MAKE) --no-print-directory flow
 	@$(MAKE) --no-print-directory stages
 
+# Unit tests: the Rust crates, and the scripts against committed cases (tests/cases): the gate cases of every
+# spec row, the cross-check's planted disagreements, the conditions and corners the benches use, nokit.
 unit: rust
-	@$(STAGE) unit bash -c "cargo test --release --workspace --quiet && python3 tests/test_spec_table.py"
+	@$(STAGE) unit bash -c "$(CARGO) test --release --workspace --quiet && for t in tests/test_*.py; do python3 \$$t; done"
 
 faults: rust kpex
 	@$(STAGE) faults python3 scripts/faults.py --gen $(GEN) --kpex $(KPEX) --out $(B)/faults --jobs $(JOBS)
 
+# The gate table: every gate's just-past and just-inside cases, as the unit tests and the faults found them.
+gates:
+	@python3 scripts/gates.py $(B)/gates_spec.tsv $(B)/faults/gates.tsv
+
 test:
 	@rm -f $(B)/stages.tsv
-	@$(MAKE) --no-print-directory unit flow faults
-	@$(MAKE) --no-print-directory stages
+	@$(MAKE) --no-print-directory unit flow pexrepeat faults
+	@$(MAKE) --no-print-directory gates stages
 
 stages:
-	@echo "Stage wall times (s):"; awk -F'\t' '{printf "  %-8s %7s  %s\n", $$1, $$2, $$3}' $(B)/stages.tsv
+	@echo "Stage wall times (s):"; awk -F'\t' '{printf "  %-9s %7s  %s\n", $$1, $$2, $$3}' $(B)/stages.tsv
 
 clean:
 	rm -rf $(B)

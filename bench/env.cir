@@ -73,5 +73,9 @@ echo MEAS gain_lo_db $&gain_lo_db
 echo MEAS gain_hi_db $&gain_hi_db
 echo MEAS fmam_db $&fmam_db
 echo MEAS itot_a $&itot
+* the tones of instances A, L, H as the deck set them (the cross-check ties each envelope to its tone)
+echo MEAS fin_c_hz $&fin_c_hz
+echo MEAS fin_lo_hz $&fin_lo_hz
+echo MEAS fin_hi_hz $&fin_hi_hz
 .endc
 .end

@@ -2,7 +2,7 @@
 """Run one SRO ngspice bench on one corner and print its MEAS lines.
 
 usage: run_bench.py BENCH CORNER [--dut NETLIST] [--wrap CELL] [--xparams "k=v ..."]
-                    [--set name=value ...] [--workdir DIR] [--seed N]
+                    [--set name=value ...] [--workdir DIR] [--seed N] [--dry-run]
 BENCH  : fr | env | cur | lin  (bench/<BENCH>.cir)
 CORNER : name of bench/corners/<CORNER>.inc
 --dut  : netlist holding .subckt sro_core VDD VSS outp outn rfp rfn q
@@ -18,12 +18,19 @@ CORNER : name of bench/corners/<CORNER>.inc
          '@SEED@' line (mc.cir; default seed 1 there) or, in a deck without it, a line after
          the title becomes '.option seed=N' ('set rndseed' in .spiceinit is not reproducible).
          Without --seed other decks are unchanged.
+--dry-run: write the deck (and .spiceinit) into the work folder and stop (for tests of the conditions).
+Conditions: at @STIM@ the spec's cond rows (scripts/specdb.py: vdd, fin_c, fin_lo, fin_hi, vin) and the
+         corner's temperature (corner_temp = the corner file's .temp, for the PTAT quench) are written as
+         '.param' lines, so no deck or include file restates them; --set overrides them like any .param.
 Prints the deck's 'MEAS name value' lines plus 'MEAS runtime_s', 'MEAS bench',
-'MEAS corner'. Exit code 1 if ngspice fails or a MEAS value is missing/NaN.
+'MEAS corner'. Exit code 1 if ngspice fails or a MEAS value is missing/NaN; 3 (`nokit: ...`) if the
+kit or ngspice is missing; 2 on bad arguments.
 """
 import argparse, os, re, shutil, subprocess, sys, time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import specdb  # noqa: E402
 
 
 PORTS = ["VDD", "VSS", "outp", "outn", "rfp", "rfn", "q"]
@@ -73,6 +80,20 @@ def write_wrapper(netlist, cell, wd):
     return path
 
 
+def nokit(msg):
+    print("nokit: " + msg)
+    sys.exit(3)
+
+
+def condition_lines(corner):
+    """'.param' lines of the spec's bench conditions and the corner's temperature."""
+    lines = ["* conditions from spec/spec.tsv (cond rows) and the corner file's .temp (written by run_bench.py)"]
+    for k, v in specdb.bench_params().items():
+        lines.append(".param %s=%.9g" % (k, v))
+    lines.append(".param corner_temp=%g" % corner["temp"])
+    return "\n".join(lines) + "\n"
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("bench")
@@ -83,25 +104,42 @@ def main():
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--wrap", default=None)
     ap.add_argument("--seed", type=int, default=None)
+    ap.add_argument("--dry-run", action="store_true")
     a = ap.parse_args()
 
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT", "")
     pdk = "ihp-sg13g2"
+    spiceinit = os.path.join(pdk_root, pdk, "libs.tech/ngspice/.spiceinit")
+    if not pdk_root:
+        nokit("PDK_ROOT is not set (expected $PDK_ROOT/%s)" % pdk)
+    if not os.path.isfile(spiceinit):
+        nokit("%s missing (set PDK_ROOT to the folder that holds %s)" % (spiceinit, pdk))
+    if not a.dry_run and shutil.which("ngspice") is None:
+        nokit("ngspice not on PATH")
     env = dict(os.environ, PDK_ROOT=pdk_root, PDK=pdk)
-    deck = open(os.path.join(HERE, a.bench + ".cir")).read()
-    corner = os.path.join(HERE, "corners", a.corner + ".inc")
-    if not os.path.exists(corner):
-        sys.exit("no corner file " + corner)
+    bench_file = os.path.join(HERE, a.bench + ".cir")
+    if not os.path.isfile(bench_file):
+        ap.error("no bench %s" % bench_file)
+    deck = open(bench_file).read()
+    try:
+        corner_facts = specdb.read_corner(a.corner)
+    except ValueError as e:
+        ap.error(str(e))
+    corner = specdb.corner_path(a.corner)
     deck = deck.replace("@CORNER@", corner)
     wd = a.workdir or os.path.join("/tmp", "sro_bench", "%s_%s_%d" % (a.bench, a.corner, os.getpid()))
     os.makedirs(wd, exist_ok=True)
     dut = os.path.abspath(a.dut)
+    if not os.path.isfile(dut):
+        ap.error("--dut %s: no such file" % dut)
     if a.wrap:
         dut = write_wrapper(dut, a.wrap, wd)
         a.xparams = ""
     deck = deck.replace("@DUT@", dut)
     deck = deck.replace("@XPARAMS@", a.xparams)
-    stim = open(os.path.join(HERE, "stimulus.inc")).read()
+    if not re.search(r"(?m)^@STIM@\s*$", deck):
+        ap.error("bench %s has no @STIM@ line (where the spec's conditions go)" % a.bench)
+    stim = condition_lines(corner_facts) + open(os.path.join(HERE, "stimulus.inc")).read()
     deck = re.sub(r"(?m)^@STIM@\s*$", lambda m: stim, deck)
     if "@SEED@" in deck:
         deck = deck.replace("@SEED@", ".option seed=%d" % (1 if a.seed is None else a.seed))
@@ -115,9 +153,12 @@ def main():
         if n != 1:
             sys.exit("bench has no single '.param %s=' line" % k)
 
-    shutil.copy(os.path.join(pdk_root, pdk, "libs.tech/ngspice/.spiceinit"), wd)
+    shutil.copy(spiceinit, wd)
     with open(os.path.join(wd, "deck.cir"), "w") as f:
         f.write(deck)
+    if a.dry_run:
+        print("deck %s" % os.path.join(wd, "deck.cir"))
+        return
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, env=env,
                        capture_output=True, text=True)
@@ -133,7 +174,7 @@ def main():
         print(l)
     print("MEAS bench %s" % a.bench)
     print("MEAS corner %s" % a.corner)
-    if a.seed is not None or "@SEED@" in open(os.path.join(HERE, a.bench + ".cir")).read():
+    if a.seed is not None or "@SEED@" in open(bench_file).read():
         print("MEAS seed %d" % (1 if a.seed is None else a.seed))
     print("MEAS runtime_s %.2f" % dt)
     if not meas:

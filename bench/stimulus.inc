@@ -1,12 +1,9 @@
 * Common stimulus / quench parameters for the SRO benches (inlined by run_bench.py at @STIM@).
 * Override any line with run_bench.py --set name=value.
-.param vdd=1.2
+* run_bench.py writes the spec's conditions (spec/spec.tsv cond rows: vdd, fin_c, fin_lo, fin_hi, vin) and the
+* corner's temperature (corner_temp, from the corner file's .temp) as .param lines just above this text.
+* Input: rfp = vcm + vin/2 sin, rfn = vcm - vin/2 sin (vin = peak differential).
 .param vcm=0.5
-* differential input amplitude (peak, V): rfp = vcm + vin/2 sin, rfn = vcm - vin/2 sin
-.param vin=100u
-.param fin_c=4.5g
-.param fin_lo=4.25g
-.param fin_hi=4.75g
 * quench sawtooth into q (one period): hold iq_min for tq_hold (quench/damping),
 * linear rise iq_min -> iq_pk over tq_rise (regeneration), sharp drop in tq_fall.
 * period tq = tq_hold + tq_rise + tq_fall + 1 ps (1 ps flat top: ngspice PULSE reads PW=0 as 'as long
@@ -34,6 +31,9 @@
 .csparam tc0={tc0}
 .csparam ta0={ta0}
 .csparam vin={vin}
+.csparam fin_c_hz={fin_c}
+.csparam fin_lo_hz={fin_lo}
+.csparam fin_hi_hz={fin_hi}
 .csparam vdd_v={vdd}
 .csparam tq={tq}
 

@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
-"""lef_check.py LEF GDS TOP PORT...: KLayout reads the LEF back; its macro matches the GDS bounding box and
-carries exactly the block's ports as pins. Exit 1 on any difference."""
+"""lef_check.py LEF GDS CDL TOP: KLayout reads the LEF back; its macro matches the GDS bounding box and
+carries exactly the block's ports (the CDL's .SUBCKT TOP line) as pins. Exit 1 on any difference."""
 import re
 import sys
 
 import klayout.db as db
 
-if len(sys.argv) < 5:
-    sys.exit("usage: lef_check.py LEF GDS TOP PORT...")
-lef, gds, top, ports = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4:]
+if len(sys.argv) != 5:
+    sys.exit("usage: lef_check.py LEF GDS CDL TOP")
+lef, gds, cdl, top = sys.argv[1:]
+sub = re.search(rf"^\s*\.SUBCKT\s+{re.escape(top)}\s+(.*)$", open(cdl).read(), re.M | re.I)
+if not sub:
+    sys.exit(f"lef_check: no .SUBCKT {top} in {cdl}")
+ports = [p for p in sub.group(1).split() if "=" not in p]
 ll = db.Layout()
 ll.read(lef)
 if not ll.has_cell(top):

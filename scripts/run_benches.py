@@ -17,6 +17,8 @@ import subprocess
 import sys
 import time
 
+import specdb
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 RUN_BENCH = os.path.join(HERE, "..", "bench", "run_bench.py")
 
@@ -27,18 +29,19 @@ ROWS = [
     ("fm_am", "env", "fmam_db", 1.0),
     # supply + quench source current of the 4.5 GHz instance, averaged over the last whole quench period
     ("i_avg", "env", "itot_a", 1e3),
-    # fixed-seed mismatch Monte Carlo (bench/mc.cir): gain with the devices' mismatch drawn
-    ("gain", "mc", "gain_db", 1.0),
 ]
+# The Monte Carlo bench's per-seed figures go to meas.tsv only; scripts/mc_stats.py makes the gain_mc row.
 
 
-def run_one(view, dut, cell, corner, bench, sim_dir, sets, seed=None):
-    label = corner if seed is None else f"{corner}#{seed}"
+def run_one(view, dut, cell, corner, bench, sim_dir, sets, seed=None, rerun=False, xparams=""):
+    label = corner if seed is None else f"{corner}#{seed}" + ("r" if rerun else "")
     wd = os.path.abspath(os.path.join(sim_dir, view, label.replace("#", "_seed"), bench))
     os.makedirs(wd, exist_ok=True)
     cmd = [sys.executable, RUN_BENCH, bench, corner, "--dut", os.path.abspath(dut), "--workdir", wd]
     if cell:
         cmd += ["--wrap", cell]
+    elif xparams:
+        cmd += ["--xparams", xparams]
     for s in sets:
         cmd += ["--set", s]
     if seed is not None:
@@ -53,6 +56,15 @@ def run_one(view, dut, cell, corner, bench, sim_dir, sets, seed=None):
     return view, label, bench, p.returncode, meas, time.time() - t0, p.stdout + p.stderr
 
 
+def parse_seeds(text):
+    """'1-20' or '1,2,3' (or a mix) -> [1, ..., 20]."""
+    seeds = []
+    for part in (p for p in text.split(",") if p):
+        lo, _, hi = part.partition("-")
+        seeds += list(range(int(lo), int(hi or lo) + 1))
+    return seeds
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--view", action="append", required=True, help="NAME=NETLIST[:CELL]")
@@ -63,7 +75,10 @@ def main():
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--set", action="append", default=[], help="bench parameter override name=value")
     ap.add_argument("--show", default="", help="comma-separated MEAS names to print per run (diagnostics)")
-    ap.add_argument("--seeds", default="", help="comma-separated Monte Carlo seeds: one run per seed and corner")
+    ap.add_argument("--seeds", default="", help="Monte Carlo seeds, e.g. 1-20 or 1,2,3: one run per seed and corner")
+    ap.add_argument("--rerun", default="", help="seeds to run a second time in their own folder (label <corner>#<seed>r), "
+                                             "to show that a fixed seed gives a fixed result")
+    ap.add_argument("--xparams", default="", help="text after each sro_core instance (parameterised hand netlist only)")
     a = ap.parse_args()
     views = []
     for v in a.view:
@@ -77,20 +92,32 @@ def main():
     corners = a.corners.split(",")
     benches = a.benches.split(",")
     for c in corners:
-        if not os.path.isfile(os.path.join(HERE, "..", "bench", "corners", c + ".inc")):
-            ap.error(f"unknown corner {c}")
-    seeds = [int(x) for x in a.seeds.split(",") if x] or [None]
-    jobs = [(v, d, cell, c, b, sd) for v, d, cell in views for c in corners for b in benches for sd in seeds]
+        try:
+            specdb.read_corner(c)
+        except ValueError as e:
+            ap.error(str(e))
+    seeds = parse_seeds(a.seeds) or [None]
+    reruns = parse_seeds(a.rerun)
+    if any(r not in seeds for r in reruns):
+        ap.error("--rerun seeds must be among --seeds")
+    jobs = [(v, d, cell, c, b, sd, False) for v, d, cell in views for c in corners for b in benches for sd in seeds]
+    jobs += [(v, d, cell, c, b, sd, True) for v, d, cell in views for c in corners for b in benches for sd in reruns]
     results, failed = [], []
     t0 = time.time()
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        futs = [ex.submit(run_one, v, d, cell, c, b, a.sim_dir, a.set, sd) for v, d, cell, c, b, sd in jobs]
+        futs = [ex.submit(run_one, v, d, cell, c, b, a.sim_dir, a.set, sd, rr, a.xparams)
+                for v, d, cell, c, b, sd, rr in jobs]
         for f in cf.as_completed(futs):
             view, corner, bench, rc, meas, dt, log = f.result()
             results.append((view, corner, bench, meas, dt))
             status = "ok" if rc == 0 else "FAILED"
             print(f"  sim {view:10s} {corner:8s} {bench:4s} {dt:6.1f} s  {status}")
             if rc != 0:
+                kit = [l for l in log.splitlines() if l.startswith("nokit:")]
+                if kit:
+                    print(kit[0])
+                    ex.shutdown(cancel_futures=True)
+                    sys.exit(3)
                 failed.append(f"{view}/{corner}/{bench}: " + log.strip().splitlines()[-1] if log.strip() else "no output")
     print(f"  {len(jobs)} runs on {a.jobs} workers, wall {time.time() - t0:.1f} s")
 

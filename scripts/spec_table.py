@@ -15,29 +15,7 @@ import math
 import os
 import sys
 
-
-def read_tsv(path):
-    rows = []
-    with open(path) as f:
-        lines = [l.rstrip("\n") for l in f if l.strip() and not l.startswith("#")]
-    if not lines:
-        raise ValueError(f"{path}: empty")
-    head = lines[0].split("\t")
-    for n, l in enumerate(lines[1:], 2):
-        cells = l.split("\t")
-        if len(cells) != len(head):
-            raise ValueError(f"{path}:{n}: {len(cells)} fields, header has {len(head)}")
-        rows.append(dict(zip(head, cells)))
-    return rows
-
-
-def parse_limit(kind, text):
-    if kind == "range":
-        lo, hi = text.split("..")
-        return float(lo), float(hi)
-    if kind in ("min", "max"):
-        return float(text)
-    return None
+import specdb
 
 
 def passes(kind, lim, v):
@@ -77,7 +55,12 @@ def worst_of(kind, lim, vals):
     return vals[0]
 
 
-DECIMALS = {"GHz": 3, "dB": 1, "mA": 3, "mm2": 4}
+DECIMALS = {"GHz": 4, "dB": 2, "mA": 4, "mm2": 4, "corners": 0}
+
+
+def cname_order(corners):
+    """Sort key: the table's corners in spec order first, then the others by name."""
+    return lambda c: (corners.index(c), "") if c in corners else (len(corners), c)
 
 
 def fmt(v, unit=""):
@@ -97,19 +80,18 @@ def main():
                          "other views are printed beside them for information")
     a = ap.parse_args()
     try:
-        spec = read_tsv(a.spec)
-        res = read_tsv(a.results) if os.path.exists(a.results) else []
-        for r in spec:
-            r["lim"] = parse_limit(r["kind"], r["limit"])
-            r["brief_lim"] = parse_limit(r["kind"], r["brief_limit"])
-            if r["lim"] is not None and r["lim"] != r["brief_lim"]:
-                ratio = (r["lim"] / r["brief_lim"]) if r["kind"] != "range" else 1.0
-                if not (0.5 <= ratio <= 2.0) or r["reason"] in ("", "-"):
-                    raise ValueError(f"row {r['row']}: limit moved beyond a factor of 2 or without a reason")
+        spec, cond = specdb.load_spec(a.spec)
+        corners = [c for c in cond["corners"].split(",") if c]
+        res = specdb.read_tsv(a.results) if os.path.exists(a.results) else []
         values = {}
         for x in res:
             v = float(x["value"]) if x["value"] not in ("", "nan") else float("nan")
             values.setdefault(x["row"], []).append((x["view"], x["corner"], v))
+        legend = {}
+        for x in res:
+            name = x["corner"].split("#")[0]
+            if name != "-" and name not in legend:
+                legend[name] = specdb.corner_legend(specdb.read_corner(name))
     except (OSError, ValueError, KeyError) as e:
         print(f"spec_table: bad input: {e}", file=sys.stderr)
         sys.exit(2)
@@ -133,8 +115,11 @@ def main():
             table.append([r["row"], unit, r["brief_figure"], "-"] + cells + ["-", "-", status])
             continue
         held = {k: x for k, x in got.items() if k[0] in binding_views}
+        # A row measured at one of the table's corners on a binding view must be measured at all of them.
+        missing = sorted({f"{v}/{c}" for v in {k[0] for k in held} for c in corners
+                          if any(k[1] in corners for k in held if k[0] == v) and (v, c) not in held})
         w = worst_of(kind, lim, list(held.values()))
-        ok = bool(held) and all(passes(kind, lim, x) for x in held.values())
+        ok = bool(held) and not missing and all(passes(kind, lim, x) for x in held.values())
         status = "pass" if ok else ("no data" if not held else "FAIL")
         for (view, corner), x in got.items():
             st = ("pass" if passes(kind, lim, x) else "FAIL") if view in binding_views else (
@@ -144,14 +129,16 @@ def main():
         table.append([r["row"], unit, r["brief_figure"], limit_txt] + cells + [fmt(w, unit), margin(kind, lim, w, unit), status])
         if r["binding"] == "binding" and not ok:
             bad = [f"{v}/{c}={fmt(x, unit)} {unit}" for (v, c), x in held.items() if not passes(kind, lim, x)]
+            bad += [f"{m}: no measurement" for m in missing]
             unmet.append(f"{r['row']} ({r['brief_figure']}): " + (", ".join(bad) if bad else "no measurement"))
 
     widths = [max(len(row[i]) for row in table) for i in range(len(head))]
     info = sorted({v for v, _ in cols} - binding_views)
     print("Specification table: value per view/corner; worst, margin and status over the binding views ("
           + ", ".join(sorted(binding_views)) + ")" + (f"; {', '.join(info)} printed for information" if info else ""))
-    print("  corners: tt = mos_tt/cap_typ/res_typ 27 C; ss = mos_ss/cap_wcs/res_wcs 85 C; "
-          "ff = mos_ff/cap_bcs/res_bcs -40 C; all at VDD 1.2 V")
+    print(f"  corners (bench/corners/*.inc): {'; '.join(legend[c] for c in sorted(legend, key=cname_order(corners)))}")
+    print(f"  conditions (spec cond rows): VDD {cond['vdd']} V; tones {cond['fin_c']} / {cond['fin_lo']} / "
+          f"{cond['fin_hi']} GHz at {cond['vin']} uV peak differential; binding corners {', '.join(corners)}")
     for n, row in enumerate(table):
         print("  " + "  ".join(c.ljust(widths[i]) for i, c in enumerate(row)))
         if n == 0:

@@ -3,7 +3,7 @@
 
 Run with $PYTHON_EXE (the Python that has the `klayout` module):
 
-    drc.py --gds X.gds --top TOP --run-dir D [--expect-rule NAME] [--threads N]
+    drc.py --gds X.gds --top TOP --run-dir D [--threads N]
 
 Runs KIT/libs.tech/klayout/tech/drc/run_drc.py with
     --run_mode=deep --no_density --mp=1 --density_thr=N
@@ -15,9 +15,9 @@ count of every deck (run_drc.py defaults it to all cores); we default it to 2.
 Result: D/<gds stem>_<TOP>_full.lyrdb (the merge of the main and the extra deck's
 reports); errors are counted as <item> entries per category.
 
-Exit codes:
-  0  no error (or, with --expect-rule, that rule has >= 1 error)
-  1  DRC errors (or, with --expect-rule, that rule has no error)
+Exit codes (a planted fault is caught by this normal exit, scripts/faults.py):
+  0  no error
+  1  DRC errors
   2  bad arguments
   3  nokit: kit, run_drc.py or klayout missing
   4  the DRC run itself failed (no report)
@@ -79,11 +79,10 @@ def main():
     ap.add_argument("--gds", required=True, help="layout (.gds/.gds.gz/.oas)")
     ap.add_argument("--top", required=True, help="top cell to check")
     ap.add_argument("--run-dir", required=True, help="run directory (created; old *.lyrdb in it are removed)")
-    ap.add_argument("--expect-rule", metavar="NAME",
-                    help="planted-fault mode: pass only if rule NAME has >= 1 error")
     ap.add_argument("--threads", type=int, default=2,
                     help="KLayout threads per deck (run_drc.py --density_thr), default 2")
     args = ap.parse_args()
+    script = find_run_drc()  # nokit first: without the kit nothing else matters
 
     gds = Path(args.gds)
     if not gds.is_file():
@@ -92,8 +91,6 @@ def main():
         ap.error(f"--gds {gds}: not a .gds/.gds.gz/.gds2/.oas file (run_drc.py refuses it)")
     if args.threads < 1:
         ap.error("--threads must be >= 1")
-
-    script = find_run_drc()
 
     try:
         cells, tops = top_cells(gds)
@@ -135,16 +132,6 @@ def main():
         for rule, n in sorted(counts.items()):
             print(f"  {rule:<{width}}  {n}")
     print(f"  report {report}  ({len(set(cats))} rules checked, wall {wall:.1f} s)")
-
-    if args.expect_rule:
-        n = counts.get(args.expect_rule, 0)
-        if n >= 1:
-            print(f"expect-rule {args.expect_rule}: found {n} error(s): PASS")
-            sys.exit(EXIT_OK)
-        known = args.expect_rule in cats
-        why = "no error" if known else "rule not in this deck's report (never checked)"
-        print(f"expect-rule {args.expect_rule}: {why}: FAIL")
-        sys.exit(EXIT_FAIL)
     sys.exit(EXIT_OK if total == 0 else EXIT_FAIL)
 
 

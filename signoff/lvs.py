@@ -3,7 +3,7 @@
 
 Run with $PYTHON_EXE (the Python that has the `klayout` module):
 
-    lvs.py --gds X.gds --cdl X.cdl --top TOP --run-dir D [--expect-mismatch]
+    lvs.py --gds X.gds --cdl X.cdl --top TOP --run-dir D
 
 Runs KIT/libs.tech/klayout/tech/lvs/run_lvs.py --run_mode=deep (strict top-level ports,
 device sizes compared).  run_lvs.py exits 0 on a mismatch too, so the verdict is
@@ -19,9 +19,9 @@ LA/LB(/LC) on the inductor's port nets, so a port wired straight to a spiral rea
 --ignore_top_ports_mismatch and do the same check ourselves, as strictly, allowing only
 those inductor port texts beside the port's own name (check_port_names below).
 
-Exit codes:
-  0  match (or, with --expect-mismatch, a mismatch)
-  1  mismatch (or, with --expect-mismatch, a match)
+Exit codes (a planted fault is caught by this normal exit, scripts/faults.py):
+  0  match
+  1  mismatch
   2  bad arguments
   3  nokit: kit, run_lvs.py or klayout missing
   4  the LVS run itself failed or its outcome could not be read
@@ -107,8 +107,11 @@ def xref_report(lvsdb_path, top):
         lay_only = [dp.first() for dp in xref.each_device_pair(cp) if dp.second() is None]
         sch_only = [dp.second() for dp in xref.each_device_pair(cp) if dp.first() is None]
         for dp in xref.each_device_pair(cp):
-            if dp.first() is not None and dp.second() is not None and dp.status() not in ok_status:
-                d = param_diff(dp.first(), dp.second())
+            if dp.first() is None or dp.second() is None:
+                continue
+            d = param_diff(dp.first(), dp.second())
+            # KLayout pairs a device whose size differs as "match with warning": name its sizes.
+            if dp.status() not in ok_status or (d and st not in ok_status):
                 reasons.append(f"device {dev_desc(dp.first())} <-> {dev_desc(dp.second())}"
                                + (f": {'; '.join(d)}" if d else ": mismatch"))
         used = set()
@@ -223,9 +226,8 @@ def main():
     ap.add_argument("--cdl", required=True, help="schematic netlist, CDL style (M/R/C/L device letters)")
     ap.add_argument("--top", required=True, help="top cell = schematic subckt name")
     ap.add_argument("--run-dir", required=True, help="run directory (created; old *.lvsdb in it are removed)")
-    ap.add_argument("--expect-mismatch", action="store_true",
-                    help="planted-fault mode: pass only if LVS reports a mismatch")
     args = ap.parse_args()
+    script = find_run_lvs()  # nokit first: without the kit nothing else matters
 
     gds, cdl = Path(args.gds), Path(args.cdl)
     if not gds.is_file():
@@ -238,7 +240,6 @@ def main():
                      re.IGNORECASE | re.MULTILINE):
         ap.error(f"--cdl {cdl}: no .SUBCKT {args.top}")
 
-    script = find_run_lvs()
     import klayout.db as db
     ly = db.Layout()
     try:
@@ -298,10 +299,6 @@ def main():
         for m in lvsdb_log_messages(lvsdb):
             print(f"  klayout {m}")
     print(f"  lvsdb {lvsdb}  extracted {run_dir / (stem + '_extracted.cir')}  (wall {wall:.1f} s)")
-
-    if args.expect_mismatch:
-        print(f"expect-mismatch: {'PASS' if not matched else 'FAIL (netlists match)'}")
-        sys.exit(EXIT_OK if not matched else EXIT_FAIL)
     sys.exit(EXIT_OK if matched else EXIT_FAIL)
 
 

@@ -1,12 +1,12 @@
-# signoff/pex.mk -- klayout-pex (kpex) in a private Python 3.12 venv.
-# Included by the top Makefile.  `make kpex` builds build/venv once (stamp file);
-# later calls are no-ops.  klayout-pex requires Python 3.12 (not the /opt/eda 3.11).
-# Versions are pinned: klayout-pex 0.6.12 + uv 0.13.15 (+ its klayout 0.30.12 module)
-# were checked with signoff/pex.py on the IHP SG13G2 kit 0.3.0; install ~15 s
-# (venv+ensurepip ~7 s, pip install uv ~4 s, uv install of kpex ~2-5 s).
+# signoff/pex.mk -- klayout-pex (kpex) in a private venv inside build/.
+# Included by the top Makefile.  `make kpex` builds build/venv once (stamp file); later calls are no-ops.
+# klayout-pex needs Python >= 3.12 (this machine's default python3 is 3.11): scripts/find_python.sh finds one
+# (python3.12 on PATH, pyenv's 3.12.x, then python3.13 / python3); set PEX_PYTHON to choose another.
+# Versions are pinned: klayout-pex 0.6.12 + uv 0.13.15 (+ its klayout 0.30.12 module), checked with
+# signoff/pex.py on the IHP SG13G2 kit 0.3.0 with Python 3.12; install about 15 s.
 # kpex also calls the system `klayout` executable (0.30.8 here) for its LVS step.
 
-PEX_PYTHON      ?= /root/.pyenv/versions/3.12.1/bin/python
+PEX_PYTHON      ?= $(shell scripts/find_python.sh 3.12)
 KPEX_VERSION    := 0.6.12
 UV_VERSION      := 0.13.15
 # klayout (Python module) is pulled in by klayout-pex; pinned to the version tested.
@@ -20,7 +20,7 @@ PEX_VENV_STAMP  := $(PEX_VENV)/.kpex-$(KPEX_VERSION)-uv-$(UV_VERSION)-klayout-$(
 kpex: $(PEX_VENV_STAMP)
 
 $(PEX_VENV_STAMP):
-	@test -x $(PEX_PYTHON) || { echo "pex.mk: $(PEX_PYTHON) not found (klayout-pex needs Python 3.12)"; exit 1; }
+	@test -n "$(PEX_PYTHON)" -a -x "$(PEX_PYTHON)" || { echo "nokit: no Python >= 3.12 with venv for klayout-pex (set PEX_PYTHON)"; exit 3; }
 	rm -rf $(PEX_VENV)
 	$(PEX_PYTHON) -m venv $(PEX_VENV)
 	$(PEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check uv==$(UV_VERSION)

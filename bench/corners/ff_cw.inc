@@ -1,6 +1,6 @@
-* corner ff_cw: f0 worst low-f cross: mos_ff, cap_wcs, -40 C
+* corner ff_cw: MOS and MIM corners crossed, f0 pulled low
+* (the sections and the temperature are the lines below; bench/run_bench.py takes the quench's corner_temp from .temp)
 .lib cornerMOSlv.lib mos_ff
 .lib cornerCAP.lib cap_wcs
 .lib cornerRES.lib res_typ
 .temp -40
-.param corner_temp=-40

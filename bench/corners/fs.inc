@@ -1,6 +1,6 @@
-* corner fs: cross: mos_fs, cap_typ, res_typ, 27 C
+* corner fs: MOS skew, fast n / slow p
+* (the sections and the temperature are the lines below; bench/run_bench.py takes the quench's corner_temp from .temp)
 .lib cornerMOSlv.lib mos_fs
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .temp 27
-.param corner_temp=27

@@ -1,6 +1,6 @@
-* corner ss_cb: f0 worst high-f cross: mos_ss, cap_bcs, 85 C
+* corner ss_cb: MOS and MIM corners crossed, f0 pulled high
+* (the sections and the temperature are the lines below; bench/run_bench.py takes the quench's corner_temp from .temp)
 .lib cornerMOSlv.lib mos_ss
 .lib cornerCAP.lib cap_bcs
 .lib cornerRES.lib res_typ
 .temp 85
-.param corner_temp=85

@@ -1,6 +1,6 @@
-* corner tt: typical, 27 C
+* corner tt: typical
+* (the sections and the temperature are the lines below; bench/run_bench.py takes the quench's corner_temp from .temp)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .temp 27
-.param corner_temp=27

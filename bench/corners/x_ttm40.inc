@@ -1,6 +1,6 @@
-* corner tt: typical, 27 C
+* corner x_ttm40: diagnostic: typical sections, cold (temperature apart from process)
+* (the sections and the temperature are the lines below; bench/run_bench.py takes the quench's corner_temp from .temp)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .temp -40
-.param corner_temp=-40

@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+"""Each reported figure against an independent one: another bench, another method, another reading.
+
+    crosscheck.py --meas build/sim/meas.tsv --meas build/sim_diag/meas.tsv --meas build/area_meas.tsv
+                  [--view extracted] [--corner tt] [--out build/crosscheck.tsv]
+
+Inputs are MEAS tables (`view corner bench name value`, written by scripts/run_benches.py and scripts/area.py).
+Checks, each with its tolerance (a failure exits 1; the table is printed either way):
+
+  f0/fosc    fr's f0 (zero crossings, DC tail) vs env's f_osc (another bench: 10 cycles at the envelope peak,
+             the ramp's top bias) at every corner of the view: within 3 %.
+  f0/center  fr's f0 vs the receive centre fitted to the three envelopes (env at fin_lo, fin_c, fin_hi; a
+             Gaussian selectivity, i.e. a parabola in ln(envelope) through the three tones): within 1.5 %.
+             It ties each envelope to its own tone: a swapped 4.25/4.75 puts the centre on the wrong side of
+             fin_c (it cannot tell when f0 sits on fin_c, where a swap changes nothing).
+  fm_am      the bench's fmam_db vs 20 log10(env_c / max(env_lo, env_hi)) recomputed here: within 0.01 dB
+             (a ratio upside down, or min taken for max, fails).
+  gain       env's gain vs the lin bench's 1x envelope over vin vs the mc bench's nominal run (three decks), at
+             --corner: all within 0.5 dB of each other.
+  current    env's average current (VDD + quench source, last quench period) vs the cur bench's average over
+             two whole periods, at --corner: within 2 %.
+  area       the GDS bounding box (KLayout) vs the LEF macro SIZE (text): within 0.1 %.
+
+The spec's tones and input amplitude (spec/spec.tsv cond rows) are compared with what the env bench reports.
+"""
+import argparse
+import math
+import os
+import sys
+
+import specdb
+
+TOL = {"f0/fosc": 0.03, "f0/center": 0.015, "fm_am": 0.01, "gain": 0.5, "current": 0.02, "area": 0.001}
+
+
+def load(paths):
+    m = {}
+    for p in paths:
+        for r in specdb.read_tsv(p):
+            try:
+                m[(r["view"], r["corner"], r["bench"], r["name"])] = float(r["value"])
+            except ValueError:
+                pass
+    return m
+
+
+def envelope_centre(f, env):
+    """Centre of the parabola through (f_i, ln env_i), i = lo, c, hi; None when it is not a peak."""
+    (f1, f2, f3), (y1, y2, y3) = f, [math.log(e) for e in env]
+    d = (f1 - f2) * (f1 - f3) * (f2 - f3)
+    a = (f3 * (y2 - y1) + f2 * (y1 - y3) + f1 * (y3 - y2)) / d
+    b = (f3 ** 2 * (y1 - y2) + f2 ** 2 * (y3 - y1) + f1 ** 2 * (y2 - y3)) / d
+    return None if a >= 0 else -b / (2 * a)
+
+
+def checks(m, view, corner, cond):
+    """Rows (check, where, figure, other, difference, tolerance text, ok)."""
+    rows = []
+    order = [c for c in cond["corners"].split(",") if c]
+    corners = sorted({k[1] for k in m if k[0] == view and k[2] == "fr" and k[3] == "f0_hz"},
+                     key=lambda c: (order.index(c) if c in order else len(order), c))
+    g = lambda c, b, n: m.get((view, c, b, n))
+    for c in corners:
+        f0, fosc = g(c, "fr", "f0_hz"), g(c, "env", "f_osc_hz")
+        if fosc is None:
+            rows.append(("f0/fosc", f"{view}/{c}", f"fr f0 {f0 / 1e9:.4f} GHz", "env f_osc missing", "-", "3 %", False))
+        else:
+            d = fosc / f0 - 1
+            rows.append(("f0/fosc", f"{view}/{c}", f"fr f0 {f0 / 1e9:.4f} GHz", f"env f_osc {fosc / 1e9:.4f} GHz",
+                         f"{100 * d:+.2f} %", "3 %", abs(d) <= TOL["f0/fosc"]))
+        tones = [g(c, "env", n) for n in ("fin_lo_hz", "fin_c_hz", "fin_hi_hz")]
+        envs = [g(c, "env", n) for n in ("env_lo_v", "env_c_v", "env_hi_v")]
+        if None in tones + envs:
+            rows.append(("f0/center", f"{view}/{c}", "-", "env tones or envelopes missing", "-", "1.5 %", False))
+            continue
+        spec_tones = [float(cond[k]) * 1e9 for k in ("fin_lo", "fin_c", "fin_hi")]
+        if any(abs(t / s - 1) > 1e-9 for t, s in zip(tones, spec_tones)):
+            rows.append(("f0/center", f"{view}/{c}", "env tones " + "/".join(f"{t / 1e9:g}" for t in tones),
+                         "spec " + "/".join(f"{s / 1e9:g}" for s in spec_tones), "differ", "exact", False))
+        fc = envelope_centre(tones, envs)
+        if fc is None:
+            rows.append(("f0/center", f"{view}/{c}", f"fr f0 {f0 / 1e9:.4f} GHz", "envelopes show no peak", "-", "1.5 %",
+                         False))
+        else:
+            d = fc / f0 - 1
+            rows.append(("f0/center", f"{view}/{c}", f"fr f0 {f0 / 1e9:.4f} GHz", f"envelope centre {fc / 1e9:.4f} GHz",
+                         f"{100 * d:+.2f} %", "1.5 %", abs(d) <= TOL["f0/center"]))
+        lo, ce, hi = envs
+        again = 20 * math.log10(ce / max(lo, hi))
+        bench = g(c, "env", "fmam_db")
+        d = bench - again if bench is not None else float("nan")
+        rows.append(("fm_am", f"{view}/{c}", f"env fmam {bench if bench is not None else float('nan'):.3f} dB",
+                     f"recomputed {again:.3f} dB", f"{d:+.3f} dB", "0.01 dB", abs(d) <= TOL["fm_am"]))
+    vin = float(cond["vin"]) * 1e-6
+    gains = {"env": g(corner, "env", "gain_db"), "lin": None, "mc nominal": g(corner, "mc", "gain_db")}
+    e_lin = g(corner, "lin", "env_vin_v")
+    if e_lin is not None:
+        gains["lin"] = 20 * math.log10(e_lin / vin)
+    have = {k: v for k, v in gains.items() if v is not None}
+    spread = max(have.values()) - min(have.values()) if len(have) == 3 else float("nan")
+    rows.append(("gain", f"{view}/{corner}", " / ".join(f"{k} {v:.2f}" for k, v in have.items()) + " dB",
+                 "missing: " + ", ".join(k for k in gains if k not in have) if len(have) < 3 else "three decks",
+                 f"{spread:.3f} dB spread", "0.5 dB", len(have) == 3 and spread <= TOL["gain"]))
+    ie, ic = g(corner, "env", "itot_a"), g(corner, "cur", "itot_avg_a")
+    if ie is None or ic is None:
+        rows.append(("current", f"{view}/{corner}", "-", "env or cur current missing", "-", "2 %", False))
+    else:
+        d = ie / ic - 1
+        rows.append(("current", f"{view}/{corner}", f"env {1e3 * ie:.4f} mA (1 period)",
+                     f"cur {1e3 * ic:.4f} mA (2 periods)", f"{100 * d:+.2f} %", "2 %", abs(d) <= TOL["current"]))
+    ag, al = m.get(("layout", "-", "gds", "area_mm2")), m.get(("layout", "-", "lef", "area_mm2"))
+    if ag is None or al is None:
+        rows.append(("area", "layout", "-", "GDS or LEF area missing", "-", "0.1 %", False))
+    else:
+        d = al / ag - 1
+        rows.append(("area", "layout", f"GDS bbox {ag:.5f} mm2", f"LEF SIZE {al:.5f} mm2", f"{100 * d:+.3f} %",
+                     "0.1 %", abs(d) <= TOL["area"]))
+    return rows
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--meas", action="append", required=True)
+    ap.add_argument("--view", default="extracted")
+    ap.add_argument("--corner", default="tt", help="corner of the gain and current checks")
+    ap.add_argument("--spec", default=specdb.SPEC)
+    ap.add_argument("--out")
+    a = ap.parse_args()
+    try:
+        rows = checks(load(a.meas), a.view, a.corner, specdb.conditions(a.spec))
+    except (OSError, ValueError, KeyError) as e:
+        print(f"crosscheck: bad input: {e}", file=sys.stderr)
+        return 2
+    head = ("check", "where", "figure", "independent", "difference", "tolerance", "result")
+    table = [head] + [r[:6] + ("ok" if r[6] else "FAIL",) for r in rows]
+    w = [max(len(r[i]) for r in table) for i in range(len(head))]
+    print("Cross-check: each figure against an independent bench or method")
+    for n, r in enumerate(table):
+        print("  " + "  ".join(c.ljust(w[i]) for i, c in enumerate(r)))
+        if n == 0:
+            print("  " + "  ".join("-" * x for x in w))
+    bad = [r for r in rows if not r[6]]
+    print(f"cross-check: {len(rows) - len(bad)} of {len(rows)} agree" + (f"; FAILED: {', '.join(r[0] + ' ' + r[1] for r in bad)}" if bad else ""))
+    if a.out:
+        with open(a.out + ".tmp", "w") as f:
+            f.write("\t".join(head) + "\n" + "\n".join("\t".join(r) for r in table[1:]) + "\n")
+        os.replace(a.out + ".tmp", a.out)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,44 +18,61 @@ quench periods / a fixed stop time. Every result is printed by ngspice itself as
 
 | file | what |
 |---|---|
-| `run_bench.py BENCH CORNER [--dut F] [--wrap CELL] [--xparams "k=v .."] [--set name=value ..] [--workdir D]` | fills the placeholders, copies the kit `.spiceinit` into the run folder (default `/tmp/sro_bench/<bench>_<corner>_<pid>`), sets `PDK=ihp-sg13g2`, runs `ngspice -b`, prints the MEAS lines; exit 1 on an ngspice error or a missing/NaN value. The log is `<workdir>/ngspice.log`. |
+| `run_bench.py BENCH CORNER [--dut F] [--wrap CELL] [--xparams "k=v .."] [--set name=value ..] [--workdir D] [--seed N] [--dry-run]` | one run: fills the placeholders, writes the spec's conditions and the corner's temperature into the deck, copies the kit `.spiceinit` into the run folder (default `/tmp/sro_bench/<bench>_<corner>_<pid>`), sets `PDK=ihp-sg13g2`, runs `ngspice -b`, prints the MEAS lines; exit 1 on an ngspice error or a missing/NaN value, exit 3 with a `nokit:` line when the kit or ngspice is missing. The log is `<workdir>/ngspice.log`. |
+| `../scripts/run_benches.py --view NAME=NETLIST[:CELL] --corners .. --benches .. [--seeds 1-20] [--rerun 1] [--xparams ..]` | the one bench runner of the flow: views x corners x benches (x seeds), one run folder and one ngspice thread each, `--jobs` at once; writes the spec rows and every MEAS line (`meas.tsv`). Limits are never held here: `scripts/spec_table.py` holds the figures against `spec/spec.tsv`. |
 | `mc.cir` + `corners/tt_mm.inc` | mismatch Monte-Carlo bench (below); `run_bench.py ... --seed N` |
-| `run_all.py [--corners tt,ss,ff,sf,fs] [--benches fr,env,cur,lin] [--set ..] [--xparams ..] [--dut ..] [--wrap ..] [--json F]` | the matrix, at most 2 ngspice jobs at once, one table row per corner with PASS/FAIL against the spec; exit 1 if any corner fails |
 | `fr.cir`, `env.cir`, `cur.cir`, `lin.cir` | the benches (below) |
-| `stimulus.inc` | shared stimulus and quench parameters, pasted in at `@STIM@` (so env/cur/lin always use the same quench) |
-| `corners/*.inc` | one file per corner: `.lib` lines for MOS/CAP/RES, `.temp`, and `.param corner_temp` (used by the PTAT quench) |
+| `stimulus.inc` | shared stimulus and quench parameters, pasted in at `@STIM@` (so every bench uses the same input common mode and quench) |
+| `corners/*.inc` | one file per corner: one `.lib` line each for MOS/CAP/RES and one `.temp`, nothing else (`run_bench.py` derives the PTAT quench's `corner_temp` from `.temp`) |
 | `sro_core_handsized.spice` | hand-sized `sro_core`; every size and the spiral model (`Lind`, `Rind`, `Csub`, `tcr`) are subckt parameters with the design values as defaults |
-| `results/` | machine-written tables / JSON of the runs quoted in the design report: `main.txt/json` (binding corners), `cross.txt/json` (MIM x MOS crossed corners), `sensitivity.txt` (constant quench, spiral-R temperature coefficient, Rind +-10 %, input common mode), `response_tt.txt` (gain vs input frequency), `lsweep_explore.txt` (L = 3/4/5 nH variants; scripts `explore.py`, `lsweep.py`) |
+| `results/` | records of the hand-sizing runs quoted in the design report, made on the hand-sized netlist with an earlier matrix runner (since folded into `scripts/run_benches.py`): `main.txt/json` (binding corners), `cross.txt/json` (MIM x MOS crossed corners), `sensitivity.txt` (constant quench, spiral-R temperature coefficient, Rind +-10 %, input common mode), `response_tt.txt` (gain vs input frequency), `lsweep_explore.txt` (L = 3/4/5 nH variants), `mc_pex.txt` (the first Monte Carlo on the extracted view). They are not read by the flow. |
 
 Placeholders in the decks: `@CORNER@` (absolute path of `corners/<c>.inc`), `@DUT@` (netlist or
 generated wrapper), `@XPARAMS@` (text appended to each `sro_core` instance line; empty by default;
-only for the parameterised hand netlist), `@STIM@` (a line of its own; replaced by `stimulus.inc`).
-`--set name=value` rewrites the one line `.param name=...` of the deck or of `stimulus.inc`.
+only for the parameterised hand netlist), `@STIM@` (a line of its own; replaced by the conditions below and
+`stimulus.inc`). `--set name=value` rewrites the one line `.param name=...` of the deck, of the conditions or
+of `stimulus.inc`.
+
+Conditions: `run_bench.py` writes `.param vdd`, `fin_c`, `fin_lo`, `fin_hi` and `vin` from the cond rows of
+`spec/spec.tsv` (1.2 V; 4.5 / 4.25 / 4.75 GHz; 100 uV peak differential) and `.param corner_temp` from the corner
+file's `.temp`, so no deck or include file restates a spec figure or a corner (`tests/test_conditions.py`).
 
 ### Corners (`corners/`)
 
-| name | MOS | MIM | RES | T |
+| corner | MOS | MIM | RES | T |
 |---|---|---|---|---|
 | `tt` | mos_tt | cap_typ | res_typ | 27 C |
 | `ss` | mos_ss | cap_wcs (MIM +10 %) | res_wcs | 85 C |
 | `ff` | mos_ff | cap_bcs (MIM -10 %) | res_bcs | -40 C |
-| `sf`, `fs` | mos_sf / mos_fs | cap_typ | res_typ | 27 C |
-| `tt_cw`, `tt_cb` | mos_tt | cap_wcs / cap_bcs | res_typ | 27 C (f0 vs MIM corner alone) |
-| `ff_cw`, `ss_cb` | mos_ff / mos_ss | cap_wcs / cap_bcs | res_typ | -40 / 85 C (MOS and MIM corners crossed: worst f0 shift) |
-| `tt_mm` | mos_tt_mismatch | cap_typ_mismatch | res_typ | 27 C (local mismatch draws, for `mc.cir` only) |
-| `x_ss27`, `x_ff27`, `x_tt85`, `x_ttm40` | diagnostics: the ss/ff corner at 27 C, tt at 85 / -40 C (separates process from temperature) | | | |
+| `sf` | mos_sf | cap_typ | res_typ | 27 C |
+| `fs` | mos_fs | cap_typ | res_typ | 27 C |
+| `tt_cw` | mos_tt | cap_wcs | res_typ | 27 C |
+| `tt_cb` | mos_tt | cap_bcs | res_typ | 27 C |
+| `ff_cw` | mos_ff | cap_wcs | res_typ | -40 C |
+| `ss_cb` | mos_ss | cap_bcs | res_typ | 85 C |
+| `tt_mm` | mos_tt_mismatch | cap_typ_mismatch | res_typ | 27 C |
+| `x_ss27` | mos_ss | cap_wcs | res_wcs | 27 C |
+| `x_ff27` | mos_ff | cap_bcs | res_bcs | 27 C |
+| `x_tt85` | mos_tt | cap_typ | res_typ | 85 C |
+| `x_ttm40` | mos_tt | cap_typ | res_typ | -40 C |
+
+The table's binding corners are the spec's `corners` row (today `tt,ss,ff`, paired slow with slow and fast with
+fast); `spec/spec.tsv` row `pvt_cover` counts them against the brief's 135-corner PVT set and stays in `UNMET`
+until the full set runs. `sf`/`fs` are the MOS skews; `tt_cw`/`tt_cb` move the MIM alone; `ff_cw`/`ss_cb` cross
+MOS and MIM (the worst f0 shifts); `tt_mm` draws local mismatch (for `mc.cir` only); `x_*` separate process from
+temperature.
 
 The RES corner does not change anything today (the core has no kit resistor); it is there
 for the later netlists. The spiral model is the project's lumped model, not a kit model.
 
 ## Stimulus and quench (`stimulus.inc`)
 
-* `vdd=1.2`; input common mode `vcm=0.5` on rfp/rfn (ideal sources);
-  input `rfp = vcm + vin/2 sin(2 pi f t)`, `rfn = vcm - vin/2 sin`, `vin=100u` = 100 uV peak differential.
+* `vdd`, `fin_*` and `vin` from the spec (above); input common mode `vcm=0.5` on rfp/rfn (ideal sources);
+  input `rfp = vcm + vin/2 sin(2 pi f t)`, `rfn = vcm - vin/2 sin` (vin = peak differential).
 * Quench: ideal current source into `q` (the diode M4; tail M3 = about 4-4.8 x the q current),
   a sawtooth with a dead time, per period `tq = tq_hold + tq_rise + tq_fall + 1 ps`:
   hold at `iq_min=0.5u` for `tq_hold=9n` (the oscillation of the previous period dies),
-  linear rise to `iq_pk=27.4u` in `tq_rise=10n` (regeneration), drop in `tq_fall=1n`:
+  linear rise to `iq_pk=52u` in `tq_rise=10n` (regeneration), drop in `tq_fall=1n`:
   20 ns, 50 MHz quench. The first period starts from the DC point at `iq_min`.
 * `q_ptat=1` (default): `iq_min` and `iq_pk` are multiplied by `kq = (T/300.15 K)` of the corner
   (PTAT, as the quench generator is to deliver); `q_ptat=0` gives constant currents.
@@ -65,8 +82,8 @@ for the later netlists. The spiral model is the project's lumped model, not a ki
 ## Benches
 
 ### `fr.cir` - free-running frequency
-DC current `iq_dc=30u` into q (tail about 140 uA, oscillates at every corner; threshold is
-about 10.5 uA at tt), a 20 uA x 0.1 ns differential current kick at t=0, 40 ns at 2 ps step.
+DC current `iq_dc=40u` into q (tail = the mirror ratio, 4, times that: 160 uA; it oscillates at every
+corner), a 20 uA x 0.1 ns differential current kick at t=0, `fr_tstop=40n` at a 2 ps step.
 After `tskip=18n`, `f0 = nper / (t(rise nper+1) - t(rise 1))` of the zero crossings of
 `v(outp)-v(outn)`, `nper=60`.
 
@@ -87,6 +104,7 @@ ramp).
 | `env_c_v`, `env_lo_v`, `env_hi_v` | envelope peaks (V, differential) |
 | `gain_db`, `gain_lo_db`, `gain_hi_db` | `20 log10(env / vin)` |
 | `fmam_db` | `20 log10(env_c / max(env_lo, env_hi))` |
+| `fin_c_hz`, `fin_lo_hz`, `fin_hi_hz` | the tones of A, L and H as the deck set them (the cross-check ties each envelope to its tone) |
 | `env_resid_v`, `resid_rel_db` | max \|vd\| of A in the last ns of the hold, and relative to env_c: must be far below 0 dB (otherwise the previous period has not died out: hang-over) |
 | `f_osc_hz` | oscillation frequency of A over 10 cycles near the envelope peak |
 | `itot_a` | average VDD + quench current of A over the last period |
@@ -137,28 +155,31 @@ With `tt` (no mismatch) the same bench gives the nominal values.
 | `resid_rel_db` | hang-over of the tone run (as env.cir) |
 | `vin_pp_run2_v` | check: input peak-peak in the second transient (must be 0) |
 
-N = 3 seeds (1, 2, 3) plus nominal; results of the extracted netlist in `results/mc_pex.txt`.
-About 2.6 s per run on the hand netlist, 38-43 s on the extracted one (one core).
+The flow runs seeds 1..`mc_seeds` (the spec's cond row, 20) on the extracted view, seed 1 twice, and
+`scripts/mc_stats.py` prints every seed, mean, sigma, min and mean - 3 sigma against the `gain_mc` row; the
+`diag` stage runs the same deck at `tt` (no mismatch) as the nominal gain for the cross-check.
+About 2.6 s per run on the hand netlist, 40-50 s on the extracted one (one core).
 ```
 python3 bench/run_bench.py mc tt_mm --seed 2 --dut sro_pex.spice --wrap sro_core_pex
 python3 bench/run_bench.py mc tt --dut sro_pex.spice --wrap sro_core_pex     # nominal
 ```
 
-## Spec checks in `run_all.py`
-4.05 GHz <= f0 <= 4.95 GHz, gain_db >= 35, fmam_db >= 6, itot_avg_a <= 1.5 mA.
-Linear mode is not a pass/fail column; read `compr`/`headrm` (the hand design keeps
+## Limits
+No bench or runner holds a limit. `scripts/spec_table.py` holds every figure against `spec/spec.tsv`;
+linear mode is not a spec row: read `compression_db`/`headroom_db` of the `lin` bench (the hand design keeps
 compression < 0.5 dB and headroom >= 20 dB at tt/ss/ff/sf/fs).
 
 ## Run times (one core each, this machine)
-fr about 3 s, env about 4 s, cur about 1.5 s, lin about 5 s; the 5-corner x 4-bench matrix
-takes about 36 s wall on 2 jobs.
+Hand or schematic netlist: fr about 3 s, env about 4-8 s, cur about 1.5 s, lin about 5 s. Extracted netlist:
+fr about 60 s, env about 120 s, lin about 105 s, mc about 50 s.
 
 ## Examples
 ```
 python3 bench/run_bench.py env ss
 python3 bench/run_bench.py env tt --set iq_pk=26u --set q_ptat=0
 python3 bench/run_bench.py fr tt --xparams "Lind=4n Rind=10.8 Csub=52f w12=80u ng12=40 cmw=3.995u cml=3.995u"
-python3 bench/run_all.py --json /tmp/r.json
-python3 bench/run_all.py --dut build/sro/sro.spice
-python3 bench/run_all.py --dut pex/sro_top.spice --wrap sro_top
+python3 scripts/run_benches.py --view hand=bench/sro_core_handsized.spice --corners tt,ss,ff,sf,fs \
+    --benches fr,env,cur,lin --out /tmp/r.tsv --sim-dir /tmp/sim
+python3 scripts/run_benches.py --view extracted=build/pex/sro_pex.spice:sro_core_pex --corners tt \
+    --benches env --out /tmp/r.tsv --sim-dir /tmp/sim
 ```
