@@ -65,11 +65,10 @@ PEXARGS = --kpex $(KPEX) --gds $(VIEWS)/sro_pex_in.gds --cdl $(VIEWS)/sro_pex_in
 pex: views kpex
 	@$(STAGE) pex $(PEX_VENV)/bin/python signoff/pex.py $(PEXARGS) --out-dir $(B)/pex/run --out $(PEXNET)
 
-# A second extraction of the same GDS must give the same netlist, byte for byte.
+# Two more extractions of the same GDS, side by side: identical to each other and to the flow's, byte for byte.
 pexrepeat: pex
-	@$(STAGE) pexrepeat bash -c "$(PEX_VENV)/bin/python signoff/pex.py $(PEXARGS) --out-dir $(B)/pex2/run \
-	    --out $(B)/pex2/sro_pex.spice > $(B)/pex2.log && sha256sum $(PEXNET) $(B)/pex2/sro_pex.spice && \
-	    cmp $(PEXNET) $(B)/pex2/sro_pex.spice && echo 'two extractions of one GDS: identical netlists'"
+	@$(STAGE) pexrepeat bash -c "python3 tests/test_pex_canonical.py --extract --work $(B)/pex2 && \
+	    cmp $(PEXNET) $(B)/pex2/x1/sro_pex.spice && echo 'the flow extraction is identical too'"
 
 # Benches on the schematic and the extracted netlist at the spec's corners.
 sim: views pex

@@ -11,16 +11,34 @@ Runs
 and writes X_pex.spice (atomically: temp file + rename) holding two subckts:
 
     .SUBCKT TOP_pex <ports of .SUBCKT TOP in X.cdl, same order>
-    Xcore <extracted ports, each wired BY NAME to the wrapper port> TOP_pex_core
+    Xcore <the same ports; sub! tied to --sub-port> TOP_pex_core
     .ENDS TOP_pex
-    .SUBCKT TOP_pex_core <ports in kpex's order>      <- kpex netlist, renamed
-    X$1 ... sg13_lv_nmos w=.. l=..   (devices as X cards for the kit's ngspice models)
-    Cext_<n> a b <value>f            (coupling and ground C; ground C goes to the
-    Rext_<n> a b <ohms>              substrate net)
+    .SUBCKT TOP_pex_core <extracted ports: schematic order, then sub! if present>
+    X1 ... sg13_lv_nmos w=.. l=..    (devices as X cards for the kit's ngspice models)
+    R1 a b <ohms>
+    C1 a b <value>f                  (coupling and ground C; ground C goes to the substrate net)
     .ENDS TOP_pex_core
 
 so a bench swaps `X1 ... TOP` for `X1 ... TOP_pex` with the same node order, and
 both the schematic subckt TOP and the extracted one can sit in one deck.
+
+Reproducible, canonical output: the same GDS gives the same bytes.
+  * Cause of the run-to-run changes (kpex 0.6.12, KLayout 0.30.8): kpex is deterministic for one
+    LVS database, but KLayout's LVS run that makes it is not: Ruby's garbage collector (whose
+    conservative stack scan keeps a different set of temporary DRC layers alive in each run)
+    changes the layer list, the numbering of nets and devices and how net shapes are cut into
+    polygons.  kpex follows that order (ports, X$<id>, $<net>, .P<k> names) and the cut changes
+    how some C is shared between neighbouring nodes (single C cards by up to 5 %, after TICER
+    1.7 %; totals equal).  Neither PYTHONHASHSEED, ASLR off, one CPU nor GC.disable alone fix it.
+    So kpex gets, through KPEX_KLAYOUT_EXE, a wrapper (written into --out-dir) that runs KLayout
+    scripts with Ruby's GC off (GC.disable, GC.start a no-op); the LVS log must show its marker.
+    kpex itself runs with PYTHONHASHSEED=0.
+  * The kpex subckt is then rewritten in canonical order (signoff/pexcanon.py): ports in the
+    schematic's order, devices by model and layout location (from kpex's LVS database),
+    internal nets n<k> by a canonical labelling of the graph, R/C cards by their nets; checked
+    to be the same circuit, element for element.  R values %.12g, C %.6g fF: kpex's own
+    precision, no rounding.
+  * The header holds no date and no run folder (file names and the layout's sha256 only).
 
 Substrate: kpex names the substrate `sub!` and makes it a port when no labelled net
 ties it (no ptap on a labelled net).  sub! is TIED to the wrapper port --sub-port
@@ -37,39 +55,59 @@ without it the MIM is replaced by a parasitic C.
 Exit codes: 0 ok, 1 extraction failed / netlist inconsistent, 2 bad arguments, 3 nokit.
 """
 import argparse
+import hashlib
 import os
 import re
+import shlex
 import shutil
 import sys
 import tempfile
 from pathlib import Path
 
 from kitpaths import EXIT_FAIL, EXIT_NOKIT, EXIT_OK, die, kit_dir, log_tail, run_logged
+from pexcanon import C_DIGITS, R_DIGITS, canonical_subckt, fmt, logical_lines, parse_subckt, same_circuit
+
 SUB_NAMES = ("sub!",)
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+GC_OFF_MARK = "pex.py: Ruby GC off for this KLayout run"
+GC_OFF_RB = f"""# written by signoff/pex.py: run before kpex's KLayout LVS script (klayout -rm).
+# Ruby's garbage collector frees temporary DRC layers at run-dependent times, which changes the
+# LVS database (layer list, net/device numbering, shape cuts) and so kpex's netlist.  Keep it off.
+GC.disable
+module GC
+  def self.start(*args, **kw); nil; end
+end
+module ObjectSpace
+  def self.garbage_collect(*args, **kw); nil; end
+end
+$stdout.puts("{GC_OFF_MARK}")
+$stdout.flush
+"""
 
 
-def spice_value(tok):
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*",
-                     tok.strip().lower())
-    if not m:
-        raise ValueError(f"not a SPICE number: {tok!r}")
-    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+def write_klayout_wrapper(out_dir, klayout):
+    """A `klayout` for kpex (KPEX_KLAYOUT_EXE) that runs scripts (-r) with GC_OFF_RB first."""
+    rb = out_dir / "klayout_gc_off.rb"
+    rb.write_text(GC_OFF_RB)
+    sh = out_dir / "klayout_gc_off"
+    k, r = shlex.quote(str(klayout)), shlex.quote(str(rb))
+    sh.write_text("#!/bin/sh\n"
+                  "# written by signoff/pex.py: KLayout for kpex, scripts run with Ruby's GC off\n"
+                  f'for a in "$@"; do [ "$a" = "-r" ] && exec {k} -rm {r} "$@"; done\n'
+                  f'exec {k} "$@"\n')
+    sh.chmod(0o755)
+    return sh
 
 
-def logical_lines(text):
-    """SPICE lines with '+' continuations joined; comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and out:
-            out[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            out.append(line.strip())
-    return out
+def device_locations(lvsdb, top):
+    """{kpex device card name: (model, x, y in nm)} from kpex's LVS database (X$<id> = device id)."""
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    circ = lvs.netlist().circuit_by_name(top)
+    if circ is None:
+        raise ValueError(f"no circuit {top} in {lvsdb}")
+    return {f"X${d.id()}": (d.device_class().name, round(d.trans.disp.x * 1000), round(d.trans.disp.y * 1000))
+            for d in circ.each_device()}
 
 
 def subckt(text, name):
@@ -132,6 +170,16 @@ def main():
                                      "inside TOP_pex (on its port nets), its .subckt blocks after it "
                                      "(used for devices the extraction cannot see, e.g. our spiral models)")
     args = ap.parse_args()
+    # nokit first: without the kit, kpex or klayout nothing else matters
+    kit = kit_dir()
+    models = kit / "libs.tech/ngspice/models"
+    if not models.is_dir():
+        die(EXIT_NOKIT, f"nokit: {models} missing (the netlist's X cards need the kit models)")
+    kpex = Path(args.kpex)
+    if not (kpex.is_file() and os.access(kpex, os.X_OK)):
+        die(EXIT_NOKIT, f"nokit: kpex {kpex} missing (run `make kpex`)")
+    if shutil.which("klayout") is None:
+        die(EXIT_NOKIT, "nokit: klayout executable not on PATH (kpex runs `klayout -b` for its LVS)")
 
     gds, cdl = Path(args.gds), Path(args.cdl)
     if not gds.is_file():
@@ -156,21 +204,16 @@ def main():
     if not sch_ports:
         ap.error(f"--cdl {cdl}: .SUBCKT {args.top} has no ports")
 
-    kit = kit_dir()
-    models = kit / "libs.tech/ngspice/models"
-    if not models.is_dir():
-        die(EXIT_NOKIT, f"nokit: {models} missing (the netlist's X cards need the kit models)")
-    kpex = Path(args.kpex)
-    if not (kpex.is_file() and os.access(kpex, os.X_OK)):
-        die(EXIT_NOKIT, f"nokit: kpex {kpex} missing (run `make kpex`)")
-    if shutil.which("klayout") is None:
-        die(EXIT_NOKIT, "nokit: klayout executable not on PATH (kpex runs `klayout -b` for its LVS)")
 
     out_dir = Path(args.out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     raw = out_dir / f"{args.top}_kpex.spice"
-    if raw.exists():
-        raw.unlink()
+    run_dir = out_dir / f"{gds.name.split('.')[0]}__{args.top}"   # kpex's run folder
+    lvsdb, lvs_log = run_dir / f"{args.top}.lvsdb.gz", run_dir / f"{args.top}_lvs.log"
+    for stale in (raw, lvsdb, lvs_log):
+        if stale.exists():
+            stale.unlink()
+    wrapper = write_klayout_wrapper(out_dir, shutil.which("klayout"))
     cmd = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
            "--cell", args.top, "--schematic", str(cdl.resolve()), "--2.5D", "--mode", args.mode,
            "--blackbox", "True", "--out-dir", str(out_dir), "--threads", "1",
@@ -178,35 +221,44 @@ def main():
     if args.reduce == "ticer":
         cmd += ["--reduce-tau", args.reduce_tau]
     log = out_dir / "kpex.out"
-    rc, wall = run_logged(cmd, log, env=dict(os.environ, COLUMNS="200"))
+    env = dict(os.environ, COLUMNS="200", PYTHONHASHSEED="0", KPEX_KLAYOUT_EXE=str(wrapper))
+    rc, wall = run_logged(cmd, log, env=env)
     if rc != 0 or not raw.is_file():
         die(EXIT_FAIL, f"PEX {args.top}: kpex failed (exit {rc}, netlist "
                        f"{'present' if raw.is_file() else 'missing'}); see {log}:\n{log_tail(log, 20)}")
+    if not (lvs_log.is_file() and GC_OFF_MARK in lvs_log.read_text(errors="replace")):
+        die(EXIT_FAIL, f"PEX {args.top}: kpex's LVS did not run through {wrapper} (no '{GC_OFF_MARK}' "
+                       f"in {lvs_log}): the netlist would not be reproducible")
 
     text = raw.read_text(errors="replace")
-    ext = subckt(text, args.top)
-    if ext is None:
-        die(EXIT_FAIL, f"PEX {args.top}: no .SUBCKT {args.top} in {raw}")
-    ext_ports, body = ext
+    try:
+        ext_ports, elements = parse_subckt(text, args.top)
+    except ValueError as e:
+        die(EXIT_FAIL, f"PEX {args.top}: {raw}: {e}")
 
     # wire extracted ports to schematic ports by name
     by_lower = {p.lower(): p for p in sch_ports}
     sub_port = by_lower.get(args.sub_port.lower())
-    conn, problems, tied = [], [], []
+    to_sch, problems, tied = {}, [], []
     for p in ext_ports:
         if p in sch_ports:
-            conn.append(p)
+            to_sch[p] = p
         elif p.lower() in by_lower:
-            conn.append(by_lower[p.lower()])
+            to_sch[p] = by_lower[p.lower()]
         elif p.lower() in SUB_NAMES:
             if sub_port is None:
                 problems.append(f"extracted port {p} (substrate) and no schematic port {args.sub_port} "
                                 "to tie it to (use --sub-port)")
             else:
-                conn.append(sub_port)
+                to_sch[p] = sub_port
                 tied.append(f"{p} -> {sub_port}")
         else:
             problems.append(f"extracted port {p} is not a schematic port (label on the wrong net?)")
+    # the core's ports: the schematic's order, then the substrate port(s) by name
+    core_ports = sorted(to_sch, key=lambda p: (0, sch_ports.index(p), p) if p in sch_ports
+                        else (1, 0, p.lower(), p) if p.lower() in SUB_NAMES
+                        else (0, sch_ports.index(to_sch[p]), p))
+    conn = [to_sch[p] for p in core_ports]
     missing = [p for p in sch_ports if p not in conn]
     if missing:
         problems.append(f"schematic ports with no extracted net: {', '.join(missing)} "
@@ -214,49 +266,59 @@ def main():
     if problems:
         die(EXIT_FAIL, f"PEX {args.top}: port mapping failed:\n  " + "\n  ".join(problems))
 
-    n_r = n_c = n_x = 0
-    c_total = 0.0
-    for line in body:
-        tok = line.split()
-        kind = tok[0][0].upper()
-        if kind == "R":
-            n_r += 1
-        elif kind == "C":
-            n_c += 1
-            c_total += spice_value(tok[3])
-        elif kind == "X":
-            n_x += 1
+    # device locations from kpex's LVS database: the devices' order in the canonical netlist
+    try:
+        locs = device_locations(lvsdb, args.top)
+    except (ImportError, OSError, RuntimeError, ValueError) as e:
+        die(EXIT_FAIL, f"PEX {args.top}: cannot read device locations from {lvsdb}: {e}")
+    locations = {}
+    for e in elements:
+        if e["kind"] != "X":
+            continue
+        loc = locs.get(e["name"])
+        if loc is None or loc[0].lower() != e["model"].lower():
+            die(EXIT_FAIL, f"PEX {args.top}: device {e['name']} ({e['model']}) has no device of that id "
+                           f"and model in {lvsdb} (found {loc})")
+        locations[e["name"]] = loc[1:]
 
     core = f"{args.top}_pex_core"
+    try:
+        core_text, names = canonical_subckt(ext_ports, elements, core, port_order=core_ports,
+                                            locations=locations)
+    except ValueError as e:
+        die(EXIT_FAIL, f"PEX {args.top}: canonical form failed: {e}")
+    if not same_circuit(ext_ports, elements, core_text, core, names):
+        die(EXIT_FAIL, f"PEX {args.top}: internal error: the canonical netlist is not the extracted circuit")
+
+    n_x = sum(e["kind"] == "X" for e in elements)
+    n_r = sum(e["kind"] == "R" for e in elements)
+    n_c = sum(e["kind"] == "C" for e in elements)
+    c_total = sum(e["value"] for e in elements if e["kind"] == "C")
+    rel = [abs(float(fmt(e["value"] * (1.0 if e["kind"] == "R" else 1e15),
+                         R_DIGITS if e["kind"] == "R" else C_DIGITS))
+               / (e["value"] * (1.0 if e["kind"] == "R" else 1e15)) - 1.0)
+           for e in elements if e["kind"] in "RC" and e["value"] != 0.0]
+    fmt_change = max(rel, default=0.0)
+
+    gds_sha = hashlib.sha256(gds.read_bytes()).hexdigest()
     out_lines = [
-        f"* {args.top}_pex: kpex 2.5D {args.mode} extraction of {args.top}",
-        f"* layout {gds.resolve()}",
-        f"* schematic {cdl.resolve()} (port order of .SUBCKT {args.top})",
-        f"* raw kpex netlist {raw}",
+        f"* {args.top}_pex: kpex 2.5D {args.mode} extraction of {args.top}"
+        + (f", TICER tau {args.reduce_tau}" if args.reduce == "ticer" else
+           f", reduction {args.reduce}" if args.reduce != "none" else ""),
+        f"* layout {gds.name} (sha256 {gds_sha})",
+        f"* schematic {cdl.name} (port order of .SUBCKT {args.top})",
         f"* {n_x} devices (X cards, kit ngspice models), {n_r} R, {n_c} C, total C {c_total * 1e15:.4f} fF",
         f"* substrate: {'; '.join(tied) if tied else 'no sub! port (substrate is a labelled net)'}",
+        "* canonical form (signoff/pexcanon.py): devices by model and layout location, nets n<k> by",
+        f"* a canonical labelling, R/C by their nets; R %.{R_DIGITS}g ohm, C %.{C_DIGITS}g fF",
         "",
         f".SUBCKT {args.top}_pex {' '.join(sch_ports)}",
         f"Xcore {' '.join(conn)} {core}",
-    ] + (["* spliced from " + str(Path(args.splice).resolve())] + splice_inst if splice_inst else []) + [
+    ] + (["* spliced from " + Path(args.splice).name] + splice_inst if splice_inst else []) + [
         f".ENDS {args.top}_pex",
         "",
     ] + (splice_defs + [""] if splice_defs else [])
-    # the kpex subckt verbatim, only renamed (keeps the original line wrapping)
-    in_sub, renamed = False, []
-    for rawline in text.splitlines():
-        tok = rawline.split()
-        if tok and tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == args.top.lower():
-            in_sub = True
-            renamed.append(" ".join([".SUBCKT", core] + tok[2:]))
-            continue
-        if in_sub:
-            if tok and tok[0].lower() == ".ends":
-                renamed.append(f".ENDS {core}")
-                in_sub = False
-                break
-            renamed.append(rawline)
-    out_lines += renamed + [""]
+    out_lines += core_text.splitlines() + [""]
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -272,6 +334,9 @@ def main():
 
     print(f"PEX {args.top}: {n_x} devices, {n_r} R, {n_c} C, total C {c_total * 1e15:.4f} fF")
     print(f"  ports {args.top}_pex: {' '.join(sch_ports)}  (kpex order: {' '.join(ext_ports)})")
+    print(f"  canonical form: same circuit checked; values R %.{R_DIGITS}g, C %.{C_DIGITS}g fF "
+          f"(largest relative change by that formatting {fmt_change:.1e})")
+    print(f"  sha256 {hashlib.sha256(out.read_bytes()).hexdigest()}  {out.name}")
     if tied:
         print(f"  substrate tied: {', '.join(tied)}")
     print(f"  wrote {out}  (kpex wall {wall:.1f} s, log {log})")

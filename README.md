@@ -12,22 +12,29 @@ figures beside the paper's, for comparison only.
 
 ## Set-up and the two commands
 
-You need a machine of the project's kind: Debian with Rust, ngspice 45, KLayout 0.30 (with
-`$PYTHON_EXE`, default `/opt/eda/bin/python3`, holding the `klayout` module), and the IHP SG13G2 kit at
-`$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`). The Makefile installs the one Python tool the flow
-needs, klayout-pex, into a venv inside `build/` (`signoff/pex.mk`: Python 3.12, `uv==0.13.15`,
-`klayout-pex==0.6.12`, `klayout==0.30.12`). The two commands below do all the remaining set-up.
+You need a machine of the project's kind: Debian with ngspice 45, KLayout 0.30 (with `$PYTHON_EXE`, default
+`/opt/eda/bin/python3`, holding the `klayout` module), OpenROAD with the ORFS `ihp-sg13g2` platform
+(`$FLOW_HOME`, default `/opt/orfs/flow`), a Python >= 3.12 for klayout-pex (pyenv's 3.12 here), and the IHP SG13G2
+kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`). `.ci/run` sets up the rest on a fresh machine and
+with an empty `HOME`: Debian packages the flow calls when missing, and Rust. The image's rustup proxies need a
+`RUSTUP_HOME` in the user's home; when they cannot run, CI installs Debian's `cargo` and `rustc` (1.85) and
+fetches the crates from crates.io into a fresh `CARGO_HOME`. The Makefile installs klayout-pex into a venv
+inside `build/` (`signoff/pex.mk`: `uv==0.13.15`, `klayout-pex==0.6.12`, `klayout==0.30.12`; the Python is
+found by `scripts/find_python.sh`, never by a user's home path).
 
 | command | what it does | what it prints |
 |---|---|---|
-| `make sro` | The main job, in order: the model reference case; generate the views; full DRC; LVS; RC extraction; benches on the schematic and the extracted netlist at tt/ss/ff; fixed-seed mismatch Monte Carlo; area; the specification table; the `lin` and `cur` diagnostic benches. | The model table against the paper. `DRC sro_core: 0 errors`. `LVS sro_core: match`. Extraction counts. Per-run simulation times. The Monte Carlo table. The specification table with every view and corner, worst case, margin and status. The `UNMET:` list. The diagnostic figures (compression, headroom, currents). Each stage's wall time. |
-| `make test` | Unit tests (Rust crates and the spec-table script), everything in `make sro`, then the planted faults. `.ci/run` calls exactly this. | All of the above, plus the fault table (fault → check → caught) and the stage times. |
+| `make sro` | The main job, in order: the model reference case; generate the views; full DRC; LVS; RC extraction; benches on the schematic and the extracted netlist at the spec's corners; the 20-seed mismatch Monte Carlo; area; the specification table; the diagnostic benches and the cross-check of every figure; the LEF routed by OpenROAD. | The model table against the paper. `DRC sro_core: 0 errors`. `LVS sro_core: match`. Extraction counts. Per-run simulation times. The Monte Carlo seeds and statistics. The specification table with every view and corner, worst case, margin and status. The `UNMET:` list. The cross-check table. The OpenROAD route. Each stage's wall time. |
+| `make test` | Unit tests (Rust crates; the scripts against the committed cases in `tests/cases/`: every gate's just-past and just-inside case, the cross-check's planted disagreements, the corners and conditions the benches use, nokit, the old LEF), everything in `make sro`, a second extraction that must be byte-identical, then the planted faults. `.ci/run` calls exactly this. | All of the above, plus the fault table and the one gate table (gate, case, expected, got) and the stage times. |
 
-Any stage that misses fails the command. That covers a DRC error, an LVS mismatch, a failed extraction, a
-failed or incomplete simulation, a fault that is not caught, and a missing kit or tool. A missing kit prints
-`nokit: ...` and exits non-zero. An unmet binding row is always printed in `UNMET:`. It fails the flow only
-from the first release on (a `v*` tag), as the project rules say. Ngspice runs single-threaded and
-`JOBS` (default `nproc`) of them run at once. `CORNERS` (default `tt,ss,ff`) can be narrowed.
+Any stage that misses fails the command: a DRC error, an LVS mismatch, a failed extraction or two extractions
+that differ, a failed or incomplete simulation, a Monte Carlo seed that gives another result on a rerun, a
+cross-check beyond its tolerance, a routing violation, a gate case or fault that does not come out as
+expected, and a missing kit or tool. Every tool stops on a missing kit with a line `nokit: ...` and a non-zero
+exit (`tests/test_nokit.py` points `PDK_ROOT` at an empty folder and at a kit named `nokit`). An unmet binding
+row is always printed in `UNMET:`. It fails the flow only from the first release on (a `v*` tag), as the project
+rules say. Ngspice runs single-threaded and `JOBS` (default `nproc`) of them run at once. `CORNERS` (default:
+the spec's `corners` row) can be narrowed.
 
 Outputs go to `build/`, which is never committed:
 
@@ -36,16 +43,20 @@ Outputs go to `build/`, which is never committed:
 | `build/model/reference.tsv` | The model's reference case: `quench K_dB Psig_dBV Pnoise_dBV SNR_dB`. |
 | `build/sro/` | `sro.spice` (simulation: X cards and our spiral model), `sro.cdl` (LVS), `sro.gds`, `sro.lef`; `sro_pex_in.gds`, `sro_pex_in.cdl`, `sro_spirals.spice` (the extraction input, see below). |
 | `build/drc`, `build/lvs` | The kit decks' reports (`*.lyrdb`, `*.lvsdb`). |
-| `build/pex/sro_pex.spice` | The extracted netlist, cell `sro_core_pex`, in the schematic's port order. |
-| `build/sim/<view>/<corner>/<bench>/` | One run folder per ngspice run (deck, log). `build/sim/meas.tsv` holds every measurement. |
-| `build/results.tsv` | `row view corner value`: every figure that the benches and the area script measured. |
+| `build/pex/sro_pex.spice` | The extracted netlist, cell `sro_core_pex`, in the schematic's port order and a canonical order. `build/pex2/` is the repeat extraction. |
+| `build/sim*/<view>/<corner>/<bench>/` | One run folder per ngspice run (deck, log); `meas.tsv` in each `sim*` folder holds every measurement. |
+| `build/results.tsv` | `row view corner value`: every figure that the benches, the Monte Carlo statistics and the area script measured. |
 | `build/spec.tsv` | `row view corner value limit status`. |
-| `build/faults/<fault>/` | The views and checks of each planted fault. |
+| `build/crosscheck.tsv`, `build/route/` | The cross-check table; the OpenROAD run. |
+| `build/faults/<gate>_<case>/` | The views and checks of each planted fault; `build/faults/gates.tsv` and `build/gates_spec.tsv` feed the gate table. |
 | `build/stages.tsv` | Stage wall times. |
 
-Run single steps with `make model`, `make views`, `make drc`, `make lvs`, `make pex`, `make sim`, `make mc`,
-`make diag`, `make faults`. `target/release/sro-gen --help` lists the generator's options: `--fault NAME` plants a
-fault, and `--param name=value` changes a size for sizing studies (never for sign-off).
+Run single steps with `make model`, `make views`, `make drc`, `make lvs`, `make pex`, `make pexrepeat`,
+`make sim`, `make mc`, `make diag`, `make xcheck`, `make route`, `make faults`, `make gates`.
+`target/release/sro-gen --help` lists the generator's options: `--fault NAME` plants a fault, and
+`--param name=value` changes a size for sizing studies (never for sign-off); every parameter has a stated
+range, checked before anything is drawn, and a failed run leaves no view behind (all views are written to
+temporary files and moved in together).
 
 ## The circuit
 
@@ -111,27 +122,40 @@ measures those parameters from the drawing.
   which sit where the leads meet the spirals. The TopMetal1 VDD bar's resistance between its centre (the
   `VDD` pin) and the spirals is therefore not in the extracted view (under 1 Ω per side, against about
   14 Ω in each spiral).
+- **A fixed layout gives a fixed extracted netlist, byte for byte.** klayout-pex itself is deterministic for a
+  given LVS database, but the KLayout LVS run it starts first is not (KLayout 0.30.8: the order of layers,
+  nets and devices and the way net shapes are cut into polygons change from run to run, and with them the
+  order of every card and up to 1.7 % of 65 coupling capacitances). The cause is Ruby's garbage collector
+  freeing temporary layers at different moments: `pex.py` runs that LVS with the collector off (a marker in
+  the LVS log proves it) and `PYTHONHASHSEED=0`, then writes the netlist in a canonical order
+  (`signoff/pexcanon.py`): core ports in the schematic's order, devices by model and layout location (read
+  from the LVS database), internal nets numbered by structure, R and C sorted by their nets and value; values
+  keep kpex's own digits. It checks that the rewritten netlist is the same circuit, card for card. This matters
+  beyond tidiness: the kit draws mismatch per instance in netlist order, so a fixed Monte Carlo seed gave
+  47.7 and 49.1 dB on two extractions of one GDS before, and gives identical figures now. `make pexrepeat`
+  extracts the GDS twice more and compares sha256 with the flow's netlist.
 
 ## Benches and the specification table
 
 The benches are ngspice decks in `bench/` (see `bench/README.md`). All use trap integration, a fixed step of
 5 ps (2 ps for the frequency bench), `set num_threads=1`, and run lengths fixed by a count of quench periods.
+`bench/run_bench.py` writes the spec's conditions (supply, tones, input amplitude: the cond rows of
+`spec/spec.tsv`) and the corner's temperature into every deck, so no deck restates them.
 
-- **`fr`:** the free-running frequency, with the tail held at a DC current.
-- **`env`:** envelope gain at 4.5 GHz (100 µV peak differential input, sawtooth quench current into `q`).
-  The same run gives the FM-to-AM ratio against 4.25 and 4.75 GHz, and the average supply current. That
+- **`fr`:** the free-running frequency, with the tail held at a DC current (40 µA into `q`, 160 µA tail).
+- **`env`:** envelope gain at `fin_c` (100 µV peak differential input, sawtooth quench current into `q`).
+  The same run gives the FM-to-AM ratio against `fin_lo` and `fin_hi`, and the average supply current. That
   current includes the quench source, taken over a whole quench period.
-- **`mc`:** a fixed-seed mismatch Monte Carlo (seeds 1–3). It gives the gain and the signal over the
-  envelope that mismatch alone grows with no input.
+- **`mc`:** a fixed-seed mismatch Monte Carlo (seeds 1..20 on `tt_mm`, seed 1 twice). It gives the gain and
+  the signal over the envelope that mismatch alone grows with no input; `scripts/mc_stats.py` prints every
+  seed, mean, sigma, min and mean − 3 sigma, the figure of row `gain_mc`.
 - **`lin`** (stage `diag`, extracted view, tt): the linear-mode check. It gives the compression at twice the
   input (about 0 dB when the SRO works in its linear mode) and the headroom to the saturated envelope.
-- **`cur`** (stage `diag`, schematic, tt): the supply and quench currents averaged over two whole quench
-  periods, a cross-check of the `env` figure.
+- **`cur`** (stage `diag`, extracted view, tt): the supply and quench currents averaged over two whole quench
+  periods.
 
-`lin` and `cur` hold no row of the table. They run in their short form so that every bench is exercised.
-
-`scripts/run_benches.py` reads the `MEAS` lines, so no figure is typed by hand, and
-`scripts/spec_table.py` holds them against `spec/spec.tsv`.
+`scripts/run_benches.py` (the one bench runner) reads the `MEAS` lines, so no figure is typed by hand, and
+`scripts/spec_table.py` holds them against `spec/spec.tsv`, the one place for limits.
 
 **The brief binds after extraction.** Worst case, margin, status and `UNMET:` are taken over the extracted
 view (and the layout, for area). The pre-layout schematic values are printed beside them for information.
@@ -140,15 +164,42 @@ resistance. The other half is the kit model itself: the same 30 µm pair written
 about 25 % less drain capacitance than as the 15 separate fingers the extractor writes. The tank is sized
 for the extracted view. The schematic therefore misses f0 and FM-to-AM, and the table shows it.
 
-Corners: tt = mos_tt/cap_typ/res_typ at 27 °C; ss = mos_ss/cap_wcs/res_wcs at 85 °C; ff = mos_ff/cap_bcs/res_bcs
-at −40 °C. All run at VDD 1.2 V. The quench current in the bench is PTAT (scaled by T/300 K), as the quench
-generator is to deliver it. `bench/results/` records the crossed MOS/MIM corners, which the table does not
-hold (see below).
+### Corners and conditions (one place each)
 
-## Planted faults
+The corner files `bench/corners/<name>.inc` are the one definition of a corner: one `.lib` section each for
+MOS, MIM and resistor, and one `.temp`. The benches load them; the PTAT quench takes its temperature from the
+same `.temp`; the spec table prints its corner legend from them. The spec's `corners` row names the corners the
+binding rows are held at:
 
-`make test` plants each fault with `sro-gen --fault NAME`, never by editing a file, and fails unless the
-named check catches it:
+| corner | MOS | MIM | RES | T |
+|---|---|---|---|---|
+| `tt` | mos_tt | cap_typ | res_typ | 27 C |
+| `ss` | mos_ss | cap_wcs | res_wcs | 85 C |
+| `ff` | mos_ff | cap_bcs | res_bcs | -40 C |
+
+All run at the spec's VDD, 1.2 V. These three corners pair slow MOS with the large MIM and fast MOS with the
+small one, so their f0 shifts partly cancel: that is not the brief's corner set. The row `pvt_cover` counts the
+corners of the brief's PVT set (5 MOS x 3 MIM x 3 RES x 3 temperatures = 135, the spec's `pvt_*` rows) that
+the table holds, and stays in `UNMET` until the full set runs (the next issue's trim). `tests/test_conditions.py`
+checks that the decks, this table, `bench/README.md`'s table and the spec table's legend agree with the files.
+
+### Gates: every limit with a case on each side
+
+Each gate has a case just past its limit that must fail and one just inside that must pass, run the way the
+flow runs it; `make test` ends with the one gate table (gate, case, expected, got):
+
+- **Spec rows** (`tests/test_gates.py` on `tests/cases/gates.tsv`): f0 low and high, gain, FM-to-AM, current,
+  area, `gain_mc`, `pvt_cover`, a corner or a row with no number, and a schematic-only miss that must not
+  enter `UNMET`. The just-past value sits at a corner that is not the worst one, so a worst case taken the
+  wrong way is caught. A limit moved by more than 2x and a malformed results file are refused.
+- **Monte Carlo**: 20 committed seeds whose spread puts mean − 3 sigma at 34.95 / 35.05 dB (every seed above
+  35 dB) go through `mc_stats.py` and the spec table; a seed that gives another result on its rerun fails.
+- **DRC** (`scripts/faults.py`, judged by `drc.py`'s normal exit): `spacing-cut` (Metal2 one grid step, 5 nm,
+  under `M2.b`) fails with `M2.b`; `spacing-min` (exactly at it) passes; `no-guard-ring` fails with `LU.b`.
+- **LVS** (judged by `lvs.py`'s normal exit): the design matches; `width-step` (one device one grid step wider
+  in the layout), `pin-wrong-net` (the `q` text on the `rfp` metal), `tank-short`, `net-open` and
+  `tail-mis-sized` fail.
+- **Gain** on the extracted view: `pair-half-width` fails the gain row.
 
 | fault | change | caught by |
 |---|---|---|
@@ -156,8 +207,79 @@ named check catches it:
 | `tank-short` | a Metal3 bar shorting `outp` to `outn` | LVS mismatch |
 | `net-open` | a gap in the `outp` Metal3 vertical | LVS mismatch |
 | `tail-mis-sized` | tail drawn at twice the netlist width | LVS mismatch |
-| `spacing-cut` | Metal2 tracks at half the minimum spacing | DRC `M2.b` |
+| `width-step` | input device drawn 5 nm (one grid step) wider than the netlist | LVS mismatch (W 2.005 vs 2) |
+| `pin-wrong-net` | the `q` net-name text on the `rfp` metal, shapes unchanged | LVS port check |
+| `spacing-cut` | Metal2 tracks one grid step under the minimum space `Mn_b` | DRC `M2.b` |
+| `spacing-min` | the same tracks at exactly `Mn_b` (not a fault) | DRC clean |
 | `no-guard-ring` | guard ring left out | DRC `LU.b` (the kit's latch-up rule) |
+
+### Cross-check: each figure against an independent one
+
+`scripts/crosscheck.py` (stage `xcheck`) prints one table and fails beyond a stated tolerance;
+`tests/test_crosscheck.py` plants a disagreement just past and just inside each tolerance, a factor of 2, swapped
+tones, a ratio upside down and min taken for max, in a copy of a real run's figures:
+
+| check | figure | independent | tolerance |
+|---|---|---|---|
+| f0/fosc | `fr` f0 (zero crossings, 160 µA DC tail) | `env`'s f_osc, 10 cycles at the envelope peak (the ramp's top bias), another bench | 3 % |
+| f0/center | `fr` f0 | the receive centre fitted to the three envelopes (a parabola in ln envelope through 4.25, 4.5, 4.75 GHz); it ties each envelope to its tone | 1.5 % |
+| fm_am | `env`'s FM-to-AM | recomputed from the three envelopes, `20 log10(env_c / max(env_lo, env_hi))` | 0.01 dB |
+| gain | `env` | the `lin` deck's 1x envelope over vin, and the `mc` deck's nominal run | 0.5 dB |
+| current | `env`, one quench period | `cur`, two whole periods | 2 % |
+| area | GDS bounding box (KLayout) | LEF `SIZE` (text) | 0.1 % |
+
+## Placing the block (LEF)
+
+`build/sro/sro.lef` describes macro `sro_core`, CLASS BLOCK, 356.000 × 233.040 µm. Its origin is the
+lower-left corner. `FOREIGN sro_core -162.340 -4.260` gives that corner in the GDS cell's coordinates,
+so a GDS merge after placement (KLayout, as ORFS does it) lands the GDS on the LEF.
+
+Pins, in macro coordinates (µm), as the LEF gives them:
+
+| pin | direction / use | layer | rectangle | where |
+|---|---|---|---|---|
+| rfn | input, signal | Metal3 | (162.600, 0.000)–(162.890, 0.580) | bottom edge |
+| q | input, signal (quench current) | Metal3 | (176.385, 0.000)–(176.675, 0.580) | bottom edge |
+| rfp | input, signal | Metal3 | (193.110, 0.000)–(193.400, 0.580) | bottom edge |
+| VSS | inout, ground | Metal1 | (177.710, 0.580)–(178.290, 0.950) | guard ring, 0.58 µm above the bottom edge |
+| VDD | inout, power | TopMetal1 | (174.140, 36.320)–(181.860, 40.180) | middle of the VDD bar, inside the block; TopMetal2 above it and Metal5 below it are free for a strap |
+| outp | output, analog | TopMetal2 | (95.710, 53.180)–(99.570, 57.040) | left spiral's port, just below its marker |
+| outn | output, analog | TopMetal2 | (240.710, 53.180)–(244.570, 57.040) | right spiral's port |
+
+**Keep-outs.** Every routing metal, Metal1 to TopMetal2, is blocked over the spirals: one box,
+(0.000, 57.040)–(356.000, 233.040), the top 176 µm of the block, over both spiral markers and the 4 µm
+channel between them. Metal of another net over, under or between the spirals couples into the tank and
+costs Q. Below it, each metal's real metal is blocked as boxes: the pair at the bottom centre on
+Metal1–Metal5, the VDD bar on TopMetal1, the tank leads on TopMetal2. Each pin keeps a clear frame, one
+width plus one spacing of its layer. Beside outp/outn the TopMetal2 keep-out stands back 1.07 µm along the
+marker edge for 14 µm, so that a wire reaches the pin from the side (TopMetal2 is the top layer); no wire
+gets into the marker. Keep metal fill off the spiral area too.
+
+**Routing layers.** outp/outn are on TopMetal2, so the signal routing range must reach it. In ORFS set
+`MAX_ROUTING_LAYER = TopMetal2`; the ihp-sg13g2 default, Metal5, stops global routing with GRT-0029.
+Route outp/outn on the thick metals and keep them short and symmetric; they are the tank nodes.
+
+**Orientation: R0 (N) only.** Place the block FIXED in N. The LEF declares no SYMMETRY, so a placer
+keeps it unflipped. The kit's inductor LVS numbers a spiral's terminals by position (terminal 1 is the
+port with the smaller x) and does not treat them as interchangeable. The CDL lists ind_p as (VDD,
+outp) and ind_n as (outn, VDD).
+- R180 and MY (flipped left to right) swap both spirals' terminals. LVS then pairs outp with outn and
+  rfp with rfn, and the port check fails (measured).
+- MX (flipped top to bottom) keeps the terminal order and passed LVS in our run, but it mirrors each
+  spiral, which the kit notes forbid, and it is not signed off: do not use it.
+- The 90° rotations are untested.
+
+**Chip-level LVS.** The kit's deck extracts the spirals in the parent cell, not inside sro_core. Compare
+with sro_core flattened.
+
+**Check.** `make route` (part of `make sro` and `make test`) runs `signoff/route_lef.py`. OpenROAD reads
+the platform's `sg13g2_tech.lef` and `sro.lef`, builds a die 20 µm larger than the block on each side,
+places the block in N and routes a net from a die-edge IO pin to each signal pin (global_route, then
+detailed_route). It prints one line per pin and `OpenROAD route sro_core: 5 nets, 0 violations`. It
+fails on any violation, any net whose wire does not join both pins, or a LEF OpenROAD throws away, and
+says `nokit:` (exit 3) without openroad or the platform. `tests/test_route_lef.py` (in `make unit`)
+checks that the old LEF fails: `tests/cases/route_old_macro_semicolon.lef` (the macro is thrown away)
+and `tests/cases/route_old_bbox_obs.lef` (no access point to outp).
 
 ## Code map
 
@@ -168,19 +290,29 @@ named check catches it:
 | `crates/sro_gen/src/circuit.rs` | The circuit description that feeds every view. |
 | `crates/sro_gen/src/cells` | The cells: `pair` (pair, tail, mirror, input pair in the guard ring), `tank` (MIMs), `inductor` (spiral and its model), `core` (sizes, floorplan, faults). |
 | `crates/sro_gen/src/views` | The writers: SPICE, CDL, GDS (gds21, fixed dates, so a rerun is byte-identical), LEF (lef21, rectangles). |
-| `signoff/` | DRC, LVS and PEX wrappers, and the klayout-pex venv. |
-| `bench/` | ngspice benches, corners, the hand-sizing netlist and records. |
-| `scripts/` | The bench runner, spec table, area, faults, stage timer and kit check. |
-| `spec/spec.tsv` | The specification table: every row of the brief, with the brief's figure. |
+| `signoff/` | DRC, LVS and PEX wrappers (the extracted netlist put in canonical order), the klayout-pex venv, and the OpenROAD route check of the LEF. |
+| `bench/` | ngspice benches, corners (the one definition of each), the hand-sizing netlist and records. |
+| `scripts/` | The bench runner, spec table and its reader (`specdb.py`), Monte Carlo statistics, PVT cover, cross-check, area, faults, gate table, stage timer and kit check. |
+| `spec/spec.tsv` | The specification table: every row of the brief, with the brief's figure; the bench conditions and corner sets as cond rows. |
+| `tests/` | Tests of the scripts against committed cases (`tests/cases/`): gates, cross-check, conditions, nokit, canonical extraction, the LEF in OpenROAD. |
 
 Crates: gds21 and lef21 `3.0.0-pre.2`, as the issue names them; both are served. lef21 pre.2 cannot write
-PATH shapes, so the LEF uses rectangles only, and KLayout reads it back.
+PATH shapes, so the LEF uses rectangles only, and KLayout reads it back. It writes `MACRO name ;`, which
+OpenROAD's LEF reader rejects (LEFPARS-1); the LEF writer corrects that line.
 
-## Known limits (not covered by this spine)
+`sro-model` (the analysis model) computes this project's own operating point
+(`sro-model run --f0 4.5e9 --fq 50e6 --q0 8`: K 41.2 dB, within 0.01 dB of a time-domain integration),
+refuses a run too large to finish by a stated count (1e11 complex multiply-adds, 1e8 stored values), reports a
+closed stdout as an error, and refuses a missing output folder. Its total signal and noise powers are pinned
+against independent computations (closed-loop quadrature for a constant quench, RK4 time-domain integration
+for a time-varying one), tight enough that a factor of 2 fails.
 
-- **Crossed corners fail FM-to-AM.** ff MOS with cap_wcs, and ss with cap_bcs, move f0 in the same
-  direction by about 2.4 %. That fails the FM-to-AM ratio (about 3 dB); see `bench/results/cross.txt`
-  (hand-sized netlist). The paired corners in the table pass. A MIM trim would be needed.
+## Known limits
+
+- **The corner set is paired, not the brief's.** The table holds tt, ss and ff; `pvt_cover` (3 of 135) is in
+  `UNMET`. Crossed MOS/MIM corners (ff MOS with cap_wcs, ss with cap_bcs) move f0 in the same direction by
+  about 2.4 % and fail FM-to-AM by about 3 dB on the hand netlist (`bench/results/cross.txt`). A MIM trim is
+  the next issue.
 - **The gain is exponential in the quench current** (about 1.6 dB/µA near the peak). The PTAT quench holds
   it across the paired corners. The quench generator must track temperature, and better also tank loss.
 - **The SNR stretch row** is not measured yet.
