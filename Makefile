@@ -46,7 +46,7 @@ rust:
 
 # The SRO analysis model: the paper's reference case, ours beside the paper's figures, and its run time.
 model: rust
-	@$(STAGE) model $(MODEL) reference --out $(B)/model/reference.tsv
+	@mkdir -p $(B)/model && $(STAGE) model $(MODEL) reference --out $(B)/model/reference.tsv
 
 # One command writes every view of the core from one circuit description.
 views: kit rust
