@@ -51,7 +51,7 @@ model: rust
 # One command writes every view of the core from one circuit description.
 views: kit rust
 	@$(STAGE) views $(GEN) --out $(VIEWS)
-	@$(PYTHON_EXE) scripts/lef_check.py $(VIEWS)/sro.lef $(VIEWS)/sro.gds $(VIEWS)/sro.cdl $(TOP)
+	@$(PYTHON_EXE) scripts/lef_check.py $(VIEWS)/sro.lef $(VIEWS)/sro.gds $(VIEWS)/sro.cdl $(TOP) README.md
 
 drc: views
 	@$(STAGE) drc $(PYTHON_EXE) signoff/drc.py --gds $(VIEWS)/sro.gds --top $(TOP) --run-dir $(B)/drc

@@ -10,6 +10,28 @@ Before any transistor work there is a Rust model of the linear-mode frequency-do
 (Bonet-Dalmau et al., `../shared/references/001_*.txt`). It prints the paper's reference case with our
 figures beside the paper's, for comparison only.
 
+## Datasheet (extracted view, as `make test` measured it on 2026-12-16)
+
+At VDD 1.2 V, 100 µV peak differential input, sawtooth quench (50 MHz, PTAT bench source). The binding figure
+is the extracted view's worst over the table's corners; the live table is what `make sro` prints.
+
+| figure | tt (27 C) | ss (85 C) | ff (-40 C) | worst | limit (brief) | margin |
+|---|---|---|---|---|---|---|
+| f0, GHz | 4.557 | 4.501 | 4.608 | 4.608 (ff) | 4.05..4.95 (4.5 ± 10 %) | 7.6 % of centre |
+| envelope gain, dB | 49.57 | 54.33 | 39.26 | 39.26 (ff) | >= 35 | +4.26 dB |
+| FM-to-AM 4.5 vs 4.25/4.75 GHz, dB | 18.59 | 23.90 | 12.10 | 12.10 (ff) | >= 6 | +6.10 dB |
+| average current, mA | 0.1179 | 0.1205 | 0.1102 | 0.1205 (ss) | <= 1.5 | 92 % |
+| area, mm² | | | | 0.0830 (356.0 × 233.0 µm) | <= 0.1 | 17 % |
+| gain under mismatch, 20 seeds (tt_mm), dB | | | | mean 50.45, σ 2.67, min 45.75; mean − 3σ 42.43 | >= 35 | +7.43 dB |
+| PVT corners covered | | | | 3 of 135 | 135 (the brief's set) | **UNMET** |
+| SNR at −80 dBm (stretch) | | | | not measured | printed only | |
+
+Mode checks (tt, extracted): compression at 2x input 0.27 dB, headroom to the saturated envelope 20.4 dB; signal over
+the envelope that mismatch alone grows, worst of 20 seeds 39.8 dB. Every figure agrees with an independent bench or
+method (the cross-check below): f0 with env's f_osc within 2.0 % and with the envelopes' centre within 0.74 %,
+gain across three decks within 0.004 dB, current across two benches within 0.003 %, area GDS vs LEF exact.
+The schematic view, printed for information, resonates at 5.27–5.43 GHz (see below).
+
 ## Set-up and the two commands
 
 You need a machine of the project's kind: Debian with ngspice 45, KLayout 0.30 (with `$PYTHON_EXE`, default
