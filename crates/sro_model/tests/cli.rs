@@ -183,9 +183,12 @@ fn closed_or_full_stdout_is_a_clean_error() {
         &[], // usage, then "missing subcommand"
     ];
     for args in commands {
-        // Pipe whose read end is closed before the program starts: EPIPE.
-        let (reader, writer) = std::io::pipe().unwrap();
-        drop(reader);
+        // Pipe whose read end is closed before the program starts: EPIPE. The write end is the stdin
+        // of a child that has already exited (its read end died with it); std::io::pipe needs Rust 1.87,
+        // newer than Debian's 1.85.
+        let mut reader = Command::new("true").stdin(Stdio::piped()).spawn().expect("run true");
+        let writer = reader.stdin.take().expect("pipe to true");
+        reader.wait().expect("wait for true");
         assert_clean_stdout_failure(args, Stdio::from(writer), "a closed pipe");
         // /dev/full: ENOSPC.
         let full = fs::OpenOptions::new().write(true).open("/dev/full").unwrap();
