@@ -2,12 +2,11 @@
 
 use sro_model::analysis::{analyse, noise_output, resolve_grid, signal_response, CaseInput, Discretisation};
 use sro_model::quench::{Quench, QuenchShape};
-use sro_model::timedomain::TimeDomainRun;
 use sro_model::{reference, Complex, Network};
 use std::f64::consts::PI;
 
 mod common;
-use common::g_direct;
+use common::{g_direct, time_domain};
 
 
 fn small_case(quench: Quench, k0: f64) -> CaseInput {
@@ -79,18 +78,9 @@ fn scaled_reference(quench: Quench) -> CaseInput {
 }
 
 fn time_domain_gain(case: &CaseInput) -> f64 {
-    TimeDomainRun {
-        network: case.network,
-        quench: case.quench.clone(),
-        fq_hz: case.fq_hz,
-        amplitude: case.signal_amplitude,
-        signal_freq_hz: case.signal_freq_hz,
-        steps_per_cycle: 64,
-        // Net decay over one period is exp(-2 pi f0/fq (1-k0 B0)/(2 Q0)) ~ e^-12.6,
-        // so four periods leave the start-up transient far below 0.01 dB.
-        settle_periods: 4,
-    }
-    .peak_gain()
+    // Net decay over one period is exp(-2 pi f0/fq (1-k0 B0)/(2 Q0)) ~ e^-12.6,
+    // so four periods leave the start-up transient far below 0.01 dB.
+    time_domain(case, 64, 4).peak_gain()
 }
 
 #[test]

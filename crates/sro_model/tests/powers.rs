@@ -10,12 +10,11 @@ use sro_model::analysis::{
     MAX_STORAGE,
 };
 use sro_model::quench::{Quench, QuenchShape};
-use sro_model::timedomain::TimeDomainRun;
 use sro_model::{reference, Complex, Network};
 use std::f64::consts::PI;
 
 mod common;
-use common::g_direct;
+use common::{g_direct, time_domain};
 
 
 fn db_ratio(a: f64, b: f64) -> f64 {
@@ -39,17 +38,6 @@ fn band(case: &CaseInput, r: &CaseResult) -> (f64, f64) {
     (f0 - g.k1 as f64 * g.delta_f, f0 + g.k2 as f64 * g.delta_f)
 }
 
-fn time_domain(case: &CaseInput, steps_per_cycle: usize, settle_periods: usize) -> TimeDomainRun {
-    TimeDomainRun {
-        network: case.network,
-        quench: case.quench.clone(),
-        fq_hz: case.fq_hz,
-        amplitude: case.signal_amplitude,
-        signal_freq_hz: case.signal_freq_hz,
-        steps_per_cycle,
-        settle_periods,
-    }
-}
 
 /// Power of the real signal sampled uniformly over a window of `window_s`
 /// seconds (one period of a periodic signal) in the lines k / window_s that
