@@ -3,11 +3,12 @@
 (read back from the GDS with KLayout, not taken from the generator), written as a results row
 `area layout - <mm2>`. With a LEF, its macro SIZE is read as text (the abstract a placer sees) and both
 areas go to MEAS.tsv (`view corner bench name value`) for the cross-check (scripts/crosscheck.py)."""
-import os
 import re
 import sys
 
 import klayout.db as db
+
+from specdb import write_tsv as write
 
 if len(sys.argv) not in (4, 6):
     sys.exit("usage: area.py GDS TOP OUT.tsv [LEF MEAS.tsv]")
@@ -19,12 +20,6 @@ if not ly.has_cell(top):
 box = ly.cell(top).dbbox()
 mm2 = box.width() * box.height() / 1e6
 print(f"area: {box.width():.2f} x {box.height():.2f} um = {mm2:.4f} mm2 (GDS bounding box of {top})")
-
-
-def write(path, lines):
-    with open(path + ".tmp", "w") as f:
-        f.write("\n".join(lines) + "\n")
-    os.replace(path + ".tmp", path)
 
 
 write(out, ["row\tview\tcorner\tvalue", f"area\tlayout\t-\t{mm2:.6f}"])

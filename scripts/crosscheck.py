@@ -25,7 +25,6 @@ The spec's tones and input amplitude (spec/spec.tsv cond rows) are compared with
 """
 import argparse
 import math
-import os
 import sys
 
 import specdb
@@ -142,9 +141,7 @@ def main():
     bad = [r for r in rows if not r[6]]
     print(f"cross-check: {len(rows) - len(bad)} of {len(rows)} agree" + (f"; FAILED: {', '.join(r[0] + ' ' + r[1] for r in bad)}" if bad else ""))
     if a.out:
-        with open(a.out + ".tmp", "w") as f:
-            f.write("\t".join(head) + "\n" + "\n".join("\t".join(r) for r in table[1:]) + "\n")
-        os.replace(a.out + ".tmp", a.out)
+        specdb.write_tsv(a.out, ["\t".join(r) for r in [head] + table[1:]])
     return 1 if bad else 0
 
 

@@ -12,7 +12,6 @@ came out as expected.
 import argparse
 import concurrent.futures as cf
 import os
-import re
 import subprocess
 import sys
 import time

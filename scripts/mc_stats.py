@@ -11,7 +11,6 @@ must give a fixed result), or when fewer than the spec's mc_seeds seeds have a g
 """
 import argparse
 import math
-import os
 import re
 import sys
 
@@ -73,10 +72,7 @@ def main():
               f"({m3s - lim:+.2f} dB)")
         if sos:
             print(f"  signal over the mismatch-only envelope: worst {min(sos):.1f} dB, mean {sum(sos) / len(sos):.1f} dB")
-    with open(a.out + ".tmp", "w") as f:
-        f.write("row\tview\tcorner\tvalue\n")
-        f.write(f"gain_mc\t{a.view}\t{a.corner}\t{value:.6g}\n")
-    os.replace(a.out + ".tmp", a.out)
+    specdb.write_tsv(a.out, ["row\tview\tcorner\tvalue", f"gain_mc\t{a.view}\t{a.corner}\t{value:.6g}"])
     for p in problems:
         print("mc_stats: " + p)
     return 1 if problems else 0

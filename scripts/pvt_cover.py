@@ -10,7 +10,6 @@ count as what they are: one point each.
 """
 import argparse
 import math
-import os
 import sys
 
 import specdb
@@ -37,10 +36,7 @@ def main():
                 points[p] = corner
     print(f"PVT cover ({a.view}): {len(points)} of {len(brief)} corners of the brief's set: "
           + ", ".join(f"{c} = {'/'.join(p[:3])} {p[3]:g} C" for p, c in sorted(points.items(), key=lambda i: i[1])))
-    with open(a.out + ".tmp", "w") as f:
-        f.write("row\tview\tcorner\tvalue\n")
-        f.write(f"pvt_cover\t{a.view}\t-\t{len(points)}\n")
-    os.replace(a.out + ".tmp", a.out)
+    specdb.write_tsv(a.out, ["row\tview\tcorner\tvalue", f"pvt_cover\t{a.view}\t-\t{len(points)}"])
 
 
 if __name__ == "__main__":

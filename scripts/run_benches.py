@@ -144,12 +144,8 @@ def main():
                     val = float("nan")
                     failed.append(f"{view}/{corner}/{bench}: no {name}")
                 lines.append(f"{row}\t{view}\t{corner}\t{val:.6g}")
-    os.makedirs(a.sim_dir, exist_ok=True)
     for path, body in ((a.out, lines), (os.path.join(a.sim_dir, "meas.tsv"), meas_lines)):
-        tmp = path + ".tmp"
-        with open(tmp, "w") as f:
-            f.write("\n".join(body) + "\n")
-        os.replace(tmp, path)
+        specdb.write_tsv(path, body)
     if failed:
         print("bench failures:")
         for f in failed:

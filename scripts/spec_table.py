@@ -146,11 +146,7 @@ def main():
     print("UNMET: " + ("none" if not unmet else ""))
     for u in unmet:
         print(f"  - {u}")
-    tmp = a.out + ".tmp"
-    os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)
-    with open(tmp, "w") as f:
-        f.write("\n".join(out_lines) + "\n")
-    os.replace(tmp, a.out)
+    specdb.write_tsv(a.out, out_lines)
     sys.exit(1 if (a.strict and unmet) else 0)
 
 

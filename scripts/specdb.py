@@ -29,6 +29,14 @@ def read_tsv(path):
     return rows
 
 
+def write_tsv(path, lines):
+    """Write rows (header first) to path through a temporary file and a rename: a reader never sees half a table."""
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path + ".tmp", "w") as f:
+        f.write("\n".join(lines) + "\n")
+    os.replace(path + ".tmp", path)
+
+
 def parse_limit(kind, text):
     if kind == "range":
         lo, hi = text.split("..")

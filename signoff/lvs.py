@@ -27,7 +27,6 @@ Exit codes (a planted fault is caught by this normal exit, scripts/faults.py):
   4  the LVS run itself failed or its outcome could not be read
 """
 import argparse
-import os
 import re
 import sys
 from pathlib import Path

@@ -20,7 +20,6 @@ Prints `test_pex_canonical: ok`; exits 1 on a failure.
 """
 import argparse
 import hashlib
-import os
 import re
 import subprocess
 import sys
