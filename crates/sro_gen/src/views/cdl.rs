@@ -3,10 +3,7 @@
 use crate::circuit::{um, Circuit, DeviceKind};
 
 pub fn netlist(c: &Circuit, header: &str) -> String {
-    let mut s = String::new();
-    for line in header.lines() {
-        s += &format!("* {line}\n");
-    }
+    let mut s = super::comment(header);
     s += &format!(".SUBCKT {} {}\n", c.name, c.ports.join(" "));
     for d in &c.devices {
         let nets = d.nets.join(" ");

@@ -9,6 +9,11 @@ pub mod spice;
 
 use std::path::{Path, PathBuf};
 
+/// A netlist's header: each line of `text` as a SPICE comment.
+pub fn comment(text: &str) -> String {
+    text.lines().map(|l| format!("* {l}\n")).collect()
+}
+
 /// The temporary name of a view while the set is being written: hidden, in the same folder (so
 /// the rename is atomic), and marked with the process id.
 fn temp_path(dir: &Path, name: &str) -> PathBuf {

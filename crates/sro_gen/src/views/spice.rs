@@ -11,10 +11,7 @@ pub const MODEL_FREQ_HZ: f64 = 4.5e9;
 /// The spirals alone, to splice into the extracted netlist: instance lines on the block's port
 /// nets, then their model subcircuits.
 pub fn spiral_splice(t: &Tech, c: &Circuit, header: &str) -> Result<String, String> {
-    let mut s = String::new();
-    for line in header.lines() {
-        s += &format!("* {line}\n");
-    }
+    let mut s = super::comment(header);
     let mut models = String::new();
     for d in &c.devices {
         if let DeviceKind::Spiral(p) = &d.kind {
@@ -27,10 +24,7 @@ pub fn spiral_splice(t: &Tech, c: &Circuit, header: &str) -> Result<String, Stri
 }
 
 pub fn netlist(t: &Tech, c: &Circuit, header: &str) -> Result<String, String> {
-    let mut s = String::new();
-    for line in header.lines() {
-        s += &format!("* {line}\n");
-    }
+    let mut s = super::comment(header);
     s += &format!(".subckt {} {}\n", c.name, c.ports.join(" "));
     let mut models = String::new();
     for d in &c.devices {
