@@ -7,10 +7,10 @@
 
 mod cells;
 mod circuit;
+mod spiral_cli;
 mod views;
 
 use cells::core::{self, CoreParams, LayoutFaults, View};
-use cells::inductor;
 use cells::pair::TrackSpace;
 use circuit::DeviceKind;
 use sg13g2_tech::Tech;
@@ -131,12 +131,12 @@ fn run(args: &Args) -> Result<(), String> {
     let pex_note = "extraction input: the layout and circuit without the spirals (kpex 0.6.12 cannot model\n\
                     IND.pin in RC mode); sro_spirals.spice puts our lumped spiral models back on the port nets.";
     // Build every view in memory first, then write them as one set: an error leaves no view.
-    let spice = views::spice::netlist(&tech, &circuit, &header)?;
+    let spice = views::spice::netlist(&tech, &circuit, &lay.spirals, &header)?;
     let cdl = views::cdl::netlist(&circuit, &header);
     let lef = views::lef::text(&tech, core::CELL, &lay.layout, &lay.pins)?;
     let gds = views::gds::to_bytes(core::CELL, &lay.layout)?;
     let pex_cdl = views::cdl::netlist(&circuit.without_spirals(), &format!("{header}\n{pex_note}"));
-    let splice = views::spice::spiral_splice(&tech, &circuit, &format!("{header}\n{pex_note}"))?;
+    let splice = views::spice::spiral_splice(&tech, &circuit, &lay.spirals, &format!("{header}\n{pex_note}"))?;
     let pex_gds = views::gds::to_bytes(core::CELL, &pex_in.layout)?;
 
     let dir = &args.out;
@@ -146,10 +146,7 @@ fn run(args: &Args) -> Result<(), String> {
         let size = match &d.kind {
             DeviceKind::Nmos(m) => format!("sg13_lv_nmos W={:.2} um L={:.2} um ng={}", m.w as f64 / 1e3, m.l as f64 / 1e3, m.ng),
             DeviceKind::Cmim { w, l } => format!("cap_cmim {:.2} x {:.2} um", *w as f64 / 1e3, *l as f64 / 1e3),
-            DeviceKind::Spiral(p) => {
-                let m = inductor::try_lumped_model(&tech, p, views::spice::MODEL_FREQ_HZ)?;
-                format!("spiral {} ; model L={:.3} nH R={:.2} ohm Q={:.1} at 4.5 GHz", p.cdl_params(), m.l_h * 1e9, m.r_ac, m.q)
-            }
+            DeviceKind::Spiral(p) => format!("spiral {} (model: {})", p.cdl_params(), views::spice::spirals_name(&circuit)),
         };
         report += &format!("  {:8} {:28} {}\n", d.name, d.nets.join(" "), size);
     }
@@ -176,7 +173,35 @@ fn run(args: &Args) -> Result<(), String> {
     Ok(())
 }
 
+fn spiral_main(args: &[String]) -> ExitCode {
+    let a = match spiral_cli::parse(args) {
+        Ok(a) => a,
+        Err(e) => {
+            eprintln!("sro-gen spiral: {e}\n{}", spiral_cli::usage());
+            return ExitCode::from(2);
+        }
+    };
+    match spiral_cli::run(&a) {
+        Ok(text) => {
+            print!("{text}");
+            ExitCode::SUCCESS
+        }
+        Err(e) if e.starts_with("nokit") => {
+            eprintln!("{e}");
+            ExitCode::from(3)
+        }
+        Err(e) => {
+            eprintln!("sro-gen spiral: {e}");
+            ExitCode::from(1)
+        }
+    }
+}
+
 fn main() -> ExitCode {
+    let argv: Vec<String> = std::env::args().skip(1).collect();
+    if argv.first().map(|s| s.as_str()) == Some("spiral") {
+        return spiral_main(&argv[1..]);
+    }
     let args = match parse_args() {
         Ok(a) => a,
         Err(e) => {
@@ -220,17 +245,22 @@ mod tests {
     fn netlists_carry_every_device_once() {
         let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
         let c = core::circuit(&CoreParams::default());
-        let spice = views::spice::netlist(&tech, &c, "t").unwrap();
+        let lay = core::layout(&tech, &c, &LayoutFaults::default(), View::Full).unwrap();
+        let spice = views::spice::netlist(&tech, &c, &lay.spirals, "t").unwrap();
         let cdl = views::cdl::netlist(&c, "t");
         for d in &c.devices {
             let (x, letter) = match d.kind {
                 DeviceKind::Nmos(_) => ("XM", "MM"),
                 DeviceKind::Cmim { .. } => ("XC", "CC"),
-                DeviceKind::Spiral(_) => ("XL", "LL"),
+                // The spirals of a cell are one coupled model instance (their mutual inductance).
+                DeviceKind::Spiral(_) => ("XLind_p_ind_n", "LL"),
             };
-            assert_eq!(spice.matches(&format!("\n{x}{} ", d.name)).count(), 1, "{}", d.name);
+            let card = if letter == "LL" { x.to_string() } else { format!("{x}{}", d.name) };
+            assert_eq!(spice.matches(&format!("\n{card} ")).count(), 1, "{}", d.name);
             assert_eq!(cdl.matches(&format!("\n{letter}{} ", d.name)).count(), 1, "{}", d.name);
         }
+        assert!(spice.contains("\nXLind_p_ind_n VDD outp outn VDD VSS spirals_sro_core\n"), "{spice}");
+        assert!(spice.contains("\nKind_pind_n_11 Lind_p0_1 Lind_n0_1 "), "mutual inductance missing");
         assert!(!cdl.contains("\nX"), "LVS netlist must use M/C/L letters");
     }
 

@@ -5,6 +5,7 @@
 //! them; the VDD bar on TopMetal1; the two spirals side by side, ports down.
 
 use super::inductor::{self, SpiralParams};
+use super::spiral_model::Placed;
 use super::pair::{self, PairFaults};
 use super::tank::{self, Leads};
 use super::Pin;
@@ -238,6 +239,8 @@ pub struct LayoutFaults {
 pub struct CoreLayout {
     pub layout: Layout,
     pub pins: Vec<Pin>,
+    /// Where each spiral device sits (draw()'s frame offset), for the spiral model.
+    pub spirals: Vec<(String, Placed)>,
 }
 
 /// Which layout to draw: the real one, or the extraction input without the spirals (kpex 0.6.12
@@ -368,7 +371,11 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
             }
         }
     }
-    Ok(CoreLayout { layout: l, pins })
+    let spirals = vec![
+        ("ind_p".to_string(), Placed { params: *sp, dx: dx_left as f64, dy: dy as f64 }),
+        ("ind_n".to_string(), Placed { params: *sp, dx: dx_right as f64, dy: dy as f64 }),
+    ];
+    Ok(CoreLayout { layout: l, pins, spirals })
 }
 
 #[cfg(test)]

@@ -357,253 +357,113 @@ pub fn draw(t: &Tech, p: &SpiralParams) -> Result<SpiralDrawn, String> {
     })
 }
 
-/// The lumped model of a drawn spiral at one frequency (SI units).
-///
-/// Topology (`.subckt name p1 p2 sub`): `Rs` and `Ls` in series from p1 to p2, `Cs` (underpass
-/// feed-through) across p1-p2, `Cox/2` from each port to `sub`. Substrate loss, inter-turn
-/// sidewall capacitance, proximity-effect current crowding and fringing fields are not modelled:
-/// the model is optimistic on Q (it is conductor loss only) and low on C_ox.
+/// What a centre-line segment of the drawn spiral is made of.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum SegKind {
+    TopMetal2,
+    TopMetal1,
+    /// A TopVia2 array of `cuts` cuts covering `w` x `l` nm, from the metal of the previous segment
+    /// to the metal of the next one (a and b are the same point in plan view).
+    TopVia2 { cuts: usize, w: Nm, l: Nm },
+}
+
+/// One straight piece of the drawn conductor path, in the drawing's frame (nm): current runs from
+/// `a` to `b`; `width` is the drawn width across it.
 #[derive(Debug, Clone, PartialEq)]
-pub struct LumpedModel {
+pub struct Segment {
+    pub a: (f64, f64),
+    pub b: (f64, f64),
+    pub width: f64,
+    pub kind: SegKind,
+}
+
+/// The drawn spiral as the model sees it: the conductor path from port 1 (LA) to port 2 (LB),
+/// segment by segment along the centre lines of the drawn polygons, in draw()'s frame.
+#[derive(Debug, Clone)]
+pub struct CentreLine {
+    pub segments: Vec<Segment>,
+    /// Outer and inner flat-to-flat sizes (nm) and the octagon's centre in draw()'s frame.
+    pub outer_d: Nm,
+    pub inner_d: Nm,
+    pub centre: (f64, f64),
     pub turns: u32,
-    pub f_hz: f64,
-    /// Outer / inner flat-to-flat diameters of the drawn octagon (m), d_avg and fill ratio.
-    pub d_out: f64,
-    pub d_in: f64,
-    pub d_avg: f64,
-    pub fill: f64,
-    /// Centre-line length on TopMetal2 (m, marker edge to marker edge) and on TopMetal1.
-    pub len_tm2: f64,
-    pub len_tm1: f64,
-    /// TopMetal2 area inside the marker (m^2).
-    pub area_tm2: f64,
-    pub l_h: f64,
-    pub r_dc: f64,
-    /// Skin factors R_ac/R_dc of TopMetal2 and TopMetal1 at f_hz, and the skin depth of TopMetal2 (m).
-    pub skin_tm2: f64,
-    pub skin_tm1: f64,
-    pub delta_tm2: f64,
-    /// Via resistance (all TopVia2 arrays), and the total series resistance at f_hz.
-    pub r_via: f64,
-    pub r_ac: f64,
-    pub c_ox: f64,
-    pub c_s: f64,
-    pub q: f64,
-    pub f_sr: f64,
 }
 
-const MU0: f64 = 4.0e-7 * std::f64::consts::PI;
-const EPS0: f64 = 8.854_187_812_8e-12;
-
-/// R_ac/R_dc for a strip of thickness `t` with current confined to one skin depth `delta`:
-/// t / (delta (1 - exp(-t/delta))).
-fn skin_factor(t: f64, delta: f64) -> f64 {
-    t / (delta * (1.0 - (-t / delta).exp()))
-}
-
-/// Resistance per cut of a via layer, read from the kit's ITF (`VIA name { ... RPV=.. }`).
-fn via_rpv(t: &Tech, via: &str) -> Result<f64, String> {
-    let path = t.kit.stack_itf();
-    let text = std::fs::read_to_string(&path).map_err(|e| format!("nokit: cannot read {}: {e}", path.display()))?;
-    for line in text.lines() {
-        let mut words = line.split_whitespace();
-        if words.next() == Some("VIA") && words.next() == Some(via) {
-            if let Some(i) = line.find("RPV=") {
-                let v = line[i + 4..].split(|c: char| c.is_whitespace() || c == '}').next().unwrap_or("");
-                return v.parse().map_err(|_| format!("nokit: bad RPV for {via} in {}", path.display()));
-            }
-        }
-    }
-    Err(format!("nokit: VIA {via} with RPV not found in {}", path.display()))
-}
-
-/// Thickness and series permittivity of the dielectric between the top of `lower` and the bottom
-/// of `upper` (ITF: a conductor sits at the bottom of the dielectric listed above it).
-fn gap_between(t: &Tech, lower: &str, upper: &str) -> Result<(f64, f64), String> {
-    let (h_up, _) = t.stack.height_and_eps_below(upper).map_err(|e| e.to_string())?;
-    let (h_lo, _) = t.stack.height_and_eps_below(lower).map_err(|e| e.to_string())?;
-    let (t_lo, _) = t.stack.conductor(lower).map_err(|e| e.to_string())?;
-    use sg13g2_tech::stack::StackLayer;
-    let idx = |name: &str| {
-        t.stack.layers.iter().position(|l| matches!(l, StackLayer::Conductor { name: n, .. } if n == name))
-    };
-    let (iu, il) = (idx(upper).unwrap(), idx(lower).unwrap());
-    let (mut tt, mut t_over_er) = (0.0, 0.0);
-    for l in &t.stack.layers[iu + 1..il] {
-        if let StackLayer::Dielectric { thickness_um, er, .. } = l {
-            tt += thickness_um;
-            t_over_er += thickness_um / er;
-        }
-    }
-    let gap = h_up - h_lo - t_lo;
-    if gap <= 0.0 || tt <= 0.0 {
-        return Err(format!("nokit: no dielectric between {lower} and {upper} in the ITF stack"));
-    }
-    Ok((gap * 1e-6, tt / t_over_er))
-}
-
-/// The stated lumped model of the spiral `draw(t, p)` draws, at frequency `f_hz`.
-/// Panics with draw()'s message on parameters draw() rejects; see [`try_lumped_model`], which the
-/// generator uses (this one is for the tests and examples/inductor_alone).
-#[allow(dead_code)]
-pub fn lumped_model(t: &Tech, p: &SpiralParams, f_hz: f64) -> LumpedModel {
-    try_lumped_model(t, p, f_hz).unwrap_or_else(|e| panic!("{e}"))
-}
-
-/// Formulas (geometry from the drawn polygons, process numbers from the kit's ITF):
-///
-/// * L: current-sheet expression of S. S. Mohan, M. del Mar Hershenson, S. P. Boyd, T. H. Lee,
-///   "Simple accurate expressions for planar spiral inductances", IEEE JSSC 34(10), 1999, eq. (3):
-///   `L = mu0 n^2 d_avg c1 / 2 * (ln(c2/rho) + c3 rho + c4 rho^2)`, octagon c1 = 1.07, c2 = 2.29,
-///   c3 = 0, c4 = 0.19; d_out/d_in = outer/inner flat-to-flat size of the drawn octagon,
-///   d_avg = (d_out + d_in)/2, rho = (d_out - d_in)/(d_out + d_in), n = turns.
-/// * R_dc = RPSQ_TM2 len_TM2 / w + RPSQ_TM1 len_TM1 / w + 2 (n-1) RPV_TV2 / cuts, with the
-///   centre-line lengths of the drawn path (rings minus gaps, risers, leads to the marker edge;
-///   each underpass counted on TopMetal1 between its via-array centres).
-/// * Skin effect per metal: rho_e = RPSQ t, delta = sqrt(rho_e / (pi f mu0)),
-///   R_ac = R_dc t / (delta (1 - exp(-t/delta))); vias at DC.
-/// * C_ox = eps0 eps_eff A / h (A = drawn TopMetal2 area in the marker, h and eps_eff = series
-///   permittivity of the ITF dielectrics below TopMetal2), half to each port.
-/// * C_s = (n-1) eps0 eps_r w^2 / t_gap: overlap of each TopMetal1 underpass with lead B
-///   (Yue & Wong, IEEE TED 47(3), 2000), t_gap = TopMetal1 top to TopMetal2 bottom.
-/// * Q = 2 pi f L / R_ac (conductor loss only); f_SR = 1 / (2 pi sqrt(L (C_s + C_ox/2))) with one port grounded.
-pub fn try_lumped_model(t: &Tech, p: &SpiralParams, f_hz: f64) -> Result<LumpedModel, String> {
+/// The centre-line path of the spiral draw() draws, from the same plan: lead A up to the outer
+/// ring; each ring clockwise from the left end of its gap round to the right end, on TopMetal2
+/// except where it dives under lead B (via array, TopMetal1 between the via-array centres, via
+/// array); the riser to the next ring in; the innermost ring into lead B and down to the marker
+/// edge. The 45-degree sides carry the drawn diagonal width (co - ci)/sqrt 2.
+pub fn centre_line(t: &Tech, p: &SpiralParams) -> Result<CentreLine, String> {
     let pl = plan(t, p)?;
-    let m = |v: f64| v * 1e-9; // nm -> m
-    let n = pl.n;
-    let w = pl.w as f64;
-    let s = pl.s as f64;
+    let (n, w, s) = (pl.n, pl.w as f64, pl.s as f64);
     let r2 = std::f64::consts::SQRT_2;
-    // Geometry from the drawn octagons.
-    let d_out = 2.0 * pl.ho[n - 1] as f64;
-    let d_in = 2.0 * pl.hi[0] as f64;
+    let ymb = pl.marker_bottom() as f64;
+    let hc: Vec<f64> = (0..n).map(|k| (pl.hi[k] + pl.ho[k]) as f64 / 2.0).collect();
+    let mut segs: Vec<Segment> = Vec::new();
+    let mut push = |a: (f64, f64), b: (f64, f64), width: f64, kind: SegKind| {
+        if a != b || matches!(kind, SegKind::TopVia2 { .. }) {
+            segs.push(Segment { a, b, width, kind });
+        }
+    };
+    let tm2 = SegKind::TopMetal2;
+    let xa = pl.xa as f64 + w / 2.0;
+    let xb = pl.xb as f64 + w / 2.0;
+    push((xa, ymb), (xa, -hc[n - 1]), w, tm2);
+    for k in (0..n).rev() {
+        let h = hc[k];
+        let cc = (pl.ci[k] + pl.co[k]) as f64 / 2.0;
+        let f = cc - h;
+        let wd = (pl.co[k] - pl.ci[k]) as f64 / r2;
+        let x_left = if k == n - 1 { xa } else { pl.xj[k + 1] as f64 - w / 2.0 };
+        let corners = [(-f, -h), (-h, -f), (-h, f), (-f, h), (f, h), (h, f), (h, -f), (f, -h)];
+        let mut at = (x_left, -h);
+        for (i, &q) in corners.iter().enumerate() {
+            // Odd corners end a diagonal (from the previous corner); even ones end a flat.
+            let width = if i % 2 == 1 { wd } else { w };
+            push(at, q, width, tm2);
+            at = q;
+        }
+        if k == 0 {
+            push(at, (xb, -h), w, tm2);
+            push((xb, -h), (xb, ymb), w, tm2);
+        } else {
+            let u = pl.underpass(k);
+            let (xr, xl) = (u.x1 as f64 - pl.lp as f64 / 2.0, u.x0 as f64 + pl.lp as f64 / 2.0);
+            let via = SegKind::TopVia2 { cuts: pl.cuts, w: pl.w, l: pl.lp };
+            let x_right = pl.xj[k] as f64 - w / 2.0;
+            push(at, (xr, -h), w, tm2);
+            push((xr, -h), (xr, -h), w, via);
+            push((xr, -h), (xl, -h), w, SegKind::TopMetal1);
+            push((xl, -h), (xl, -h), w, via);
+            push((xl, -h), (x_right, -h), w, tm2);
+            push((x_right, -h), (x_right, -hc[k - 1]), w, tm2);
+        }
+    }
+    let _ = s;
+    // Into draw()'s frame: the marker's lower-left corner at the origin.
+    let half = (pl.ho[n - 1] + pl.margin) as f64;
+    for sg in &mut segs {
+        sg.a = (sg.a.0 + half, sg.a.1 + half);
+        sg.b = (sg.b.0 + half, sg.b.1 + half);
+    }
+    Ok(CentreLine { segments: segs, outer_d: 2 * pl.ho[n - 1], inner_d: 2 * pl.hi[0], centre: (half, half), turns: p.turns })
+}
+
+/// The Mohan et al. current-sheet inductance of the drawn octagon (the printed second method):
+/// S. S. Mohan, M. del Mar Hershenson, S. P. Boyd, T. H. Lee, "Simple accurate expressions for
+/// planar spiral inductances", IEEE JSSC 34(10), 1999, eq. (3), octagon c1..c4 = 1.07, 2.29, 0, 0.19:
+/// `L = mu0 n^2 d_avg c1 / 2 (ln(c2/rho) + c3 rho + c4 rho^2)`, d_avg and rho = fill ratio from the
+/// drawn outer and inner flat-to-flat sizes.
+pub fn current_sheet_l(t: &Tech, p: &SpiralParams) -> Result<f64, String> {
+    let pl = plan(t, p)?;
+    let d_out = 2.0 * pl.ho[pl.n - 1] as f64 * 1e-9;
+    let d_in = 2.0 * pl.hi[0] as f64 * 1e-9;
     let d_avg = (d_out + d_in) / 2.0;
     let fill = (d_out - d_in) / (d_out + d_in);
-    let (c1, c2, c3, c4) = (1.07, 2.29, 0.0, 0.19);
-    let nf = n as f64;
-    let l_h = MU0 * nf * nf * m(d_avg) * c1 / 2.0 * ((c2 / fill).ln() + c3 * fill + c4 * fill * fill);
-    // Centre-line path length (nm).
-    let ymb = pl.marker_bottom() as f64;
-    let mut len2 = 0.0;
-    for k in 0..n {
-        let h = (pl.hi[k] + pl.ho[k]) as f64 / 2.0;
-        let c = (pl.ci[k] + pl.co[k]) as f64 / 2.0;
-        let f = c - h;
-        let perim = 8.0 * f + 4.0 * r2 * (h - f);
-        let x_left = if k == n - 1 { pl.xa as f64 + w / 2.0 } else { pl.xj[k + 1] as f64 - w / 2.0 };
-        let x_right = if k == 0 { pl.xb as f64 + w / 2.0 } else { pl.xj[k] as f64 - w / 2.0 };
-        len2 += perim - (x_right - x_left);
-        if k > 0 {
-            len2 += w + s; // riser to ring k-1
-        }
-    }
-    let ya = -((pl.hi[n - 1] + pl.ho[n - 1]) as f64) / 2.0;
-    let yb = -((pl.hi[0] + pl.ho[0]) as f64) / 2.0;
-    len2 += (ya - ymb) + (yb - ymb);
-    let span1 = 2.0 * s + w + pl.lp as f64; // via-array centre to centre
-    len2 -= pl.crossings() as f64 * span1;
-    let len1 = pl.crossings() as f64 * span1;
-    let area2 = len2 * w; // nm^2
-                          // Process numbers from the ITF.
-    let (t2, rpsq2) = t.stack.conductor("TopMetal2").map_err(|e| e.to_string())?;
-    let (t1, rpsq1) = t.stack.conductor("TopMetal1").map_err(|e| e.to_string())?;
-    let rpv = via_rpv(t, "TopVia2")?;
-    let r_tm2 = rpsq2 * len2 / w;
-    let r_tm1 = rpsq1 * len1 / w;
-    let r_via = 2.0 * pl.crossings() as f64 * rpv / pl.cuts as f64;
-    let r_dc = r_tm2 + r_tm1 + r_via;
-    let skin = |t_um: f64, rpsq: f64| {
-        let t_m = t_um * 1e-6;
-        let rho = rpsq * t_m;
-        let delta = (rho / (std::f64::consts::PI * f_hz * MU0)).sqrt();
-        (skin_factor(t_m, delta), delta)
-    };
-    let (k2, delta2) = skin(t2, rpsq2);
-    let (k1, _) = skin(t1, rpsq1);
-    let r_ac = k2 * r_tm2 + k1 * r_tm1 + r_via;
-    let (h_um, eps_eff) = t.stack.height_and_eps_below("TopMetal2").map_err(|e| e.to_string())?;
-    let c_ox = EPS0 * eps_eff * area2 * 1e-18 / (h_um * 1e-6);
-    let (gap, eps_gap) = gap_between(t, "TopMetal1", "TopMetal2")?;
-    let c_s = pl.crossings() as f64 * EPS0 * eps_gap * m(w) * m(w) / gap;
-    let omega = 2.0 * std::f64::consts::PI * f_hz;
-    let q = omega * l_h / r_ac;
-    let f_sr = 1.0 / (2.0 * std::f64::consts::PI * (l_h * (c_s + c_ox / 2.0)).sqrt());
-    Ok(LumpedModel {
-        turns: p.turns,
-        f_hz,
-        d_out: m(d_out),
-        d_in: m(d_in),
-        d_avg: m(d_avg),
-        fill,
-        len_tm2: m(len2),
-        len_tm1: m(len1),
-        area_tm2: area2 * 1e-18,
-        l_h,
-        r_dc,
-        skin_tm2: k2,
-        skin_tm1: k1,
-        delta_tm2: delta2,
-        r_via,
-        r_ac,
-        c_ox,
-        c_s,
-        q,
-        f_sr,
-    })
-}
-
-impl LumpedModel {
-    /// `.subckt name p1 p2 sub` with the model's R, L, C and a comment block stating it.
-    pub fn spice_subckt(&self, name: &str) -> String {
-        let mut s = String::new();
-        s += &format!(
-            "* {name}: lumped model of a drawn {}-turn octagonal spiral (TopMetal2, TopMetal1 underpasses)\n",
-            self.turns
-        );
-        s += &format!(
-            "*   d_out {:.2} um, d_in {:.2} um, d_avg {:.2} um, fill {:.3}; path {:.1} um TM2 + {:.1} um TM1\n",
-            self.d_out * 1e6,
-            self.d_in * 1e6,
-            self.d_avg * 1e6,
-            self.fill,
-            self.len_tm2 * 1e6,
-            self.len_tm1 * 1e6
-        );
-        s += &format!(
-            "*   L = {:.4} nH   (Mohan 1999 current sheet, octagon: mu0 n^2 d_avg 1.07/2 (ln(2.29/fill) + 0.19 fill^2))\n",
-            self.l_h * 1e9
-        );
-        s += &format!(
-            "*   R = {:.4} ohm at {:.3} GHz (R_dc {:.4} ohm incl. vias {:.4} ohm; TM2 skin depth {:.3} um, factor {:.3}, TM1 factor {:.3}:\n\
-             *       R_ac = R_dc t / (delta (1 - exp(-t/delta))), delta = sqrt(RPSQ t / (pi f mu0)), RPSQ/RPV from the kit ITF)\n",
-            self.r_ac,
-            self.f_hz * 1e-9,
-            self.r_dc,
-            self.r_via,
-            self.delta_tm2 * 1e6,
-            self.skin_tm2,
-            self.skin_tm1
-        );
-        s += &format!(
-            "*   Q = 2 pi f L / R = {:.2} at {:.3} GHz (conductor loss only, no substrate loss)\n",
-            self.q,
-            self.f_hz * 1e-9
-        );
-        s += &format!(
-            "*   C_ox = eps0 eps_eff A / h = {:.2} fF (half per port); C_s = (n-1) eps w^2 / t_TM1-TM2 = {:.3} fF (port to port)\n",
-            self.c_ox * 1e15,
-            self.c_s * 1e15
-        );
-        s += &format!("*   self-resonance 1/(2 pi sqrt(L (C_s + C_ox/2))) = {:.2} GHz\n", self.f_sr * 1e-9);
-        s += &format!(".subckt {name} p1 p2 sub\n");
-        s += &format!("Rs p1 n1 {:.6e}\n", self.r_ac);
-        s += &format!("Ls n1 p2 {:.6e}\n", self.l_h);
-        s += &format!("Cs p1 p2 {:.6e}\n", self.c_s);
-        s += &format!("Cox1 p1 sub {:.6e}\n", self.c_ox / 2.0);
-        s += &format!("Cox2 p2 sub {:.6e}\n", self.c_ox / 2.0);
-        s += &format!(".ends {name}\n");
-        s
-    }
+    let nf = pl.n as f64;
+    let mu0 = 4.0e-7 * std::f64::consts::PI;
+    Ok(mu0 * nf * nf * d_avg * 1.07 / 2.0 * ((2.29 / fill).ln() + 0.19 * fill * fill))
 }
 
 #[cfg(test)]
@@ -619,39 +479,50 @@ mod tests {
     }
 
     #[test]
-    fn inductance_matches_modified_wheeler() {
+    fn current_sheet_matches_modified_wheeler() {
         let t = tech();
         let p = reference();
-        let m = lumped_model(&t, &p, 4.5e9);
         // Hand computation, modified Wheeler (Mohan 1999 eq. 1), octagon K1 = 2.25, K2 = 3.55,
         // diameters from the parameters alone: d_out = d_in + 2 n w + 2 (n-1) s.
+        let mu0 = 4.0e-7 * std::f64::consts::PI;
         let (n, w, s, din) = (3.0, 6e-6, 2.5e-6, 80e-6);
         let dout = din + 2.0 * n * w + 2.0 * (n - 1.0) * s; // 126 um
         let davg = (dout + din) / 2.0;
         let rho = (dout - din) / (dout + din);
-        let l_wheeler = 2.25 * MU0 * n * n * davg / (1.0 + 3.55 * rho);
-        assert!((m.d_out - dout).abs() < 1e-9, "drawn d_out {} vs {}", m.d_out, dout);
-        let err = (m.l_h - l_wheeler).abs() / l_wheeler;
-        assert!(err < 0.10, "L {} nH vs Wheeler {} nH", m.l_h * 1e9, l_wheeler * 1e9);
+        let l_wheeler = 2.25 * mu0 * n * n * davg / (1.0 + 3.55 * rho);
+        let l = current_sheet_l(&t, &p).unwrap();
+        assert!((l - l_wheeler).abs() / l_wheeler < 0.10, "L {} nH vs Wheeler {} nH", l * 1e9, l_wheeler * 1e9);
+        let cl = centre_line(&t, &p).unwrap();
+        assert_eq!(cl.outer_d as f64 * 1e-9, dout);
     }
 
     #[test]
-    fn resistance_and_q_are_sensible() {
+    fn centre_line_is_one_connected_path_from_port_to_port() {
         let t = tech();
-        let p = reference();
-        let m = lumped_model(&t, &p, 4.5e9);
-        // Path length: about n turns of the average octagon perimeter (8 tan(22.5) d_avg).
-        let per_turn = 8.0 * (std::f64::consts::SQRT_2 - 1.0) * m.d_avg;
-        let rough = 3.0 * per_turn;
-        assert!((m.len_tm2 + m.len_tm1 - rough).abs() / rough < 0.15, "length {} vs {}", m.len_tm2, rough);
-        assert!(m.r_ac > m.r_dc && m.skin_tm2 > 1.5 && m.skin_tm2 < 4.0, "{m:?}");
-        assert!(m.q > 5.0 && m.q < 40.0, "Q {}", m.q);
-        assert!(m.f_sr > 10e9, "f_SR {}", m.f_sr);
-        assert!(m.c_ox > 10e-15 && m.c_ox < 500e-15, "C_ox {}", m.c_ox);
-        let dc = lumped_model(&t, &p, 1.0);
-        assert!((dc.r_ac - dc.r_dc).abs() / dc.r_dc < 1e-3);
-        let sp = m.spice_subckt("spiral_x");
-        assert!(sp.contains(".subckt spiral_x p1 p2 sub") && sp.contains("Ls n1 p2") && sp.contains(".ends spiral_x"));
+        for turns in 1..=5 {
+            let p = SpiralParams { turns, width: 6000, space: 2500, inner_d: 100000 };
+            let d = draw(&t, &p).unwrap();
+            let cl = centre_line(&t, &p).unwrap();
+            let first = cl.segments.first().unwrap();
+            let last = cl.segments.last().unwrap();
+            assert_eq!(first.a, (d.port1.cx() as f64, d.port1.y1 as f64), "starts at port 1 on the marker edge");
+            assert_eq!(last.b, (d.port2.cx() as f64, d.port2.y1 as f64), "ends at port 2 on the marker edge");
+            for w in cl.segments.windows(2) {
+                assert_eq!(w[0].b, w[1].a, "gap in the path ({turns} turns)");
+            }
+            let vias = cl.segments.iter().filter(|s| matches!(s.kind, SegKind::TopVia2 { .. })).count();
+            assert_eq!(vias, 2 * (turns as usize - 1));
+            // Path length: about n turns of the average octagon perimeter (8 tan(22.5) d_avg).
+            let len: f64 = cl.segments.iter().map(|s| ((s.b.0 - s.a.0).powi(2) + (s.b.1 - s.a.1).powi(2)).sqrt()).sum();
+            let davg = (cl.outer_d + cl.inner_d) as f64 / 2.0;
+            let rough = turns as f64 * 8.0 * (std::f64::consts::SQRT_2 - 1.0) * davg;
+            assert!((len - rough).abs() / rough < 0.2, "{turns} turns: length {len} vs {rough}");
+            // Every segment lies on drawn metal: its midpoint is inside the marker.
+            for sg in &cl.segments {
+                let (mx, my) = ((sg.a.0 + sg.b.0) / 2.0, (sg.a.1 + sg.b.1) / 2.0);
+                assert!(mx > d.marker.x0 as f64 && mx < d.marker.x1 as f64 && my >= d.marker.y0 as f64 && my < d.marker.y1 as f64);
+            }
+        }
     }
 
     #[test]
@@ -705,7 +576,7 @@ mod tests {
         assert!(draw(&t, &SpiralParams { space: t.nm("TM2_b") - 5, ..ok }).unwrap_err().contains("TM2.b"));
         assert!(draw(&t, &SpiralParams { inner_d: 20000, ..ok }).unwrap_err().contains("too small"));
         assert!(draw(&t, &SpiralParams { width: 6002, ..ok }).is_err());
-        assert!(try_lumped_model(&t, &SpiralParams { turns: 0, ..ok }, 4.5e9).is_err());
+        assert!(centre_line(&t, &SpiralParams { turns: 0, ..ok }).is_err());
     }
 
     #[test]

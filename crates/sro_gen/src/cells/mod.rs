@@ -5,6 +5,7 @@
 pub mod core;
 pub mod inductor;
 pub mod pair;
+pub mod spiral_model;
 pub mod tank;
 
 use lef21::{LefPinDirection, LefPinUse};

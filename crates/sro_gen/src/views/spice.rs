@@ -1,32 +1,68 @@
-//! Simulation netlist: X cards to the kit's model subcircuits, and our lumped model for each drawn
-//! spiral (the kit has no SPICE model for spirals).
+//! Simulation netlist: X cards to the kit's model subcircuits, and our lumped model of the drawn
+//! spirals (the kit has no SPICE model for spirals): the spirals of a cell form one subcircuit,
+//! so their mutual inductance is in every netlist that carries them.
 
-use crate::cells::inductor;
+use crate::cells::spiral_model::{self, lumped, Corner, Placed};
 use crate::circuit::{um, Circuit, DeviceKind};
 use sg13g2_tech::Tech;
 
-/// Frequency at which the spiral's series resistance (skin effect) is evaluated.
-pub const MODEL_FREQ_HZ: f64 = 4.5e9;
-
-/// The spirals alone, to splice into the extracted netlist: instance lines on the block's port
-/// nets, then their model subcircuits.
-pub fn spiral_splice(t: &Tech, c: &Circuit, header: &str) -> Result<String, String> {
-    let mut s = super::comment(header);
-    let mut models = String::new();
-    for d in &c.devices {
-        if let DeviceKind::Spiral(p) = &d.kind {
-            let sub = format!("spiral_{}", d.name);
-            s += &format!("XL{} {} {sub}\n", d.name, d.nets.join(" "));
-            models += &inductor::try_lumped_model(t, p, MODEL_FREQ_HZ)?.spice_subckt(&sub);
-        }
-    }
-    Ok(s + "\n" + &models)
+/// The spirals' subcircuit name for a cell.
+pub fn spirals_name(c: &Circuit) -> String {
+    format!("spirals_{}", c.name)
 }
 
-pub fn netlist(t: &Tech, c: &Circuit, header: &str) -> Result<String, String> {
+/// The cell's spirals (in circuit order) with their placement, the instance line on the cell's
+/// nets and the model subcircuit. Empty strings when the cell has no spiral.
+pub fn spiral_model_text(t: &Tech, c: &Circuit, placed: &[(String, Placed)]) -> Result<(String, String), String> {
+    let devs: Vec<_> = c.devices.iter().filter(|d| matches!(d.kind, DeviceKind::Spiral(_))).collect();
+    if devs.is_empty() {
+        return Ok((String::new(), String::new()));
+    }
+    let mut list = Vec::new();
+    for d in &devs {
+        let pl = placed
+            .iter()
+            .find(|(n, _)| *n == d.name)
+            .ok_or_else(|| format!("spiral {} has no placement", d.name))?;
+        if let DeviceKind::Spiral(p) = &d.kind {
+            if *p != pl.1.params {
+                return Err(format!("spiral {}: placed parameters differ from the circuit's", d.name));
+            }
+        }
+        list.push(pl.1.clone());
+    }
+    let sub = &devs[0].nets[2];
+    if devs.iter().any(|d| &d.nets[2] != sub) {
+        return Err("spirals of one cell must share their substrate net".into());
+    }
+    let m = spiral_model::build(t, &list, Corner::TYPICAL, 1.0)?;
+    let keys = lumped::res_corner_keys(t)?;
+    let mut fitted = Vec::new();
+    for (i, d) in devs.iter().enumerate() {
+        fitted.push((d.name.clone(), lumped::fit(&m, i)?));
+    }
+    let name = spirals_name(c);
+    let nets: Vec<String> = devs.iter().flat_map(|d| [d.nets[0].clone(), d.nets[1].clone()]).collect();
+    let inst = format!("XL{} {} {sub} {name}\n", devs.iter().map(|d| d.name.as_str()).collect::<Vec<_>>().join("_"), nets.join(" "));
+    let mut text = format!(
+        "* {name}: the lumped model of the drawn spirals {} (see cells/spiral_model), fitted to the\n\
+         * segment-by-segment computation at the typical metal corner and 27 C\n",
+        devs.iter().map(|d| d.name.as_str()).collect::<Vec<_>>().join(", ")
+    );
+    text += &lumped::spice_subckt(&name, &fitted, &m.m_dc, keys);
+    Ok((inst, text))
+}
+
+/// The spirals alone, to splice into the extracted netlist: the instance line on the block's
+/// port nets, then the model subcircuit.
+pub fn spiral_splice(t: &Tech, c: &Circuit, placed: &[(String, Placed)], header: &str) -> Result<String, String> {
+    let (inst, models) = spiral_model_text(t, c, placed)?;
+    Ok(super::comment(header) + &inst + "\n" + &models)
+}
+
+pub fn netlist(t: &Tech, c: &Circuit, placed: &[(String, Placed)], header: &str) -> Result<String, String> {
     let mut s = super::comment(header);
     s += &format!(".subckt {} {}\n", c.name, c.ports.join(" "));
-    let mut models = String::new();
     for d in &c.devices {
         let nets = d.nets.join(" ");
         match &d.kind {
@@ -34,13 +70,11 @@ pub fn netlist(t: &Tech, c: &Circuit, header: &str) -> Result<String, String> {
                 s += &format!("XM{} {nets} sg13_lv_nmos w={} l={} ng={} m=1\n", d.name, um(p.w), um(p.l), p.ng)
             }
             DeviceKind::Cmim { w, l } => s += &format!("XC{} {nets} cap_cmim w={} l={} m=1\n", d.name, um(*w), um(*l)),
-            DeviceKind::Spiral(p) => {
-                let sub = format!("spiral_{}", d.name);
-                s += &format!("XL{} {nets} {sub}\n", d.name);
-                models += &inductor::try_lumped_model(t, p, MODEL_FREQ_HZ)?.spice_subckt(&sub);
-            }
+            DeviceKind::Spiral(_) => {}
         }
     }
+    let (inst, models) = spiral_model_text(t, c, placed)?;
+    s += &inst;
     s += &format!(".ends {}\n\n", c.name);
     Ok(s + &models)
 }

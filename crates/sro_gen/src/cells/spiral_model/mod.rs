@@ -1,0 +1,432 @@
+//! The spiral model: computed from the drawn centre-line segments of whatever spirals a cell
+//! places (one spiral alone, or the tank's two side by side), at a metal corner and temperature.
+//!
+//! * Conductors (peec.rs): partial self and mutual inductances of finite-thickness bars
+//!   (Greenhouse's sum over segments with Ruehli / Grover bar formulas), leads, risers, TopMetal1
+//!   underpasses and TopVia2 arrays included; R and L versus frequency from a filament split.
+//! * Metal resistance: sheet resistance of the corner (process spec min / target / max) times
+//!   `1 + TC1 (T - 27 C)` (process spec TC1 of each top metal; the vias take TopMetal2's TC1,
+//!   the spec gives none for them).
+//! * Capacitance (this file), each per unit length of a bar with h the height of its bottom over
+//!   the substrate and eps the dielectrics from the kit's ITF:
+//!   - to the substrate through the oxide: Sakurai & Tamaru (IEEE TED 30(2), 1983) line over a
+//!     plane, `eps (1.15 w/h + 2.80 (t/h)^0.222)`, split into a plate part and one fringe half per
+//!     side; a side that faces a neighbouring turn gives up its fringe half and gains half the gap
+//!     as plate (so a dense winding is one wide plate with fringe at its two outer edges);
+//!   - between neighbouring turns: Sakurai & Tamaru's coupling term
+//!     `eps (0.03 w/h + 0.83 t/h - 0.07 (t/h)^0.222)(s/h)^-1.34`, never below the sidewall plate
+//!     `eps t/s`;
+//!   - where a TopMetal1 underpass crosses a TopMetal2 lead: the overlap grown by the gap on each
+//!     side, `eps (w1+g)(w2+g)/g`.
+//!   Capacitances sit at the bar ends (linear weights along the bars).
+//! * Substrate (process spec: epi over bulk): the spiral's footprint (its outer octagon) as a
+//!   disc of equal area, radius r, on the bulk: spreading resistance `rho_bulk / (4 r)` plus the
+//!   epi's vertical `rho_epi t_epi / A`, and in parallel the bulk's capacitance `4 eps_si r`
+//!   (same geometry: R C = rho eps). Each node's oxide capacitance reaches ground through its
+//!   share (its oxide-capacitance fraction) of that branch. Ground is the substrate contact.
+
+pub mod cplx;
+pub mod lumped;
+pub mod network;
+pub mod peec;
+pub mod process;
+
+use crate::cells::inductor::{self, SegKind, SpiralParams};
+use network::{Network, Shunt};
+use peec::{Bar, Layer, Peec};
+use process::Process;
+use sg13g2_tech::Tech;
+
+const EPS0: f64 = 8.854_187_812_8e-12;
+
+/// Metal corner: which column of the process spec's sheet resistance (min / target / max).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum MetalCorner {
+    Min,
+    Typ,
+    Max,
+}
+
+impl MetalCorner {
+    fn idx(self) -> usize {
+        match self {
+            MetalCorner::Min => 0,
+            MetalCorner::Typ => 1,
+            MetalCorner::Max => 2,
+        }
+    }
+    pub fn name(self) -> &'static str {
+        match self {
+            MetalCorner::Min => "min",
+            MetalCorner::Typ => "typ",
+            MetalCorner::Max => "max",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Corner {
+    pub metal: MetalCorner,
+    pub temp_c: f64,
+}
+
+impl Corner {
+    pub const TYPICAL: Corner = Corner { metal: MetalCorner::Typ, temp_c: 27.0 };
+}
+
+/// A spiral as a cell places it: parameters and the offset (nm) of draw()'s frame.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Placed {
+    pub params: SpiralParams,
+    pub dx: f64,
+    pub dy: f64,
+}
+
+/// Per-spiral figures of the built model.
+#[derive(Debug, Clone)]
+pub struct SpiralInfo {
+    /// Indices of its two ports in the network's port list.
+    pub ports: [usize; 2],
+    pub bars: std::ops::Range<usize>,
+    pub r_dc: f64,
+    pub l_dc: f64,
+    pub c_ox: f64,
+    pub r_sub: f64,
+    pub c_sub: f64,
+    pub outer_d: f64,
+    pub inner_d: f64,
+    pub turns: u32,
+    /// Centre-line length on TopMetal2 and TopMetal1 (m), via arrays.
+    pub len_tm2: f64,
+    pub len_tm1: f64,
+    pub vias: usize,
+}
+
+pub struct SpiralModel {
+    pub net: Network,
+    pub spirals: Vec<SpiralInfo>,
+    pub corner: Corner,
+    pub process: Process,
+    /// Mutual inductance between the spirals' whole paths (uniform current), [i][j] (H).
+    pub m_dc: Vec<Vec<f64>>,
+}
+
+/// L (H) and Q of an impedance at f.
+pub fn l_of(z: cplx::C64, f: f64) -> f64 {
+    z.im / (2.0 * std::f64::consts::PI * f)
+}
+pub fn q_of(z: cplx::C64) -> f64 {
+    z.im / z.re
+}
+
+impl SpiralModel {
+    /// Spiral s as a two-port (the other spirals' ports open).
+    pub fn z2(&self, s: usize, f: f64) -> Result<[[cplx::C64; 2]; 2], String> {
+        let z = self.net.z(f)?;
+        let [p1, p2] = self.spirals[s].ports;
+        Ok([[z.at(p1, p1), z.at(p1, p2)], [z.at(p2, p1), z.at(p2, p2)]])
+    }
+    /// Single-ended (port 2 grounded) and differential (Z11 - Z12 - Z21 + Z22) impedance.
+    pub fn se_diff(&self, s: usize, f: f64) -> Result<(cplx::C64, cplx::C64), String> {
+        Ok(lumped::se_diff(self.z2(s, f)?))
+    }
+    /// First self-resonance (Im Z from + to -), single-ended or differential: a log scan from
+    /// 0.2 to 60 GHz, then bisection to 1e-5 relative.
+    pub fn srf(&self, s: usize, diff: bool) -> Result<Option<f64>, String> {
+        let im = |f: f64| -> Result<f64, String> {
+            let (se, df) = self.se_diff(s, f)?;
+            Ok(if diff { df.im } else { se.im })
+        };
+        let n = 80;
+        let (f0, f1) = (2e8, 6e10);
+        let mut prev = (f0, im(f0)?);
+        for k in 1..=n {
+            let f = f0 * (f1 / f0).powf(k as f64 / n as f64);
+            let v = im(f)?;
+            if prev.1 > 0.0 && v <= 0.0 {
+                let (mut a, mut b) = (prev.0, f);
+                while (b - a) / a > 1e-5 {
+                    let mid = (a * b).sqrt();
+                    if im(mid)? > 0.0 {
+                        a = mid;
+                    } else {
+                        b = mid;
+                    }
+                }
+                return Ok(Some((a * b).sqrt()));
+            }
+            prev = (f, v);
+        }
+        Ok(None)
+    }
+}
+
+struct Heights {
+    z_bottom: f64,
+    t: f64,
+    eps_below: f64,
+    eps_lat: f64,
+}
+
+fn heights(t: &Tech, name: &str) -> Result<Heights, String> {
+    let (h, eps_below) = t.stack.height_and_eps_below(name).map_err(|e| e.to_string())?;
+    let (th, _) = t.stack.conductor(name).map_err(|e| e.to_string())?;
+    // The dielectric the conductor sits in: the one listed just above it in the ITF.
+    use sg13g2_tech::stack::StackLayer;
+    let idx = t.stack.layers.iter().position(|l| matches!(l, StackLayer::Conductor { name: n, .. } if n == name)).unwrap();
+    let eps_lat = t.stack.layers[..idx]
+        .iter()
+        .rev()
+        .find_map(|l| if let StackLayer::Dielectric { er, .. } = l { Some(*er) } else { None })
+        .ok_or_else(|| format!("nokit: no dielectric above {name} in the ITF"))?;
+    Ok(Heights { z_bottom: h * 1e-6, t: th * 1e-6, eps_below, eps_lat })
+}
+
+fn seg_len(a: [f64; 3], b: [f64; 3]) -> f64 {
+    ((b[0] - a[0]).powi(2) + (b[1] - a[1]).powi(2) + (b[2] - a[2]).powi(2)).sqrt()
+}
+
+/// Build the model of the placed spirals at a corner. `fine` scales the filament density (1 for
+/// the generator; the tests check that 2 changes nothing that matters).
+pub fn build(t: &Tech, placed: &[Placed], corner: Corner, fine: f64) -> Result<SpiralModel, String> {
+    let pr = process::load(t)?;
+    let h2 = heights(t, "TopMetal2")?;
+    let h1 = heights(t, "TopMetal1")?;
+    let dt = corner.temp_c - 27.0;
+    let k = corner.metal.idx();
+    let rho2 = pr.rs_tm2[k] * h2.t * (1.0 + pr.tc_tm2 * dt);
+    let rho1 = pr.rs_tm1[k] * h1.t * (1.0 + pr.tc_tm1 * dt);
+    let rvia = pr.rtv2[k] * (1.0 + pr.tc_tm2 * dt);
+    let z2 = h2.z_bottom + h2.t / 2.0;
+    let z1 = h1.z_bottom + h1.t / 2.0;
+    let mut bars: Vec<Bar> = Vec::new();
+    let mut infos = Vec::new();
+    let mut ports = Vec::new();
+    let mut nn = 0;
+    for sp in placed {
+        let cl = inductor::centre_line(t, &sp.params)?;
+        let m = |v: f64| v * 1e-9;
+        let base = nn;
+        let first_bar = bars.len();
+        let (mut len2, mut len1, mut vias) = (0.0, 0.0, 0);
+        let mut prev_metal = SegKind::TopMetal2;
+        for (i, sg) in cl.segments.iter().enumerate() {
+            let (ax, ay) = (m(sg.a.0 + sp.dx), m(sg.a.1 + sp.dy));
+            let (bx, by) = (m(sg.b.0 + sp.dx), m(sg.b.1 + sp.dy));
+            let (na, nb) = (base + i, base + i + 1);
+            let bar = match sg.kind {
+                SegKind::TopMetal2 => {
+                    prev_metal = SegKind::TopMetal2;
+                    len2 += seg_len([ax, ay, 0.0], [bx, by, 0.0]);
+                    Bar { a: [ax, ay, z2], b: [bx, by, z2], width: m(sg.width), thick: h2.t, layer: Layer::Tm2, rho: rho2, na, nb }
+                }
+                SegKind::TopMetal1 => {
+                    prev_metal = SegKind::TopMetal1;
+                    len1 += seg_len([ax, ay, 0.0], [bx, by, 0.0]);
+                    Bar { a: [ax, ay, z1], b: [bx, by, z1], width: m(sg.width), thick: h1.t, layer: Layer::Tm1, rho: rho1, na, nb }
+                }
+                SegKind::TopVia2 { cuts, w, l } => {
+                    vias += 1;
+                    let (za, zb) = if prev_metal == SegKind::TopMetal2 { (z2, z1) } else { (z1, z2) };
+                    Bar { a: [ax, ay, za], b: [bx, by, zb], width: m(w as f64), thick: m(l as f64), layer: Layer::Via, rho: rvia / cuts as f64, na, nb }
+                }
+            };
+            bars.push(bar);
+        }
+        let nseg = cl.segments.len();
+        nn += nseg + 1;
+        ports.push(base);
+        ports.push(base + nseg);
+        infos.push(SpiralInfo {
+            ports: [ports.len() - 2, ports.len() - 1],
+            bars: first_bar..bars.len(),
+            r_dc: 0.0,
+            l_dc: 0.0,
+            c_ox: 0.0,
+            r_sub: 0.0,
+            c_sub: 0.0,
+            outer_d: m(cl.outer_d as f64),
+            inner_d: m(cl.inner_d as f64),
+            turns: cl.turns,
+            len_tm2: len2,
+            len_tm1: len1,
+            vias,
+        });
+    }
+    let (couplings, cground) = capacitances(&bars, nn, &h2, &h1)?;
+    let peec = Peec::new(bars, fine)?;
+    // DC figures and the substrate branch of each spiral.
+    let mut shunts = Vec::new();
+    let ns = infos.len();
+    let mut m_dc = vec![vec![0.0; ns]; ns];
+    for (a, ia) in infos.iter().enumerate() {
+        for (b, ib) in infos.iter().enumerate() {
+            m_dc[a][b] = ia.bars.clone().flat_map(|i| ib.bars.clone().map(move |j| (i, j))).map(|(i, j)| peec.l_dc[i][j]).sum();
+        }
+    }
+    for (s, info) in infos.iter_mut().enumerate() {
+        info.r_dc = info.bars.clone().map(|i| peec.bars[i].r_dc()).sum();
+        info.l_dc = m_dc[s][s];
+        let nodes: Vec<usize> = {
+            let mut v: Vec<usize> = info.bars.clone().flat_map(|i| [peec.bars[i].na, peec.bars[i].nb]).collect();
+            v.sort();
+            v.dedup();
+            v
+        };
+        let cox: f64 = nodes.iter().map(|&n| cground[n]).sum();
+        let d = info.outer_d;
+        let area = 2.0 * (std::f64::consts::SQRT_2 - 1.0) * d * d;
+        let r = (area / std::f64::consts::PI).sqrt();
+        let r_sub = pr.rho_bulk / (4.0 * r) + pr.rho_epi * pr.t_epi / area;
+        let c_sub = 4.0 * pr.eps_si * EPS0 * r;
+        for &n in &nodes {
+            if cground[n] > 0.0 {
+                let share = cground[n] / cox;
+                shunts.push(Shunt { node: n, c_ox: cground[n], g_sub: share / r_sub, c_sub: share * c_sub });
+            }
+        }
+        info.c_ox = cox;
+        info.r_sub = r_sub;
+        info.c_sub = c_sub;
+    }
+    Ok(SpiralModel { net: Network { peec, nn, couplings, shunts, ports }, spirals: infos, corner, process: pr, m_dc })
+}
+
+/// Node-to-node couplings and each node's capacitance to the substrate (see the module text).
+fn capacitances(bars: &[Bar], nn: usize, h2: &Heights, h1: &Heights) -> Result<(Vec<(usize, usize, f64)>, Vec<f64>), String> {
+    let n = bars.len();
+    let hts = |b: &Bar| if b.layer == Layer::Tm2 { h2 } else { h1 };
+    let dir2 = |b: &Bar| {
+        let (dx, dy) = (b.b[0] - b.a[0], b.b[1] - b.a[1]);
+        let l = (dx * dx + dy * dy).sqrt();
+        (dx / l, dy / l, l)
+    };
+    // Spread a capacitance at fraction ai along bar i and bj along bar j onto their end nodes.
+    let put = |cc: &mut Vec<(usize, usize, f64)>, i: &Bar, ai: f64, j: &Bar, bj: f64, cap: f64| {
+        for (ni, wi) in [(i.na, 1.0 - ai), (i.nb, ai)] {
+            for (nj, wj) in [(j.na, 1.0 - bj), (j.nb, bj)] {
+                if ni != nj && wi * wj > 0.0 {
+                    cc.push((ni.min(nj), ni.max(nj), cap * wi * wj));
+                }
+            }
+        }
+    };
+    // Pass 1: each bar's nearest parallel neighbours on each side (same metal, side by side).
+    // neigh[i][side] = (gap, overlap start, overlap end along i, j)
+    let mut neigh: Vec<[Vec<(f64, f64, f64, usize)>; 2]> = vec![[Vec::new(), Vec::new()]; n];
+    for i in 0..n {
+        let bi = &bars[i];
+        if bi.layer == Layer::Via {
+            continue;
+        }
+        let (ux, uy, li) = dir2(bi);
+        let mut cands: [Vec<(f64, f64, f64, usize)>; 2] = [Vec::new(), Vec::new()];
+        for (j, bj) in bars.iter().enumerate() {
+            if j == i || bj.layer != bi.layer {
+                continue;
+            }
+            let (vx, vy, _) = dir2(bj);
+            if (ux * vx + uy * vy).abs() < 1.0 - 1e-9 {
+                continue;
+            }
+            let (ox, oy) = (bj.a[0] - bi.a[0], bj.a[1] - bi.a[1]);
+            let perp = -uy * ox + ux * oy; // signed: + to the left of bar i
+            let gap = perp.abs() - (bi.width + bj.width) / 2.0;
+            if gap <= 0.0 || gap > 20e-6 {
+                continue;
+            }
+            let t0 = ox * ux + oy * uy;
+            let t1 = (bj.b[0] - bi.a[0]) * ux + (bj.b[1] - bi.a[1]) * uy;
+            let (s0, s1) = (t0.min(t1).max(0.0), t0.max(t1).min(li));
+            if s1 - s0 > 1e-9 {
+                cands[if perp > 0.0 { 0 } else { 1 }].push((gap, s0, s1, j));
+            }
+        }
+        for side in 0..2 {
+            if let Some(gmin) = cands[side].iter().map(|c| c.0).reduce(f64::min) {
+                neigh[i][side] = cands[side].iter().copied().filter(|c| c.0 <= gmin * 1.05).collect();
+            }
+        }
+    }
+    // Pass 2: one coupling per neighbouring pair, from the lower index when it sees the pair.
+    let mut couplings: Vec<(usize, usize, f64)> = Vec::new();
+    for i in 0..n {
+        for side in 0..2 {
+            for &(gap, s0, s1, j) in &neigh[i][side] {
+                let seen_by_j = neigh[j].iter().flatten().any(|c| c.3 == i);
+                if j < i && seen_by_j {
+                    continue;
+                }
+                let (bi, bj) = (&bars[i], &bars[j]);
+                let (ux, uy, li) = dir2(bi);
+                let h = hts(bi);
+                let (w, th, hh) = ((bi.width + bj.width) / 2.0, h.t, h.z_bottom);
+                let sak = (0.03 * w / hh + 0.83 * th / hh - 0.07 * (th / hh).powf(0.222)) * (gap / hh).powf(-1.34);
+                let per_len = EPS0 * h.eps_lat * sak.max(th / gap);
+                let lj = dir2(bj).2;
+                for (p0, p1) in [(s0, (s0 + s1) / 2.0), ((s0 + s1) / 2.0, s1)] {
+                    let sm = (p0 + p1) / 2.0;
+                    let (px, py) = (bi.a[0] + ux * sm, bi.a[1] + uy * sm);
+                    let fj = (((px - bj.a[0]) * (bj.b[0] - bj.a[0]) + (py - bj.a[1]) * (bj.b[1] - bj.a[1])) / (lj * lj)).clamp(0.0, 1.0);
+                    put(&mut couplings, bi, sm / li, bj, fj, per_len * (p1 - p0));
+                }
+            }
+        }
+    }
+    // Ground capacitance per bar: plate (grown by half of each covered gap) and uncovered fringe halves.
+    let mut ground = vec![0.0; nn];
+    for (i, b) in bars.iter().enumerate() {
+        if b.layer == Layer::Via {
+            continue;
+        }
+        let h = hts(b);
+        let hh = h.z_bottom;
+        let li = dir2(b).2;
+        let mut plate = b.width;
+        let mut fringe = 0.0;
+        for side in 0..2 {
+            let cover: f64 = neigh[i][side].iter().map(|c| c.2 - c.1).sum::<f64>();
+            let frac = (cover / li).min(1.0);
+            let gap = if cover > 0.0 { neigh[i][side].iter().map(|c| c.0 * (c.2 - c.1)).sum::<f64>() / cover } else { 0.0 };
+            plate += frac * gap / 2.0;
+            fringe += (1.0 - frac) * 1.40 * (h.t / hh).powf(0.222);
+        }
+        let cap = EPS0 * h.eps_below * (1.15 * plate / hh + fringe) * li;
+        ground[b.na] += cap / 2.0;
+        ground[b.nb] += cap / 2.0;
+    }
+    // Crossings: a TopMetal1 bar under a TopMetal2 bar at right angles.
+    let gap = h2.z_bottom - (h1.z_bottom + h1.t);
+    for p in bars.iter().filter(|b| b.layer == Layer::Tm1) {
+        let (ux, uy, lp) = dir2(p);
+        for q in bars.iter().filter(|b| b.layer == Layer::Tm2) {
+            let (vx, vy, lq) = dir2(q);
+            if (ux * vx + uy * vy).abs() > 1e-9 {
+                continue;
+            }
+            let den = ux * vy - uy * vx;
+            let (dx, dy) = (q.a[0] - p.a[0], q.a[1] - p.a[1]);
+            let s = (dx * vy - dy * vx) / den;
+            let tq = (dx * uy - dy * ux) / den;
+            if s < -1e-9 || s > lp + 1e-9 || tq < -1e-9 || tq > lq + 1e-9 {
+                continue;
+            }
+            let cap = EPS0 * h1.eps_lat * (p.width + gap) * (q.width + gap) / gap;
+            put(&mut couplings, p, (s / lp).clamp(0.0, 1.0), q, (tq / lq).clamp(0.0, 1.0), cap);
+        }
+    }
+    Ok((merge(couplings), ground))
+}
+
+/// Sum couplings on the same node pair.
+fn merge(mut v: Vec<(usize, usize, f64)>) -> Vec<(usize, usize, f64)> {
+    v.sort_by(|a, b| (a.0, a.1).cmp(&(b.0, b.1)));
+    let mut out: Vec<(usize, usize, f64)> = Vec::new();
+    for (a, b, c) in v {
+        match out.last_mut() {
+            Some(l) if l.0 == a && l.1 == b => l.2 += c,
+            _ => out.push((a, b, c)),
+        }
+    }
+    out
+}
