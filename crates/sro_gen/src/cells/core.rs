@@ -40,9 +40,9 @@ impl Default for CoreParams {
             tail: MosParams { w: 16000, l: 500, ng: 8 },
             mirror: MosParams { w: 4000, l: 500, ng: 2 },
             input: MosParams { w: 2000, l: 130, ng: 1 },
-            cap_w: 3700,
-            cap_l: 3700,
-            spiral: SpiralParams { turns: 5, width: 5000, space: 2000, inner_d: 100000 },
+            cap_w: 4335,
+            cap_l: 4335,
+            spiral: SpiralParams { turns: 5, width: 5000, space: 2000, inner_d: 104000 },
         }
     }
 }

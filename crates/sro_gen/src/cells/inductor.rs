@@ -211,7 +211,7 @@ fn plan_at(t: &Tech, p: &SpiralParams) -> Result<Plan, PlanError> {
         ci.push(c_in);
         co.push(c_out);
     }
-    let lp = w.max(v.size + 2 * enc);
+    let lp = (2 * w).max(v.size + 2 * enc);
     let cuts = fit(w) * fit(lp);
     // Positions with lead A at x = 0; the whole set is shifted sideways afterwards.
     let mut xj = vec![0; n];

@@ -7,15 +7,18 @@
 //! * Metal resistance: sheet resistance of the corner (process spec min / target / max) times
 //!   `1 + TC1 (T - 27 C)` (process spec TC1 of each top metal; the vias take TopMetal2's TC1,
 //!   the spec gives none for them).
-//! * Capacitance (this file), each per unit length of a bar with h the height of its bottom over
-//!   the substrate and eps the dielectrics from the kit's ITF:
-//!   - to the substrate through the oxide: Sakurai & Tamaru (IEEE TED 30(2), 1983) line over a
-//!     plane, `eps (1.15 w/h + 2.80 (t/h)^0.222)`, split into a plate part and one fringe half per
-//!     side; a side that faces a neighbouring turn gives up its fringe half and gains half the gap
-//!     as plate (so a dense winding is one wide plate with fringe at its two outer edges);
-//!   - between neighbouring turns: Sakurai & Tamaru's coupling term
-//!     `eps (0.03 w/h + 0.83 t/h - 0.07 (t/h)^0.222)(s/h)^-1.34`, never below the sidewall plate
-//!     `eps t/s`;
+//! * Capacitance (this file), per unit length of a bar, with h the height of its bottom over the
+//!   substrate, eps_r the ITF dielectrics below it, as coupled microstrip lines over the
+//!   substrate (the textbook closed forms: Hammerstad & Jensen for the single line, Garg & Bahl,
+//!   "Characteristics of coupled microstriplines", IEEE MTT 27(7), 1979, for the pair):
+//!   - single line: C = sqrt(eps_eff)/(c Z0) = C_p + 2 C_f, C_p = eps w/h (plate), C_f the fringe
+//!     of one edge;
+//!   - an edge facing a neighbouring turn (gap s) gives up C_f for the even-mode fringe
+//!     C_f' = C_f / (1 + A (h/s) tanh(8 s/h)) sqrt(eps_r/eps_eff), A = exp(-0.1 exp(2.33 - 2.53 w/h));
+//!   - the pair's mutual capacitance C_m = (C_odd - C_even)/2 = (C_ga + C_gd - C_f')/2 plus the
+//!     sidewall plate eps t/s of the finite thickness (the gaps are filled with oxide), with
+//!     C_ga = eps0 K(k')/K(k), k = s/(s + 2w), and
+//!     C_gd = eps/pi ln coth(pi s/4h) + 0.65 C_f (0.02 sqrt(eps_r)/(s/h) + 1 - eps_r^-2);
 //!   - where a TopMetal1 underpass crosses a TopMetal2 lead: the overlap grown by the gap on each
 //!     side, `eps (w1+g)(w2+g)/g`.
 //!   Capacitances sit at the bar ends (linear weights along the bars).
@@ -360,9 +363,7 @@ fn capacitances(bars: &[Bar], nn: usize, h2: &Heights, h1: &Heights) -> Result<(
                 let (bi, bj) = (&bars[i], &bars[j]);
                 let (ux, uy, li) = dir2(bi);
                 let h = hts(bi);
-                let (w, th, hh) = ((bi.width + bj.width) / 2.0, h.t, h.z_bottom);
-                let sak = (0.03 * w / hh + 0.83 * th / hh - 0.07 * (th / hh).powf(0.222)) * (gap / hh).powf(-1.34);
-                let per_len = EPS0 * h.eps_lat * sak.max(th / gap);
+                let per_len = microstrip(h, (bi.width + bj.width) / 2.0, Some(gap)).c_m;
                 let lj = dir2(bj).2;
                 for (p0, p1) in [(s0, (s0 + s1) / 2.0), ((s0 + s1) / 2.0, s1)] {
                     let sm = (p0 + p1) / 2.0;
@@ -380,18 +381,20 @@ fn capacitances(bars: &[Bar], nn: usize, h2: &Heights, h1: &Heights) -> Result<(
             continue;
         }
         let h = hts(b);
-        let hh = h.z_bottom;
         let li = dir2(b).2;
-        let mut plate = b.width;
-        let mut fringe = 0.0;
+        let single = microstrip(h, b.width, None);
+        let mut per_len = single.c_p;
         for side in 0..2 {
             let cover: f64 = neigh[i][side].iter().map(|c| c.2 - c.1).sum::<f64>();
             let frac = (cover / li).min(1.0);
-            let gap = if cover > 0.0 { neigh[i][side].iter().map(|c| c.0 * (c.2 - c.1)).sum::<f64>() / cover } else { 0.0 };
-            plate += frac * gap / 2.0;
-            fringe += (1.0 - frac) * 1.40 * (h.t / hh).powf(0.222);
+            let fp = if cover > 0.0 {
+                neigh[i][side].iter().map(|c| microstrip(h, b.width, Some(c.0)).c_f_even * (c.2 - c.1)).sum::<f64>() / cover
+            } else {
+                0.0
+            };
+            per_len += frac * fp + (1.0 - frac) * single.c_f;
         }
-        let cap = EPS0 * h.eps_below * (1.15 * plate / hh + fringe) * li;
+        let cap = per_len * li;
         ground[b.na] += cap / 2.0;
         ground[b.nb] += cap / 2.0;
     }
@@ -416,6 +419,51 @@ fn capacitances(bars: &[Bar], nn: usize, h2: &Heights, h1: &Heights) -> Result<(
         }
     }
     Ok((merge(couplings), ground))
+}
+
+/// Per-unit-length capacitances of a line of width w over the substrate (see the module text).
+pub struct Microstrip {
+    pub c_p: f64,
+    pub c_f: f64,
+    pub c_f_even: f64,
+    pub c_m: f64,
+}
+
+/// K(k')/K(k) (Hilberg's approximations, error below 1e-5).
+fn elliptic_ratio(k: f64) -> f64 {
+    let kp = (1.0 - k * k).sqrt();
+    if k <= std::f64::consts::FRAC_1_SQRT_2 {
+        (2.0 * (1.0 + kp.sqrt()) / (1.0 - kp.sqrt())).ln() / std::f64::consts::PI
+    } else {
+        std::f64::consts::PI / (2.0 * (1.0 + k.sqrt()) / (1.0 - k.sqrt())).ln()
+    }
+}
+
+fn microstrip(h: &Heights, w: f64, gap: Option<f64>) -> Microstrip {
+    let (er, hh, t) = (h.eps_below, h.z_bottom, h.t);
+    let u = w / hh;
+    let eeff = (er + 1.0) / 2.0 + (er - 1.0) / 2.0 * if u <= 1.0 { (1.0 + 12.0 / u).powf(-0.5) + 0.04 * (1.0 - u).powi(2) } else { (1.0 + 12.0 / u).powf(-0.5) };
+    let eta = 376.730_313;
+    let z0 = if u <= 1.0 {
+        eta / (2.0 * std::f64::consts::PI * eeff.sqrt()) * (8.0 / u + u / 4.0).ln()
+    } else {
+        eta / (eeff.sqrt() * (u + 1.393 + 0.667 * (u + 1.444).ln()))
+    };
+    let c0 = 299_792_458.0;
+    let c_tot = eeff.sqrt() / (c0 * z0);
+    let c_p = EPS0 * er * u;
+    let c_f = (c_tot - c_p) / 2.0;
+    let (mut c_f_even, mut c_m) = (c_f, 0.0);
+    if let Some(s) = gap {
+        let a = (-0.1 * (2.33 - 2.53 * u).exp()).exp();
+        c_f_even = c_f / (1.0 + a * (hh / s) * (8.0 * s / hh).tanh()) * (er / eeff).sqrt();
+        let k = s / (s + 2.0 * w);
+        let c_ga = EPS0 * elliptic_ratio(k);
+        let x = std::f64::consts::PI * s / (4.0 * hh);
+        let c_gd = EPS0 * er / std::f64::consts::PI * (1.0 / x.tanh()).ln() + 0.65 * c_f * (0.02 * er.sqrt() / (s / hh) + 1.0 - 1.0 / (er * er));
+        c_m = (c_ga + c_gd - c_f_even) / 2.0 + EPS0 * h.eps_lat * t / s;
+    }
+    Microstrip { c_p, c_f, c_f_even, c_m }
 }
 
 /// Sum couplings on the same node pair.
