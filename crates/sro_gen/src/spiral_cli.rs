@@ -1,13 +1,16 @@
 //! `sro-gen spiral`: draw one spiral alone and print its model as TSV.
 //!
-//!   sro-gen spiral --turns N --width W --space S --inner-d D [--freq F] [--gds FILE] [--sweep FILE]
+//!   sro-gen spiral --turns N --width W --space S --inner-d D [--style single|symmetric] [--freq F] [--gds FILE] [--sweep FILE]
 //!
 //! W, S, D in um (on the kit's grid), F in Hz (default 4.5e9). Prints `quantity value unit` rows:
 //! L_dc, R_dc, and at F: L_se, Q_se (port 2 grounded), L_diff, Q_diff (Zdiff = Z11-Z12-Z21+Z22),
 //! then srf_se, srf_diff, and the second method and model internals. `--sweep FILE` writes the
-//! model and its lumped network from 0.1 to 20 GHz; `--gds FILE` the drawn spiral.
+//! model and its lumped network from 0.1 to 20 GHz; `--gds FILE` the drawn spiral. `--style symmetric`
+//! draws and models the interleaved differential spiral (cells::inductor_sym) instead of the
+//! single-ended one (temporary: for checking the model against the measured symmetric L6n2).
 
 use crate::cells::inductor::{self, SpiralParams};
+use crate::cells::inductor_sym;
 use crate::cells::spiral_model::{self, l_of, lumped, q_of, Corner, MetalCorner, Placed};
 use crate::views;
 use sg13g2_tech::{Nm, Tech};
@@ -15,6 +18,8 @@ use std::path::PathBuf;
 
 pub struct SpiralArgs {
     pub params: SpiralParams,
+    /// Draw the symmetric (differential) spiral instead of the single-ended one.
+    pub symmetric: bool,
     pub freq: f64,
     pub gds: Option<PathBuf>,
     pub sweep: Option<PathBuf>,
@@ -23,7 +28,7 @@ pub struct SpiralArgs {
 
 pub fn usage() -> &'static str {
     "usage: sro-gen spiral --turns N --width W --space S --inner-d D [--freq F] [--metal min|typ|max] [--temp C]\n\
-     \x20                     [--gds FILE] [--sweep FILE]\n\
+     \x20                     [--style single|symmetric] [--gds FILE] [--sweep FILE]\n\
      \x20 W, S, D in um (on the kit's 5 nm grid; D on 10 nm), F in Hz (default 4.5e9, 1e8..2e10)\n"
 }
 
@@ -46,6 +51,7 @@ pub fn parse(args: &[String]) -> Result<SpiralArgs, String> {
     let mut gds = None;
     let mut sweep = None;
     let mut corner = Corner::TYPICAL;
+    let mut symmetric = false;
     let mut it = args.iter();
     while let Some(a) = it.next() {
         let mut val = || it.next().cloned().ok_or(format!("{a} needs a value"));
@@ -85,6 +91,13 @@ pub fn parse(args: &[String]) -> Result<SpiralArgs, String> {
                 }
                 corner.temp_c = t;
             }
+            "--style" => {
+                symmetric = match val()?.as_str() {
+                    "single" => false,
+                    "symmetric" => true,
+                    o => return Err(format!("--style {o}: expected single or symmetric")),
+                }
+            }
             "--gds" => gds = Some(PathBuf::from(val()?)),
             "--sweep" => sweep = Some(PathBuf::from(val()?)),
             "-h" | "--help" => {
@@ -102,6 +115,7 @@ pub fn parse(args: &[String]) -> Result<SpiralArgs, String> {
             space: need(space, "space")?,
             inner_d: need(inner, "inner-d")?,
         },
+        symmetric,
         freq,
         gds,
         sweep,
@@ -111,14 +125,25 @@ pub fn parse(args: &[String]) -> Result<SpiralArgs, String> {
 
 pub fn run(a: &SpiralArgs) -> Result<String, String> {
     let t = Tech::from_env().map_err(|e| e.to_string())?;
-    let drawn = inductor::draw(&t, &a.params)?;
-    let placed = [Placed { params: a.params, dx: 0.0, dy: 0.0 }];
-    let m = spiral_model::build(&t, &placed, a.corner, 1.0)?;
+    let (drawn, l_sheet) = if a.symmetric {
+        let cl = inductor_sym::centre_line_symmetric(&t, &a.params)?;
+        (inductor_sym::draw_symmetric(&t, &a.params)?, inductor::current_sheet_l_of(cl.turns as usize, cl.outer_d, cl.inner_d))
+    } else {
+        (inductor::draw(&t, &a.params)?, inductor::current_sheet_l(&t, &a.params)?)
+    };
+    let build = |corner: Corner| {
+        if a.symmetric {
+            let cl = inductor_sym::centre_line_symmetric(&t, &a.params)?;
+            spiral_model::build_lines(&t, &[(cl, 0.0, 0.0)], corner, 1.0)
+        } else {
+            spiral_model::build(&t, &[Placed { params: a.params, dx: 0.0, dy: 0.0 }], corner, 1.0)
+        }
+    };
+    let m = build(a.corner)?;
     let info = &m.spirals[0];
     let (se, df) = m.se_diff(0, a.freq)?;
     let srf_se = m.srf(0, false)?;
     let srf_diff = m.srf(0, true)?;
-    let l_sheet = inductor::current_sheet_l(&t, &a.params)?;
     let ghz = |v: Option<f64>| v.map(|x| format!("{:.4}", x * 1e-9)).unwrap_or_else(|| "nan".into());
     let mut out = String::from("quantity\tvalue\tunit\n");
     let mut row = |q: &str, v: String, u: &str| out += &format!("{q}\t{v}\t{u}\n");
@@ -130,6 +155,9 @@ pub fn run(a: &SpiralArgs) -> Result<String, String> {
     row("Q_diff", format!("{:.4}", q_of(df)), "-");
     row("srf_se", ghz(srf_se), "GHz");
     row("srf_diff", ghz(srf_diff), "GHz");
+    if a.symmetric {
+        row("style", "symmetric".to_string(), "-");
+    }
     row("freq", format!("{:.6}", a.freq * 1e-9), "GHz");
     row("L_sheet", format!("{:.5}", l_sheet * 1e9), "nH");
     row("outer_d", format!("{:.3}", info.outer_d * 1e6), "um");
@@ -148,7 +176,7 @@ pub fn run(a: &SpiralArgs) -> Result<String, String> {
         std::fs::write(p, bytes).map_err(|e| format!("cannot write {}: {e}", p.display()))?;
     }
     if let Some(p) = &a.sweep {
-        let typ = if a.corner == Corner::TYPICAL { None } else { Some(spiral_model::build(&t, &placed, Corner::TYPICAL, 1.0)?) };
+        let typ = if a.corner == Corner::TYPICAL { None } else { Some(build(Corner::TYPICAL)?) };
         let lm = lumped::fit(typ.as_ref().unwrap_or(&m), 0)?;
         let k = lumped::k_at(&lm, a.corner);
         let mut s = String::from("f_ghz\tL_se_nh\tQ_se\tL_diff_nh\tQ_diff\tL_se_lumped_nh\tQ_se_lumped\tL_diff_lumped_nh\tQ_diff_lumped\n");

@@ -63,7 +63,7 @@ pub struct SpiralDrawn {
     pub outer_d: Nm,
 }
 
-fn um_str(v: Nm) -> String {
+pub(crate) fn um_str(v: Nm) -> String {
     let s = format!("{:.3}", v as f64 / 1000.0);
     let s = s.trim_end_matches('0').trim_end_matches('.');
     format!("{s}u")
@@ -78,10 +78,10 @@ impl SpiralParams {
     }
 }
 
-fn snap_up(g: Nm, v: f64) -> Nm {
+pub(crate) fn snap_up(g: Nm, v: f64) -> Nm {
     ((v / g as f64) - 1e-9).ceil() as Nm * g
 }
-fn snap(g: Nm, v: f64) -> Nm {
+pub(crate) fn snap(g: Nm, v: f64) -> Nm {
     (v / g as f64).round() as Nm * g
 }
 
@@ -155,45 +155,53 @@ fn plan(t: &Tech, p: &SpiralParams) -> Result<Plan, String> {
     }
 }
 
-fn plan_at(t: &Tech, p: &SpiralParams) -> Result<Plan, PlanError> {
+/// The parameter checks every octagon drawer shares (grid, TM2/TM1 width and space rules,
+/// a TopVia2 cut across the line width, positive inner diameter).
+pub(crate) fn check_params(t: &Tech, p: &SpiralParams) -> Result<(), String> {
     let g = t.rules.grid;
     let (w, s, d) = (p.width, p.space, p.inner_d);
     if p.turns == 0 {
-        return Err(PlanError::Bad("inductor: turns must be at least 1".into()));
+        return Err("inductor: turns must be at least 1".into());
     }
     if w % g != 0 || s % g != 0 || d % (2 * g) != 0 {
-        return Err(PlanError::Bad(format!(
+        return Err(format!(
             "inductor: width {w} nm and space {s} nm must be on the {g} nm grid and inner_d {d} nm on a {} nm step \
              (the octagon centre must sit on the grid)",
             2 * g
-        )));
+        ));
     }
     if w < t.nm("TM2_a") {
-        return Err(PlanError::Bad(format!("inductor: width {w} nm is below TM2.a = {} nm", t.nm("TM2_a"))));
+        return Err(format!("inductor: width {w} nm is below TM2.a = {} nm", t.nm("TM2_a")));
     }
     if w < t.nm("TM1_a") {
-        return Err(PlanError::Bad(format!(
+        return Err(format!(
             "inductor: width {w} nm is below TM1.a = {} nm (the underpasses have the line width)",
             t.nm("TM1_a")
-        )));
+        ));
     }
     if s < t.nm("TM2_b") || s < t.nm("TM1_b") {
-        return Err(PlanError::Bad(format!(
+        return Err(format!(
             "inductor: space {s} nm is below TM2.b = {} nm / TM1.b = {} nm",
             t.nm("TM2_b"),
             t.nm("TM1_b")
-        )));
+        ));
     }
     let v = via_rule(t, Metal::TM1);
     let enc = v.enc_below.max(v.enc_above);
     let fit = |span: Nm| ((span - 2 * enc + v.space) / (v.size + v.space)).max(0) as usize;
     if fit(w) == 0 {
-        return Err(PlanError::Bad(format!("inductor: width {w} nm cannot hold a TopVia2 cut with its enclosure")));
+        return Err(format!("inductor: width {w} nm cannot hold a TopVia2 cut with its enclosure"));
     }
     if d <= 0 {
-        return Err(PlanError::Bad("inductor: inner_d must be positive".into()));
+        return Err("inductor: inner_d must be positive".into());
     }
-    let n = p.turns as usize;
+    Ok(())
+}
+
+/// Concentric octagonal rings (index 0 innermost): inner / outer flat half-sizes and 45-degree
+/// intercepts (the diagonal sides lie on |x| + |y| = c), on the grid, width and gap never below
+/// `w` and `s`. Returns (hi, ho, ci, co).
+pub(crate) fn octagon_rings(g: Nm, n: usize, w: Nm, s: Nm, d: Nm) -> (Vec<Nm>, Vec<Nm>, Vec<Nm>, Vec<Nm>) {
     let r2 = std::f64::consts::SQRT_2;
     let wj = snap_up(g, w as f64 * r2);
     let sj = snap_up(g, s as f64 * r2);
@@ -211,6 +219,19 @@ fn plan_at(t: &Tech, p: &SpiralParams) -> Result<Plan, PlanError> {
         ci.push(c_in);
         co.push(c_out);
     }
+    (hi, ho, ci, co)
+}
+
+fn plan_at(t: &Tech, p: &SpiralParams) -> Result<Plan, PlanError> {
+    let g = t.rules.grid;
+    let (w, s, d) = (p.width, p.space, p.inner_d);
+    check_params(t, p).map_err(PlanError::Bad)?;
+    let v = via_rule(t, Metal::TM1);
+    let enc = v.enc_below.max(v.enc_above);
+    let fit = |span: Nm| ((span - 2 * enc + v.space) / (v.size + v.space)).max(0) as usize;
+    let n = p.turns as usize;
+    let (hi, ho, ci, co) = octagon_rings(g, n, w, s, d);
+    // Landings two line widths long: twice the TopVia2 cuts of a w x w landing, half the via resistance.
     let lp = (2 * w).max(v.size + 2 * enc);
     let cuts = fit(w) * fit(lp);
     // Positions with lead A at x = 0; the whole set is shifted sideways afterwards.
@@ -252,9 +273,12 @@ fn plan_at(t: &Tech, p: &SpiralParams) -> Result<Plan, PlanError> {
 /// ring's outer (lower) edge to its inner (upper) edge at the left end of the gap; `right` from
 /// the inner edge down to the outer edge at the right end. The result is counter-clockwise.
 fn ring_poly(pl: &Plan, k: usize, left: Vec<Pt>, right: Vec<Pt>) -> Vec<Pt> {
-    let (h, c) = (pl.hi[k], pl.ci[k]);
+    octagon_ring_poly(pl.hi[k], pl.ci[k], pl.ho[k], pl.co[k], left, right)
+}
+
+/// [`ring_poly`] for a ring given by its inner / outer half-sizes `h`, `ho` and intercepts `c`, `co`.
+pub(crate) fn octagon_ring_poly(h: Nm, c: Nm, ho: Nm, co: Nm, left: Vec<Pt>, right: Vec<Pt>) -> Vec<Pt> {
     let f = c - h;
-    let (ho, co) = (pl.ho[k], pl.co[k]);
     let fo = co - ho;
     let mut v = left;
     // Inner boundary, clockwise from the bottom-left of the flat.
@@ -266,7 +290,7 @@ fn ring_poly(pl: &Plan, k: usize, left: Vec<Pt>, right: Vec<Pt>) -> Vec<Pt> {
 }
 
 /// Drop repeated vertices and vertices in the middle of a straight edge.
-fn simplify(mut v: Vec<Pt>) -> Vec<Pt> {
+pub(crate) fn simplify(mut v: Vec<Pt>) -> Vec<Pt> {
     loop {
         let n = v.len();
         let drop = (0..n).find(|&i| {
@@ -457,13 +481,18 @@ pub fn centre_line(t: &Tech, p: &SpiralParams) -> Result<CentreLine, String> {
 /// drawn outer and inner flat-to-flat sizes.
 pub fn current_sheet_l(t: &Tech, p: &SpiralParams) -> Result<f64, String> {
     let pl = plan(t, p)?;
-    let d_out = 2.0 * pl.ho[pl.n - 1] as f64 * 1e-9;
-    let d_in = 2.0 * pl.hi[0] as f64 * 1e-9;
+    Ok(current_sheet_l_of(pl.n, 2 * pl.ho[pl.n - 1], 2 * pl.hi[0]))
+}
+
+/// [`current_sheet_l`] from the turn count and the drawn outer / inner flat-to-flat sizes (nm).
+pub(crate) fn current_sheet_l_of(n: usize, outer_d: Nm, inner_d: Nm) -> f64 {
+    let d_out = outer_d as f64 * 1e-9;
+    let d_in = inner_d as f64 * 1e-9;
     let d_avg = (d_out + d_in) / 2.0;
     let fill = (d_out - d_in) / (d_out + d_in);
-    let nf = pl.n as f64;
+    let nf = n as f64;
     let mu0 = 4.0e-7 * std::f64::consts::PI;
-    Ok(mu0 * nf * nf * d_avg * 1.07 / 2.0 * ((2.29 / fill).ln() + 0.19 * fill * fill))
+    mu0 * nf * nf * d_avg * 1.07 / 2.0 * ((2.29 / fill).ln() + 0.19 * fill * fill)
 }
 
 #[cfg(test)]

@@ -4,6 +4,7 @@
 
 pub mod core;
 pub mod inductor;
+pub mod inductor_sym;
 pub mod pair;
 pub mod spiral_model;
 pub mod tank;

@@ -34,7 +34,7 @@ pub mod network;
 pub mod peec;
 pub mod process;
 
-use crate::cells::inductor::{self, SegKind, SpiralParams};
+use crate::cells::inductor::{self, CentreLine, SegKind, SpiralParams};
 use network::{Network, Shunt};
 use peec::{Bar, Layer, Peec};
 use process::Process;
@@ -192,6 +192,15 @@ fn seg_len(a: [f64; 3], b: [f64; 3]) -> f64 {
 /// Build the model of the placed spirals at a corner. `fine` scales the filament density (1 for
 /// the generator; the tests check that 2 changes nothing that matters).
 pub fn build(t: &Tech, placed: &[Placed], corner: Corner, fine: f64) -> Result<SpiralModel, String> {
+    let lines = placed
+        .iter()
+        .map(|sp| Ok((inductor::centre_line(t, &sp.params)?, sp.dx, sp.dy)))
+        .collect::<Result<Vec<_>, String>>()?;
+    build_lines(t, &lines, corner, fine)
+}
+
+/// [`build`] from centre lines already drawn (any drawer's), each with the offset (nm) of its frame.
+pub fn build_lines(t: &Tech, lines: &[(CentreLine, f64, f64)], corner: Corner, fine: f64) -> Result<SpiralModel, String> {
     let pr = process::load(t)?;
     let h2 = heights(t, "TopMetal2")?;
     let h1 = heights(t, "TopMetal1")?;
@@ -206,16 +215,15 @@ pub fn build(t: &Tech, placed: &[Placed], corner: Corner, fine: f64) -> Result<S
     let mut infos = Vec::new();
     let mut ports = Vec::new();
     let mut nn = 0;
-    for sp in placed {
-        let cl = inductor::centre_line(t, &sp.params)?;
+    for (cl, dx, dy) in lines {
         let m = |v: f64| v * 1e-9;
         let base = nn;
         let first_bar = bars.len();
         let (mut len2, mut len1, mut vias) = (0.0, 0.0, 0);
         let mut prev_metal = SegKind::TopMetal2;
         for (i, sg) in cl.segments.iter().enumerate() {
-            let (ax, ay) = (m(sg.a.0 + sp.dx), m(sg.a.1 + sp.dy));
-            let (bx, by) = (m(sg.b.0 + sp.dx), m(sg.b.1 + sp.dy));
+            let (ax, ay) = (m(sg.a.0 + dx), m(sg.a.1 + dy));
+            let (bx, by) = (m(sg.b.0 + dx), m(sg.b.1 + dy));
             let (na, nb) = (base + i, base + i + 1);
             let bar = match sg.kind {
                 SegKind::TopMetal2 => {
