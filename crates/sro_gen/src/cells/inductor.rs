@@ -504,7 +504,7 @@ mod tests {
         Tech::from_env().unwrap_or_else(|e| panic!("{e}: set PDK_ROOT to run the inductor tests"))
     }
     fn reference() -> SpiralParams {
-        SpiralParams { turns: 3, width: 6000, space: 2500, inner_d: 80000 }
+        SpiralParams { turns: 3, width: 6000, space: 2500, inner_d: 110000 }
     }
 
     #[test]
@@ -514,8 +514,8 @@ mod tests {
         // Hand computation, modified Wheeler (Mohan 1999 eq. 1), octagon K1 = 2.25, K2 = 3.55,
         // diameters from the parameters alone: d_out = d_in + 2 n w + 2 (n-1) s.
         let mu0 = 4.0e-7 * std::f64::consts::PI;
-        let (n, w, s, din) = (3.0, 6e-6, 2.5e-6, 80e-6);
-        let dout = din + 2.0 * n * w + 2.0 * (n - 1.0) * s; // 126 um
+        let (n, w, s, din) = (3.0, 6e-6, 2.5e-6, 110e-6);
+        let dout = din + 2.0 * n * w + 2.0 * (n - 1.0) * s; // 156 um
         let davg = (dout + din) / 2.0;
         let rho = (dout - din) / (dout + din);
         let l_wheeler = 2.25 * mu0 * n * n * davg / (1.0 + 3.55 * rho);
@@ -529,7 +529,7 @@ mod tests {
     fn centre_line_is_one_connected_path_from_port_to_port() {
         let t = tech();
         for turns in 1..=5 {
-            let p = SpiralParams { turns, width: 6000, space: 2500, inner_d: 100000 };
+            let p = SpiralParams { turns, width: 6000, space: 2500, inner_d: 130000 };
             let d = draw(&t, &p).unwrap();
             let cl = centre_line(&t, &p).unwrap();
             let first = cl.segments.first().unwrap();
@@ -559,7 +559,7 @@ mod tests {
         let t = tech();
         let g = t.rules.grid;
         for turns in 1..=4 {
-            let p = SpiralParams { turns, width: 6000, space: 2500, inner_d: 90000 };
+            let p = SpiralParams { turns, width: 6000, space: 2500, inner_d: 120000 };
             let d = draw(&t, &p).unwrap();
             assert_eq!(d.port1.y1, d.marker.y0);
             assert_eq!(d.port2.y1, d.marker.y0);
@@ -598,7 +598,7 @@ mod tests {
     #[test]
     fn bad_input_rejected() {
         let t = tech();
-        let ok = SpiralParams { turns: 2, width: 6000, space: 2500, inner_d: 80000 };
+        let ok = SpiralParams { turns: 2, width: 6000, space: 2500, inner_d: 100000 };
         assert!(draw(&t, &ok).is_ok());
         assert!(draw(&t, &SpiralParams { turns: 0, ..ok }).unwrap_err().contains("turns"));
         assert!(draw(&t, &SpiralParams { width: t.nm("TM2_a") - 5, ..ok }).unwrap_err().contains("TM2.a"));
