@@ -17,7 +17,8 @@
 //!     C_f' = C_f / (1 + A (h/s) tanh(8 s/h)) sqrt(eps_r/eps_eff), A = exp(-0.1 exp(2.33 - 2.53 w/h));
 //!   - the pair's mutual capacitance C_m = (C_odd - C_even)/2 = (C_ga + C_gd - C_f')/2 plus the
 //!     sidewall plate eps t/s of the finite thickness (the gaps are filled with oxide), with
-//!     C_ga = eps0 K(k')/K(k), k = s/(s + 2w), and
+//!     C_ga = eps0 eps_up K(k')/K(k), k = s/(s + 2w), eps_up the series permittivity of the
+//!     first s/2 over the lines (passivation oxide and nitride of the process spec, then air), and
 //!     C_gd = eps/pi ln coth(pi s/4h) + 0.65 C_f (0.02 sqrt(eps_r)/(s/h) + 1 - eps_r^-2);
 //!   - where a TopMetal1 underpass crosses a TopMetal2 lead: the overlap grown by the gap on each
 //!     side, `eps (w1+g)(w2+g)/g`.
@@ -169,6 +170,24 @@ struct Heights {
     t: f64,
     eps_below: f64,
     eps_lat: f64,
+    /// Dielectrics over the conductor's top, nearest first: (thickness m, eps_r); the last is open-ended.
+    above: Vec<(f64, f64)>,
+}
+
+impl Heights {
+    /// Series permittivity of the first `hgt` metres over the conductor's top.
+    fn eps_up(&self, hgt: f64) -> f64 {
+        let (mut left, mut t_over_e) = (hgt, 0.0);
+        for &(th, er) in &self.above {
+            let d = th.min(left);
+            t_over_e += d / er;
+            left -= d;
+            if left <= 0.0 {
+                break;
+            }
+        }
+        hgt / t_over_e
+    }
 }
 
 fn heights(t: &Tech, name: &str) -> Result<Heights, String> {
@@ -182,7 +201,7 @@ fn heights(t: &Tech, name: &str) -> Result<Heights, String> {
         .rev()
         .find_map(|l| if let StackLayer::Dielectric { er, .. } = l { Some(*er) } else { None })
         .ok_or_else(|| format!("nokit: no dielectric above {name} in the ITF"))?;
-    Ok(Heights { z_bottom: h * 1e-6, t: th * 1e-6, eps_below, eps_lat })
+    Ok(Heights { z_bottom: h * 1e-6, t: th * 1e-6, eps_below, eps_lat, above: vec![(f64::INFINITY, eps_lat)] })
 }
 
 fn seg_len(a: [f64; 3], b: [f64; 3]) -> f64 {
@@ -202,7 +221,18 @@ pub fn build(t: &Tech, placed: &[Placed], corner: Corner, fine: f64) -> Result<S
 /// [`build`] from centre lines already drawn (any drawer's), each with the offset (nm) of its frame.
 pub fn build_lines(t: &Tech, lines: &[(CentreLine, f64, f64)], corner: Corner, fine: f64) -> Result<SpiralModel, String> {
     let pr = process::load(t)?;
-    let h2 = heights(t, "TopMetal2")?;
+    let mut h2 = heights(t, "TopMetal2")?;
+    // Over TopMetal2: the passivation of the process spec (oxide, then nitride), then air; the
+    // permittivities from the ITF (the oxide TopMetal2 sits in, the ITF's nitride over it).
+    let er_nit = {
+        use sg13g2_tech::stack::StackLayer;
+        t.stack.layers.iter().find_map(|l| match l {
+            StackLayer::Dielectric { er, .. } if *er > 1.0 => Some(*er),
+            _ => None,
+        })
+    }
+    .ok_or("nokit: no passivation dielectric in the ITF")?;
+    h2.above = vec![(pr.t_pass_ox, h2.eps_lat), (pr.t_pass_nit, er_nit), (f64::INFINITY, 1.0)];
     let h1 = heights(t, "TopMetal1")?;
     let dt = corner.temp_c - 27.0;
     let k = corner.metal.idx();
@@ -466,7 +496,8 @@ fn microstrip(h: &Heights, w: f64, gap: Option<f64>) -> Microstrip {
         let a = (-0.1 * (2.33 - 2.53 * u).exp()).exp();
         c_f_even = c_f / (1.0 + a * (hh / s) * (8.0 * s / hh).tanh()) * (er / eeff).sqrt();
         let k = s / (s + 2.0 * w);
-        let c_ga = EPS0 * elliptic_ratio(k);
+        // The side over the lines is the passivation, then air: its permittivity over s/2.
+        let c_ga = EPS0 * h.eps_up(s / 2.0) * elliptic_ratio(k);
         let x = std::f64::consts::PI * s / (4.0 * hh);
         let c_gd = EPS0 * er / std::f64::consts::PI * (1.0 / x.tanh()).ln() + 0.65 * c_f * (0.02 * er.sqrt() / (s / hh) + 1.0 - 1.0 / (er * er));
         c_m = (c_ga + c_gd - c_f_even) / 2.0 + EPS0 * h.eps_lat * t / s;

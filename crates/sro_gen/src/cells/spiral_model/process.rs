@@ -24,6 +24,9 @@ pub struct Process {
     pub rho_bulk: f64,
     pub t_bulk: f64,
     pub eps_si: f64,
+    /// Passivation over TopMetal2: oxide and nitride thickness (m).
+    pub t_pass_ox: f64,
+    pub t_pass_nit: f64,
     /// Where the numbers came from.
     pub source: String,
 }
@@ -107,6 +110,8 @@ pub fn parse(text: &str, source: &str) -> Result<Process, String> {
         rho_bulk,
         t_bulk,
         eps_si,
+        t_pass_ox: one("TPASS1", 1e-9)?,
+        t_pass_nit: one("TPASS2", 1e-9)?,
         source: source.to_string(),
     };
     let bulk = three("RSBLK", 1e-2)?;
@@ -156,6 +161,7 @@ mod tests {
         assert!((p.rho_epi - 0.2).abs() < 1e-12 && (p.t_epi - 3.75e-6).abs() < 1e-15);
         assert!((p.rho_bulk - 0.5).abs() < 1e-12 && (p.t_bulk - 750e-6).abs() < 1e-12);
         assert!((p.eps_si - 11.9).abs() < 1e-12);
+        assert!((p.t_pass_ox - 1.5e-6).abs() < 1e-15 && (p.t_pass_nit - 0.4e-6).abs() < 1e-15);
         assert!(near(p.rtv2, [0.5, 1.1, 2.2]), "{:?}", p.rtv2);
     }
 
