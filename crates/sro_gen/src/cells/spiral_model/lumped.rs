@@ -402,3 +402,61 @@ pub fn spice_subckt(name: &str, spirals: &[(String, Lumped)], mutual: &[Vec<f64>
     s += &format!(".ends {name}\n");
     s
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::core::{self, CoreParams, LayoutFaults, View};
+    use crate::cells::inductor::SpiralParams;
+    use crate::cells::spiral_model::{build, Placed};
+    use sg13g2_tech::Tech;
+
+    /// |Z| and phase of the lumped network within 2 % of the computation from 1 to 8 GHz,
+    /// single-ended and differential; returns the worst (|Z| %, phase %, at f).
+    fn check(lm: &Lumped, m: &SpiralModel, s: usize) -> (f64, f64) {
+        let k = k_at(lm, m.corner);
+        let (mut wm, mut wp) = (0.0f64, 0.0f64);
+        for f in log_grid(1e9, 8e9, 29) {
+            let (se, df) = m.se_diff(s, f).unwrap();
+            let (a, b) = se_diff(lm.z2(f, k));
+            for (x, y) in [(a, se), (b, df)] {
+                wm = wm.max((x.abs() / y.abs() - 1.0).abs() * 100.0);
+                wp = wp.max(((x.arg() - y.arg()) / y.arg()).abs() * 100.0);
+            }
+        }
+        (wm, wp)
+    }
+
+    #[test]
+    fn lumped_network_follows_the_computation_1_to_8_ghz() {
+        let t = Tech::from_env().expect("nokit: set PDK_ROOT");
+        // The tank's two spirals as the core places them, then one spiral alone (another size).
+        let c = core::circuit(&CoreParams::default());
+        let lay = core::layout(&t, &c, &LayoutFaults::default(), View::Full).unwrap();
+        let placed: Vec<Placed> = lay.spirals.iter().map(|(_, p)| p.clone()).collect();
+        let alone = [Placed { params: SpiralParams { turns: 3, width: 8000, space: 3000, inner_d: 140000 }, dx: 0.0, dy: 0.0 }];
+        for set in [placed.as_slice(), &alone] {
+            let m = build(&t, set, Corner::TYPICAL, 1.0).unwrap();
+            for s in 0..set.len() {
+                let lm = fit(&m, s).unwrap();
+                let (em, ep) = check(&lm, &m, s);
+                assert!(em < 2.0 && ep < 2.0, "spiral {s} of {}: |Z| {em:.2} %, phase {ep:.2} %", set.len());
+                // At the slow metal corner and 85 C the scaled network still follows the model.
+                let hot = build(&t, set, Corner { metal: MetalCorner::Max, temp_c: 85.0 }, 1.0).unwrap();
+                let (em, ep) = check(&lm, &hot, s);
+                assert!(em < 2.0 && ep < 2.0, "max/85 C, spiral {s}: |Z| {em:.2} %, phase {ep:.2} %");
+            }
+        }
+    }
+
+    #[test]
+    fn filament_mesh_is_converged() {
+        // Doubling the filament density moves the tank spiral's R and L at 4.5 GHz by less than 2 % / 0.5 %.
+        let t = Tech::from_env().expect("nokit: set PDK_ROOT");
+        let p = [Placed { params: CoreParams::default().spiral, dx: 0.0, dy: 0.0 }];
+        let a = series_z(&build(&t, &p, Corner::TYPICAL, 1.0).unwrap(), 0, 4.5e9);
+        let b = series_z(&build(&t, &p, Corner::TYPICAL, 2.0).unwrap(), 0, 4.5e9);
+        assert!((a.re / b.re - 1.0).abs() < 0.02, "R {} vs {}", a.re, b.re);
+        assert!((a.im / b.im - 1.0).abs() < 0.005, "X {} vs {}", a.im, b.im);
+    }
+}
