@@ -35,7 +35,7 @@ include signoff/pex.mk
 # From the first release (a v* tag) on, an unmet binding row fails the flow.
 SPEC_STRICT := $(if $(shell git tag -l 'v*' 2>/dev/null | head -1),--strict,)
 
-.PHONY: sro test flow kit rust model views drc lvs pex pexrepeat sim mc diag area spec xcheck route faults unit \
+.PHONY: sro test flow kit rust model views drc lvs pex pexrepeat sim mc diag spiral area spec xcheck route faults unit \
         gates stages clean
 
 kit:
@@ -89,12 +89,20 @@ diag: pex
 	    --out $(B)/results_diag.tsv --sim-dir $(B)/sim_diag \
 	    --show compression_db,headroom_db,itot_avg_a,idd_avg_a,iq_avg_a,gain_db
 
+# The spiral model: held against the measured IHP spiral L6n2 (spec rows spiral_*), the tank spiral's L, Q and
+# SRF by two methods, the tanks' coupling, and a PNG of L and Q versus frequency.
+PLOTPY  ?= /usr/bin/python3
+spiral: views
+	@$(STAGE) spiral python3 scripts/spiral_check.py --gen $(GEN) --cdl $(VIEWS)/sro.cdl --spice $(VIEWS)/sro.spice \
+	    --fixture tests/fixtures/l6n2_measured.tsv --out-dir $(B)/spiral --results $(B)/results_spiral.tsv
+	@$(PLOTPY) scripts/spiral_plot.py --dir $(B)/spiral --fixture tests/fixtures/l6n2_measured.tsv --out $(B)/spiral/spiral_lq.png
+
 area: views
 	@$(STAGE) area $(PYTHON_EXE) scripts/area.py $(VIEWS)/sro.gds $(TOP) $(B)/results_area.tsv $(VIEWS)/sro.lef $(B)/area_meas.tsv
 
-spec: sim mc area
+spec: sim mc area spiral
 	@python3 scripts/pvt_cover.py --results $(B)/results_sim.tsv --view extracted --out $(B)/results_pvt.tsv
-	@{ cat $(B)/results_sim.tsv; for f in mc area pvt; do tail -n +2 $(B)/results_$$f.tsv; done; } > $(B)/results.tsv
+	@{ cat $(B)/results_sim.tsv; for f in mc area pvt spiral; do tail -n +2 $(B)/results_$$f.tsv; done; } > $(B)/results.tsv
 	@$(STAGE) spec python3 scripts/spec_table.py --spec spec/spec.tsv --results $(B)/results.tsv --out $(B)/spec.tsv $(SPEC_STRICT)
 
 # Every figure against an independent bench or method.

@@ -37,6 +37,8 @@ def margin(kind, lim, v, unit):
     if kind == "range":
         d = min(v - lim[0], lim[1] - v)
         centre = (lim[0] + lim[1]) / 2
+        if unit == "%" or centre == 0:
+            return f"{d:+.1f} {unit} to the nearer edge"
         return f"{100 * d / centre:+.1f} % of centre"
     d = v - lim if kind == "min" else lim - v
     return f"{d:+.2f} {unit}" if unit == "dB" else f"{100 * d / lim:+.1f} %"
@@ -55,7 +57,7 @@ def worst_of(kind, lim, vals):
     return vals[0]
 
 
-DECIMALS = {"GHz": 4, "dB": 2, "mA": 4, "mm2": 4, "corners": 0}
+DECIMALS = {"GHz": 4, "dB": 2, "mA": 4, "mm2": 4, "corners": 0, "%": 1}
 
 
 def cname_order(corners):
@@ -75,7 +77,7 @@ def main():
     ap.add_argument("--results", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--strict", action="store_true", help="fail when a binding row is unmet (release mode)")
-    ap.add_argument("--binding-views", default="extracted,layout",
+    ap.add_argument("--binding-views", default="extracted,layout,silicon",
                     help="views whose figures are held against the limits (the brief binds after extraction); "
                          "other views are printed beside them for information")
     a = ap.parse_args()

@@ -38,6 +38,8 @@ def write_tsv(path, lines):
 
 
 def parse_limit(kind, text):
+    if text.strip() == "-":
+        return None  # no figure (a row the brief does not name: its limit comes from an issue, in `reason`)
     if kind == "range":
         lo, hi = text.split("..")
         return float(lo), float(hi)
@@ -56,7 +58,7 @@ def load_spec(path=SPEC):
             continue
         r["lim"] = parse_limit(r["kind"], r["limit"])
         r["brief_lim"] = parse_limit(r["kind"], r["brief_limit"])
-        if r["lim"] is not None and r["lim"] != r["brief_lim"]:
+        if r["lim"] is not None and r["brief_lim"] is not None and r["lim"] != r["brief_lim"]:
             pairs = zip(r["lim"], r["brief_lim"]) if r["kind"] == "range" else [(r["lim"], r["brief_lim"])]
             if any(not (0.5 <= a / b <= 2.0) for a, b in pairs) or r["reason"] in ("", "-"):
                 raise ValueError(f"row {r['row']}: limit moved beyond a factor of 2 or without a reason")

@@ -174,3 +174,77 @@ fn help_states_every_range() {
         assert!(h.contains(f), "--help lacks fault {f}");
     }
 }
+
+fn spiral(args: &[&str], root: &str) -> Output {
+    Command::new(GEN).arg("spiral").args(args).env("PDK_ROOT", root).env_remove("SG13G2_KIT").output().expect("cannot run sro-gen")
+}
+
+/// A single-ended 4-turn spiral (w 8 um, s 5.5 um) at an inner diameter its underpass landings fit.
+const L6N2: [&str; 8] = ["--turns", "4", "--width", "8", "--space", "5.5", "--inner-d", "170"];
+
+#[test]
+fn spiral_prints_its_table() {
+    let sym = ["--style", "symmetric", "--turns", "4", "--width", "8", "--space", "5.5", "--inner-d", "160"];
+    for args in [&L6N2[..], &sym[..]] {
+        table_of(args);
+    }
+}
+
+fn table_of(args: &[&str]) {
+    let o = spiral(args, &pdk_root());
+    assert!(o.status.success(), "{}", stderr(&o));
+    let text = String::from_utf8_lossy(&o.stdout).to_string();
+    let lines: Vec<&str> = text.lines().collect();
+    assert_eq!(lines[0], "quantity\tvalue\tunit");
+    let want = [("L_dc", "nH"), ("R_dc", "ohm"), ("L_se", "nH"), ("Q_se", "-"), ("L_diff", "nH"), ("Q_diff", "-"), ("srf_se", "GHz"), ("srf_diff", "GHz")];
+    for (i, (q, u)) in want.iter().enumerate() {
+        let f: Vec<&str> = lines[i + 1].split('\t').collect();
+        assert_eq!((f[0], f[2]), (*q, *u), "row {}", i + 1);
+        let v: f64 = f[1].parse().unwrap();
+        assert!(v.is_finite() && v > 0.0, "{q} = {v}");
+    }
+    // A hand check of the numbers' size against the printed second method (current sheet) and the drawn
+    // length: L_dc within 10 % of the current-sheet L; R_dc between 11 mohm/sq x length / w and 1.3 times that.
+    let get = |q: &str| -> f64 { lines.iter().find(|l| l.starts_with(&format!("{q}\t"))).unwrap().split('\t').nth(1).unwrap().parse().unwrap() };
+    assert!((get("L_dc") / get("L_sheet") - 1.0).abs() < 0.10, "L_dc {} vs {}", get("L_dc"), get("L_sheet"));
+    let r_tm2 = 0.011 * get("len_tm2") / 8.0;
+    assert!(get("R_dc") > r_tm2 && get("R_dc") < 1.3 * r_tm2, "R_dc {} vs {r_tm2}", get("R_dc"));
+    assert!(get("srf_diff") > get("srf_se"), "the differential resonance lies above the single-ended one");
+}
+
+#[test]
+fn spiral_refuses_bad_input() {
+    let root = pdk_root();
+    let with = |k: &str, v: &str| -> Vec<String> {
+        let mut a: Vec<String> = L6N2.iter().map(|s| s.to_string()).collect();
+        let i = a.iter().position(|x| x == k).unwrap();
+        a[i + 1] = v.to_string();
+        a
+    };
+    for (k, v, msg) in [("--turns", "0", "out of range"), ("--turns", "2.5", "whole number"), ("--width", "abc", "not a number"),
+                        ("--width", "-8", "out of range"), ("--space", "1e9", "out of range"), ("--inner-d", "160.0001", "finer than 1 nm")] {
+        let a = with(k, v);
+        let o = spiral(&a.iter().map(|s| s.as_str()).collect::<Vec<_>>(), &root);
+        assert_eq!(o.status.code(), Some(2), "{k} {v}: {}", stderr(&o));
+        assert!(stderr(&o).contains(msg), "{k} {v}: {}", stderr(&o));
+    }
+    let o = spiral(&["--turns", "4", "--width", "8"], &root);
+    assert_eq!(o.status.code(), Some(2));
+    assert!(stderr(&o).contains("missing --space"), "{}", stderr(&o));
+    let mut a: Vec<&str> = L6N2.to_vec();
+    a.extend(["--freq", "5e11"]);
+    assert_eq!(spiral(&a, &root).status.code(), Some(2));
+    // Sizes the drawer refuses (below the kit's TopMetal2 width, off grid, too small inside): exit 1, its message.
+    for (k, v, msg) in [("--width", "1.5", "TM2.a"), ("--width", "8.002", "grid"), ("--inner-d", "40", "too small")] {
+        let a = with(k, v);
+        let o = spiral(&a.iter().map(|s| s.as_str()).collect::<Vec<_>>(), &root);
+        assert_eq!(o.status.code(), Some(1), "{k} {v}: {}", stderr(&o));
+        assert!(stderr(&o).contains(msg), "{k} {v}: {}", stderr(&o));
+        assert!(o.stdout.is_empty(), "no table on a refused size");
+    }
+    // No kit: exit 3 with a nokit line.
+    let empty = scratch("spiral_nokit");
+    let o = spiral(&L6N2, empty.to_str().unwrap());
+    assert_eq!(o.status.code(), Some(3), "{}", stderr(&o));
+    assert!(stderr(&o).starts_with("nokit"), "{}", stderr(&o));
+}
