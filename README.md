@@ -105,24 +105,49 @@ where the leads meet the spirals. Sizing and hand analysis are in `bench/README.
 A centre-tapped differential spiral would be smaller. The kit's LVS has an `inductor3` device for it, which
 this spine has not tried yet.
 
-### The spiral's lumped model (what every bench simulates)
+### The spiral model (what every bench simulates)
 
-The kit has no SPICE model for spirals. `crates/sro_gen/src/cells/inductor.rs` computes ours from the drawn
-geometry and the kit's ITF stack, and writes it into `sro.spice` as `.subckt spiral_<name> p1 p2 sub`
-(Rs + Ls in series, Cs across, Cox/2 to the substrate at each port):
+The kit has no SPICE model for spirals. `crates/sro_gen/src/cells/spiral_model/` computes ours from the drawn
+centre-line segments of whatever spirals a cell places (`inductor::centre_line`, `inductor_sym::centre_line_symmetric`),
+the kit's ITF stack, and the kit's process specification (`libs.doc/doc/SG13G2_os_process_spec.pdf`, read at run
+time with `pdftotext`: sheet resistance min/target/max and TC1 of TopMetal2/TopMetal1, TopVia2 resistance, epi and
+bulk, passivation):
 
-- **L:** the current-sheet expression for octagons (Mohan et al., JSSC 1999),
-  `mu0 n^2 d_avg 1.07/2 (ln(2.29/rho) + 0.19 rho^2)`, with d_out and d_in read from the drawn polygons.
-- **R at 4.5 GHz:** the TopMetal2 centre-line length over width times the ITF sheet resistance, plus the
-  TopMetal1 underpasses and the TopVia2 arrays (ITF RPV), with the skin effect
-  `R_ac = R_dc t / (delta (1 - exp(-t/delta)))`, `delta = sqrt(rho / (pi f mu0))`. This is the one-sided
-  formula, so it is pessimistic.
-- **Cox:** `eps0 eps_eff A / h`, with the height and effective permittivity of the dielectrics below
-  TopMetal2 taken from the ITF. It has no fringe term and no substrate loss.
-- **Cs:** the underpass overlap, `(n-1) eps w^2 / t`.
+- **Inductance and resistance (`peec.rs`):** every lead, ring side, riser, TopMetal1 underpass and TopVia2 array is
+  a bar of the drawn width and the metal's thickness. Partial self and mutual inductances (Greenhouse's sum): the
+  exact Grover formula for parallel filaments (the self term through the rectangle's geometric mean distance, which
+  is Ruehli's / Grover's bar formula), Neumann's integral for bars at 45 degrees, zero for perpendicular ones. R and
+  L versus frequency from a filament split (cells of one skin depth at 10 GHz, graded to the surfaces): the bars that
+  run side by side (the turns on one side) are solved together, so the proximity effect is in; bars farther apart
+  couple through their uniform-current mutual inductance. Tests: Grover's bar formula, Grover's meeting-filaments
+  formula, parallel vs Neumann, mesh convergence (doubling the filaments moves R at 4.5 GHz by < 2 %).
+- **Metal corner and temperature:** sheet resistance of the corner times `1 + TC1 (T - 27 C)`. The kit's corner
+  libraries carry no metal corner, so the **metal follows the kit's RES corner**: `res_typ` -> target,
+  `res_wcs` -> maximum (14.5 mOhm/sq TopMetal2), `res_bcs` -> minimum (7.5 mOhm/sq). The netlist keys on the
+  `rsh_rppd` that `cornerRES.lib` sets per section; temperature through `tc1` on every conductor resistor.
+- **Capacitance:** the lines as coupled microstrip over the substrate (Hammerstad & Jensen, Garg & Bahl 1979): plate
+  and fringe to the substrate, the even-mode fringe where a turn faces its neighbour, the pair's mutual capacitance
+  plus the oxide-filled sidewall, the passivation over the gap; TopMetal1 crossings as overlap grown by the gap.
+- **Substrate:** the spiral's footprint as a disc of equal area on the 50 Ohm-cm bulk (spreading resistance
+  `rho/4r`, capacitance `4 eps_si r`) plus the 20 Ohm-cm epi's vertical resistance; each node's oxide capacitance
+  reaches ground through its share.
+- **Network and lumped model (`network.rs`, `lumped.rs`):** the bars, node capacitances and substrate branches are
+  solved as a network for the ports' Z matrix. The netlist carries a 2-pi per spiral with a three-rung skin-effect
+  ladder (R0, L0, rung inductances fitted by linear least squares to the computed series impedance, 0.1-20 GHz;
+  oxide/substrate shunts at the ends and the middle and a port-to-port C fitted to the computed single-ended and
+  differential impedances). Tested: |Z| and phase within 2 % of the computation from 1 to 8 GHz, at the typical
+  corner and at the maximum-metal corner at 85 C (the scaled network).
+- **The tank's two spirals are one subcircuit** `spirals_sro_core` with the computed mutual inductance between them
+  as K elements, so every bench (schematic and extracted) simulates the coupling.
 
-The LVS netlist carries the kit's `inductor` device card instead (`w s d nr_r`), and the kit's LVS
-measures those parameters from the drawing.
+`sro-gen spiral --turns N --width W --space S --inner-d D [--freq F] [--style single|symmetric] [--metal min|typ|max]
+[--temp C] [--gds FILE] [--sweep FILE]` draws one spiral alone and prints `quantity value unit`: L_dc, R_dc, L_se,
+Q_se (port 2 grounded), L_diff, Q_diff (Z11-Z12-Z21+Z22), srf_se, srf_diff, then the current-sheet L (second method)
+and the model's parts. `make spiral` holds the model against the measured IHP spiral L6n2 (spec rows `spiral_*`),
+prints the tank spiral by both methods and writes `build/spiral/spiral_lq.png`.
+
+The LVS netlist carries the kit's `inductor` device card (`w s d nr_r`), and the kit's LVS measures those
+parameters from the drawing.
 
 ## Sign-off
 
@@ -252,24 +277,24 @@ tones, a ratio upside down and min taken for max, in a copy of a real run's figu
 
 ## Placing the block (LEF)
 
-`build/sro/sro.lef` describes macro `sro_core`, CLASS BLOCK, 356.000 × 233.040 µm. Its origin is the
-lower-left corner. `FOREIGN sro_core -162.340 -4.260` gives that corner in the GDS cell's coordinates,
+`build/sro/sro.lef` describes macro `sro_core`, CLASS BLOCK, 364.000 × 238.310 µm. Its origin is the
+lower-left corner. `FOREIGN sro_core -166.340 -4.260` gives that corner in the GDS cell's coordinates,
 so a GDS merge after placement (KLayout, as ORFS does it) lands the GDS on the LEF.
 
 Pins, in macro coordinates (µm), as the LEF gives them:
 
 | pin | direction / use | layer | rectangle | where |
 |---|---|---|---|---|
-| rfn | input, signal | Metal3 | (162.600, 0.000)–(162.890, 0.580) | bottom edge |
-| q | input, signal (quench current) | Metal3 | (176.385, 0.000)–(176.675, 0.580) | bottom edge |
-| rfp | input, signal | Metal3 | (193.110, 0.000)–(193.400, 0.580) | bottom edge |
-| VSS | inout, ground | Metal1 | (177.710, 0.580)–(178.290, 0.950) | guard ring, 0.58 µm above the bottom edge |
-| VDD | inout, power | TopMetal1 | (174.140, 36.320)–(181.860, 40.180) | middle of the VDD bar, inside the block; TopMetal2 above it and Metal5 below it are free for a strap |
-| outp | output, analog | TopMetal2 | (95.710, 53.180)–(99.570, 57.040) | left spiral's port, just below its marker |
-| outn | output, analog | TopMetal2 | (240.710, 53.180)–(244.570, 57.040) | right spiral's port |
+| rfn | input, signal | Metal3 | (166.600, 0.000)–(166.890, 0.580) | bottom edge |
+| q | input, signal (quench current) | Metal3 | (180.385, 0.000)–(180.675, 0.580) | bottom edge |
+| rfp | input, signal | Metal3 | (197.110, 0.000)–(197.400, 0.580) | bottom edge |
+| VSS | inout, ground | Metal1 | (181.710, 0.580)–(182.290, 0.950) | guard ring, 0.58 µm above the bottom edge |
+| VDD | inout, power | TopMetal1 | (178.140, 37.590)–(185.860, 41.450) | middle of the VDD bar, inside the block; TopMetal2 above it and Metal5 below it are free for a strap |
+| outp | output, analog | TopMetal2 | (97.710, 54.450)–(101.570, 58.310) | left spiral's port, just below its marker |
+| outn | output, analog | TopMetal2 | (241.710, 54.450)–(245.570, 58.310) | right spiral's port |
 
 **Keep-outs.** Every routing metal, Metal1 to TopMetal2, is blocked over the spirals: one box,
-(0.000, 57.040)–(356.000, 233.040), the top 176 µm of the block, over both spiral markers and the 4 µm
+(0.000, 58.310)–(364.000, 238.310), the top 180 µm of the block, over both spiral markers and the 4 µm
 channel between them. Metal of another net over, under or between the spirals couples into the tank and
 costs Q. Below it, each metal's real metal is blocked as boxes: the pair at the bottom centre on
 Metal1–Metal5, the VDD bar on TopMetal1, the tank leads on TopMetal2. Each pin keeps a clear frame, one
