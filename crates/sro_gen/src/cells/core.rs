@@ -40,8 +40,8 @@ impl Default for CoreParams {
             tail: MosParams { w: 16000, l: 500, ng: 8 },
             mirror: MosParams { w: 4000, l: 500, ng: 2 },
             input: MosParams { w: 2000, l: 130, ng: 1 },
-            cap_w: 4335,
-            cap_l: 4335,
+            cap_w: 4340,
+            cap_l: 4340,
             spiral: SpiralParams { turns: 5, width: 5000, space: 2000, inner_d: 104000 },
         }
     }
@@ -267,6 +267,12 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
     let (xp, xn) = (pair.up["outp"].cx(), pair.up["outn"].cx());
 
     let DeviceKind::Cmim { w: cap_w, l: cap_l } = c.device("tank_a").kind else { unreachable!() };
+    let step = 2 * t.rules.grid;
+    if cap_w % step != 0 || cap_l % step != 0 {
+        return Err(format!(
+            "core: tank MIM {cap_w} x {cap_l} nm must be on a {step} nm step (its via stacks are centred on it, on the grid)"
+        ));
+    }
     let DeviceKind::Spiral(sp) = &c.device("ind_p").kind else { unreachable!() };
     let spiral = inductor::draw(t, sp)?;
 

@@ -93,8 +93,10 @@ temporary files and moved in together).
 - **Input pair:** NMOS 2/0.13 µm on `rfp`/`rfn`. It injects the RF signal as a differential current into the
   tank.
 - **Tank:** two single-ended octagonal spirals from VDD to `outp` and to `outn` (5 turns, w 5 µm,
-  s 2 µm, d 100 µm, about 5 nH each). Two `cap_cmim` of 3.7 × 3.7 µm are cross-connected between `outp`
-  and `outn`, so each node sees one top plate and one bottom plate.
+  s 2 µm, d 104 µm; 4.85 nH at DC each by the segment model, Q_se 13.4 at 4.5 GHz; coupled by M = -0.18 nH).
+  The TopMetal1 underpasses land on two-line-width pads (8 TopVia2 cuts each). Two `cap_cmim` of
+  4.34 × 4.34 µm are cross-connected between `outp` and `outn`, so each node sees one top plate and one
+  bottom plate; their size centres the extracted f0 at tt on 4.5 GHz.
 - **Guard ring:** a p+ ring around all NMOS, tied to VSS.
 
 The layout places the pair row in its guard ring at the bottom, with pins `rfp`, `rfn`, `q` (Metal3) and
@@ -277,7 +279,7 @@ tones, a ratio upside down and min taken for max, in a copy of a real run's figu
 
 ## Placing the block (LEF)
 
-`build/sro/sro.lef` describes macro `sro_core`, CLASS BLOCK, 364.000 × 238.310 µm. Its origin is the
+`build/sro/sro.lef` describes macro `sro_core`, CLASS BLOCK, 364.000 × 238.320 µm. Its origin is the
 lower-left corner. `FOREIGN sro_core -166.340 -4.260` gives that corner in the GDS cell's coordinates,
 so a GDS merge after placement (KLayout, as ORFS does it) lands the GDS on the LEF.
 
@@ -289,12 +291,12 @@ Pins, in macro coordinates (µm), as the LEF gives them:
 | q | input, signal (quench current) | Metal3 | (180.385, 0.000)–(180.675, 0.580) | bottom edge |
 | rfp | input, signal | Metal3 | (197.110, 0.000)–(197.400, 0.580) | bottom edge |
 | VSS | inout, ground | Metal1 | (181.710, 0.580)–(182.290, 0.950) | guard ring, 0.58 µm above the bottom edge |
-| VDD | inout, power | TopMetal1 | (178.140, 37.590)–(185.860, 41.450) | middle of the VDD bar, inside the block; TopMetal2 above it and Metal5 below it are free for a strap |
-| outp | output, analog | TopMetal2 | (97.710, 54.450)–(101.570, 58.310) | left spiral's port, just below its marker |
-| outn | output, analog | TopMetal2 | (241.710, 54.450)–(245.570, 58.310) | right spiral's port |
+| VDD | inout, power | TopMetal1 | (178.140, 37.600)–(185.860, 41.460) | middle of the VDD bar, inside the block; TopMetal2 above it and Metal5 below it are free for a strap |
+| outp | output, analog | TopMetal2 | (97.710, 54.460)–(101.570, 58.320) | left spiral's port, just below its marker |
+| outn | output, analog | TopMetal2 | (241.710, 54.460)–(245.570, 58.320) | right spiral's port |
 
 **Keep-outs.** Every routing metal, Metal1 to TopMetal2, is blocked over the spirals: one box,
-(0.000, 58.310)–(364.000, 238.310), the top 180 µm of the block, over both spiral markers and the 4 µm
+(0.000, 58.320)–(364.000, 238.320), the top 180 µm of the block, over both spiral markers and the 4 µm
 channel between them. Metal of another net over, under or between the spirals couples into the tank and
 costs Q. Below it, each metal's real metal is blocked as boxes: the pair at the bottom centre on
 Metal1–Metal5, the VDD bar on TopMetal1, the tank leads on TopMetal2. Each pin keeps a clear frame, one
@@ -363,4 +365,13 @@ for a time-varying one), tight enough that a factor of 2 fails.
 - **The gain is exponential in the quench current** (about 1.6 dB/µA near the peak). The PTAT quench holds
   it across the paired corners. The quench generator must track temperature, and better also tank loss.
 - **The SNR stretch row** is not measured yet.
-- **Spiral model:** no substrate loss and no temperature coefficient. The spirals are not extracted.
+- **Spiral model against silicon:** L within 5 % and Q at 1 GHz within 20 % of the measured IHP L6n2, but Q at
+  5 GHz about 21 % high and the differential self-resonance about 18 % high (`spiral_q_5g`, `spiral_srf` in
+  UNMET): the model's shunt path is too small. Its substrate return is a disc on the bulk to a distant ground; the
+  measured spiral sat in a probe frame whose ground is close (the study fitted 623 Ohm / 109 fF where our disc
+  gives about 960 Ohm / 56 fF), and the lead and pad geometry of the measured structure is not known to us. The
+  spirals are not extracted by kpex (the model is spliced at their ports).
+- **The metal corner moves the start-up threshold.** With the metal at its maximum sheet resistance and 85 C (the
+  ss corner), the spirals' loss rises about 1.8x, and the bench's fixed PTAT quench no longer reaches the gain;
+  the FM-to-AM at ss also fails because f0 sits 2.5 % low there. Both are in UNMET until the trim (issue 7) and a
+  quench that tracks the threshold (issue 8).
