@@ -62,8 +62,12 @@ until the full set runs. `sf`/`fs` are the MOS skews; `tt_cw`/`tt_cb` move the M
 MOS and MIM (the worst f0 shifts); `tt_mm` draws local mismatch (for `mc.cir` only); `x_*` separate process from
 temperature.
 
-The RES corner does not change anything today (the core has no kit resistor); it is there
-for the later netlists. The spiral model is the project's lumped model, not a kit model.
+The RES corner also sets the spirals' metal: the kit's corner libraries carry no metal corner, so the spiral
+model (`cells/spiral_model`, written into every netlist) follows `cornerRES.lib`: `res_typ` -> target,
+`res_wcs` -> maximum, `res_bcs` -> minimum sheet resistance of the process spec (TopMetal2 7.5 / 11 / 14.5
+mOhm/sq, TopMetal1 15 / 18 / 21, TopVia2 0.5 / 1.1 / 2.2 Ohm), keyed on the `rsh_rppd` each section sets; the
+temperature enters through `tc1` (process spec TC1, 3800 / 3700 ppm/K). So `ss` has the lossiest tank (about
+1.8x the typical spiral resistance) and `ff` the least lossy (about 0.46x).
 
 ## Stimulus and quench (`stimulus.inc`)
 
