@@ -9,9 +9,19 @@ pub enum StackLayer {
     Conductor { name: String, thickness_um: f64, rpsq: f64 },
 }
 
+/// A via layer of the ITF: the conductors it joins and its resistance per cut.
+#[derive(Debug, Clone)]
+pub struct StackVia {
+    pub name: String,
+    pub from: String,
+    pub to: String,
+    pub rpv: f64,
+}
+
 #[derive(Debug, Clone)]
 pub struct Stack {
     pub layers: Vec<StackLayer>,
+    pub vias: Vec<StackVia>,
 }
 
 impl Stack {
@@ -19,15 +29,17 @@ impl Stack {
         let path = kit.stack_itf();
         let text = read(&path)?;
         let mut layers = Vec::new();
+        let mut vias = Vec::new();
         for line in text.lines() {
             let line = line.trim();
             let mut words = line.split_whitespace();
             let kind = words.next().unwrap_or("");
             let name = words.next().unwrap_or("").to_string();
-            let field = |key: &str| -> Option<f64> {
+            let text_field = |key: &str| -> Option<&str> {
                 let i = line.find(&format!("{key}="))? + key.len() + 1;
-                line[i..].split(|c: char| c.is_whitespace() || c == '}').next()?.parse().ok()
+                line[i..].split(|c: char| c.is_whitespace() || c == '}').next()
             };
+            let field = |key: &str| -> Option<f64> { text_field(key)?.parse().ok() };
             match kind {
                 "DIELECTRIC" => layers.push(StackLayer::Dielectric {
                     name,
@@ -39,13 +51,27 @@ impl Stack {
                     thickness_um: field("THICKNESS").unwrap_or(0.0),
                     rpsq: field("RPSQ").unwrap_or(0.0),
                 }),
+                "VIA" => {
+                    if let (Some(from), Some(to), Some(rpv)) = (text_field("FROM"), text_field("TO"), field("RPV")) {
+                        vias.push(StackVia { name, from: from.to_string(), to: to.to_string(), rpv });
+                    }
+                }
                 _ => {}
             }
         }
         if layers.is_empty() {
             return Err(KitError(format!("{} lists no stack layers", path.display())));
         }
-        Ok(Stack { layers })
+        Ok(Stack { layers, vias })
+    }
+
+    /// Resistance per cut of an ITF via layer, ohm.
+    pub fn via_rpv(&self, name: &str) -> KitResult<f64> {
+        self.vias
+            .iter()
+            .find(|v| v.name == name)
+            .map(|v| v.rpv)
+            .ok_or_else(|| KitError(format!("via {name} not in the ITF stack")))
     }
 
     pub fn conductor(&self, name: &str) -> KitResult<(f64, f64)> {

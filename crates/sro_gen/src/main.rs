@@ -105,6 +105,15 @@ fn apply_fault(name: &str, grid: i64, params: &mut CoreParams, faults: &mut Layo
     Ok(())
 }
 
+/// The net that stands for the substrate: the NMOS bulk (p-substrate) net.
+fn substrate_net(c: &circuit::Circuit) -> Result<&str, String> {
+    c.devices
+        .iter()
+        .find(|d| matches!(d.kind, DeviceKind::Nmos(_)))
+        .map(|d| d.nets[3].as_str())
+        .ok_or_else(|| "no NMOS: cannot tell the substrate net".to_string())
+}
+
 fn run(args: &Args) -> Result<(), String> {
     // Sizes first: a bad size is refused before the kit is read or anything is drawn.
     let mut params = CoreParams::default();
@@ -131,7 +140,9 @@ fn run(args: &Args) -> Result<(), String> {
     let pex_note = "extraction input: the layout and circuit without the spirals (kpex 0.6.12 cannot model\n\
                     IND.pin in RC mode); sro_spirals.spice puts our lumped spiral models back on the port nets.";
     // Build every view in memory first, then write them as one set: an error leaves no view.
-    let spice = views::spice::netlist(&tech, &circuit, &lay.spirals, &header)?;
+    // The parasitics of the drawn wiring, from the layout the extraction reads.
+    let est = views::estimate::estimate(&tech, &pex_in.layout, &pex_in.marks, substrate_net(&circuit)?)?;
+    let spice = views::spice::netlist(&tech, &circuit, &lay.spirals, &header, &est)?;
     let cdl = views::cdl::netlist(&circuit, &header);
     let lef = views::lef::text(&tech, core::CELL, &lay.layout, &lay.pins)?;
     let gds = views::gds::to_bytes(core::CELL, &lay.layout)?;
@@ -150,6 +161,8 @@ fn run(args: &Args) -> Result<(), String> {
         };
         report += &format!("  {:8} {:28} {}\n", d.name, d.nets.join(" "), size);
     }
+    let totals: Vec<String> = est.drawn.keys().map(|n| format!("{n} {:.2}", est.total(n) * 1e15)).collect();
+    report += &format!("  routing C estimate (fF, each net to all others): {}\n", totals.join(", "));
     report += &format!(
         "  area: {:.1} x {:.1} um = {:.4} mm2 (bounding box)\n",
         bbox.w() as f64 / 1e3,
@@ -246,7 +259,7 @@ mod tests {
         let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
         let c = core::circuit(&CoreParams::default());
         let lay = core::layout(&tech, &c, &LayoutFaults::default(), View::Full).unwrap();
-        let spice = views::spice::netlist(&tech, &c, &lay.spirals, "t").unwrap();
+        let spice = views::spice::netlist(&tech, &c, &lay.spirals, "t", &views::estimate::Parasitics::none()).unwrap();
         let cdl = views::cdl::netlist(&c, "t");
         for d in &c.devices {
             let (x, letter) = match d.kind {
@@ -256,7 +269,14 @@ mod tests {
                 DeviceKind::Spiral(_) => ("XLind_p_ind_n", "LL"),
             };
             let card = if letter == "LL" { x.to_string() } else { format!("{x}{}", d.name) };
-            assert_eq!(spice.matches(&format!("\n{card} ")).count(), 1, "{}", d.name);
+            match d.kind {
+                // One card per finger (views::fingers): XM<name>_f0.. or, with one finger, XM<name>.
+                DeviceKind::Nmos(p) if p.ng > 1 => {
+                    assert_eq!(spice.matches(&format!("\n{card}_f")).count(), p.ng as usize, "{}", d.name);
+                    assert_eq!(spice.matches(&format!("\n{card} ")).count(), 0, "{}", d.name);
+                }
+                _ => assert_eq!(spice.matches(&format!("\n{card} ")).count(), 1, "{}", d.name),
+            }
             assert_eq!(cdl.matches(&format!("\n{letter}{} ", d.name)).count(), 1, "{}", d.name);
         }
         assert!(spice.contains("\nXLind_p_ind_n VDD outp outn VDD VSS spirals_sro_core\n"), "{spice}");

@@ -8,7 +8,7 @@ use super::inductor::{self, SpiralParams};
 use super::spiral_model::Placed;
 use super::pair::{self, PairFaults};
 use super::tank::{self, Leads};
-use super::Pin;
+use super::{Marks, Pin};
 use crate::circuit::{Circuit, Device, DeviceKind};
 use lef21::{LefPinDirection, LefPinUse};
 use sg13g2_tech::draw::{cut_array, via_rule, via_stack, via_stack_min, Metal, MosParams};
@@ -241,6 +241,9 @@ pub struct CoreLayout {
     pub pins: Vec<Pin>,
     /// Where each spiral device sits (draw()'s frame offset), for the spiral model.
     pub spirals: Vec<(String, Placed)>,
+    /// Net names of pinless tracks and the devices' terminals (from the pair cell), for
+    /// views::estimate.
+    pub marks: Marks,
 }
 
 /// Which layout to draw: the real one, or the extraction input without the spirals (kpex 0.6.12
@@ -381,7 +384,7 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
         ("ind_p".to_string(), Placed { params: *sp, dx: dx_left as f64, dy: dy as f64 }),
         ("ind_n".to_string(), Placed { params: *sp, dx: dx_right as f64, dy: dy as f64 }),
     ];
-    Ok(CoreLayout { layout: l, pins, spirals })
+    Ok(CoreLayout { layout: l, pins, spirals, marks: pair.marks })
 }
 
 #[cfg(test)]

@@ -32,3 +32,29 @@ impl Pin {
         draw::pin(t, l, self.metal, self.rect, &self.name);
     }
 }
+
+/// A drawn shape that names its net (a track of a net that has no pin): the parasitic estimate
+/// (views::estimate) names every connected piece of metal from these and the pins.
+#[derive(Debug, Clone)]
+pub struct NetMark {
+    pub net: String,
+    pub metal: Metal,
+    pub rect: Rect,
+}
+
+/// Where a drawn MOSFET meets the wiring: its Activ, its source/drain Metal1 strips (column j,
+/// left to right) and its gate Metal1 bar, in the cell's coordinates.
+#[derive(Debug, Clone)]
+pub struct DeviceMark {
+    pub device: String,
+    pub active: Rect,
+    pub columns: Vec<Rect>,
+    pub gate: Rect,
+}
+
+/// What the parasitic estimate needs to know about a drawing beyond its shapes and pins.
+#[derive(Debug, Clone, Default)]
+pub struct Marks {
+    pub nets: Vec<NetMark>,
+    pub devices: Vec<DeviceMark>,
+}

@@ -5,7 +5,7 @@
 //! below the row, every gate bar rises to a Metal2 track above it; a net present above and below is
 //! joined by one Metal3 vertical, which also carries it out of the ring.
 
-use super::Pin;
+use super::{DeviceMark, Marks, NetMark, Pin};
 use crate::circuit::Circuit;
 use lef21::{LefPinDirection, LefPinUse};
 use sg13g2_tech::draw::{self, nmos, via_rule, Metal, MosDrawn};
@@ -42,6 +42,16 @@ pub struct PairCell {
     /// Metal3 verticals that leave the ring upward, by net name; each rect ends at its top.
     pub up: BTreeMap<String, Rect>,
     pub pins: Vec<Pin>,
+    /// The Metal2 tracks with their nets (the internal net `tail` has no pin) and where each
+    /// device meets the wiring, for the parasitic estimate (views::estimate).
+    pub marks: Marks,
+}
+
+/// Which terminal a device's source/drain column j (0..=ng, left to right) is wired to: even
+/// columns to the source, odd ones to the drain. The wiring below and the per-finger simulation
+/// cards (views::fingers) both follow it.
+pub fn column_is_drain(j: usize) -> bool {
+    j % 2 == 1
 }
 
 /// Device names in their row order, left to right (symmetric about the tail/mirror).
@@ -115,7 +125,7 @@ pub fn draw(t: &Tech, c: &Circuit, faults: PairFaults) -> Result<PairCell, Strin
         let nets = c.nets(name);
         let (drain, gate, source) = (&nets[0], &nets[1], &nets[2]);
         for (j, s) in d.sd.iter().enumerate() {
-            let net = if j % 2 == 0 { source } else { drain };
+            let net = if column_is_drain(j) { drain } else { source };
             let i = net_index(&BOTTOM_NETS, net).ok_or_else(|| format!("{name}: net {net} has no track"))?;
             let (sx, y) = (s.cx() + dx, bottom_y(i));
             l.rect(m1, Rect::new(s.x0 + dx, y, s.x1 + dx, s.y1));
@@ -165,10 +175,21 @@ pub fn draw(t: &Tech, c: &Circuit, faults: PairFaults) -> Result<PairCell, Strin
     }
     // Tracks at least as long as Metal2's minimum area asks (a lone gate track is otherwise a square).
     let min_len = t.rules.snap_up((t.rules.um("Mn_d") * 1e6 / track_w as f64).ceil() as Nm);
-    for tr in bottom.values().chain(top.values()) {
+    let mut marks = Marks::default();
+    for (name, d, dx) in &placed {
+        marks.devices.push(DeviceMark {
+            device: name.to_string(),
+            active: d.active.shift(*dx, 0),
+            columns: d.sd.iter().map(|s| s.shift(*dx, 0)).collect(),
+            gate: d.gate.shift(*dx, 0),
+        });
+    }
+    for (net, tr) in bottom.iter().chain(top.iter()) {
         let half = track_w / 2;
         let extra = t.rules.snap_up((min_len - (tr.x1 - tr.x0 + track_w)).max(0) / 2);
-        l.rect(m2, Rect::new(tr.x0 - half - extra, tr.y - half, tr.x1 + half + extra, tr.y + half));
+        let r = Rect::new(tr.x0 - half - extra, tr.y - half, tr.x1 + half + extra, tr.y + half);
+        l.rect(m2, r);
+        marks.nets.push(NetMark { net: net.clone(), metal: Metal::M2, rect: r });
     }
 
     let mut up = BTreeMap::new();
@@ -209,5 +230,5 @@ pub fn draw(t: &Tech, c: &Circuit, faults: PairFaults) -> Result<PairCell, Strin
     let bottom_side = Rect::new(ring_outer.x0, ring_outer.y0, ring_outer.x1, ring_outer.y0 + ring_w);
     let vss_pin = Rect::new(bottom_side.cx() - pad, bottom_side.y0, bottom_side.cx() + pad, bottom_side.y1);
     pins.push(Pin::new("VSS", Metal::M1, vss_pin, LefPinDirection::Inout, LefPinUse::Ground));
-    Ok(PairCell { layout: l, ring_outer, up, pins })
+    Ok(PairCell { layout: l, ring_outer, up, pins, marks })
 }

@@ -3,8 +3,11 @@
 //! when every one is written are they renamed into place. A failed run leaves the folder as it was.
 
 pub mod cdl;
+pub mod estimate;
+pub mod fingers;
 pub mod gds;
 pub mod lef;
+pub mod rnet;
 pub mod spice;
 
 use std::path::{Path, PathBuf};

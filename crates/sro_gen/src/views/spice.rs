@@ -3,6 +3,7 @@
 //! so their mutual inductance is in every netlist that carries them.
 
 use crate::cells::spiral_model::{self, lumped, Corner, Placed};
+use super::estimate::Parasitics;
 use crate::circuit::{um, Circuit, DeviceKind};
 use sg13g2_tech::Tech;
 
@@ -60,14 +61,18 @@ pub fn spiral_splice(t: &Tech, c: &Circuit, placed: &[(String, Placed)], header:
     Ok(super::comment(header) + &inst + "\n" + &models)
 }
 
-pub fn netlist(t: &Tech, c: &Circuit, placed: &[(String, Placed)], header: &str) -> Result<String, String> {
+/// The simulation netlist. Each NMOS is written per finger with its drawn diffusions
+/// (views::fingers), its terminals on the nodes of the parasitic estimate `par`
+/// (views::estimate), whose R and C cards go in before `.ends`.
+pub fn netlist(t: &Tech, c: &Circuit, placed: &[(String, Placed)], header: &str, par: &Parasitics) -> Result<String, String> {
     let mut s = super::comment(header);
     s += &format!(".subckt {} {}\n", c.name, c.ports.join(" "));
     for d in &c.devices {
         let nets = d.nets.join(" ");
         match &d.kind {
             DeviceKind::Nmos(p) => {
-                s += &format!("XM{} {nets} sg13_lv_nmos w={} l={} ng={} m=1\n", d.name, um(p.w), um(p.l), p.ng)
+                let node = |net: &str, role| par.node(net, &d.name, role);
+                s += &super::fingers::cards(t, &d.name, *p, &d.nets, &node)?
             }
             DeviceKind::Cmim { w, l } => s += &format!("XC{} {nets} cap_cmim w={} l={} m=1\n", d.name, um(*w), um(*l)),
             DeviceKind::Spiral(_) => {}
@@ -75,6 +80,7 @@ pub fn netlist(t: &Tech, c: &Circuit, placed: &[(String, Placed)], header: &str)
     }
     let (inst, models) = spiral_model_text(t, c, placed)?;
     s += &inst;
+    s += &par.spice_cards();
     s += &format!(".ends {}\n\n", c.name);
     Ok(s + &models)
 }

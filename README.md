@@ -30,7 +30,7 @@ Mode checks (tt, extracted): compression at 2x input 0.27 dB, headroom to the sa
 the envelope that mismatch alone grows, worst of 20 seeds 39.8 dB. Every figure agrees with an independent bench or
 method (the cross-check below): f0 with env's f_osc within 2.0 % and with the envelopes' centre within 0.74 %,
 gain across three decks within 0.004 dB, current across two benches within 0.003 %, area GDS vs LEF exact.
-The schematic view, printed for information, resonates at 5.27–5.43 GHz (see below).
+The schematic view, printed for information, predicts the layout (see below): at tt it resonates at 4.468 GHz.
 
 ## Set-up and the two commands
 
@@ -63,7 +63,7 @@ Outputs go to `build/`, which is never committed:
 | path | contents |
 |---|---|
 | `build/model/reference.tsv` | The model's reference case: `quench K_dB Psig_dBV Pnoise_dBV SNR_dB`. |
-| `build/sro/` | `sro.spice` (simulation: X cards and our spiral model), `sro.cdl` (LVS), `sro.gds`, `sro.lef`; `sro_pex_in.gds`, `sro_pex_in.cdl`, `sro_spirals.spice` (the extraction input, see below). |
+| `build/sro/` | `sro.spice` (simulation: one X card per finger, our spiral model, the estimated wiring R and C), `sro.cdl` (LVS), `sro.gds`, `sro.lef`; `sro_pex_in.gds`, `sro_pex_in.cdl`, `sro_spirals.spice` (the extraction input, see below). |
 | `build/drc`, `build/lvs` | The kit decks' reports (`*.lyrdb`, `*.lvsdb`). |
 | `build/pex/sro_pex.spice` | The extracted netlist, cell `sro_core_pex`, in the schematic's port order and a canonical order. `build/pex2/` is the repeat extraction. |
 | `build/sim*/<view>/<corner>/<bench>/` | One run folder per ngspice run (deck, log); `meas.tsv` in each `sim*` folder holds every measurement. |
@@ -208,10 +208,17 @@ The benches are ngspice decks in `bench/` (see `bench/README.md`). All use trap 
 
 **The brief binds after extraction.** Worst case, margin, status and `UNMET:` are taken over the extracted
 view (and the layout, for area). The pre-layout schematic values are printed beside them for information.
-The schematic resonates about 17 % higher than the extraction. About half of that is routing capacitance and
-resistance. The other half is the kit model itself: the same 30 µm pair written as one `ng=15` card has
-about 25 % less drain capacitance than as the 15 separate fingers the extractor writes. The tank is sized
-for the extracted view. The schematic therefore misses f0 and FM-to-AM, and the table shows it.
+The schematic is made to predict the layout. Written as one card per MOS, it resonated 14.6 % above the
+extraction: the kit model's outer gate fringe scales as `cfrw = 2e-16/ng`, so one `ng=15` card has about 25 %
+less drain capacitance than the 15 one-finger cards the extractor writes, and the wiring's capacitance and
+resistance were missing. Now `sro.spice` writes every MOS per finger with the drawn diffusion areas and
+perimeters (`views/fingers.rs`; the CDL keeps W, L, ng for LVS), and the generator estimates the wiring of the
+extraction input from the drawing and the kit's ITF stack: a 2.5-D capacitance per net (area, Sakurai–Tamaru
+edge fringe, same-level coupling; `views/estimate.rs`) and a resistance network per net from its pin to every
+source/drain column and gate finger, reduced exactly by star-mesh steps (`views/rnet.rs`). At tt the schematic
+then gives f0 4.468 GHz, gain 62.84 dB, FM-to-AM 12.95 dB against the extraction's 4.479 GHz, 60.91 dB and
+15.60 dB (-0.24 %, +1.9 dB, -2.6 dB). FM-to-AM moves by 1.3 to 2.4 dB per 10 MHz of f0 (seen on two
+sizings), so it is the touchiest of the three. The binding figures stay on the extracted view.
 
 ### Corners and conditions (one place each)
 
