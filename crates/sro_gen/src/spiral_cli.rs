@@ -164,6 +164,8 @@ pub fn run(a: &SpiralArgs) -> Result<String, String> {
     row("inner_d", format!("{:.3}", info.inner_d * 1e6), "um");
     row("len_tm2", format!("{:.2}", info.len_tm2 * 1e6), "um");
     row("len_tm1", format!("{:.2}", info.len_tm1 * 1e6), "um");
+    row("turns", format!("{}", info.turns), "count");
+    row("via_arrays", format!("{}", info.vias), "count");
     row("c_ox", format!("{:.3}", info.c_ox * 1e15), "fF");
     row("c_couple", format!("{:.3}", m.net.couplings.iter().map(|c| c.2).sum::<f64>() * 1e15), "fF");
     row("r_sub", format!("{:.2}", info.r_sub), "ohm");

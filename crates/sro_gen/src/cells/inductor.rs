@@ -115,10 +115,6 @@ impl Plan {
     fn marker_bottom(&self) -> Nm {
         -self.ho[self.n - 1] - self.margin
     }
-    /// Number of TopMetal1 underpasses (rings 2..n each dive under lead B once).
-    fn crossings(&self) -> usize {
-        self.n - 1
-    }
     fn underpass(&self, k: usize) -> Rect {
         Rect::new(self.xb - self.s - self.lp, -self.ho[k], self.xb + self.w + self.s + self.lp, -self.hi[k])
     }
@@ -406,9 +402,11 @@ pub struct Segment {
 #[derive(Debug, Clone)]
 pub struct CentreLine {
     pub segments: Vec<Segment>,
-    /// Outer and inner flat-to-flat sizes (nm) and the octagon's centre in draw()'s frame.
+    /// Outer and inner flat-to-flat sizes (nm), and the octagon's centre in draw()'s frame (the
+    /// tests wind the path around it).
     pub outer_d: Nm,
     pub inner_d: Nm,
+    #[cfg_attr(not(test), allow(dead_code))]
     pub centre: (f64, f64),
     pub turns: u32,
 }

@@ -441,7 +441,6 @@ impl RNet {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells::NetMark;
     use crate::views::estimate::estimate;
     use sg13g2_tech::draw::{via_rule, Metal};
 

@@ -289,26 +289,6 @@ pub fn k_at(lm: &Lumped, corner: Corner) -> f64 {
     k * (1.0 + lm.tc1 * (corner.temp_c - 27.0))
 }
 
-/// Worst relative error (|ln| of the complex ratio) of the lumped network against the computed
-/// model, single-ended and differential, at log-spaced frequencies in [f0, f1]; with the model at
-/// its own corner and the lumped network scaled to it.
-pub fn worst_error(lm: &Lumped, m: &SpiralModel, s: usize, f0: f64, f1: f64) -> Result<(f64, f64), String> {
-    let k = k_at(lm, m.corner);
-    let [p1, p2] = m.spirals[s].ports;
-    let mut worst = (0.0, f0);
-    for f in log_grid(f0, f1, 29) {
-        let z = m.net.z(f)?;
-        let (se, df) = se_diff([[z.at(p1, p1), z.at(p1, p2)], [z.at(p2, p1), z.at(p2, p2)]]);
-        let (a, b) = se_diff(lm.z2(f, k));
-        for e in [log_err(a, se), log_err(b, df)] {
-            if e > worst.0 {
-                worst = (e, f);
-            }
-        }
-    }
-    Ok(worst)
-}
-
 /// The kit's sheet resistance of rppd in each RES corner section (cornerRES.lib), which the
 /// metal corner follows: res_typ -> target, res_wcs -> max, res_bcs -> min sheet resistance.
 pub fn res_corner_keys(t: &sg13g2_tech::Tech) -> Result<[f64; 3], String> {
@@ -358,7 +338,7 @@ pub fn spice_subckt(name: &str, spirals: &[(String, Lumped)], mutual: &[Vec<f64>
         s += &format!(".param kr_{p} = {{rsh_rppd > {hi} ? {:.6} : (rsh_rppd < {lo} ? {:.6} : 1)}}\n", lm.k_max, lm.k_min);
         for (half, (from, to)) in [(1, (format!("{p}1"), format!("{p}m"))), (2, (format!("{p}m"), format!("{p}2")))] {
             let mut node = from.clone();
-            let mut next = |k: usize| format!("{p}_{half}_{k}");
+            let next = |k: usize| format!("{p}_{half}_{k}");
             let n1 = next(1);
             s += &format!("R{p}0_{half} {node} {n1} {{{}*kr_{p}}} tc1={:.6e}\n", num(lm.r0 / 2.0), lm.tc1);
             node = n1;

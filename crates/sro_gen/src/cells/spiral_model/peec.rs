@@ -110,7 +110,8 @@ pub fn m_parallel(s1a: f64, s1b: f64, s2a: f64, s2b: f64, d: f64) -> f64 {
 }
 
 /// Partial self inductance of a straight bar of rectangular cross-section a x b and length l.
-pub fn l_self_bar(l: f64, a: f64, b: f64) -> f64 {
+#[cfg(test)]
+fn l_self_bar(l: f64, a: f64, b: f64) -> f64 {
     m_parallel(0.0, l, 0.0, l, 0.2235 * (a + b))
 }
 
