@@ -20,6 +20,10 @@ Checks, each with its tolerance (a failure exits 1; the table is printed either 
   current    env's average current (VDD + quench source, last quench period) vs the cur bench's average over
              two whole periods, at --corner: within 2 %.
   area       the GDS bounding box (KLayout) vs the LEF macro SIZE (text): within 0.1 %.
+  sch/f0, sch/gain, sch/fm_am
+             the schematic view (the pre-layout netlist with the generator's wiring estimate) predicts the
+             extracted one at --corner: f0 within 3 %, gain and FM-to-AM within 3 dB (issue 6). Skipped when
+             the MEAS tables hold no schematic run.
 
 The spec's tones and input amplitude (spec/spec.tsv cond rows) are compared with what the env bench reports.
 """
@@ -29,7 +33,8 @@ import sys
 
 import specdb
 
-TOL = {"f0/fosc": 0.03, "f0/center": 0.015, "fm_am": 0.01, "gain": 0.5, "current": 0.02, "area": 0.001}
+TOL = {"f0/fosc": 0.03, "f0/center": 0.015, "fm_am": 0.01, "gain": 0.5, "current": 0.02, "area": 0.001,
+       "sch/f0": 0.03, "sch/gain": 3.0, "sch/fm_am": 3.0}
 
 
 def load(paths):
@@ -107,6 +112,21 @@ def checks(m, view, corner, cond):
         d = ie / ic - 1
         rows.append(("current", f"{view}/{corner}", f"env {1e3 * ie:.4f} mA (1 period)",
                      f"cur {1e3 * ic:.4f} mA (2 periods)", f"{100 * d:+.2f} %", "2 %", abs(d) <= TOL["current"]))
+    if any(k[0] == "schematic" for k in m):
+        for check, bench, name, unit in (("sch/f0", "fr", "f0_hz", "%"), ("sch/gain", "env", "gain_db", "dB"),
+                                         ("sch/fm_am", "env", "fmam_db", "dB")):
+            x, s_ = g(corner, bench, name), m.get(("schematic", corner, bench, name))
+            if x is None or s_ is None:
+                rows.append((check, f"schematic/{corner}", "-", f"{view} or schematic {name} missing", "-", "-", False))
+                continue
+            if unit == "%":
+                d = s_ / x - 1
+                rows.append((check, f"schematic/{corner}", f"schematic f0 {s_ / 1e9:.4f} GHz", f"{view} f0 {x / 1e9:.4f} GHz",
+                             f"{100 * d:+.2f} %", "3 %", abs(d) <= TOL[check]))
+            else:
+                d = s_ - x
+                rows.append((check, f"schematic/{corner}", f"schematic {name} {s_:.2f} dB", f"{view} {x:.2f} dB",
+                             f"{d:+.2f} dB", "3 dB", abs(d) <= TOL[check]))
     ag, al = m.get(("layout", "-", "gds", "area_mm2")), m.get(("layout", "-", "lef", "area_mm2"))
     if ag is None or al is None:
         rows.append(("area", "layout", "-", "GDS or LEF area missing", "-", "0.1 %", False))

@@ -33,6 +33,10 @@ def apply(rows, view, corner, bench, name, how):
     elif how.startswith("rel:"):
         _, b, n, k = how.split(":")
         r["value"] = repr(float(idx[(view, corner, b, n)]["value"]) * float(k))
+    elif how.startswith("relv:") or how.startswith("addv:"):
+        _, v, k = how.split(":")
+        other = float(idx[(v, corner, bench, name)]["value"])
+        r["value"] = repr(other * float(k) if how.startswith("relv:") else other + float(k))
     elif how.startswith("="):
         r["value"] = how[1:]
     elif how == "recompute_min":
