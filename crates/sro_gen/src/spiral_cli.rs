@@ -24,12 +24,15 @@ pub struct SpiralArgs {
     pub gds: Option<PathBuf>,
     pub sweep: Option<PathBuf>,
     pub corner: Corner,
+    /// What-if: the substrate branch (ohm, F) instead of the computed one.
+    pub substrate: Option<(f64, f64)>,
 }
 
 pub fn usage() -> &'static str {
     "usage: sro-gen spiral --turns N --width W --space S --inner-d D [--freq F] [--metal min|typ|max] [--temp C]\n\
-     \x20                     [--style single|symmetric] [--gds FILE] [--sweep FILE]\n\
-     \x20 W, S, D in um (on the kit's 5 nm grid; D on 10 nm), F in Hz (default 4.5e9, 1e8..2e10)\n"
+     \x20                     [--style single|symmetric] [--substrate R_OHM:C_FF] [--gds FILE] [--sweep FILE]\n\
+     \x20 W, S, D in um (on the kit's 5 nm grid; D on 10 nm), F in Hz (default 4.5e9, 1e8..2e10)\n\
+     \x20 --substrate: a what-if substrate return (spreading R and C of the footprint) instead of the computed one\n"
 }
 
 /// Micrometres to nm: a finite number, at most 3 decimals, 0 < v <= 1000 um.
@@ -51,6 +54,7 @@ pub fn parse(args: &[String]) -> Result<SpiralArgs, String> {
     let mut gds = None;
     let mut sweep = None;
     let mut corner = Corner::TYPICAL;
+    let mut substrate = None;
     let mut symmetric = false;
     let mut it = args.iter();
     while let Some(a) = it.next() {
@@ -98,6 +102,16 @@ pub fn parse(args: &[String]) -> Result<SpiralArgs, String> {
                     o => return Err(format!("--style {o}: expected single or symmetric")),
                 }
             }
+            "--substrate" => {
+                let v = val()?;
+                let bad = || format!("--substrate {v}: expected R_OHM:C_FF, both positive");
+                let (r, cf) = v.split_once(':').ok_or_else(bad)?;
+                let (r, cf): (f64, f64) = (r.parse().map_err(|_| bad())?, cf.parse().map_err(|_| bad())?);
+                if !(r > 0.0 && r < 1e9 && cf > 0.0 && cf < 1e6) {
+                    return Err(bad());
+                }
+                substrate = Some((r, cf * 1e-15));
+            }
             "--gds" => gds = Some(PathBuf::from(val()?)),
             "--sweep" => sweep = Some(PathBuf::from(val()?)),
             "-h" | "--help" => {
@@ -120,6 +134,7 @@ pub fn parse(args: &[String]) -> Result<SpiralArgs, String> {
         gds,
         sweep,
         corner,
+        substrate,
     })
 }
 
@@ -139,7 +154,10 @@ pub fn run(a: &SpiralArgs) -> Result<String, String> {
             spiral_model::build(&t, &[Placed { params: a.params, dx: 0.0, dy: 0.0 }], corner, 1.0)
         }
     };
-    let m = build(a.corner)?;
+    let mut m = build(a.corner)?;
+    if let Some((r, c)) = a.substrate {
+        m.set_substrate(0, r, c);
+    }
     let info = &m.spirals[0];
     let (se, df) = m.se_diff(0, a.freq)?;
     let srf_se = m.srf(0, false)?;
@@ -178,7 +196,15 @@ pub fn run(a: &SpiralArgs) -> Result<String, String> {
         std::fs::write(p, bytes).map_err(|e| format!("cannot write {}: {e}", p.display()))?;
     }
     if let Some(p) = &a.sweep {
-        let typ = if a.corner == Corner::TYPICAL { None } else { Some(build(Corner::TYPICAL)?) };
+        let typ = if a.corner == Corner::TYPICAL {
+            None
+        } else {
+            let mut typ = build(Corner::TYPICAL)?;
+            if let Some((r, c)) = a.substrate {
+                typ.set_substrate(0, r, c);
+            }
+            Some(typ)
+        };
         let lm = lumped::fit(typ.as_ref().unwrap_or(&m), 0)?;
         let k = lumped::k_at(&lm, a.corner);
         let mut s = String::from("f_ghz\tL_se_nh\tQ_se\tL_diff_nh\tQ_diff\tL_se_lumped_nh\tQ_se_lumped\tL_diff_lumped_nh\tQ_diff_lumped\n");

@@ -12,7 +12,8 @@
 //!   substrate (the textbook closed forms: Hammerstad & Jensen for the single line, Garg & Bahl,
 //!   "Characteristics of coupled microstriplines", IEEE MTT 27(7), 1979, for the pair):
 //!   - single line: C = sqrt(eps_eff)/(c Z0) = C_p + 2 C_f, C_p = eps w/h (plate), C_f the fringe
-//!     of one edge;
+//!     of one edge, with the line's thickness t as Hammerstad & Jensen's extra width
+//!     dw = t/pi (1 + ln(2h/t));
 //!   - an edge facing a neighbouring turn (gap s) gives up C_f for the even-mode fringe
 //!     C_f' = C_f / (1 + A (h/s) tanh(8 s/h)) sqrt(eps_r/eps_eff), A = exp(-0.1 exp(2.33 - 2.53 w/h));
 //!   - the pair's mutual capacitance C_m = (C_odd - C_even)/2 = (C_ga + C_gd - C_f')/2 plus the
@@ -124,6 +125,21 @@ pub fn q_of(z: cplx::C64) -> f64 {
 }
 
 impl SpiralModel {
+    /// Replace spiral s's substrate branch (spreading R and C of its whole footprint) by given
+    /// values, shared over its nodes as before: a what-if for a known substrate return (for
+    /// example a measured one); never used for the netlists.
+    pub fn set_substrate(&mut self, s: usize, r_sub: f64, c_sub: f64) {
+        let info = &mut self.spirals[s];
+        let nodes: Vec<usize> = info.bars.clone().flat_map(|i| [self.net.peec.bars[i].na, self.net.peec.bars[i].nb]).collect();
+        for sh in self.net.shunts.iter_mut().filter(|sh| nodes.contains(&sh.node)) {
+            let share = sh.c_ox / info.c_ox;
+            sh.g_sub = share / r_sub;
+            sh.c_sub = share * c_sub;
+        }
+        info.r_sub = r_sub;
+        info.c_sub = c_sub;
+    }
+
     /// Spiral s as a two-port (the other spirals' ports open).
     pub fn z2(&self, s: usize, f: f64) -> Result<[[cplx::C64; 2]; 2], String> {
         let z = self.net.z(f)?;
@@ -479,7 +495,13 @@ fn elliptic_ratio(k: f64) -> f64 {
 
 fn microstrip(h: &Heights, w: f64, gap: Option<f64>) -> Microstrip {
     let (er, hh, t) = (h.eps_below, h.z_bottom, h.t);
-    let u = w / hh;
+    // Finite thickness: the line acts wider by dw (Hammerstad & Jensen's thickness correction).
+    let dw = if w / hh >= 1.0 / (2.0 * std::f64::consts::PI) {
+        t / std::f64::consts::PI * (1.0 + (2.0 * hh / t).ln())
+    } else {
+        t / std::f64::consts::PI * (1.0 + (4.0 * std::f64::consts::PI * w / t).ln())
+    };
+    let u = (w + dw) / hh;
     let eeff = (er + 1.0) / 2.0 + (er - 1.0) / 2.0 * if u <= 1.0 { (1.0 + 12.0 / u).powf(-0.5) + 0.04 * (1.0 - u).powi(2) } else { (1.0 + 12.0 / u).powf(-0.5) };
     let eta = 376.730_313;
     let z0 = if u <= 1.0 {
@@ -489,10 +511,11 @@ fn microstrip(h: &Heights, w: f64, gap: Option<f64>) -> Microstrip {
     };
     let c0 = 299_792_458.0;
     let c_tot = eeff.sqrt() / (c0 * z0);
-    let c_p = EPS0 * er * u;
+    let c_p = EPS0 * er * w / hh;
     let c_f = (c_tot - c_p) / 2.0;
     let (mut c_f_even, mut c_m) = (c_f, 0.0);
     if let Some(s) = gap {
+        let u = w / hh;
         let a = (-0.1 * (2.33 - 2.53 * u).exp()).exp();
         c_f_even = c_f / (1.0 + a * (hh / s) * (8.0 * s / hh).tanh()) * (er / eeff).sqrt();
         let k = s / (s + 2.0 * w);
