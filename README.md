@@ -10,27 +10,40 @@ Before any transistor work there is a Rust model of the linear-mode frequency-do
 (Bonet-Dalmau et al., `../shared/references/001_*.txt`). It prints the paper's reference case with our
 figures beside the paper's, for comparison only.
 
-## Datasheet (extracted view, as `make test` measured it on 2026-12-16)
+## Datasheet (extracted view, as `make test` measured it on 2026-12-16, after issue 6)
 
 At VDD 1.2 V, 100 µV peak differential input, sawtooth quench (50 MHz, PTAT bench source). The binding figure
-is the extracted view's worst over the table's corners; the live table is what `make sro` prints.
+is the extracted view's worst over the table's corners; the live table is what `make sro` prints. The spirals are
+simulated with the segment-by-segment model of issue 6 (metal at the corner's sheet resistance and temperature,
+the two spirals' mutual inductance included).
 
 | figure | tt (27 C) | ss (85 C) | ff (-40 C) | worst | limit (brief) | margin |
 |---|---|---|---|---|---|---|
-| f0, GHz | 4.557 | 4.501 | 4.608 | 4.608 (ff) | 4.05..4.95 (4.5 ± 10 %) | 7.6 % of centre |
-| envelope gain, dB | 49.57 | 54.33 | 39.26 | 39.26 (ff) | >= 35 | +4.26 dB |
-| FM-to-AM 4.5 vs 4.25/4.75 GHz, dB | 18.59 | 23.90 | 12.10 | 12.10 (ff) | >= 6 | +6.10 dB |
-| average current, mA | 0.1179 | 0.1205 | 0.1102 | 0.1205 (ss) | <= 1.5 | 92 % |
-| area, mm² | | | | 0.0830 (356.0 × 233.0 µm) | <= 0.1 | 17 % |
-| gain under mismatch, 20 seeds (tt_mm), dB | | | | mean 50.45, σ 2.67, min 45.75; mean − 3σ 42.43 | >= 35 | +7.43 dB |
+| f0, GHz | 4.472 | 4.362 | 4.570 | 4.362 (ss) | 4.05..4.95 (4.5 ± 10 %) | 6.9 % of centre |
+| envelope gain, dB | 58.89 | 27.71 | 66.71 | 27.71 (ss) | >= 35 | **-7.29 dB, UNMET** |
+| FM-to-AM 4.5 vs 4.25/4.75 GHz, dB | 15.05 | -7.67 | 10.68 | -7.67 (ss) | >= 6 | **-13.67 dB, UNMET** |
+| average current, mA | 0.1179 | 0.1205 | 0.1103 | 0.1205 (ss) | <= 1.5 | 92 % |
+| area, mm² | | | | 0.0867 (364.0 × 238.3 µm) | <= 0.1 | 13 % |
+| gain under mismatch, 20 seeds (tt_mm), dB | | | | mean 59.60, σ 2.35, min 55.27; mean − 3σ 52.55 | >= 35 | +17.55 dB |
 | PVT corners covered | | | | 3 of 135 | 135 (the brief's set) | **UNMET** |
 | SNR at −80 dBm (stretch) | | | | not measured | printed only | |
 
-Mode checks (tt, extracted): compression at 2x input 0.27 dB, headroom to the saturated envelope 20.4 dB; signal over
-the envelope that mismatch alone grows, worst of 20 seeds 39.8 dB. Every figure agrees with an independent bench or
-method (the cross-check below): f0 with env's f_osc within 2.0 % and with the envelopes' centre within 0.74 %,
-gain across three decks within 0.004 dB, current across two benches within 0.003 %, area GDS vs LEF exact.
-The schematic view, printed for information, predicts the layout (see below): at tt it resonates at 4.468 GHz.
+The ss corner fails because the spirals now carry the metal corner: maximum sheet resistance at 85 C makes them
+about 1.8x lossier than at tt, which raises the start-up threshold beyond the fixed PTAT quench (gain), and f0 sits
+2.5 % low there (FM-to-AM). The trim (issue 7) and a quench that tracks the threshold (issue 8) are the cures; see
+Known limits.
+
+The spiral model against silicon (IHP L6n2, `make spiral`): L_diff -0.5 % at 0.1 GHz and -4.3 % at 4 GHz (limit
+5 %), Q_diff +5.0 % at 1 GHz and +19.4 % at 5 GHz (limit 20 %), differential self-resonance +17.4 % (limit 15 %,
+**UNMET**). The tank spiral at 4.5 GHz (typical metal, 27 C): L_dc 4.85 nH by segments, 5.21 nH by the current
+sheet; L_se 5.18 nH, Q_se 13.1, srf_se 16.9 GHz; L_diff 5.04 nH, Q_diff 16.2, srf_diff 21.2 GHz; the two tank
+spirals couple with M = -0.18 nH (k = -0.037).
+
+Mode checks (tt, extracted): compression at 2x input 1.49 dB, headroom to the saturated envelope 12.9 dB; signal
+over the envelope that mismatch alone grows, worst of 20 seeds 56.7 dB. Every figure agrees with an independent
+bench or method (the cross-check below). The schematic view now predicts the extracted one at tt: f0 4.462 GHz
+(-0.23 %), gain 60.92 dB (+2.03 dB), FM-to-AM 12.55 dB (-2.50 dB), within the 3 % / 3 dB / 3 dB the cross-check
+holds.
 
 ## Set-up and the two commands
 
@@ -216,9 +229,11 @@ perimeters (`views/fingers.rs`; the CDL keeps W, L, ng for LVS), and the generat
 extraction input from the drawing and the kit's ITF stack: a 2.5-D capacitance per net (area, Sakurai–Tamaru
 edge fringe, same-level coupling; `views/estimate.rs`) and a resistance network per net from its pin to every
 source/drain column and gate finger, reduced exactly by star-mesh steps (`views/rnet.rs`). At tt the schematic
-then gives f0 4.468 GHz, gain 62.84 dB, FM-to-AM 12.95 dB against the extraction's 4.479 GHz, 60.91 dB and
-15.60 dB (-0.24 %, +1.9 dB, -2.6 dB). FM-to-AM moves by 1.3 to 2.4 dB per 10 MHz of f0 (seen on two
-sizings), so it is the touchiest of the three. The binding figures stay on the extracted view.
+then gives f0 4.462 GHz, gain 60.92 dB, FM-to-AM 12.55 dB against the extraction's 4.472 GHz, 58.89 dB and
+15.05 dB (-0.23 %, +2.0 dB, -2.5 dB); `scripts/crosscheck.py` holds them to 3 %, 3 dB and 3 dB (checks
+`sch/*`, with cases on each side). FM-to-AM moves by 1.3 to 2.4 dB per 10 MHz of f0 (seen on two sizings), so
+it is the touchiest of the three. The estimated R and C in `sro.spice` are parasitic estimates of the drawn
+wiring, not design elements; the binding figures stay on the extracted view.
 
 ### Corners and conditions (one place each)
 
