@@ -120,17 +120,24 @@ impl Plan {
     }
 }
 
-enum PlanError {
+pub(crate) enum PlanError {
     Bad(String),
     TooSmall,
 }
 
-fn plan(t: &Tech, p: &SpiralParams) -> Result<Plan, String> {
+/// Run a spiral planner; when the inner diameter is too small for what sits on the flats, say so
+/// with the smallest inner diameter that fits (searched on the 2-grid step, up to 1 mm more).
+pub(crate) fn plan_with_hint<P>(
+    t: &Tech,
+    p: &SpiralParams,
+    plan_at: impl Fn(&Tech, &SpiralParams) -> Result<P, PlanError>,
+    who: &str,
+    what: &str,
+) -> Result<P, String> {
     match plan_at(t, p) {
         Ok(pl) => Ok(pl),
         Err(PlanError::Bad(e)) => Err(e),
         Err(PlanError::TooSmall) => {
-            // Find the smallest inner_d that fits, for the message.
             let mut q = *p;
             let step = 2 * t.rules.grid;
             let found = loop {
@@ -143,12 +150,15 @@ fn plan(t: &Tech, p: &SpiralParams) -> Result<Plan, String> {
             };
             let hint = found.map(|d| format!("the smallest inner_d that fits is {d} nm")).unwrap_or_default();
             Err(format!(
-                "inductor: inner_d {} nm is too small for the leads, risers and TopMetal1 underpasses of {} turn(s) \
-                 (w {}, s {}) on the bottom flats; {hint}",
+                "{who}: inner_d {} nm is too small for {what} of {} turn(s) (w {}, s {}); {hint}",
                 p.inner_d, p.turns, p.width, p.space
             ))
         }
     }
+}
+
+fn plan(t: &Tech, p: &SpiralParams) -> Result<Plan, String> {
+    plan_with_hint(t, p, plan_at, "inductor", "the leads, risers and TopMetal1 underpasses on the bottom flats")
 }
 
 /// The parameter checks every octagon drawer shares (grid, TM2/TM1 width and space rules,

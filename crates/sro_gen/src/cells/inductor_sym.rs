@@ -26,7 +26,7 @@
 //! [`super::inductor`]. Markers, port pins and texts follow [`super::inductor::draw`].
 
 use super::inductor::{
-    check_params, octagon_ring_poly, octagon_rings, simplify, snap_up, CentreLine, SegKind, Segment, SpiralDrawn,
+    check_params, octagon_ring_poly, plan_with_hint, PlanError, octagon_rings, simplify, snap_up, CentreLine, SegKind, Segment, SpiralDrawn,
     SpiralParams,
 };
 use sg13g2_tech::draw::{cut_array, via_rule, Metal};
@@ -83,34 +83,8 @@ impl SymPlan {
     }
 }
 
-enum PlanError {
-    Bad(String),
-    TooSmall,
-}
-
 fn plan(t: &Tech, p: &SpiralParams) -> Result<SymPlan, String> {
-    match plan_at(t, p) {
-        Ok(pl) => Ok(pl),
-        Err(PlanError::Bad(e)) => Err(e),
-        Err(PlanError::TooSmall) => {
-            let mut q = *p;
-            let step = 2 * t.rules.grid;
-            let found = loop {
-                q.inner_d += step;
-                match plan_at(t, &q) {
-                    Ok(_) => break Some(q.inner_d),
-                    Err(PlanError::TooSmall) if q.inner_d < p.inner_d + 1_000_000 => continue,
-                    _ => break None,
-                }
-            };
-            let hint = found.map(|d| format!("the smallest inner_d that fits is {d} nm")).unwrap_or_default();
-            Err(format!(
-                "symmetric inductor: inner_d {} nm is too small for the crossovers and their TopVia2 landings of \
-                 {} turn(s) (w {}, s {}) on the innermost flats; {hint}",
-                p.inner_d, p.turns, p.width, p.space
-            ))
-        }
-    }
+    plan_with_hint(t, p, plan_at, "symmetric inductor", "the crossovers and their TopVia2 landings on the innermost flats")
 }
 
 fn plan_at(t: &Tech, p: &SpiralParams) -> Result<SymPlan, PlanError> {
