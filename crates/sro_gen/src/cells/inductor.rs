@@ -359,32 +359,30 @@ pub fn draw(t: &Tech, p: &SpiralParams) -> Result<SpiralDrawn, String> {
             debug_assert_eq!(cnt, pl.cuts);
         }
     }
-    // Marker, ports, labels.
-    let half = pl.ho[n - 1] + pl.margin;
-    let marker_c = Rect::new(-half, -half, half, half);
-    l.rect(t.layer("IND.drawing"), marker_c);
     let port_a = Rect::new(xa, y0, xa + w, ymb);
     let port_b = Rect::new(xb, y0, xb + w, ymb);
-    let dp = pl.stub / 2 / t.rules.grid * t.rules.grid;
+    Ok(finish(t, l, pl.ho[n - 1] + pl.margin, ymb, pl.stub, port_a, port_b, 2 * pl.ho[n - 1]))
+}
+
+/// The part every octagon drawer shares once its metal is drawn (centred frame): the IND marker
+/// (half-size `half`), the IND.pin boxes and LA/LB texts on the port stubs at the marker's bottom
+/// edge `ymb`, the `inductor2` text, and the move of the marker's lower-left corner to the origin.
+#[allow(clippy::too_many_arguments)]
+pub(crate) fn finish(t: &Tech, mut l: Layout, half: Nm, ymb: Nm, stub: Nm, port_a: Rect, port_b: Rect, outer_d: Nm) -> SpiralDrawn {
+    let marker_c = Rect::new(-half, -half, half, half);
+    l.rect(t.layer("IND.drawing"), marker_c);
+    let dp = stub / 2 / t.rules.grid * t.rules.grid;
     for (r, name) in [(port_a, "LA"), (port_b, "LB")] {
         let pin = Rect::new(r.x0, ymb - dp, r.x1, ymb + dp);
         l.rect(t.layer("IND.pin"), pin);
         l.text(t.layer("IND.text"), name, pt(pin.cx(), ymb));
     }
     l.text(t.layer("TEXT.drawing"), "inductor2", pt(0, 0));
-    // Move the marker's lower-left corner to the origin.
     let (dx, dy) = (half, half);
     let layout = l.transformed(|q| pt(q.x + dx, q.y + dy));
     let sh = |r: Rect| r.shift(dx, dy);
     let extent = layout.bbox().expect("spiral drew nothing");
-    Ok(SpiralDrawn {
-        layout,
-        port1: sh(port_a),
-        port2: sh(port_b),
-        marker: sh(marker_c),
-        extent,
-        outer_d: 2 * pl.ho[n - 1],
-    })
+    SpiralDrawn { layout, port1: sh(port_a), port2: sh(port_b), marker: sh(marker_c), extent, outer_d }
 }
 
 /// What a centre-line segment of the drawn spiral is made of.

@@ -26,7 +26,7 @@
 //! [`super::inductor`]. Markers, port pins and texts follow [`super::inductor::draw`].
 
 use super::inductor::{
-    check_params, octagon_ring_poly, plan_with_hint, PlanError, octagon_rings, simplify, snap_up, CentreLine, SegKind, Segment, SpiralDrawn,
+    check_params, finish, octagon_ring_poly, plan_with_hint, PlanError, octagon_rings, simplify, snap_up, CentreLine, SegKind, Segment, SpiralDrawn,
     SpiralParams,
 };
 use sg13g2_tech::draw::{cut_array, via_rule, Metal};
@@ -225,31 +225,9 @@ pub fn draw_symmetric(t: &Tech, p: &SpiralParams) -> Result<SpiralDrawn, String>
             debug_assert_eq!(cnt, pl.cuts);
         }
     }
-    // Marker, ports, labels (as inductor::draw).
-    let half = pl.ho[n - 1] + pl.margin;
-    let marker_c = Rect::new(-half, -half, half, half);
-    l.rect(t.layer("IND.drawing"), marker_c);
     let port_a = Rect::new(-xq - w, y0, -xq, ymb);
     let port_b = Rect::new(xq, y0, xq + w, ymb);
-    let dp = pl.stub / 2 / t.rules.grid * t.rules.grid;
-    for (r, name) in [(port_a, "LA"), (port_b, "LB")] {
-        let pin = Rect::new(r.x0, ymb - dp, r.x1, ymb + dp);
-        l.rect(t.layer("IND.pin"), pin);
-        l.text(t.layer("IND.text"), name, pt(pin.cx(), ymb));
-    }
-    l.text(t.layer("TEXT.drawing"), "inductor2", pt(0, 0));
-    let (dx, dy) = (half, half);
-    let layout = l.transformed(|q| pt(q.x + dx, q.y + dy));
-    let sh = |r: Rect| r.shift(dx, dy);
-    let extent = layout.bbox().expect("spiral drew nothing");
-    Ok(SpiralDrawn {
-        layout,
-        port1: sh(port_a),
-        port2: sh(port_b),
-        marker: sh(marker_c),
-        extent,
-        outer_d: 2 * pl.ho[n - 1],
-    })
+    Ok(finish(t, l, pl.ho[n - 1] + pl.margin, ymb, pl.stub, port_a, port_b, 2 * pl.ho[n - 1]))
 }
 
 /// Segment collector: drops zero-length metal segments and merges a straight continuation of the
