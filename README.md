@@ -29,7 +29,7 @@ the two spirals' mutual inductance included).
 | SNR at −80 dBm (stretch) | | | | not measured | printed only | |
 
 The ss corner fails because the spirals now carry the metal corner: maximum sheet resistance at 85 C makes them
-about 1.8x lossier than at tt, which raises the start-up threshold beyond the fixed PTAT quench (gain), and f0 sits
+about 1.7x lossier than at tt, which raises the start-up threshold beyond the fixed PTAT quench (gain), and f0 sits
 2.5 % low there (FM-to-AM). The trim (issue 7) and a quench that tracks the threshold (issue 8) are the cures; see
 Known limits.
 
@@ -394,6 +394,6 @@ for a time-varying one), tight enough that a factor of 2 fails.
   gives about 960 Ohm / 56 fF), and the lead and pad geometry of the measured structure is not known to us. The
   spirals are not extracted by kpex (the model is spliced at their ports).
 - **The metal corner moves the start-up threshold.** With the metal at its maximum sheet resistance and 85 C (the
-  ss corner), the spirals' loss rises about 1.8x, and the bench's fixed PTAT quench no longer reaches the gain;
+  ss corner), the spirals' loss rises about 1.7x, and the bench's fixed PTAT quench no longer reaches the gain;
   the FM-to-AM at ss also fails because f0 sits 2.5 % low there. Both are in UNMET until the trim (issue 7) and a
   quench that tracks the threshold (issue 8).

@@ -67,7 +67,7 @@ model (`cells/spiral_model`, written into every netlist) follows `cornerRES.lib`
 `res_wcs` -> maximum, `res_bcs` -> minimum sheet resistance of the process spec (TopMetal2 7.5 / 11 / 14.5
 mOhm/sq, TopMetal1 15 / 18 / 21, TopVia2 0.5 / 1.1 / 2.2 Ohm), keyed on the `rsh_rppd` each section sets; the
 temperature enters through `tc1` (process spec TC1, 3800 / 3700 ppm/K). So `ss` has the lossiest tank (about
-1.8x the typical spiral resistance) and `ff` the least lossy (about 0.46x).
+1.7x the typical spiral resistance: x1.41 for the sheet, x1.22 for 85 C) and `ff` the least lossy (about 0.49x).
 
 ## Stimulus and quench (`stimulus.inc`)
 
