@@ -59,7 +59,7 @@ found by `scripts/find_python.sh`, never by a user's home path).
 
 | command | what it does | what it prints |
 |---|---|---|
-| `make sro` | The main job, in order: the model reference case; generate the views; full DRC; LVS; RC extraction; benches on the schematic and the extracted netlist at the spec's corners; the 20-seed mismatch Monte Carlo; area; the specification table; the diagnostic benches and the cross-check of every figure; the LEF routed by OpenROAD. | The model table against the paper. `DRC sro_core: 0 errors`. `LVS sro_core: match`. Extraction counts. Per-run simulation times. The Monte Carlo seeds and statistics. The specification table with every view and corner, worst case, margin and status. The `UNMET:` list. The cross-check table. The OpenROAD route. Each stage's wall time. |
+| `make sro` | The main job, in order: the model reference case; generate the views; full DRC; LVS; RC extraction; benches on the schematic and the extracted netlist at the spec's corners; the 20-seed mismatch Monte Carlo; area; the spiral model against silicon and the tank spiral's table and plot; the specification table; the diagnostic benches and the cross-check of every figure; the LEF routed by OpenROAD. | The model table against the paper. `DRC sro_core: 0 errors`. `LVS sro_core: match`. Extraction counts. Per-run simulation times. The Monte Carlo seeds and statistics. The spiral table (model, second method, silicon, error) and `build/spiral/spiral_lq.png`. The specification table with every view and corner, worst case, margin and status. The `UNMET:` list. The cross-check table. The OpenROAD route. Each stage's wall time. |
 | `make test` | Unit tests (Rust crates; the scripts against the committed cases in `tests/cases/`: every gate's just-past and just-inside case, the cross-check's planted disagreements, the corners and conditions the benches use, nokit, the old LEF), everything in `make sro`, a second extraction that must be byte-identical, then the planted faults. `.ci/run` calls exactly this. | All of the above, plus the fault table and the one gate table (gate, case, expected, got) and the stage times. |
 
 Any stage that misses fails the command: a DRC error, an LVS mismatch, a failed extraction or two extractions
@@ -359,13 +359,13 @@ and `tests/cases/route_old_bbox_obs.lef` (no access point to outp).
 | `crates/sro_model` | The analysis model (frequency-domain linear SRO: signal, noise, K, SNR) and `sro-model`. |
 | `crates/sg13g2_tech` | The technology, read from the kit at run time: rules (`sg13g2_tech_default.json`), layers (`sg13g2.lyp`), stack (`sg13g2_typ.itf`); device drawers (NMOS, p+ ring, cap_cmim, via stacks). |
 | `crates/sro_gen/src/circuit.rs` | The circuit description that feeds every view. |
-| `crates/sro_gen/src/cells` | The cells: `pair` (pair, tail, mirror, input pair in the guard ring), `tank` (MIMs), `inductor` (spiral and its model), `core` (sizes, floorplan, faults). |
-| `crates/sro_gen/src/views` | The writers: SPICE, CDL, GDS (gds21, fixed dates, so a rerun is byte-identical), LEF (lef21, rectangles). |
+| `crates/sro_gen/src/cells` | The cells: `pair` (pair, tail, mirror, input pair in the guard ring), `tank` (MIMs), `inductor` (single-ended spiral: drawing, centre line, current-sheet L), `inductor_sym` (symmetric interleaved spiral, used for the silicon check), `spiral_model` (the spiral model: `peec` partial inductance and filament split, `process` the kit's process spec, capacitance and substrate in `mod`, `network` the solve, `lumped` the 2-pi fit and its SPICE), `core` (sizes, floorplan, faults). |
+| `crates/sro_gen/src/views` | The writers: SPICE (with the spirals' coupled model, per-finger MOS cards `fingers`, the wiring estimate `estimate`/`rnet`), CDL, GDS (gds21, fixed dates, so a rerun is byte-identical), LEF (lef21, rectangles). `sro-gen spiral` lives in `src/spiral_cli.rs`. |
 | `signoff/` | DRC, LVS and PEX wrappers (the extracted netlist put in canonical order), the klayout-pex venv, and the OpenROAD route check of the LEF. |
 | `bench/` | ngspice benches, corners (the one definition of each), the hand-sizing netlist and records. |
 | `scripts/` | The bench runner, spec table and its reader (`specdb.py`), Monte Carlo statistics, PVT cover, cross-check, area, faults, gate table, stage timer and kit check. |
 | `spec/spec.tsv` | The specification table: every row of the brief, with the brief's figure; the bench conditions and corner sets as cond rows. |
-| `tests/` | Tests of the scripts against committed cases (`tests/cases/`): gates, cross-check, conditions, nokit, canonical extraction, the LEF in OpenROAD. |
+| `tests/` | Tests of the scripts against committed cases (`tests/cases/`): gates, cross-check, conditions, nokit, canonical extraction, the LEF in OpenROAD; `tests/fixtures/l6n2_measured.tsv`, the measured spiral (figures from the public study the kit notes quote). |
 
 Crates: gds21 and lef21 `3.0.0-pre.2`, as the issue names them; both are served. lef21 pre.2 cannot write
 PATH shapes, so the LEF uses rectangles only, and KLayout reads it back. It writes `MACRO name ;`, which
