@@ -95,11 +95,12 @@ def main():
     targs, (w, s, d, n) = tank_spiral(a.cdl)
     t = run_gen(a.gen, targs + ["--freq", "4.5e9", "--sweep", os.path.join(a.out_dir, "tank_sweep.tsv")])
     pair, m_nh, k = mutual(a.spice)
-    print(f"Tank spiral (sro.cdl: nr_r {n}, w {w} um, s {s} um, d {d} um), typical metal, 27 C, at 4.5 GHz:")
-    print(f"  L_dc     {num(t, 'L_dc'):.3f} nH (segments)   {num(t, 'L_sheet'):.3f} nH (current sheet)   "
-          f"R_dc {num(t, 'R_dc'):.3f} ohm")
-    print(f"  L_se     {num(t, 'L_se'):.3f} nH   Q_se   {num(t, 'Q_se'):.2f}   srf_se   {num(t, 'srf_se'):.2f} GHz")
-    print(f"  L_diff   {num(t, 'L_diff'):.3f} nH   Q_diff {num(t, 'Q_diff'):.2f}   srf_diff {num(t, 'srf_diff'):.2f} GHz")
+    print(f"Tank spiral (sro.cdl: nr_r {n}, w {w} um, s {s} um, d {d} um), typical metal, 27 C, at 4.5 GHz, by three "
+          f"methods: the segment model, the lumped network the netlists carry, the current sheet (L only)")
+    print(f"  {'figure':9} {'segments':>9} {'lumped':>9} {'sheet':>9}  unit")
+    print(f"  {'L_dc':9} {num(t, 'L_dc'):9.3f} {'-':>9} {num(t, 'L_sheet'):9.3f}  nH   (R_dc {num(t, 'R_dc'):.3f} ohm)")
+    for q, u in (("L_se", "nH"), ("Q_se", "-"), ("srf_se", "GHz"), ("L_diff", "nH"), ("Q_diff", "-"), ("srf_diff", "GHz")):
+        print(f"  {q:9} {num(t, q):9.3f} {num(t, q + '_lumped'):9.3f} {'-':>9}  {u}")
     print(f"  coupling {pair}: M {m_nh:+.4f} nH, k {k:+.4f}")
     run_gen(a.gen, L6N2 + ["--sweep", os.path.join(a.out_dir, "l6n2_sweep.tsv")])
     specdb.write_tsv(a.results, ["row\tview\tcorner\tvalue"] + rows)

@@ -158,6 +158,18 @@ pub fn run(a: &SpiralArgs) -> Result<String, String> {
     if let Some((r, c)) = a.substrate {
         m.set_substrate(0, r, c);
     }
+    // The lumped network the netlists carry: fitted at the typical corner, scaled to this one.
+    let typ = if a.corner == Corner::TYPICAL {
+        None
+    } else {
+        let mut typ = build(Corner::TYPICAL)?;
+        if let Some((r, c)) = a.substrate {
+            typ.set_substrate(0, r, c);
+        }
+        Some(typ)
+    };
+    let lm = lumped::fit(typ.as_ref().unwrap_or(&m), 0)?;
+    let k = lumped::k_at(&lm, a.corner);
     let info = &m.spirals[0];
     let (se, df) = m.se_diff(0, a.freq)?;
     let srf_se = m.srf(0, false)?;
@@ -189,6 +201,19 @@ pub fn run(a: &SpiralArgs) -> Result<String, String> {
     row("r_sub", format!("{:.2}", info.r_sub), "ohm");
     row("c_sub", format!("{:.3}", info.c_sub * 1e15), "fF");
     row("filaments", format!("{}", m.net.peec.filaments), "count");
+    let (lse, ldf) = lumped::se_diff(lm.z2(a.freq, k));
+    let lsrf = |diff: bool| {
+        spiral_model::first_resonance(|f| {
+            let (x, y) = lumped::se_diff(lm.z2(f, k));
+            Ok(if diff { y.im } else { x.im })
+        })
+    };
+    row("L_se_lumped", format!("{:.5}", l_of(lse, a.freq) * 1e9), "nH");
+    row("Q_se_lumped", format!("{:.4}", q_of(lse)), "-");
+    row("L_diff_lumped", format!("{:.5}", l_of(ldf, a.freq) * 1e9), "nH");
+    row("Q_diff_lumped", format!("{:.4}", q_of(ldf)), "-");
+    row("srf_se_lumped", ghz(lsrf(false)?), "GHz");
+    row("srf_diff_lumped", ghz(lsrf(true)?), "GHz");
     row("metal_corner", a.corner.metal.name().to_string(), "-");
     row("temp", format!("{}", a.corner.temp_c), "C");
     if let Some(p) = &a.gds {
@@ -196,17 +221,6 @@ pub fn run(a: &SpiralArgs) -> Result<String, String> {
         std::fs::write(p, bytes).map_err(|e| format!("cannot write {}: {e}", p.display()))?;
     }
     if let Some(p) = &a.sweep {
-        let typ = if a.corner == Corner::TYPICAL {
-            None
-        } else {
-            let mut typ = build(Corner::TYPICAL)?;
-            if let Some((r, c)) = a.substrate {
-                typ.set_substrate(0, r, c);
-            }
-            Some(typ)
-        };
-        let lm = lumped::fit(typ.as_ref().unwrap_or(&m), 0)?;
-        let k = lumped::k_at(&lm, a.corner);
         let mut s = String::from("f_ghz\tL_se_nh\tQ_se\tL_diff_nh\tQ_diff\tL_se_lumped_nh\tQ_se_lumped\tL_diff_lumped_nh\tQ_diff_lumped\n");
         for i in 0..=60 {
             let f = 1e8 * 200f64.powf(i as f64 / 60.0);

@@ -150,35 +150,39 @@ impl SpiralModel {
     pub fn se_diff(&self, s: usize, f: f64) -> Result<(cplx::C64, cplx::C64), String> {
         Ok(lumped::se_diff(self.z2(s, f)?))
     }
-    /// First self-resonance (Im Z from + to -), single-ended or differential: a log scan from
-    /// 0.2 to 60 GHz, then bisection to 1e-5 relative.
+    /// First self-resonance (Im Z from + to -), single-ended or differential.
     pub fn srf(&self, s: usize, diff: bool) -> Result<Option<f64>, String> {
-        let im = |f: f64| -> Result<f64, String> {
+        first_resonance(|f| {
             let (se, df) = self.se_diff(s, f)?;
             Ok(if diff { df.im } else { se.im })
-        };
-        let n = 80;
-        let (f0, f1) = (2e8, 6e10);
-        let mut prev = (f0, im(f0)?);
-        for k in 1..=n {
-            let f = f0 * (f1 / f0).powf(k as f64 / n as f64);
-            let v = im(f)?;
-            if prev.1 > 0.0 && v <= 0.0 {
-                let (mut a, mut b) = (prev.0, f);
-                while (b - a) / a > 1e-5 {
-                    let mid = (a * b).sqrt();
-                    if im(mid)? > 0.0 {
-                        a = mid;
-                    } else {
-                        b = mid;
-                    }
-                }
-                return Ok(Some((a * b).sqrt()));
-            }
-            prev = (f, v);
-        }
-        Ok(None)
+        })
     }
+}
+
+/// The first frequency where `im` goes from positive to zero or below: a log scan from 0.2 to
+/// 60 GHz (80 steps), then bisection to 1e-5 relative. None if it stays positive.
+pub fn first_resonance(im: impl Fn(f64) -> Result<f64, String>) -> Result<Option<f64>, String> {
+    let n = 80;
+    let (f0, f1) = (2e8, 6e10);
+    let mut prev = (f0, im(f0)?);
+    for k in 1..=n {
+        let f = f0 * (f1 / f0).powf(k as f64 / n as f64);
+        let v = im(f)?;
+        if prev.1 > 0.0 && v <= 0.0 {
+            let (mut a, mut b) = (prev.0, f);
+            while (b - a) / a > 1e-5 {
+                let mid = (a * b).sqrt();
+                if im(mid)? > 0.0 {
+                    a = mid;
+                } else {
+                    b = mid;
+                }
+            }
+            return Ok(Some((a * b).sqrt()));
+        }
+        prev = (f, v);
+    }
+    Ok(None)
 }
 
 struct Heights {
