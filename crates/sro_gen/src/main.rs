@@ -142,12 +142,13 @@ fn run(args: &Args) -> Result<(), String> {
     // Build every view in memory first, then write them as one set: an error leaves no view.
     // The parasitics of the drawn wiring, from the layout the extraction reads.
     let est = views::estimate::estimate(&tech, &pex_in.layout, &pex_in.marks, substrate_net(&circuit)?)?;
-    let spice = views::spice::netlist(&tech, &circuit, &lay.spirals, &header, &est)?;
+    let spirals = views::spice::spirals(&tech, &circuit, &lay.spirals)?;
+    let spice = views::spice::netlist(&tech, &circuit, &spirals, &header, &est)?;
     let cdl = views::cdl::netlist(&circuit, &header);
     let lef = views::lef::text(&tech, core::CELL, &lay.layout, &lay.pins)?;
     let gds = views::gds::to_bytes(core::CELL, &lay.layout)?;
     let pex_cdl = views::cdl::netlist(&circuit.without_spirals(), &format!("{header}\n{pex_note}"));
-    let splice = views::spice::spiral_splice(&tech, &circuit, &lay.spirals, &format!("{header}\n{pex_note}"))?;
+    let splice = views::spice::spiral_splice(&spirals, &format!("{header}\n{pex_note}"));
     let pex_gds = views::gds::to_bytes(core::CELL, &pex_in.layout)?;
 
     let dir = &args.out;
@@ -259,7 +260,8 @@ mod tests {
         let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
         let c = core::circuit(&CoreParams::default());
         let lay = core::layout(&tech, &c, &LayoutFaults::default(), View::Full).unwrap();
-        let spice = views::spice::netlist(&tech, &c, &lay.spirals, "t", &views::estimate::Parasitics::none()).unwrap();
+        let sp = views::spice::spirals(&tech, &c, &lay.spirals).unwrap();
+        let spice = views::spice::netlist(&tech, &c, &sp, "t", &views::estimate::Parasitics::none()).unwrap();
         let cdl = views::cdl::netlist(&c, "t");
         for d in &c.devices {
             let (x, letter) = match d.kind {

@@ -12,12 +12,19 @@ pub fn spirals_name(c: &Circuit) -> String {
     format!("spirals_{}", c.name)
 }
 
-/// The cell's spirals (in circuit order) with their placement, the instance line on the cell's
-/// nets and the model subcircuit. Empty strings when the cell has no spiral.
-pub fn spiral_model_text(t: &Tech, c: &Circuit, placed: &[(String, Placed)]) -> Result<(String, String), String> {
+/// A cell's spirals as SPICE: the instance line on the cell's nets and the model subcircuit
+/// (empty when the cell has no spiral). Built once per run and written into both netlists.
+#[derive(Debug, Clone, Default)]
+pub struct SpiralText {
+    pub inst: String,
+    pub models: String,
+}
+
+/// The cell's spirals (in circuit order) with their placement: the model computed and fitted.
+pub fn spirals(t: &Tech, c: &Circuit, placed: &[(String, Placed)]) -> Result<SpiralText, String> {
     let devs: Vec<_> = c.devices.iter().filter(|d| matches!(d.kind, DeviceKind::Spiral(_))).collect();
     if devs.is_empty() {
-        return Ok((String::new(), String::new()));
+        return Ok(SpiralText::default());
     }
     let mut list = Vec::new();
     for d in &devs {
@@ -51,20 +58,19 @@ pub fn spiral_model_text(t: &Tech, c: &Circuit, placed: &[(String, Placed)]) -> 
         devs.iter().map(|d| d.name.as_str()).collect::<Vec<_>>().join(", ")
     );
     text += &lumped::spice_subckt(&name, &fitted, &m.m_dc, keys);
-    Ok((inst, text))
+    Ok(SpiralText { inst, models: text })
 }
 
 /// The spirals alone, to splice into the extracted netlist: the instance line on the block's
 /// port nets, then the model subcircuit.
-pub fn spiral_splice(t: &Tech, c: &Circuit, placed: &[(String, Placed)], header: &str) -> Result<String, String> {
-    let (inst, models) = spiral_model_text(t, c, placed)?;
-    Ok(super::comment(header) + &inst + "\n" + &models)
+pub fn spiral_splice(sp: &SpiralText, header: &str) -> String {
+    super::comment(header) + &sp.inst + "\n" + &sp.models
 }
 
 /// The simulation netlist. Each NMOS is written per finger with its drawn diffusions
 /// (views::fingers), its terminals on the nodes of the parasitic estimate `par`
 /// (views::estimate), whose R and C cards go in before `.ends`.
-pub fn netlist(t: &Tech, c: &Circuit, placed: &[(String, Placed)], header: &str, par: &Parasitics) -> Result<String, String> {
+pub fn netlist(t: &Tech, c: &Circuit, sp: &SpiralText, header: &str, par: &Parasitics) -> Result<String, String> {
     let mut s = super::comment(header);
     s += &format!(".subckt {} {}\n", c.name, c.ports.join(" "));
     for d in &c.devices {
@@ -78,9 +84,8 @@ pub fn netlist(t: &Tech, c: &Circuit, placed: &[(String, Placed)], header: &str,
             DeviceKind::Spiral(_) => {}
         }
     }
-    let (inst, models) = spiral_model_text(t, c, placed)?;
-    s += &inst;
+    s += &sp.inst;
     s += &par.spice_cards();
     s += &format!(".ends {}\n\n", c.name);
-    Ok(s + &models)
+    Ok(s + &sp.models)
 }
