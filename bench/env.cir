@@ -5,14 +5,17 @@
 * placeholders filled by run_bench.py: @CORNER@ @DUT@ @XPARAMS@ @STIM@
 .include @CORNER@
 .include @DUT@
+* quench periods simulated (from the DC point at the top, see stimulus.inc); the last is measured: one period
+* gives the figures of a later one within 0.04 dB (gain), 0.07 dB (FM-to-AM) and 0.04 % (current), see stimulus.inc
+.param nq=1
 @STIM@
 
 VDDA vdda 0 {vdd}
 VDDL vddl 0 {vdd}
 VDDH vddh 0 {vdd}
-IqA 0 qsa PULSE({kq*iq_min} {kq*iq_pk} {tq_hold} {tq_rise} {tq_fall} 1p {tq})
-IqL 0 qsl PULSE({kq*iq_min} {kq*iq_pk} {tq_hold} {tq_rise} {tq_fall} 1p {tq})
-IqH 0 qsh PULSE({kq*iq_min} {kq*iq_pk} {tq_hold} {tq_rise} {tq_fall} 1p {tq})
+IqA 0 qsa PULSE({kq*iq_pk} {kq*iq_min} 0 {tq_fall} {tq_rise} {tq_hold} {tq})
+IqL 0 qsl PULSE({kq*iq_pk} {kq*iq_min} 0 {tq_fall} {tq_rise} {tq_hold} {tq})
+IqH 0 qsh PULSE({kq*iq_pk} {kq*iq_min} 0 {tq_fall} {tq_rise} {tq_hold} {tq})
 * 0 V ammeters in series with the quench sources
 VqA qsa qa 0
 VqL qsl ql 0
@@ -23,13 +26,13 @@ VrpL rfpl 0 SIN({vcm} {vin/2} {fin_lo} 0 0 0)
 VrnL rfnl 0 SIN({vcm} {vin/2} {fin_lo} 0 0 180)
 VrpH rfph 0 SIN({vcm} {vin/2} {fin_hi} 0 0 0)
 VrnH rfnh 0 SIN({vcm} {vin/2} {fin_hi} 0 0 180)
-XA vdda 0 outpa outna rfpa rfna qa sro_core @XPARAMS@
-XL vddl 0 outpl outnl rfpl rfnl ql sro_core @XPARAMS@
-XH vddh 0 outph outnh rfph rfnh qh sro_core @XPARAMS@
-.options method=trap
+XA vdda 0 outpa outna rfpa rfna qa trim0 trim1 trim2 trim3 trim4 sro_core @XPARAMS@
+XL vddl 0 outpl outnl rfpl rfnl ql trim0 trim1 trim2 trim3 trim4 sro_core @XPARAMS@
+XH vddh 0 outph outnh rfph rfnh qh trim0 trim1 trim2 trim3 trim4 sro_core @XPARAMS@
+.options method=trap klu
 .control
 set num_threads=1
-tran 5p $&tstop 0 5p
+tran $&tstep $&tstop 0 $&tstep
 let vda = v(outpa)-v(outna)
 let vdl = v(outpl)-v(outnl)
 let vdh = v(outph)-v(outnh)
@@ -53,8 +56,8 @@ let gain_lo_db = db(env_lo/vin)
 let gain_hi_db = db(env_hi/vin)
 let fmam_db = db(env_c/max(env_lo, env_hi))
 * supply current of instance A over the whole measured period (incl. quench source)
-meas tran ida avg i(VDDA) from=$&tc0 to=$&tstop
-meas tran iqa avg i(VqA) from=$&tc0 to=$&tstop
+meas tran ida avg i(VDDA) from=$&tc0 to=$&tpe
+meas tran iqa avg i(VqA) from=$&tc0 to=$&tpe
 let itot = -ida + iqa
 * oscillation frequency of A around its envelope peak (10 cycles ending near the drop)
 let tf0 = tstop - 4n
@@ -77,5 +80,6 @@ echo MEAS itot_a $&itot
 echo MEAS fin_c_hz $&fin_c_hz
 echo MEAS fin_lo_hz $&fin_lo_hz
 echo MEAS fin_hi_hz $&fin_hi_hz
+echo MEAS trim_code $&code
 .endc
 .end

@@ -1,13 +1,18 @@
 * SRO free-running frequency bench (DC tail current, tiny differential kick)
-* placeholders filled by run_bench.py: @CORNER@ @DUT@ @XPARAMS@ @STIM@ (vdd, vcm from there; the quench is unused)
+* placeholders filled by run_bench.py: @CORNER@ @DUT@ @XPARAMS@ @STIM@ (vdd, vcm, iq_dc, tstep, the trim code from
+* there; the quench is unused: nq=1 only defines the quench timing that stimulus.inc computes)
 .include @CORNER@
 .include @DUT@
+.param nq=1
 @STIM@
-* DC current into q (tail = mirror ratio x iq_dc)
-.param iq_dc=40u
-.param fr_tstop=40n
-.param tskip=18n
-.param nper=60
+* run length as counts: skip tskip, then f0 over nper periods (even); the run stops nper+2 periods of the lowest
+* frequency it must measure (fr_fmin) after the skip. tskip 14n / nper 30 read f0 within 15 ppm of a 40 ns skip /
+* 150 periods at the slowest start-up seen (mos_ss/cap_wcs/res_wcs 85 C, the lossiest tank; the table's corners are
+* all res_typ), within 1 ppm at tt; f0_settle_ppm (the second half of the window against the first) shows it.
+.param tskip=14n
+.param nper=30
+.param fr_fmin=3.5g
+.param fr_tstop={tskip+(nper+2)/fr_fmin}
 VDD vdd 0 {vdd}
 Iq 0 q DC {iq_dc}
 Vrp rfp 0 {vcm}
@@ -15,20 +20,23 @@ Vrn rfn 0 {vcm}
 * differential kick: 20 uA triangle, 0.1 ns
 Ikp 0 outp PWL(0 0 0.05n 20u 0.1n 0)
 Ikn outn 0 PWL(0 0 0.05n 20u 0.1n 0)
-X1 vdd 0 outp outn rfp rfn q sro_core @XPARAMS@
+X1 vdd 0 outp outn rfp rfn q trim0 trim1 trim2 trim3 trim4 sro_core @XPARAMS@
 .csparam fr_tstop={fr_tstop}
 .csparam tskip={tskip}
 .csparam nper={nper}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
-* fixed step and max step 2 ps (5 ps under-reads f0 by about 0.1 %)
-tran 2p $&fr_tstop 0 2p
+* fixed step and max step tstep (2 ps; 5 ps under-reads f0 by about 0.16 %)
+tran $&tstep $&fr_tstop 0 $&tstep
 let vd = v(outp)-v(outn)
 let np1 = $&nper + 1
 meas tran ta when vd=0 rise=1 td=$&tskip
 meas tran tb when vd=0 rise=$&np1 td=$&tskip
 let f0 = $&nper/(tb-ta)
+let nh1 = $&nper/2 + 1
+meas tran tm when vd=0 rise=$&nh1 td=$&tskip
+let settle = 1e6*((tm-ta)/(tb-tm) - 1)
 meas tran vdmax max vd from=$&tskip to=$&fr_tstop
 meas tran vdmin min vd from=$&tskip to=$&fr_tstop
 let amp = (vdmax-vdmin)/2
@@ -37,5 +45,7 @@ let idd = -itail
 echo MEAS f0_hz $&f0
 echo MEAS amp_diff_v $&amp
 echo MEAS idd_a $&idd
+echo MEAS f0_settle_ppm $&settle
+echo MEAS trim_code $&code
 .endc
 .end

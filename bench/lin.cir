@@ -6,6 +6,8 @@
 * placeholders filled by run_bench.py: @CORNER@ @DUT@ @XPARAMS@ @STIM@
 .include @CORNER@
 .include @DUT@
+* quench periods simulated (from the DC point at the top, see stimulus.inc); the last is measured
+.param nq=3
 @STIM@
 .param lin_k=2
 .param vin_sat=20m
@@ -14,22 +16,22 @@
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDS vdds 0 {vdd}
-IqA 0 qa PULSE({kq*iq_min} {kq*iq_pk} {tq_hold} {tq_rise} {tq_fall} 1p {tq})
-IqB 0 qb PULSE({kq*iq_min} {kq*iq_pk} {tq_hold} {tq_rise} {tq_fall} 1p {tq})
-IqS 0 qs PULSE({kq*iq_min} {kq*iq_pk} {tq_hold} {tq_rise} {tq_fall} 1p {tq})
+IqA 0 qa PULSE({kq*iq_pk} {kq*iq_min} 0 {tq_fall} {tq_rise} {tq_hold} {tq})
+IqB 0 qb PULSE({kq*iq_pk} {kq*iq_min} 0 {tq_fall} {tq_rise} {tq_hold} {tq})
+IqS 0 qs PULSE({kq*iq_pk} {kq*iq_min} 0 {tq_fall} {tq_rise} {tq_hold} {tq})
 VrpA rfpa 0 SIN({vcm} {vin/2} {fin_c} 0 0 0)
 VrnA rfna 0 SIN({vcm} {vin/2} {fin_c} 0 0 180)
 VrpB rfpb 0 SIN({vcm} {lin_k*vin/2} {fin_c} 0 0 0)
 VrnB rfnb 0 SIN({vcm} {lin_k*vin/2} {fin_c} 0 0 180)
 VrpS rfps 0 SIN({vcm} {vin_sat/2} {fin_c} 0 0 0)
 VrnS rfns 0 SIN({vcm} {vin_sat/2} {fin_c} 0 0 180)
-XA vdda 0 outpa outna rfpa rfna qa sro_core @XPARAMS@
-XB vddb 0 outpb outnb rfpb rfnb qb sro_core @XPARAMS@
-XS vdds 0 outps outns rfps rfns qs sro_core @XPARAMS@
-.options method=trap
+XA vdda 0 outpa outna rfpa rfna qa trim0 trim1 trim2 trim3 trim4 sro_core @XPARAMS@
+XB vddb 0 outpb outnb rfpb rfnb qb trim0 trim1 trim2 trim3 trim4 sro_core @XPARAMS@
+XS vdds 0 outps outns rfps rfns qs trim0 trim1 trim2 trim3 trim4 sro_core @XPARAMS@
+.options method=trap klu
 .control
 set num_threads=1
-tran 5p $&tstop 0 5p
+tran $&tstep $&tstop 0 $&tstep
 let vda = v(outpa)-v(outna)
 let vdb = v(outpb)-v(outnb)
 let vds = v(outps)-v(outns)
@@ -49,5 +51,6 @@ echo MEAS env_linkvin_v $&env_b
 echo MEAS env_sat_v $&env_s
 echo MEAS compression_db $&compr
 echo MEAS headroom_db $&headroom
+echo MEAS trim_code $&code
 .endc
 .end

@@ -7,22 +7,24 @@
 * placeholders filled by run_bench.py: @CORNER@ @DUT@ @XPARAMS@ @STIM@ @SEED@
 .include @CORNER@
 .include @DUT@
+* quench periods simulated (from the DC point at the top, see stimulus.inc); the last is measured
+.param nq=3
 @STIM@
 @SEED@
 .csparam vcm_v={vcm}
 .csparam fin_v={fin_c}
 
 VDDA vdda 0 {vdd}
-IqA 0 qsa PULSE({kq*iq_min} {kq*iq_pk} {tq_hold} {tq_rise} {tq_fall} 1p {tq})
+IqA 0 qsa PULSE({kq*iq_pk} {kq*iq_min} 0 {tq_fall} {tq_rise} {tq_hold} {tq})
 VqA qsa qa 0
 VrpA rfpa 0 SIN({vcm} {vin/2} {fin_c} 0 0 0)
 VrnA rfna 0 SIN({vcm} {vin/2} {fin_c} 0 0 180)
-XA vdda 0 outpa outna rfpa rfna qa sro_core @XPARAMS@
-.options method=trap
+XA vdda 0 outpa outna rfpa rfna qa trim0 trim1 trim2 trim3 trim4 sro_core @XPARAMS@
+.options method=trap klu
 .control
 set num_threads=1
 * --- run 1: 100 uV tone ---
-tran 5p $&tstop 0 5p
+tran $&tstep $&tstop 0 $&tstep
 let vda = v(outpa)-v(outna)
 meas tran amx max vda from=$&tm0 to=$&tstop
 meas tran amn min vda from=$&tm0 to=$&tstop
@@ -41,7 +43,7 @@ set env_s_keep = "$&env_s"
 * --- run 2: same circuit (same draw), tone off ---
 alter @VrpA[sin] = [ $&vcm_v 0 $&fin_v 0 0 0 ]
 alter @VrnA[sin] = [ $&vcm_v 0 $&fin_v 0 0 180 ]
-tran 5p $&tstop 0 5p
+tran $&tstep $&tstop 0 $&tstep
 let vd0 = v(outpa)-v(outna)
 meas tran zmx max vd0 from=$&tm0 to=$&tstop
 meas tran zmn min vd0 from=$&tm0 to=$&tstop
@@ -55,5 +57,6 @@ echo MEAS env_noin_v $&env_0
 echo MEAS selfstart_db $&selfstart_db
 echo MEAS sig_over_selfstart_db $&sos_db
 echo MEAS vin_pp_run2_v $&vinz
+echo MEAS trim_code $&code
 .endc
 .end

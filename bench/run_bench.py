@@ -33,7 +33,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import specdb  # noqa: E402
 
 
-PORTS = ["VDD", "VSS", "outp", "outn", "rfp", "rfn", "q"]
+PORTS = ["VDD", "VSS", "outp", "outn", "rfp", "rfn", "q", "trim0", "trim1", "trim2", "trim3", "trim4"]
 ALIAS = {"sub!": "VSS", "sub": "VSS", "gnd!": "VSS", "vsub": "VSS"}
 
 

@@ -1,4 +1,4 @@
-* corner tt: typical
+* corner tt: typical (the nominal corner), 27 C
 * (the sections and the temperature are the lines below; bench/run_bench.py takes the quench's corner_temp from .temp)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ

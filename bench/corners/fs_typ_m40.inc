@@ -1,6 +1,6 @@
-* corner x_tt85: diagnostic: typical sections, hot (temperature apart from process)
+* corner fs_typ_m40: fast NMOS / slow PMOS, typical MIM, typical resistors, -40 C
 * (the sections and the temperature are the lines below; bench/run_bench.py takes the quench's corner_temp from .temp)
-.lib cornerMOSlv.lib mos_tt
+.lib cornerMOSlv.lib mos_fs
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.temp 85
+.temp -40

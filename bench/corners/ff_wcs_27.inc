@@ -1,6 +1,6 @@
-* corner x_ss27: diagnostic: the ss sections at room temperature (process apart from temperature)
+* corner ff_wcs_27: fast MOS, MIM +10 %, typical resistors, 27 C
 * (the sections and the temperature are the lines below; bench/run_bench.py takes the quench's corner_temp from .temp)
-.lib cornerMOSlv.lib mos_ss
+.lib cornerMOSlv.lib mos_ff
 .lib cornerCAP.lib cap_wcs
-.lib cornerRES.lib res_wcs
+.lib cornerRES.lib res_typ
 .temp 27

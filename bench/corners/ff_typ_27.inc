@@ -1,6 +1,6 @@
-* corner tt_cb: f0 against the MIM corner alone (MIM -10 %)
+* corner ff_typ_27: fast MOS, typical MIM, typical resistors, 27 C
 * (the sections and the temperature are the lines below; bench/run_bench.py takes the quench's corner_temp from .temp)
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_bcs
+.lib cornerMOSlv.lib mos_ff
+.lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .temp 27
