@@ -32,6 +32,7 @@ CASES = [
     ("tank-short", "lvs", "fail", None),
     ("net-open", "lvs", "fail", None),
     ("tail-mis-sized", "lvs", "fail", None),
+    ("trim-half-width", "lvs", "fail", None),
     ("pair-half-width", "gain", "fail", None),
 ]
 

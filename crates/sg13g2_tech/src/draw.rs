@@ -10,7 +10,7 @@ pub const RULES_USED: &[&str] = &[
     "grid", "Act_a", "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Cnt_a", "Cnt_b", "Cnt_b1", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f",
     "pSD_c1", "pSD_d", "M1_a", "M1_b", "M1_c1", "M1_e", "V1_a", "V1_b1", "V1_c1", "Vn_a", "Vn_b1", "Vn_c1", "Mn_a", "Mn_b", "Mn_d",
     "Mn_e", "TV1_a", "TV1_b", "TV1_c", "TV1_d", "TM1_a", "TM1_b", "TV2_a", "TV2_b", "TV2_c", "TV2_d", "TM2_a", "TM2_b", "TM2_bR",
-    "Mim_a", "Mim_b", "Mim_c", "Mim_d", "Mim_e", "LU_b",
+    "Mim_a", "Mim_b", "Mim_c", "Mim_d", "Mim_e", "Mim_f", "LU_b",
 ];
 
 /// Layers the drawers and cells use.
@@ -153,6 +153,10 @@ pub fn via_stack(t: &Tech, l: &mut Layout, from: Metal, to: Metal, region: Rect)
 /// The smallest square region that carries a via stack from `from` to `to`.
 pub fn via_stack_min(t: &Tech, from: Metal, to: Metal) -> Nm {
     let mut need = from.min_width(t);
+    // A square pad of a thin metal (Metal2..Metal5) must also hold the minimum area Mn.d.
+    if Metal::ALL.iter().any(|m| *m >= from && *m <= to && matches!(m, Metal::M2 | Metal::M3 | Metal::M4 | Metal::M5)) {
+        need = need.max((t.rules.um("Mn_d").sqrt() * 1000.0).ceil() as Nm);
+    }
     let mut m = from;
     while m < to {
         let v = via_rule(t, m);
@@ -160,7 +164,9 @@ pub fn via_stack_min(t: &Tech, from: Metal, to: Metal) -> Nm {
         m = m.above().unwrap();
         need = need.max(m.min_width(t));
     }
-    t.rules.snap_up(need)
+    // An even number of grid steps: a stack centred on the grid keeps its edges on it.
+    let step = 2 * t.rules.grid;
+    (need + step - 1) / step * step
 }
 
 /// A straight wire on one metal from the rectangle's bounds (helper for readability).
@@ -338,10 +344,16 @@ pub fn cmim(t: &Tech, w: Nm, l_: Nm) -> Result<CapDrawn, String> {
     if w % g != 0 || l_ % g != 0 {
         return Err(format!("cmim: {w} x {l_} nm off the grid"));
     }
-    let top_min = via_stack_min(t, Metal::TM1, Metal::TM2);
-    let need = t.nm("Mim_a").max(top_min + 2 * t.nm("Mim_d"));
+    // The top plate is TopMetal1 over the whole MIM (at least TopMetal1's minimum width) holding at
+    // least one Vmim with its MIM enclosure; the caller contacts it (a TopVia2 array on a large plate,
+    // or TopMetal1 led out of the MIM to a landing, as the kit's own cmim does at its minimum size).
+    let need = t.nm("Mim_a").max(Metal::TM1.min_width(t)).max(t.nm("TV1_a") + 2 * t.nm("Mim_d"));
     if w < need || l_ < need {
         return Err(format!("cmim: {w} x {l_} nm is below the {need} nm the plates and vias need"));
+    }
+    let area_um2 = (w as f64 / 1e3) * (l_ as f64 / 1e3);
+    if area_um2 < t.rules.um("Mim_f") {
+        return Err(format!("cmim: {area_um2:.3} um2 is below the kit's minimum MIM area {} um2 (MIM.f)", t.rules.um("Mim_f")));
     }
     let mut l = Layout::new();
     let mim = Rect::new(0, 0, w, l_);

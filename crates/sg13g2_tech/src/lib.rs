@@ -5,6 +5,7 @@ pub mod draw;
 pub mod geom;
 pub mod kit;
 pub mod layers;
+pub mod models;
 pub mod rules;
 pub mod stack;
 
@@ -12,6 +13,7 @@ pub use geom::{pt, Geom, Layout, Nm, Pt, Rect, Shape, Text};
 pub use kit::{Kit, KitError, KitResult};
 pub use layers::{GdsLayer, Layers};
 pub use rules::Rules;
+pub use models::CmimModel;
 pub use stack::Stack;
 
 /// Everything a generator needs to know about the process, loaded once from the kit.
@@ -21,6 +23,8 @@ pub struct Tech {
     pub rules: Rules,
     pub layers: Layers,
     pub stack: Stack,
+    /// cap_cmim's typical area and perimeter capacitance (the kit's ngspice models).
+    pub cmim: CmimModel,
 }
 
 impl Tech {
@@ -28,7 +32,8 @@ impl Tech {
         let rules = Rules::load(&kit)?;
         let layers = Layers::load(&kit)?;
         let stack = Stack::load(&kit)?;
-        let tech = Tech { kit, rules, layers, stack };
+        let cmim = CmimModel::load(&kit)?;
+        let tech = Tech { kit, rules, layers, stack, cmim };
         tech.check()?;
         Ok(tech)
     }

@@ -18,7 +18,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 /// Planted faults: name, what it changes, and which check must catch it.
-const FAULTS: [(&str, &str); 9] = [
+const FAULTS: [(&str, &str); 10] = [
     ("pair-half-width", "cross-coupled pair drawn and netlisted at half width (gain row must fail)"),
     ("tank-short", "Metal3 bar shorting outp to outn in the layout (LVS must fail)"),
     ("spacing-cut", "Metal2 tracks above and below the row one grid step under the kit's minimum Metal2 space Mn_b (DRC M2.b must fail)"),
@@ -28,6 +28,7 @@ const FAULTS: [(&str, &str); 9] = [
     ("tail-mis-sized", "tail drawn at twice the netlist width (LVS must fail)"),
     ("width-step", "input device in_p (one finger) drawn one grid step wider than the netlist says (LVS must fail)"),
     ("pin-wrong-net", "the q pin's net-name text put on the rfp pin's Metal3, shapes unchanged (LVS must fail)"),
+    ("trim-half-width", "trim bank's largest switch sw4 drawn at half the netlist width (LVS must fail)"),
 ];
 
 struct Args {
@@ -100,6 +101,10 @@ fn apply_fault(name: &str, grid: i64, params: &mut CoreParams, faults: &mut Layo
         // A one-finger device, so that its total width moves by exactly one grid step.
         "width-step" => faults.drawn_w.push(("in_p", params.input.w + params.input.ng as i64 * grid)),
         "pin-wrong-net" => faults.label_on = Some(("q", "rfp")),
+        "trim-half-width" => {
+            let k = core::TRIM_BITS - 1;
+            faults.drawn_w.push(("sw4", params.trim.switch(k).w / 2));
+        }
         other => return Err(format!("fault '{other}' is not planted by this generator")),
     }
     Ok(())
@@ -125,7 +130,7 @@ fn run(args: &Args) -> Result<(), String> {
     if let Some(f) = args.fault.as_deref() {
         apply_fault(f, tech.rules.grid, &mut params, &mut faults)?;
     }
-    let circuit = core::circuit(&params);
+    let circuit = core::circuit(&params, &tech.cmim);
     let lay = core::layout(&tech, &circuit, &faults, View::Full)?;
     let pex_in = core::layout(&tech, &circuit, &faults, View::WithoutSpirals)?;
     let bbox = lay.layout.bbox().ok_or("empty layout")?;
@@ -241,7 +246,7 @@ mod tests {
     use super::*;
 
     fn gds_bytes(tech: &Tech) -> Vec<u8> {
-        let c = core::circuit(&CoreParams::default());
+        let c = core::circuit(&CoreParams::default(), &tech.cmim);
         let lay = core::layout(tech, &c, &LayoutFaults::default(), View::Full).unwrap();
         let lib = views::gds::to_library(core::CELL, &lay.layout).unwrap();
         let mut bytes = Vec::new();
@@ -258,7 +263,7 @@ mod tests {
     #[test]
     fn netlists_carry_every_device_once() {
         let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
-        let c = core::circuit(&CoreParams::default());
+        let c = core::circuit(&CoreParams::default(), &tech.cmim);
         let lay = core::layout(&tech, &c, &LayoutFaults::default(), View::Full).unwrap();
         let sp = views::spice::spirals(&tech, &c, &lay.spirals).unwrap();
         let spice = views::spice::netlist(&tech, &c, &sp, "t", &views::estimate::Parasitics::none()).unwrap();
@@ -290,12 +295,12 @@ mod tests {
     fn every_fault_is_planted_and_changes_something() {
         let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
         let p0 = CoreParams::default();
-        let c0 = core::circuit(&p0);
+        let c0 = core::circuit(&p0, &tech.cmim);
         let g0 = gds_bytes(&tech);
         for (name, _) in FAULTS {
             let (mut p, mut f) = (p0.clone(), LayoutFaults::default());
             apply_fault(name, tech.rules.grid, &mut p, &mut f).unwrap();
-            let c = core::circuit(&p);
+            let c = core::circuit(&p, &tech.cmim);
             let lay = core::layout(&tech, &c, &f, View::Full).unwrap_or_else(|e| panic!("{name}: {e}"));
             core::layout(&tech, &c, &f, View::WithoutSpirals).unwrap_or_else(|e| panic!("{name}: {e}"));
             let lib = views::gds::to_library(core::CELL, &lay.layout).unwrap();

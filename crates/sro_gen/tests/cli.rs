@@ -74,7 +74,7 @@ fn huge_spiral_is_refused_and_writes_no_view() {
 
 #[test]
 fn values_beyond_any_integer_and_below_the_range_are_refused() {
-    refused("beyond_i64", "cap_w=99999999999999999999999", "1..200000 nm");
+    refused("beyond_i64", "trim_lsb_side=99999999999999999999999", "1..12500 nm");
     refused("zero", "spiral_turns=0", "limit 1");
     refused("negative", "input_w=-2000", "limit 1 nm");
 }
@@ -167,10 +167,10 @@ fn help_states_every_range() {
     let o = Command::new(GEN).arg("--help").output().unwrap();
     assert!(o.status.success());
     let h = String::from_utf8_lossy(&o.stdout);
-    for (name, range) in [("pair_ng", "1..500"), ("tail_w", "1..1000000 nm"), ("spiral_inner_d", "1..1000000 nm"), ("cap_w", "1..200000 nm")] {
+    for (name, range) in [("pair_ng", "1..500"), ("tail_w", "1..1000000 nm"), ("spiral_inner_d", "1..1000000 nm"), ("trim_lsb_side", "1..12500 nm")] {
         assert!(h.lines().any(|l| l.contains(name) && l.contains(range)), "--help lacks {name} {range}:\n{h}");
     }
-    for f in ["spacing-cut", "spacing-min", "width-step", "pin-wrong-net"] {
+    for f in ["spacing-cut", "spacing-min", "width-step", "pin-wrong-net", "trim-half-width"] {
         assert!(h.contains(f), "--help lacks fault {f}");
     }
 }

@@ -7,7 +7,7 @@
 use super::inductor::{self, SpiralParams};
 use super::spiral_model::Placed;
 use super::pair::{self, PairFaults};
-use super::tank::{self, Leads};
+use super::trim::{self, BitCaps};
 use super::{Marks, Pin};
 use crate::circuit::{Circuit, Device, DeviceKind};
 use lef21::{LefPinDirection, LefPinUse};
@@ -15,7 +15,10 @@ use sg13g2_tech::draw::{cut_array, via_rule, via_stack, via_stack_min, Metal, Mo
 use sg13g2_tech::{pt, Layout, Nm, Rect, Tech};
 
 pub const CELL: &str = "sro_core";
-pub const PORTS: [&str; 7] = ["VDD", "VSS", "outp", "outn", "rfp", "rfn", "q"];
+/// The core's ports, in order; the trim code pins trim0..trim{TRIM_BITS-1} follow q.
+pub const PORTS: [&str; 12] = ["VDD", "VSS", "outp", "outn", "rfp", "rfn", "q", "trim0", "trim1", "trim2", "trim3", "trim4"];
+/// Bits of the tank's trim bank.
+pub const TRIM_BITS: usize = 5;
 
 /// Every size of the core. Defaults are the signed-off design (see bench/README.md for the sizing).
 #[derive(Debug, Clone, PartialEq)]
@@ -24,25 +27,59 @@ pub struct CoreParams {
     pub tail: MosParams,
     pub mirror: MosParams,
     pub input: MosParams,
-    /// Each of the two tank MIMs, w x l in nm.
-    pub cap_w: Nm,
-    pub cap_l: Nm,
+    /// The tank's switched-capacitor trim bank (its capacitors are the tank's only MIMs).
+    pub trim: TrimParams,
     pub spiral: SpiralParams,
 }
 
+/// The trim bank: per bit k, a cap_cmim from outp and one from outn (each of 2^k times the LSB's
+/// capacitance, by the kit's cmim model) to the two sides of an NMOS switch whose gate is pin
+/// trim<k>; the switch is 2^k fingers of the LSB switch, so every bit has the same Q. A small NMOS
+/// pull-down on the same gate holds the bit's nodes at VSS while it is on.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct TrimParams {
+    /// Side of bit 0's square MIM, nm.
+    pub lsb_side: Nm,
+    /// Bit 0's switch (one finger); bit k has 2^k such fingers.
+    pub sw: MosParams,
+    /// The pull-down of every bit.
+    pub pd: MosParams,
+}
+
+impl TrimParams {
+    /// Bit k's switch.
+    pub fn switch(&self, k: usize) -> MosParams {
+        let n = 1u32 << k;
+        MosParams { w: self.sw.w * n as Nm, l: self.sw.l, ng: self.sw.ng * n }
+    }
+    /// Side (nm) of bit k's square MIM: 2^k times bit 0's capacitance by the kit's cmim model,
+    /// rounded to a 20 nm step (the MIM's centre, where its via stack sits, stays on the 10 nm step).
+    pub fn cap_side(&self, m: &sg13g2_tech::CmimModel, k: usize) -> Nm {
+        let s0 = self.lsb_side as f64 / 1e3;
+        let c = m.c(s0, s0) * (1u64 << k) as f64;
+        ((m.square_side(c) * 50.0).round() as Nm) * 20
+    }
+}
+
 impl Default for CoreParams {
-    /// Sizing (hand analysis in bench/README.md): 5 nH spirals (Q about 10 at 4.5 GHz) leave
-    /// about 250 fF per side, most of it the pair's own capacitance, so the MIM share stays small
-    /// and the +-10 % MIM corners move f0 by little more than 1 %.
+    /// Sizing (bench/README.md): two 4-turn spirals and the trim bank's capacitors, which are the
+    /// tank's only MIMs; the bank spans about 4.1 to 4.9 GHz at tt, code 16 near 4.5 GHz.
     fn default() -> Self {
         CoreParams {
             pair: MosParams { w: 30000, l: 130, ng: 15 },
             tail: MosParams { w: 16000, l: 500, ng: 8 },
             mirror: MosParams { w: 4000, l: 500, ng: 2 },
             input: MosParams { w: 2000, l: 130, ng: 1 },
-            cap_w: 4340,
-            cap_l: 4340,
-            spiral: SpiralParams { turns: 5, width: 5000, space: 2000, inner_d: 104000 },
+            // LSB: 2.1 um MIM (about 7 fF a side, 3.5 fF differential: about 0.6 % of f0 a code);
+            // 2.4 um switch fingers: Q of a switched branch about 35 at 4.5 GHz (bench/README.md).
+            trim: TrimParams {
+                lsb_side: 2100,
+                sw: MosParams { w: 2400, l: 130, ng: 1 },
+                pd: MosParams { w: 1000, l: 130, ng: 1 },
+            },
+            // 4 turns: the bank's switched capacitance needs a smaller L than the untrimmed tank had
+            // for a range of +-9 % (the corner spread plus +-5 % model uncertainty).
+            spiral: SpiralParams { turns: 4, width: 5000, space: 2000, inner_d: 124000 },
         }
     }
 }
@@ -75,8 +112,8 @@ pub const PARAMS: [ParamRange; 14] = [
     ParamRange { name: "mirror_w", min: 1, max: MAX_MOS_W, unit: "nm", what: "mirror NMOS on q, total gate width" },
     ParamRange { name: "mirror_ng", min: 1, max: MAX_MOS_NG, unit: "count", what: "mirror NMOS on q, gate fingers" },
     ParamRange { name: "input_w", min: 1, max: MAX_MOS_W, unit: "nm", what: "input pair, gate width of each device (one finger)" },
-    ParamRange { name: "cap_w", min: 1, max: MAX_CAP_SIDE, unit: "nm", what: "each tank cap_cmim, MIM width" },
-    ParamRange { name: "cap_l", min: 1, max: MAX_CAP_SIDE, unit: "nm", what: "each tank cap_cmim, MIM length" },
+    ParamRange { name: "trim_lsb_side", min: 1, max: MAX_CAP_SIDE / 16, unit: "nm", what: "trim bank, side of bit 0's square MIM (bit k: 2^k x its C)" },
+    ParamRange { name: "trim_sw_w", min: 1, max: MAX_MOS_W / 16, unit: "nm", what: "trim bank, bit 0's switch width (one finger; bit k: 2^k fingers)" },
     ParamRange { name: "spiral_turns", min: 1, max: 20, unit: "count", what: "each spiral, turns" },
     ParamRange { name: "spiral_width", min: 1, max: 50_000, unit: "nm", what: "each spiral, TopMetal2 line width" },
     ParamRange { name: "spiral_inner_d", min: 1, max: 1_000_000, unit: "nm", what: "each spiral, inner flat-to-flat diameter" },
@@ -88,7 +125,8 @@ const MAX_MOS_W: i64 = 1_000_000;
 const MAX_MOS_L: i64 = 20_000;
 /// 500 fingers: with the largest length, a device row of about 10 mm.
 const MAX_MOS_NG: i64 = 500;
-/// 200 um MIM side (about 60 pF): at most about 57 000 Vmim cuts per capacitor.
+/// 200 um MIM side (about 60 pF): at most about 57 000 Vmim cuts per capacitor (the trim bank's
+/// largest bit, 16x the LSB's area, stays within it).
 const MAX_CAP_SIDE: i64 = 200_000;
 
 /// The range of a parameter, by name.
@@ -183,8 +221,8 @@ impl CoreParams {
             "mirror_w" => self.mirror.w = v,
             "mirror_ng" => self.mirror.ng = count()?,
             "input_w" => self.input.w = v,
-            "cap_w" => self.cap_w = v,
-            "cap_l" => self.cap_l = v,
+            "trim_lsb_side" => self.trim.lsb_side = v,
+            "trim_sw_w" => self.trim.sw.w = v,
             "spiral_turns" => self.spiral.turns = count()?,
             "spiral_width" => self.spiral.width = v,
             "spiral_inner_d" => self.spiral.inner_d = v,
@@ -199,11 +237,10 @@ fn nets(n: &[&str]) -> Vec<String> {
 }
 
 /// The circuit: one description that the netlist writers print and the layout draws.
-pub fn circuit(p: &CoreParams) -> Circuit {
+pub fn circuit(p: &CoreParams, cmim: &sg13g2_tech::CmimModel) -> Circuit {
     let mos = |name: &str, m: MosParams, n: &[&str]| Device { name: name.into(), kind: DeviceKind::Nmos(m), nets: nets(n) };
-    let cap = |name: &str, n: &[&str]| Device { name: name.into(), kind: DeviceKind::Cmim { w: p.cap_w, l: p.cap_l }, nets: nets(n) };
     let spiral = |name: &str, n: &[&str]| Device { name: name.into(), kind: DeviceKind::Spiral(p.spiral.clone()), nets: nets(n) };
-    Circuit {
+    let mut c = Circuit {
         name: CELL.into(),
         ports: nets(&PORTS),
         devices: vec![
@@ -216,13 +253,27 @@ pub fn circuit(p: &CoreParams) -> Circuit {
             // Input pair: the RF signal as a differential current into the tank.
             mos("in_p", p.input, &["outn", "rfp", "VSS", "VSS"]),
             mos("in_n", p.input, &["outp", "rfn", "VSS", "VSS"]),
-            // Tank: two MIMs cross-connected, two spirals from VDD (terminal 1 = smaller x).
-            cap("tank_a", &["outp", "outn"]),
-            cap("tank_b", &["outn", "outp"]),
+            // Tank: two spirals from VDD (terminal 1 = smaller x); its capacitors are the trim bank's.
             spiral("ind_p", &["VDD", "outp", "VSS"]),
             spiral("ind_n", &["outn", "VDD", "VSS"]),
         ],
+    };
+    // Trim bank, bit k: outp -|ca_k|- ta_k -[sw_k]- tb_k -|cb_k|- outn, gate trim_k; the pull-down
+    // holds the bit's nodes at VSS while it is on.
+    for k in 0..TRIM_BITS {
+        let (ta, tb, g) = (format!("ta{k}"), format!("tb{k}"), format!("trim{k}"));
+        let side = p.trim.cap_side(cmim, k);
+        let cap = |name: String, top: &str, bottom: &str| Device {
+            name,
+            kind: DeviceKind::Cmim { w: side, l: side },
+            nets: vec![top.to_string(), bottom.to_string()],
+        };
+        c.devices.push(cap(format!("ca{k}"), "outp", &ta));
+        c.devices.push(cap(format!("cb{k}"), "outn", &tb));
+        c.devices.push(mos(&format!("sw{k}"), p.trim.switch(k), &[&ta, &g, &tb, "VSS"]));
+        c.devices.push(mos(&format!("pd{k}"), p.trim.pd, &[&ta, &g, "VSS", "VSS"]));
     }
+    c
 }
 
 /// Layout-only faults (the netlist keeps the circuit's sizes and nets).
@@ -263,19 +314,61 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
             _ => return Err(format!("core: fault resizes {name}, which is not a MOSFET")),
         }
     }
-    let pair = pair::draw(t, &drawn, faults.pair)?;
+    // First pass: where the row puts the pair (the trim capacitors sit above the row beside the tank
+    // stacks, and their verticals must be known before the row's tracks and ring are drawn).
+    let first = pair::draw(t, &drawn, &pair::plan(&drawn, &[]), faults.pair)?;
+    let bits = pair::trim_bits(c);
+    let (xp0, xn0) = (first.up["outp"].cx(), first.up["outn"].cx());
+    let s3 = via_stack_min(t, Metal::M3, Metal::TM2);
+    let bit_caps = |ks: &[usize]| -> Result<Vec<BitCaps>, String> {
+        ks.iter()
+            .map(|k| match c.device(&format!("ca{k}")).kind {
+                DeviceKind::Cmim { w, .. } => Ok(BitCaps { bit: *k, side: w }),
+                _ => Err(format!("core: ca{k} is not a MIM")),
+            })
+            .collect()
+    };
+    let (left, right) = pair::trim_sides(bits);
+    let (caps_l, caps_r) = (bit_caps(&left)?, bit_caps(&right)?);
+    let smallest = caps_l.iter().chain(&caps_r).map(|b| b.side).min().unwrap_or(0);
+    let gap_cap = trim::cap_gap(t, smallest);
+    // Outward from the pair's tank stacks, each bit above its switch.
+    let step = 2 * t.rules.grid;
+    let clear = s3 / 2 + gap_cap;
+    let placed_l = trim::place(&caps_l, (xp0 - clear).div_euclid(step) * step, true, gap_cap);
+    let placed_r = trim::place(&caps_r, (xn0 + clear + step - 1).div_euclid(step) * step, false, gap_cap);
+    let placed: Vec<trim::Placed> = placed_l.iter().chain(&placed_r).copied().collect();
+    let mut at_x: Vec<(String, Nm)> = Vec::new();
+    for p in &placed {
+        at_x.push((format!("ta{}", p.bit), p.a_cx()));
+        at_x.push((format!("tb{}", p.bit), p.b_cx()));
+    }
+    for (c, _) in at_x.iter().filter(|(_, x)| x % step != 0) {
+        return Err(format!("core: trim cap {c} is off the 10 nm step its stack is centred on"));
+    }
+    // Each code pin's vertical runs down through the row near its switch, clear of every other
+    // vertical (the capacitors' rise through the row too).
+    let m3_pitch = first.up["outp"].w() + Metal::M3.safe_space(t);
+    let mut taken: Vec<Nm> = at_x.iter().map(|(_, x)| *x).collect();
+    taken.extend(first.up.values().map(|r| r.cx()));
+    taken.extend(first.pins.iter().filter(|p| p.metal == Metal::M3 && !p.name.starts_with("trim")).map(|p| p.rect.cx()));
+    for k in 0..bits {
+        let dev = first.marks.devices.iter().find(|d| d.device == format!("sw{k}")).ok_or("core: no trim switch")?;
+        let home = (dev.active.cx()).div_euclid(step) * step;
+        // Search outward from the switch's centre (its gate track reaches the vertical wherever it is).
+        let x = (0..=20 * m3_pitch / step)
+            .flat_map(|i: Nm| [home + i * step, home - i * step])
+            .find(|x| taken.iter().all(|o| (x - o).abs() >= m3_pitch))
+            .ok_or_else(|| format!("core: no room for trim{k}'s vertical over sw{k}"))?;
+        taken.push(x);
+        at_x.push((format!("trim{k}"), x));
+    }
+    let pair = pair::draw(t, &drawn, &pair::plan(&drawn, &at_x), faults.pair)?;
     let mut l = pair.layout.clone();
     let mut pins = pair.pins.clone();
     let ring = pair.ring_outer;
     let (xp, xn) = (pair.up["outp"].cx(), pair.up["outn"].cx());
 
-    let DeviceKind::Cmim { w: cap_w, l: cap_l } = c.device("tank_a").kind else { unreachable!() };
-    let step = 2 * t.rules.grid;
-    if cap_w % step != 0 || cap_l % step != 0 {
-        return Err(format!(
-            "core: tank MIM {cap_w} x {cap_l} nm must be on a {step} nm step (its via stacks are centred on it, on the grid)"
-        ));
-    }
     let DeviceKind::Spiral(sp) = &c.device("ind_p").kind else { unreachable!() };
     let spiral = inductor::draw(t, sp)?;
 
@@ -287,33 +380,39 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
     let bar_w = lead_w;
     let gap = 2 * t.nm("TM1_b").max(tm2_space);
 
-    // Lead separation: room for a MIM between the leads, and for the jogs to the pair.
+    // Lead separation: the leads stand outside the trim bank, symmetric about the pair.
     let cx = (xp + xn) / 2;
-    let sep = tank::lead_separation(t, cap_w, lead_w).max(xn - xp + 2 * lead_w + 2 * tm2_space);
-    let sep = sep + sep % (2 * t.rules.grid);
-    let leads = Leads { x_left: cx - sep / 2, x_right: cx + sep / 2, lead_w };
+    let bank_x0 = placed.iter().map(|p| p.x0()).min().unwrap_or(xp);
+    let bank_x1 = placed.iter().map(|p| p.x1()).max().unwrap_or(xn);
+    let half = (cx - bank_x0).max(bank_x1 - cx).max((xn - xp) / 2) + tm2_space + lead_w / 2;
+    let half = half + half % step;
+    let (x_left, x_right) = (cx - half, cx + half);
 
     // Pair to tank: Metal3 verticals up to Metal3..TopMetal2 stacks, TopMetal2 jogs out to the leads.
-    let s3 = via_stack_min(t, Metal::M3, Metal::TM2);
-    let y_s = ring.y1 + Metal::M3.safe_space(t) + s3 / 2;
-    for (net, x, lead_x) in [("outp", xp, leads.x_left), ("outn", xn, leads.x_right)] {
+    let y_base = ring.y1 + Metal::M3.safe_space(t);
+    let y_s = y_base + s3 / 2;
+    for (net, x, lead_x) in [("outp", xp, x_left), ("outn", xn, x_right)] {
         let v = pair.up[net];
         l.rect(Metal::M3.drawing(t), Rect::new(v.x0, v.y1 - v.w(), v.x1, y_s));
         via_stack(t, &mut l, Metal::M3, Metal::TM2, Rect::centered(x, y_s, s3, s3));
         l.rect(tm2, Rect::new(lead_x.min(x) - lead_w / 2, y_s - lead_w / 2, lead_x.max(x) + lead_w / 2, y_s + lead_w / 2));
     }
 
-    // Tank capacitors, lower one with its top plate on outn (right), upper one on outp (left).
-    let mim_gap = 2 * t.nm("Mim_c") + gap;
-    let y_cb = y_s + lead_w / 2 + mim_gap;
-    let (cb, cb_ext) = tank::draw_cap(t, leads, cap_w, cap_l, y_cb, false)?;
-    let y_ca = cb_ext.y1 + mim_gap;
-    let (ca, ca_ext) = tank::draw_cap(t, leads, cap_w, cap_l, y_ca, true)?;
-    l.append(cb);
-    l.append(ca);
+    // Trim capacitors above the row; the outn bus and the outp bar join the leads.
+    let h = trim::heights(t, &placed, y_base, bar_w);
+    let h = trim::Heights { y_n: h.y_n.max(y_s + lead_w / 2 + tm2_space + bar_w / 2), ..h };
+    let h = trim::Heights { y_p: h.y_p.max(h.y_n + bar_w + gap / 2), ..h };
+    let lead_rect = |x: Nm| Rect::new(x - lead_w / 2, y_s - lead_w / 2, x + lead_w / 2, h.y_p + bar_w / 2);
+    l.append(trim::draw(t, &placed, y_base, &h, bar_w, lead_rect(x_left), lead_rect(x_right))?);
+    let cap_top = h.y_p + bar_w / 2;
+    for (net, _) in at_x.iter().filter(|(n, _)| !n.starts_with("trim")) {
+        // The bit's vertical rises from the ring to its capacitor's stack.
+        let v = pair.up[net.as_str()];
+        l.rect(Metal::M3.drawing(t), Rect::new(v.x0, v.y1 - v.w(), v.x1, y_base + v.w()));
+    }
 
-    // VDD bar on TopMetal1 above the caps; the spirals above it, ports down.
-    let y_vdd = ca_ext.y1 + gap + bar_w / 2;
+    // VDD bar on TopMetal1 above the trim bars; the spirals above it, ports down.
+    let y_vdd = cap_top + gap + bar_w / 2;
     let y_jog = y_vdd + bar_w / 2 + gap + lead_w / 2;
     let port_y = y_jog + lead_w / 2 + gap;
     let half_gap = gap / 2;
@@ -329,12 +428,12 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
     let p2_left = spiral.port2.shift(dx_left, dy);
     let p1_right = spiral.port1.shift(dx_right, dy);
     let p2_right = spiral.port2.shift(dx_right, dy);
-    if p2_left.cx() > leads.x_left || p1_right.cx() < leads.x_right {
+    if p2_left.cx() > x_left || p1_right.cx() < x_right {
         return Err("core: spiral ports lie inside the tank leads; the jog plan needs them outside".into());
     }
 
     // Tank leads: port -> down to the jog -> across to the lead -> down to the pair's jog.
-    for (port, lead_x) in [(p2_left, leads.x_left), (p1_right, leads.x_right)] {
+    for (port, lead_x) in [(p2_left, x_left), (p1_right, x_right)] {
         let px = port.cx();
         l.rect(tm2, Rect::new(px - lead_w / 2, y_jog - lead_w / 2, px + lead_w / 2, port.y1));
         l.rect(tm2, Rect::new(px.min(lead_x) - lead_w / 2, y_jog - lead_w / 2, px.max(lead_x) + lead_w / 2, y_jog + lead_w / 2));
@@ -428,15 +527,15 @@ mod tests {
         assert!(e.contains("tail_w=1000000000000") && e.contains("limit 1000000 nm"), "{e}");
         let e = parse_param("spiral_inner_d=4000000000").unwrap_err();
         assert!(e.contains("spiral_inner_d=4000000000") && e.contains("limit 1000000 nm"), "{e}");
-        assert!(parse_param("cap_w=0").unwrap_err().contains("below its limit 1 nm"));
-        assert!(parse_param("cap_w=1e3").unwrap_err().contains("not an integer"));
+        assert!(parse_param("trim_lsb_side=0").unwrap_err().contains("below its limit 1 nm"));
+        assert!(parse_param("trim_lsb_side=1e3").unwrap_err().contains("not an integer"));
         assert!(parse_param("nope=3").unwrap_err().contains("unknown parameter"));
         assert_eq!(parse_param("pair_ng=16").unwrap(), ("pair_ng".to_string(), 16));
     }
 
     /// Largest coordinate and shape count of a drawing (both views).
     fn size_of(t: &Tech, p: &CoreParams) -> Result<(usize, i64), String> {
-        let c = circuit(p);
+        let c = circuit(p, &t.cmim);
         let mut shapes = 0;
         let mut reach = 0;
         for view in [View::Full, View::WithoutSpirals] {
@@ -475,7 +574,7 @@ mod tests {
         cases.push(("all at their limits".into(), all(20, 1_000_000)));
         cases.push(("all at their limits, 8 turns".into(), all(8, 1_000_000)));
         let mut big_tank = CoreParams::default();
-        for (k, v) in [("cap_w", 200_000), ("cap_l", 200_000), ("spiral_width", 50_000), ("spiral_inner_d", 1_000_000), ("spiral_turns", 8)] {
+        for (k, v) in [("trim_lsb_side", MAX_CAP_SIDE / 16), ("spiral_width", 50_000), ("spiral_inner_d", 1_000_000), ("spiral_turns", 8)] {
             big_tank.set(k, v).unwrap();
         }
         cases.push(("largest tank".into(), big_tank.clone()));
@@ -528,10 +627,10 @@ mod tests {
     #[test]
     fn metal2_track_space_follows_the_kit_rule() {
         let t = tech();
-        let c = circuit(&CoreParams::default());
+        let c = circuit(&CoreParams::default(), &t.cmim);
         let space = |ts: TrackSpace| {
             let f = PairFaults { track_space: ts, ..Default::default() };
-            m2_facing_space(&t, &pair::draw(&t, &c, f).unwrap().layout)
+            m2_facing_space(&t, &pair::draw(&t, &c, &pair::plan(&c, &[]), f).unwrap().layout)
         };
         let (safe, _) = space(TrackSpace::Safe);
         assert_eq!(safe, Metal::M2.safe_space(&t));
@@ -547,7 +646,7 @@ mod tests {
     fn a_layout_resize_leaves_the_netlist_alone() {
         let t = tech();
         let p = CoreParams::default();
-        let c = circuit(&p);
+        let c = circuit(&p, &t.cmim);
         let g = t.rules.grid;
         let faults = LayoutFaults { drawn_w: vec![("pair_p", p.pair.w + p.pair.ng as Nm * g)], ..Default::default() };
         let activ = t.layer("Activ.drawing");
@@ -561,13 +660,13 @@ mod tests {
         assert_eq!(count(&before, wf + g), 0);
         assert_eq!(count(&after, wf + g), 1, "one device with fingers one grid step wider");
         assert_eq!(count(&after, wf), count(&before, wf) - 1, "every other device as drawn before");
-        assert_eq!(c, circuit(&p));
+        assert_eq!(c, circuit(&p, &t.cmim));
     }
 
     #[test]
     fn a_misplaced_label_moves_only_the_text() {
         let t = tech();
-        let c = circuit(&CoreParams::default());
+        let c = circuit(&CoreParams::default(), &t.cmim);
         let good = layout(&t, &c, &LayoutFaults::default(), View::Full).unwrap();
         let faults = LayoutFaults { label_on: Some(("q", "rfp")), ..Default::default() };
         let bad = layout(&t, &c, &faults, View::Full).unwrap();

@@ -7,7 +7,7 @@ pub mod inductor;
 pub mod inductor_sym;
 pub mod pair;
 pub mod spiral_model;
-pub mod tank;
+pub mod trim;
 
 use lef21::{LefPinDirection, LefPinUse};
 use sg13g2_tech::draw::{self, Metal};

@@ -54,16 +54,84 @@ pub fn column_is_drain(j: usize) -> bool {
     j % 2 == 1
 }
 
-/// Device names in their row order, left to right (symmetric about the tail/mirror).
-pub const ROW: [&str; 6] = ["in_n", "pair_p", "tail", "mirror", "pair_n", "in_p"];
-/// Nets on the tracks below the row (source/drain), nearest the devices first.
-const BOTTOM_NETS: [&str; 5] = ["outp", "outn", "tail", "q", "VSS"];
+/// The pair's devices in their row order, left to right (symmetric about the tail/mirror).
+pub const PAIR_ROW: [&str; 6] = ["in_n", "pair_p", "tail", "mirror", "pair_n", "in_p"];
+/// Nets on the tracks below the row (source/drain), nearest the devices first (the trim bank's
+/// nets follow, VSS always last: it reaches the ring's sides).
+const PAIR_BOTTOM_NETS: [&str; 4] = ["outp", "outn", "tail", "q"];
 /// Nets on the tracks above the row (gates), nearest the devices first.
-const TOP_NETS: [&str; 5] = ["q", "outp", "outn", "rfn", "rfp"];
-
-/// Where each net's Metal3 vertical runs: over the centre of this device.
-const VERTICALS: [(&str, &str); 5] =
+const PAIR_TOP_NETS: [&str; 5] = ["q", "outp", "outn", "rfn", "rfp"];
+/// Where each of the pair's nets' Metal3 vertical runs: over the centre of this device.
+const PAIR_VERTICALS: [(&str, &str); 5] =
     [("outp", "pair_p"), ("outn", "pair_n"), ("q", "tail"), ("rfn", "in_n"), ("rfp", "in_p")];
+/// Nets whose vertical is a pin on the cell's bottom edge (the trim code pins join them).
+const PAIR_PINS: [&str; 3] = ["q", "rfp", "rfn"];
+
+/// What one row holds and how it is wired: the device order, the Metal2 tracks below (source/drain)
+/// and above (gates) the row, and where each net's Metal3 vertical runs. Built from the circuit: the
+/// pair's devices in the middle, the trim bank's switches and pull-downs on either side
+/// (`trim_sides`).
+#[derive(Debug, Clone)]
+pub struct RowPlan {
+    pub row: Vec<String>,
+    pub bottom: Vec<String>,
+    pub top: Vec<String>,
+    /// Net -> device whose centre its vertical runs over.
+    pub over_device: Vec<(String, String)>,
+    /// Net -> the x its vertical runs at (the trim capacitors' nets rise at their capacitors).
+    pub at_x: Vec<(String, Nm)>,
+    /// Nets whose vertical runs down to the bottom edge as a pin; the others rise out of the ring.
+    pub pins: Vec<String>,
+}
+
+/// Number of trim bits in a circuit: its switches sw0, sw1, ...
+pub fn trim_bits(c: &Circuit) -> usize {
+    (0..).take_while(|k| c.devices.iter().any(|d| d.name == format!("sw{k}"))).count()
+}
+
+/// Which side of the pair each trim bit sits on, in order from the pair outward: the bank's two
+/// halves come out about equally wide (each bit's capacitors sit right above its switch, so the
+/// bit's nodes stay short: every femtofarad on them is capacitance the switch cannot remove).
+pub fn trim_sides(bits: usize) -> (Vec<usize>, Vec<usize>) {
+    const LEFT: [usize; 2] = [1, 4];
+    const RIGHT: [usize; 3] = [0, 2, 3];
+    let left: Vec<usize> = LEFT.iter().copied().filter(|k| *k < bits).collect();
+    let mut right: Vec<usize> = RIGHT.iter().copied().filter(|k| *k < bits).collect();
+    right.extend((LEFT.len() + RIGHT.len())..bits);
+    (left, right)
+}
+
+/// The row plan for a circuit; `at_x` gives the trim nets' vertical positions (empty for a first
+/// placement pass, which only needs the devices' positions).
+pub fn plan(c: &Circuit, at_x: &[(String, Nm)]) -> RowPlan {
+    let bits = trim_bits(c);
+    let s = |v: &str| v.to_string();
+    let (left, right) = trim_sides(bits);
+    // Each bit's pull-down beside its switch, on the side away from the pair.
+    let mut row: Vec<String> = Vec::new();
+    for k in left.iter().rev() {
+        row.push(format!("pd{k}"));
+        row.push(format!("sw{k}"));
+    }
+    row.extend(PAIR_ROW.iter().map(|d| s(d)));
+    for k in &right {
+        row.push(format!("sw{k}"));
+        row.push(format!("pd{k}"));
+    }
+    let mut bottom: Vec<String> = PAIR_BOTTOM_NETS.iter().map(|n| s(n)).collect();
+    for k in 0..bits {
+        bottom.push(format!("ta{k}"));
+        bottom.push(format!("tb{k}"));
+    }
+    bottom.push(s("VSS"));
+    let mut top: Vec<String> = PAIR_TOP_NETS.iter().map(|n| s(n)).collect();
+    top.extend((0..bits).map(|k| format!("trim{k}")));
+    let mut over_device: Vec<(String, String)> = PAIR_VERTICALS.iter().map(|(n, d)| (s(n), s(d))).collect();
+    over_device.extend((0..bits).map(|k| (format!("trim{k}"), format!("sw{k}"))));
+    let mut pins: Vec<String> = PAIR_PINS.iter().map(|n| s(n)).collect();
+    pins.extend((0..bits).map(|k| format!("trim{k}")));
+    RowPlan { row, bottom, top, over_device, at_x: at_x.to_vec(), pins }
+}
 
 struct Track {
     y: Nm,
@@ -71,7 +139,7 @@ struct Track {
     x1: Nm,
 }
 
-pub fn draw(t: &Tech, c: &Circuit, faults: PairFaults) -> Result<PairCell, String> {
+pub fn draw(t: &Tech, c: &Circuit, plan: &RowPlan, faults: PairFaults) -> Result<PairCell, String> {
     let m1 = Metal::M1.drawing(t);
     let m2 = Metal::M2.drawing(t);
     let m3 = Metal::M3.drawing(t);
@@ -94,7 +162,7 @@ pub fn draw(t: &Tech, c: &Circuit, faults: PairFaults) -> Result<PairCell, Strin
     let mut l = Layout::new();
     let mut placed: Vec<(&str, MosDrawn, Nm)> = Vec::new();
     let mut x = 0;
-    for name in ROW {
+    for name in plan.row.iter().map(|n| n.as_str()) {
         let d = nmos(t, c.mos(name)).map_err(|e| format!("{name}: {e}"))?;
         let dx = x - d.extent.x0;
         l.place(&d.layout, dx, 0);
@@ -106,7 +174,7 @@ pub fn draw(t: &Tech, c: &Circuit, faults: PairFaults) -> Result<PairCell, Strin
     let clear = t.nm("M1_b").max(t.nm("Mn_b"));
     let bottom_y = |i: usize| t.rules.snap(dev_bottom - clear - track_w / 2 - i as Nm * track_pitch);
     let top_y = |i: usize| t.rules.snap(dev_top + clear + track_w / 2 + i as Nm * track_pitch);
-    let net_index = |list: &[&str], n: &str| list.iter().position(|x| *x == n);
+    let net_index = |list: &[String], n: &str| list.iter().position(|x| x == n);
 
     let mut bottom: BTreeMap<String, Track> = BTreeMap::new();
     let mut top: BTreeMap<String, Track> = BTreeMap::new();
@@ -126,13 +194,13 @@ pub fn draw(t: &Tech, c: &Circuit, faults: PairFaults) -> Result<PairCell, Strin
         let (drain, gate, source) = (&nets[0], &nets[1], &nets[2]);
         for (j, s) in d.sd.iter().enumerate() {
             let net = if column_is_drain(j) { drain } else { source };
-            let i = net_index(&BOTTOM_NETS, net).ok_or_else(|| format!("{name}: net {net} has no track"))?;
+            let i = net_index(&plan.bottom, net).ok_or_else(|| format!("{name}: net {net} has no track"))?;
             let (sx, y) = (s.cx() + dx, bottom_y(i));
             l.rect(m1, Rect::new(s.x0 + dx, y, s.x1 + dx, s.y1));
             via1(&mut l, sx, y);
             reach(&mut bottom, net, y, sx);
         }
-        let i = net_index(&TOP_NETS, gate).ok_or_else(|| format!("{name}: gate net {gate} has no track"))?;
+        let i = net_index(&plan.top, gate).ok_or_else(|| format!("{name}: gate net {gate} has no track"))?;
         let gx = t.rules.snap(d.gate.cx() + dx);
         let y = top_y(i);
         l.rect(m1, Rect::new(gx - stub_w / 2, d.gate.y0, gx - stub_w / 2 + stub_w, y));
@@ -145,7 +213,16 @@ pub fn draw(t: &Tech, c: &Circuit, faults: PairFaults) -> Result<PairCell, Strin
         let (_, d, dx) = placed.iter().find(|(n, _, _)| *n == dev).unwrap();
         t.rules.snap(d.active.cx() + dx)
     };
-    let vertical_x: BTreeMap<&str, Nm> = VERTICALS.iter().map(|(n, d)| (*n, centre(d))).collect();
+    let mut vertical_x: BTreeMap<&str, Nm> = BTreeMap::new();
+    for (n, d) in &plan.over_device {
+        if !placed.iter().any(|(p, _, _)| p == d) {
+            return Err(format!("pair: vertical of {n} over {d}, which is not in the row"));
+        }
+        vertical_x.insert(n.as_str(), centre(d));
+    }
+    for (n, x) in &plan.at_x {
+        vertical_x.insert(n.as_str(), *x);
+    }
     for (net, x) in &vertical_x {
         for tracks in [&mut bottom, &mut top] {
             if let Some(tr) = tracks.get_mut(*net) {
@@ -156,9 +233,11 @@ pub fn draw(t: &Tech, c: &Circuit, faults: PairFaults) -> Result<PairCell, Strin
     }
 
     // The guard ring around everything drawn so far; the VSS track reaches both of its sides.
-    let last_bottom = bottom_y(BOTTOM_NETS.len() - 1);
-    let last_top = top_y(TOP_NETS.len() - 1);
-    let content = l.bbox().unwrap().union(&Rect::new(0, last_bottom - track_w / 2, 0, last_top + track_w / 2));
+    let last_bottom = bottom_y(plan.bottom.len() - 1);
+    let last_top = top_y(plan.top.len() - 1);
+    // The tracks reach every vertical (a trim capacitor's may stand beyond the devices).
+    let (vx0, vx1) = vertical_x.values().fold((0, 0), |(a, b), x| (a.min(*x - pad), b.max(*x + pad)));
+    let content = l.bbox().unwrap().union(&Rect::new(vx0, last_bottom - track_w / 2, vx1, last_top + track_w / 2));
     let ring_w = t.rules.snap_up(pad.max(t.nm("Cnt_a") + 2 * t.nm("Cnt_c")) + t.nm("Cnt_c"));
     let inner = content.grow(t.rules.snap_up(draw::ring_clearance(t).max(Metal::M1.safe_space(t)) + pad));
     let (ring, ring_outer) = draw::ptap_ring(t, inner, ring_w);
@@ -202,7 +281,7 @@ pub fn draw(t: &Tech, c: &Circuit, faults: PairFaults) -> Result<PairCell, Strin
         for y in &ys {
             l.rect(v2.layer, Rect::centered(*x, *y, v2.size, v2.size));
         }
-        let is_pin = matches!(*net, "q" | "rfp" | "rfn");
+        let is_pin = plan.pins.iter().any(|p| p == net);
         let y_lo = if is_pin { v_bottom } else { ys.iter().min().copied().unwrap() - pad / 2 };
         let y_hi = if is_pin { ys.iter().max().copied().unwrap() + pad / 2 } else { v_top };
         let w = pad;

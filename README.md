@@ -301,24 +301,29 @@ tones, a ratio upside down and min taken for max, in a copy of a real run's figu
 
 ## Placing the block (LEF)
 
-`build/sro/sro.lef` describes macro `sro_core`, CLASS BLOCK, 364.000 × 238.320 µm. Its origin is the
-lower-left corner. `FOREIGN sro_core -166.340 -4.260` gives that corner in the GDS cell's coordinates,
+`build/sro/sro.lef` describes macro `sro_core`, CLASS BLOCK, 376.000 × 249.300 µm. Its origin is the
+lower-left corner. `FOREIGN sro_core -157.420 -9.560` gives that corner in the GDS cell's coordinates,
 so a GDS merge after placement (KLayout, as ORFS does it) lands the GDS on the LEF.
 
 Pins, in macro coordinates (µm), as the LEF gives them:
 
 | pin | direction / use | layer | rectangle | where |
 |---|---|---|---|---|
-| rfn | input, signal | Metal3 | (166.600, 0.000)–(166.890, 0.580) | bottom edge |
-| q | input, signal (quench current) | Metal3 | (180.385, 0.000)–(180.675, 0.580) | bottom edge |
-| rfp | input, signal | Metal3 | (197.110, 0.000)–(197.400, 0.580) | bottom edge |
-| VSS | inout, ground | Metal1 | (181.710, 0.580)–(182.290, 0.950) | guard ring, 0.58 µm above the bottom edge |
-| VDD | inout, power | TopMetal1 | (178.140, 37.600)–(185.860, 41.460) | middle of the VDD bar, inside the block; TopMetal2 above it and Metal5 below it are free for a strap |
-| outp | output, analog | TopMetal2 | (97.710, 54.460)–(101.570, 58.320) | left spiral's port, just below its marker |
-| outn | output, analog | TopMetal2 | (241.710, 54.460)–(245.570, 58.320) | right spiral's port |
+| trim4 | input, signal (trim code, MSB) | Metal3 | (163.195, 0.000)–(163.485, 0.580) | bottom edge |
+| trim1 | input, signal (trim code) | Metal3 | (170.655, 0.000)–(170.945, 0.580) | bottom edge |
+| rfn | input, signal | Metal3 | (172.600, 0.000)–(172.890, 0.580) | bottom edge |
+| q | input, signal (quench current) | Metal3 | (186.385, 0.000)–(186.675, 0.580) | bottom edge |
+| rfp | input, signal | Metal3 | (203.110, 0.000)–(203.400, 0.580) | bottom edge |
+| trim0 | input, signal (trim code, LSB) | Metal3 | (204.755, 0.000)–(205.045, 0.580) | bottom edge |
+| trim2 | input, signal (trim code) | Metal3 | (208.945, 0.000)–(209.235, 0.580) | bottom edge |
+| trim3 | input, signal (trim code) | Metal3 | (214.875, 0.000)–(215.165, 0.580) | bottom edge |
+| VSS | inout, ground | Metal1 | (190.820, 0.580)–(191.400, 0.950) | guard ring, 0.58 µm above the bottom edge |
+| VDD | inout, power | TopMetal1 | (184.140, 42.580)–(191.860, 46.440) | middle of the VDD bar, inside the block; TopMetal2 above it and Metal5 below it are free for a strap |
+| outp | output, analog | TopMetal2 | (98.665, 59.440)–(102.525, 63.300) | left spiral's port, just below its marker |
+| outn | output, analog | TopMetal2 | (255.665, 59.440)–(259.525, 63.300) | right spiral's port |
 
 **Keep-outs.** Every routing metal, Metal1 to TopMetal2, is blocked over the spirals: one box,
-(0.000, 58.320)–(364.000, 238.320), the top 180 µm of the block, over both spiral markers and the 4 µm
+(0.000, 63.300)–(376.000, 249.300), the top 186 µm of the block, over both spiral markers and the 4 µm
 channel between them. Metal of another net over, under or between the spirals couples into the tank and
 costs Q. Below it, each metal's real metal is blocked as boxes: the pair at the bottom centre on
 Metal1–Metal5, the VDD bar on TopMetal1, the tank leads on TopMetal2. Each pin keeps a clear frame, one
