@@ -70,24 +70,27 @@ pexrepeat: pex
 	@$(STAGE) pexrepeat bash -c "python3 tests/test_pex_canonical.py --extract --work $(B)/pex2 && \
 	    cmp $(PEXNET) $(B)/pex2/x1/sro_pex.spice && echo 'the flow extraction is identical too'"
 
-# Benches on the schematic and the extracted netlist at the spec's corners.
+# The trim calibration and the benches at the calibrated code (cal, fr until the code nearest fin_c is bracketed, env;
+# fr and env at the mid code too): the extracted netlist at the spec's corners, the schematic at tt (cross-check).
 sim: views pex
-	@$(STAGE) sim python3 scripts/run_benches.py --jobs $(JOBS) --corners $(CORNERS) --benches fr,env \
-	    --view schematic=$(VIEWS)/sro.spice --view $(EXT) --out $(B)/results_sim.tsv --sim-dir $(B)/sim
+	@$(STAGE) sim python3 scripts/run_benches.py --calibrate --jobs $(JOBS) --corners $(CORNERS) \
+	    --view schematic=$(VIEWS)/sro.spice --view-corners schematic=tt --view $(EXT) \
+	    --out $(B)/results_sim.tsv --sim-dir $(B)/sim
 
-# Fixed-seed mismatch Monte Carlo on the extracted netlist (seeds 1..mc_seeds, seed 1 twice): gain statistics,
-# and the signal over the envelope that grows from mismatch alone with no input.
-mc: pex
+# Fixed-seed mismatch Monte Carlo on the extracted netlist (seeds 1..mc_seeds, seed 1 twice), at the trim code the
+# calibration chose at tt: gain statistics, and the signal over the envelope that grows from mismatch alone.
+TRIM_TT := --trim-from $(B)/results_sim.tsv:extracted:tt
+mc: sim
 	@$(STAGE) mc bash -c "python3 scripts/run_benches.py --jobs $(JOBS) --corners tt_mm --benches mc --seeds $(SEEDS) \
-	    --rerun 1 --view $(EXT) --out $(B)/sim_mc.tsv --sim-dir $(B)/sim_mc && \
+	    --rerun 1 --view $(EXT) $(TRIM_TT) --out $(B)/sim_mc.tsv --sim-dir $(B)/sim_mc && \
 	    python3 scripts/mc_stats.py --meas $(B)/sim_mc/meas.tsv --out $(B)/results_mc.tsv"
 
-# The other benches on the extracted view at tt, for the cross-checks: linear-mode check (compression at 2x
-# input, headroom to the saturated envelope), the two-period current, and the mc deck's nominal run.
-diag: pex
-	@$(STAGE) diag python3 scripts/run_benches.py --jobs $(JOBS) --corners tt --benches lin,cur,mc --view $(EXT) \
+# The other benches on the extracted view at tt and its calibrated trim code, for the cross-checks: linear-mode
+# check (compression at 2x input, headroom to the saturated envelope), the two-period current, the mc deck's nominal run.
+diag: sim
+	@$(STAGE) diag python3 scripts/run_benches.py --jobs $(JOBS) --corners tt --benches lin,cur,mc --view $(EXT) $(TRIM_TT) \
 	    --out $(B)/results_diag.tsv --sim-dir $(B)/sim_diag \
-	    --show compression_db,headroom_db,itot_avg_a,idd_avg_a,iq_avg_a,gain_db
+	    --show code,compression_db,headroom_db,itot_avg_a,idd_avg_a,iq_avg_a,gain_db
 
 # The spiral model: held against the measured IHP spiral L6n2 (spec rows spiral_*), the tank spiral's L, Q and
 # SRF by two methods, the tanks' coupling, and a PNG of L and Q versus frequency.

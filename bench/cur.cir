@@ -42,6 +42,6 @@ echo MEAS itot_avg_a $&itot
 echo MEAS idd_hold_a $&iddhold
 echo MEAS idd_peak_a $&iddpeak
 echo MEAS ptot_w $&ptot
-echo MEAS trim_code $&code
+echo MEAS code $&code
 .endc
 .end

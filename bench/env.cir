@@ -80,6 +80,6 @@ echo MEAS itot_a $&itot
 echo MEAS fin_c_hz $&fin_c_hz
 echo MEAS fin_lo_hz $&fin_lo_hz
 echo MEAS fin_hi_hz $&fin_hi_hz
-echo MEAS trim_code $&code
+echo MEAS code $&code
 .endc
 .end

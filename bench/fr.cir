@@ -46,6 +46,6 @@ echo MEAS f0_hz $&f0
 echo MEAS amp_diff_v $&amp
 echo MEAS idd_a $&idd
 echo MEAS f0_settle_ppm $&settle
-echo MEAS trim_code $&code
+echo MEAS code $&code
 .endc
 .end

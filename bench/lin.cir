@@ -51,6 +51,6 @@ echo MEAS env_linkvin_v $&env_b
 echo MEAS env_sat_v $&env_s
 echo MEAS compression_db $&compr
 echo MEAS headroom_db $&headroom
-echo MEAS trim_code $&code
+echo MEAS code $&code
 .endc
 .end

@@ -57,6 +57,6 @@ echo MEAS env_noin_v $&env_0
 echo MEAS selfstart_db $&selfstart_db
 echo MEAS sig_over_selfstart_db $&sos_db
 echo MEAS vin_pp_run2_v $&vinz
-echo MEAS trim_code $&code
+echo MEAS code $&code
 .endc
 .end

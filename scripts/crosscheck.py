@@ -26,6 +26,13 @@ Checks, each with its tolerance (a failure exits 1; the table is printed either 
              the MEAS tables hold no schematic run.
 
 The spec's tones and input amplitude (spec/spec.tsv cond rows) are compared with what the env bench reports.
+
+Trim (issue 7): where the MEAS tables hold a calibration (bench `calib`, name `trim_code`, written by
+run_benches.py --calibrate), f0/fosc, f0/center, fm_am, gain and current read the runs at the calibrated code
+(benches `fr_c<code>`, `env_c<code>`); the diag decks (lin, cur, mc) must report that same code (their MEAS `code`),
+else the gain and current checks fail. sch/* compare the two views at the mid code 16 (the runs `fr_c16`, `env_c16`
+that --calibrate makes on every view), the same circuit on both sides. Without a calibration the plain `fr`/`env`
+runs are read.
 """
 import argparse
 import math
@@ -57,65 +64,100 @@ def envelope_centre(f, env):
     return None if a >= 0 else -b / (2 * a)
 
 
+MID_CODE = 16
+
+
+def cal_code(m, view, corner):
+    """The calibrated trim code of view/corner (bench `calib`), or None without a calibration."""
+    x = m.get((view, corner, "calib", "trim_code"))
+    return None if x is None else int(round(x))
+
+
+def label(m, view, corner, bench, code=None):
+    """The bench label of a view/corner's run at `code`: `<bench>_c<code>` (run_benches.py --calibrate), or the plain
+    bench (a run outside the calibration, at its own code)."""
+    if code is not None and any(k[:3] == (view, corner, f"{bench}_c{code}") for k in m):
+        return f"{bench}_c{code}"
+    return bench
+
+
 def checks(m, view, corner, cond):
     """Rows (check, where, figure, other, difference, tolerance text, ok)."""
     rows = []
     order = [c for c in cond["corners"].split(",") if c]
-    corners = sorted({k[1] for k in m if k[0] == view and k[2] == "fr" and k[3] == "f0_hz"},
+    corners = sorted({k[1] for k in m if k[0] == view and k[3] == "f0_hz" and (k[2] == "fr" or k[2] == "calib")},
                      key=lambda c: (order.index(c) if c in order else len(order), c))
-    g = lambda c, b, n: m.get((view, c, b, n))
+    code_of = {c: cal_code(m, view, c) for c in corners}
+    # bench b of corner c: the calibrated code's run where there is a calibration
+    g = lambda c, b, n: m.get((view, c, b if code_of.get(c) is None else f"{b}_c{code_of[c]}", n))
     for c in corners:
         f0, fosc = g(c, "fr", "f0_hz"), g(c, "env", "f_osc_hz")
+        at = "" if code_of[c] is None else f" (code {code_of[c]})"
+        if f0 is None:
+            rows.append(("f0/fosc", f"{view}/{c}{at}", "fr f0 missing", "-", "-", "3 %", False))
+            continue
         if fosc is None:
-            rows.append(("f0/fosc", f"{view}/{c}", f"fr f0 {f0 / 1e9:.4f} GHz", "env f_osc missing", "-", "3 %", False))
+            rows.append(("f0/fosc", f"{view}/{c}{at}", f"fr f0 {f0 / 1e9:.4f} GHz", "env f_osc missing", "-", "3 %", False))
         else:
             d = fosc / f0 - 1
-            rows.append(("f0/fosc", f"{view}/{c}", f"fr f0 {f0 / 1e9:.4f} GHz", f"env f_osc {fosc / 1e9:.4f} GHz",
+            rows.append(("f0/fosc", f"{view}/{c}{at}", f"fr f0 {f0 / 1e9:.4f} GHz", f"env f_osc {fosc / 1e9:.4f} GHz",
                          f"{100 * d:+.2f} %", "3 %", abs(d) <= TOL["f0/fosc"]))
         tones = [g(c, "env", n) for n in ("fin_lo_hz", "fin_c_hz", "fin_hi_hz")]
         envs = [g(c, "env", n) for n in ("env_lo_v", "env_c_v", "env_hi_v")]
         if None in tones + envs:
-            rows.append(("f0/center", f"{view}/{c}", "-", "env tones or envelopes missing", "-", "1.5 %", False))
+            rows.append(("f0/center", f"{view}/{c}{at}", "-", "env tones or envelopes missing", "-", "1.5 %", False))
             continue
         spec_tones = [float(cond[k]) * 1e9 for k in ("fin_lo", "fin_c", "fin_hi")]
         if any(abs(t / s - 1) > 1e-9 for t, s in zip(tones, spec_tones)):
-            rows.append(("f0/center", f"{view}/{c}", "env tones " + "/".join(f"{t / 1e9:g}" for t in tones),
+            rows.append(("f0/center", f"{view}/{c}{at}", "env tones " + "/".join(f"{t / 1e9:g}" for t in tones),
                          "spec " + "/".join(f"{s / 1e9:g}" for s in spec_tones), "differ", "exact", False))
         fc = envelope_centre(tones, envs)
         if fc is None:
-            rows.append(("f0/center", f"{view}/{c}", f"fr f0 {f0 / 1e9:.4f} GHz", "envelopes show no peak", "-", "1.5 %",
+            rows.append(("f0/center", f"{view}/{c}{at}", f"fr f0 {f0 / 1e9:.4f} GHz", "envelopes show no peak", "-", "1.5 %",
                          False))
         else:
             d = fc / f0 - 1
-            rows.append(("f0/center", f"{view}/{c}", f"fr f0 {f0 / 1e9:.4f} GHz", f"envelope centre {fc / 1e9:.4f} GHz",
+            rows.append(("f0/center", f"{view}/{c}{at}", f"fr f0 {f0 / 1e9:.4f} GHz", f"envelope centre {fc / 1e9:.4f} GHz",
                          f"{100 * d:+.2f} %", "1.5 %", abs(d) <= TOL["f0/center"]))
         lo, ce, hi = envs
         again = 20 * math.log10(ce / max(lo, hi))
         bench = g(c, "env", "fmam_db")
         d = bench - again if bench is not None else float("nan")
-        rows.append(("fm_am", f"{view}/{c}", f"env fmam {bench if bench is not None else float('nan'):.3f} dB",
+        rows.append(("fm_am", f"{view}/{c}{at}", f"env fmam {bench if bench is not None else float('nan'):.3f} dB",
                      f"recomputed {again:.3f} dB", f"{d:+.3f} dB", "0.01 dB", abs(d) <= TOL["fm_am"]))
     vin = float(cond["vin"]) * 1e-6
-    gains = {"env": g(corner, "env", "gain_db"), "lin": None, "mc nominal": g(corner, "mc", "gain_db")}
-    e_lin = g(corner, "lin", "env_vin_v")
+    # the diag decks (plain labels) must have run at the code the env figure comes from
+    code = code_of.get(corner, cal_code(m, view, corner))
+    d_ = lambda b, n: m.get((view, corner, b, n))
+    off = [f"{b} at code {int(d_(b, 'code'))}" for b in ("lin", "mc", "cur")
+           if code is not None and d_(b, "code") is not None and int(d_(b, "code")) != code]
+    at = "" if code is None else f" (code {code})"
+    gains = {"env": g(corner, "env", "gain_db"), "lin": None, "mc nominal": d_("mc", "gain_db")}
+    e_lin = d_("lin", "env_vin_v")
     if e_lin is not None:
         gains["lin"] = 20 * math.log10(e_lin / vin)
     have = {k: v for k, v in gains.items() if v is not None}
     spread = max(have.values()) - min(have.values()) if len(have) == 3 else float("nan")
-    rows.append(("gain", f"{view}/{corner}", " / ".join(f"{k} {v:.2f}" for k, v in have.items()) + " dB",
-                 "missing: " + ", ".join(k for k in gains if k not in have) if len(have) < 3 else "three decks",
-                 f"{spread:.3f} dB spread", "0.5 dB", len(have) == 3 and spread <= TOL["gain"]))
-    ie, ic = g(corner, "env", "itot_a"), g(corner, "cur", "itot_avg_a")
+    bad_code = [o for o in off if not o.startswith("cur")]
+    rows.append(("gain", f"{view}/{corner}{at}", " / ".join(f"{k} {v:.2f}" for k, v in have.items()) + " dB",
+                 ("missing: " + ", ".join(k for k in gains if k not in have) if len(have) < 3 else "three decks")
+                 + ("; " + ", ".join(bad_code) if bad_code else ""),
+                 f"{spread:.3f} dB spread", "0.5 dB", len(have) == 3 and spread <= TOL["gain"] and not bad_code))
+    ie, ic = g(corner, "env", "itot_a"), d_("cur", "itot_avg_a")
     if ie is None or ic is None:
-        rows.append(("current", f"{view}/{corner}", "-", "env or cur current missing", "-", "2 %", False))
+        rows.append(("current", f"{view}/{corner}{at}", "-", "env or cur current missing", "-", "2 %", False))
     else:
         d = ie / ic - 1
-        rows.append(("current", f"{view}/{corner}", f"env {1e3 * ie:.4f} mA (1 period)",
-                     f"cur {1e3 * ic:.4f} mA (2 periods)", f"{100 * d:+.2f} %", "2 %", abs(d) <= TOL["current"]))
+        cur_off = [o for o in off if o.startswith("cur")]
+        rows.append(("current", f"{view}/{corner}{at}", f"env {1e3 * ie:.4f} mA (1 period)",
+                     f"cur {1e3 * ic:.4f} mA (2 periods)" + ("; " + cur_off[0] if cur_off else ""),
+                     f"{100 * d:+.2f} %", "2 %", abs(d) <= TOL["current"] and not cur_off))
     if any(k[0] == "schematic" for k in m):
+        # the two views at the mid code (the same circuit on both sides); a run outside a calibration: plain label
+        mid = lambda v, b: label(m, v, corner, b, MID_CODE)
         for check, bench, name, unit in (("sch/f0", "fr", "f0_hz", "%"), ("sch/gain", "env", "gain_db", "dB"),
                                          ("sch/fm_am", "env", "fmam_db", "dB")):
-            x, s_ = g(corner, bench, name), m.get(("schematic", corner, bench, name))
+            x, s_ = m.get((view, corner, mid(view, bench), name)), m.get(("schematic", corner, mid("schematic", bench), name))
             if x is None or s_ is None:
                 rows.append((check, f"schematic/{corner}", "-", f"{view} or schematic {name} missing", "-", "-", False))
                 continue

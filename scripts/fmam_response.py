@@ -85,7 +85,9 @@ def run_group(run_bench, dut, wrap, corner, code, k, pts, sim_dir, sets):
 def reference_from_meas(path, view, label, code):
     """{tone Hz: gain dB} of the env run of VIEW at LABEL in a meas.tsv; the tones from its own fin_*_hz echo
     (else the spec's)."""
-    rows = [r for r in specdb.read_tsv(path) if r["view"] == view and r["corner"] == label and r["bench"] == "env"]
+    # the env run: bench `env`, or `env_c<code>` as run_benches.py --calibrate labels a run at trim code <code>
+    benches = ("env",) if code is None else ("env", f"env_c{code}")
+    rows = [r for r in specdb.read_tsv(path) if r["view"] == view and r["corner"] == label and r["bench"] in benches]
     if not rows:
         raise ValueError(f"{path}: no env run of {view} at {label}")
     m = {}

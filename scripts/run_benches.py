@@ -120,6 +120,10 @@ def calibrate(fac, measure, fin, tol_pct, mid=MID_CODE):
         code = min(measured, key=lambda c: (abs(measured[c] - fin), c))
         notes.append("f0 does not fall monotonically with the code: " + ", ".join(
             f"{c}: {measured[c] / 1e9:.4f}" for c in sorted(measured)) + " GHz; the closest measured code taken")
+    rises = [c for c, d in zip(codes[1:], codes) if fac[c] > fac[d]]
+    if rises:
+        notes.append("the AC prediction rises with the code at " + ",".join(map(str, rises))
+                     + ": f0 may not fall monotonically, which the bracket search assumes")
     ms = sorted(measured)
     flat = [(x, y) for x, y in zip(ms, ms[1:]) if abs(measured[x] / measured[y] - 1) < 1e-6]
     if flat:
@@ -136,7 +140,9 @@ def calibrate(fac, measure, fin, tol_pct, mid=MID_CODE):
 def report(where, r):
     """One line per corner: code, f0, error against fin_c, status, the codes fr ran at, notes."""
     return (f"  cal {where:24s} code {r['code']:2d}  f0 {r['f0'] / 1e9:.4f} GHz  {r['err_pct']:+.3f} %  {r['status']:4s}"
-            f"  fr at {','.join(str(c) for c in r['measured'])}  {'; '.join(r['notes'])}")
+            f"  fr at {','.join(str(c) for c in r['measured'])}"
+            + (f"  (fr amplitude {1e3 * r['fr_amp']:.3g} mV, drift {r['fr_settle_ppm']:+.0f} ppm)" if "fr_amp" in r else "")
+            + f"  {'; '.join(r['notes'])}")
 
 
 def cal_tolerance(path=specdb.SPEC):
@@ -150,12 +156,13 @@ def cal_tolerance(path=specdb.SPEC):
 
 # ----------------------------------------------------------------------------------------------------------------
 
-def run_one(view, dut, cell, corner, bench, sim_dir, sets, seed=None, rerun=False, xparams="", code=None):
+def run_one(view, dut, cell, corner, bench, sim_dir, sets, seed=None, rerun=False, xparams="", code=None,
+            run_bench=RUN_BENCH):
     label = corner if seed is None else f"{corner}#{seed}" + ("r" if rerun else "")
     blabel = bench if code is None else f"{bench}_c{code}"
     wd = os.path.abspath(os.path.join(sim_dir, view, label.replace("#", "_seed"), blabel))
     os.makedirs(wd, exist_ok=True)
-    cmd = [sys.executable, RUN_BENCH, bench, corner, "--dut", os.path.abspath(dut), "--workdir", wd]
+    cmd = [sys.executable, run_bench, bench, corner, "--dut", os.path.abspath(dut), "--workdir", wd]
     if cell:
         cmd += ["--wrap", cell]
     elif xparams:
@@ -180,13 +187,13 @@ class NoKit(Exception):
     pass
 
 
-def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, log):
+def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, log, run_bench=RUN_BENCH):
     """The calibration of one view/corner, in sequence: cal, fr until the bracket, fr at the mid code, env at the
     chosen code and at the mid code. Returns (records, result or None, failures)."""
     records, failures = [], []
 
     def bench(name, code=None):
-        r = run_one(view, dut, cell, corner, name, sim_dir, sets, xparams=xparams, code=code)
+        r = run_one(view, dut, cell, corner, name, sim_dir, sets, xparams=xparams, code=code, run_bench=run_bench)
         v, c, b, rc, meas, dt, out = r
         records.append((v, c, b, meas, dt))
         log(f"  sim {v:10s} {c:10s} {b:7s} {dt:6.1f} s  {'ok' if rc == 0 else 'FAILED'}")
@@ -213,13 +220,20 @@ def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, 
             return records, None, failures
         fac = {k: number(m, f"fac_c{k}", "cal") for k in range(NCODES)}
 
+        frm = {}
+
         def measure(code):
             mm = bench("fr", code)
             if mm is None:
                 raise RuntimeError(f"{view}/{corner}/fr_c{code} failed")
+            frm[code] = mm
             return number(mm, "f0_hz", f"fr_c{code}")
 
         res = calibrate(fac, measure, fin, tol)
+        # the chosen code's fr run: amplitude after the skip (a tank that does not oscillate at iq_dc rings down
+        # from the kick, and fr reads the ring's frequency) and the drift of f0 over the window
+        res["fr_amp"] = float(frm[res["code"]].get("amp_diff_v", "nan"))
+        res["fr_settle_ppm"] = float(frm[res["code"]].get("f0_settle_ppm", "nan"))
         if MID_CODE not in res["measured"]:
             measure(MID_CODE)
         for code in sorted({res["code"], MID_CODE}):
@@ -271,6 +285,7 @@ def main():
     ap.add_argument("--rerun", default="", help="seeds to run a second time in their own folder (label <corner>#<seed>r), "
                                              "to show that a fixed seed gives a fixed result")
     ap.add_argument("--xparams", default="", help="text after each sro_core instance (parameterised hand netlist only)")
+    ap.add_argument("--run-bench", default=RUN_BENCH, help="the one-run script (tests put a stand-in here)")
     a = ap.parse_args()
     views = []
     for v in a.view:
@@ -315,7 +330,7 @@ def main():
         chains = [(v, d, cell, c) for v, d, cell in views for c in vcorners[v]]
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
             futs = {ex.submit(calibrate_corner, v, d, cell, c, a.sim_dir, sets, a.xparams, fin, tol,
-                              lambda s: print(s, flush=True)): (v, c) for v, d, cell, c in chains}
+                              lambda s: print(s, flush=True), a.run_bench): (v, c) for v, d, cell, c in chains}
             for f in cf.as_completed(futs):
                 v, c = futs[f]
                 try:
@@ -336,7 +351,7 @@ def main():
         jobs += [(v, d, cell, c, b, sd, True) for v, d, cell in views for c in vcorners[v] for b in benches
                  for sd in reruns]
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-            futs = [ex.submit(run_one, v, d, cell, c, b, a.sim_dir, sets, sd, rr, a.xparams)
+            futs = [ex.submit(run_one, v, d, cell, c, b, a.sim_dir, sets, sd, rr, a.xparams, None, a.run_bench)
                     for v, d, cell, c, b, sd, rr in jobs]
             for f in cf.as_completed(futs):
                 view, corner, bench, rc, meas, dt, log = f.result()
@@ -384,7 +399,8 @@ def main():
                     code = res["code"]
                     for k, v in (("trim_code", code), ("f0_hz", res["f0"]), ("f0_err_pct", res["err_pct"]),
                                  ("fr_runs", len(res["measured"])), ("pass", int(res["status"] == "pass")),
-                                 ("end_of_range", int(res["case"] in ("end-high", "end-low")))):
+                                 ("end_of_range", int(res["case"] in ("end-high", "end-low"))),
+                                 ("fr_amp_v", res["fr_amp"]), ("fr_settle_ppm", res["fr_settle_ppm"])):
                         meas_lines.append(f"{view}\t{corner}\tcalib\t{k}\t{v:.6g}" if isinstance(v, float)
                                           else f"{view}\t{corner}\tcalib\t{k}\t{v}")
                 for row, bench, name, scale in ROWS:

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """The spirals' metal corner in the netlist follows the kit's RES corner and the temperature as the model says.
 
-For each bench corner file (bench/corners/<c>.inc, the one definition of a corner) ngspice measures the DC
-resistance of the tank spiral ind_p in the generator's SPICE view (`spirals_sro_core`, ind_n left open) and
-compares it with `sro-gen spiral` at the metal corner that corner's RES section maps to (res_typ -> typ,
-res_wcs -> max, res_bcs -> min) and its .temp: within 1 %. A corner file whose RES section or temperature the
-netlist ignored, a swapped min/max, or a TC of the wrong sign fails.
+For each RES section and temperature of the brief's PVT set (spec cond rows pvt_res x pvt_temp: every metal corner
+the spiral model has, whether or not the table's corners use it yet; the table's 45 corners are all res_typ)
+ngspice measures the DC resistance of the tank spiral ind_p in the generator's SPICE view (`spirals_sro_core`,
+ind_n left open), with the kit's sections loaded as a corner file loads them, and compares it with `sro-gen spiral`
+at the metal corner that RES section maps to (res_typ -> typ, res_wcs -> max, res_bcs -> min) and that
+temperature: within 1 %. A RES section or temperature the netlist ignored, a swapped min/max, or a TC of the wrong
+sign fails.
 """
 import os
 import re
@@ -33,12 +35,16 @@ def main():
         w, s, dd, n = re.search(r"^LLind_p .* inductor w=([\d.]+)u s=([\d.]+)u d=([\d.]+)u nr_r=(\d+)", cdl, re.M).groups()
         shutil.copy(os.path.join(kit, "libs.tech/ngspice/.spiceinit"), d)
         rows, bad = [], []
-        for c in specdb.conditions()["corners"].split(","):
-            k = specdb.read_corner(c)
-            res, temp = k["res"], k["temp"]
+        cond = specdb.conditions()
+        points = [(res, float(t)) for res in cond["pvt_res"].split(",") for t in cond["pvt_temp"].split(",")]
+        for res, temp in points:
+            c = f"{res}_{temp:g}"
+            inc = os.path.join(d, f"{c}.inc")
+            open(inc, "w").write(f".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.lib cornerRES.lib {res}\n"
+                                 f".temp {temp:g}\n")
             deck = os.path.join(d, f"{c}.cir")
             open(deck, "w").write(
-                f"* spiral metal corner, {c}\n.include {ROOT}/bench/corners/{c}.inc\n"
+                f"* spiral metal corner, {c}\n.include {inc}\n"
                 f".include {d}/v/sro.spice\n"
                 "V1 a 0 0\nXs a b x y 0 spirals_sro_core\nVb b 0 1m\nRx x 0 1e12\nRy y 0 1e12\n"
                 ".control\nset num_threads=1\nop\nlet r = 1m/abs(i(Vb))\necho MEAS r $&r\n.endc\n.end\n")
@@ -52,11 +58,11 @@ def main():
             r_model = float(re.search(r"^R_dc\t(\S+)", q.stdout, re.M).group(1))
             err = r_spice / r_model - 1
             ok = abs(err) < 0.01
-            rows.append(f"  {c:4s} {res:8s} {temp:>4} C  netlist {r_spice:.4f} ohm  model ({MAP[res]}, {temp} C) "
+            rows.append(f"  {res:8s} {temp:>5} C  netlist {r_spice:.4f} ohm  model ({MAP[res]}, {temp} C) "
                         f"{r_model:.4f} ohm  {100 * err:+.2f} %  {'ok' if ok else 'FAIL'}")
             if not ok:
                 bad.append(c)
-    print("Spiral metal corner: the netlist's DC resistance of ind_p vs the model at the corner's metal and temperature")
+    print("Spiral metal corner: the netlist's DC resistance of ind_p vs the model at each RES section's metal and temperature")
     print("\n".join(rows))
     if bad:
         print("test_spiral_corner: FAILED " + ", ".join(bad))

@@ -240,19 +240,17 @@ wiring, not design elements; the binding figures stay on the extracted view.
 The corner files `bench/corners/<name>.inc` are the one definition of a corner: one `.lib` section each for
 MOS, MIM and resistor, and one `.temp`. The benches load them; the PTAT quench takes its temperature from the
 same `.temp`; the spec table prints its corner legend from them. The spec's `corners` row names the corners the
-binding rows are held at:
+binding rows are held at (issue 7): the 45 corners MOS {tt, ss, ff, sf, fs} x MIM {cap_typ, cap_wcs, cap_bcs} x
+T {-40, 27, 85} C, all at `res_typ` and the spec's VDD, 1.2 V, named `<mos>_<mim>_<temp>` after their content
+(`ss_wcs_85`, `ff_bcs_m40`, `tt_typ_m40`, ...; the nominal one is `tt`). `bench/README.md` lists every corner
+file. The row `pvt_cover` counts the corners of the brief's PVT set (5 MOS x 3 MIM x 3 RES x 3 temperatures = 135,
+the spec's `pvt_*` rows) that the table holds: 45 of 135, so it stays in `UNMET` until the RES corners run too.
+`tests/test_conditions.py` checks that the spec's corners are that set under those names, that the decks use them
+and the spec's conditions, and that `bench/README.md`'s table and the spec table's legend agree with the files.
 
-| corner | MOS | MIM | RES | T |
-|---|---|---|---|---|
-| `tt` | mos_tt | cap_typ | res_typ | 27 C |
-| `ss` | mos_ss | cap_wcs | res_wcs | 85 C |
-| `ff` | mos_ff | cap_bcs | res_bcs | -40 C |
-
-All run at the spec's VDD, 1.2 V. These three corners pair slow MOS with the large MIM and fast MOS with the
-small one, so their f0 shifts partly cancel: that is not the brief's corner set. The row `pvt_cover` counts the
-corners of the brief's PVT set (5 MOS x 3 MIM x 3 RES x 3 temperatures = 135, the spec's `pvt_*` rows) that
-the table holds, and stays in `UNMET` until the full set runs (the next issue's trim). `tests/test_conditions.py`
-checks that the decks, this table, `bench/README.md`'s table and the spec table's legend agree with the files.
+At every corner the flow calibrates the trim as a chip would (`scripts/run_benches.py --calibrate`, see
+`bench/README.md`): the code whose free-running f0 is closest to `fin_c`, within 1 % (binding row `f0_cal`); f0,
+gain, FM-to-AM and current are held at that code, and the mid code 16 is printed beside them (`*_mid`).
 
 ### Gates: every limit with a case on each side
 

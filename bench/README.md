@@ -1,28 +1,33 @@
 # SRO core benches (ngspice 45, IHP SG13G2)
 
 Benches for the super-regenerative oscillator core `sro_core`
-(ports, in this order: `VDD VSS outp outn rfp rfn q`). The same decks run on
+(ports, in this order: `VDD VSS outp outn rfp rfn q trim0 trim1 trim2 trim3 trim4`; issue 7 added the 5-bit trim:
+code c = sum trim_k 2^k, 0..31, trim_k at vdd switches bit k's capacitance on, so f0 falls as the code rises; mid
+code 16). The same decks run on
 
-* the hand-sized netlist `bench/sro_core_handsized.spice` (default),
+* the hand-sized netlist `bench/sro_core_handsized.spice` (default; it predates the trim and has 7 ports, so the
+  12-port decks no longer run on it: a record of the hand sizing),
 * the generator output (`--dut build/sro/sro.spice`, same subckt and ports),
 * an extracted netlist whose cell has other port order and a `sub!` port
   (`--dut X.spice --wrap CELL`: a wrapper `sro_core` is generated that connects by port name,
   `sub!`/`sub`/`gnd!`/`vsub` -> VSS).
 
-All runs: `.options method=trap` (no gear), fixed step and max step 5 ps
-(`fr` uses 2 ps), `set num_threads=1`, no random sources, run length fixed by a count of
-quench periods / a fixed stop time. Every result is printed by ngspice itself as a line
+All runs: `.options method=trap klu` (no gear; KLU gives the identical result 1.8x faster than the default
+solver), fixed step and max step `tstep` = 2 ps in every transient (`tran $&tstep ... 0 $&tstep`; 5 ps is not
+converged: trap's frequency warping, about (w h)^2/12, puts f0 0.16 % off and moves gain +0.46 dB and FM-to-AM
++1.25 dB from 5 to 2 ps), `set num_threads=1`, no random sources, run length fixed by a count of quench periods
+(or of oscillation periods after a fixed skip). Every result is printed by ngspice itself as a line
 `MEAS <name> <value>` (SI units); `run_bench.py` adds `MEAS bench`, `MEAS corner`, `MEAS runtime_s`.
 
 ## Files
 
 | file | what |
 |---|---|
-| `run_bench.py BENCH CORNER [--dut F] [--wrap CELL] [--xparams "k=v .."] [--set name=value ..] [--workdir D] [--seed N] [--dry-run]` | one run: fills the placeholders, writes the spec's conditions and the corner's temperature into the deck, copies the kit `.spiceinit` into the run folder (default `/tmp/sro_bench/<bench>_<corner>_<pid>`), sets `PDK=ihp-sg13g2`, runs `ngspice -b`, prints the MEAS lines; exit 1 on an ngspice error or a missing/NaN value, exit 3 with a `nokit:` line when the kit or ngspice is missing. The log is `<workdir>/ngspice.log`. |
-| `../scripts/run_benches.py --view NAME=NETLIST[:CELL] --corners .. --benches .. [--seeds 1-20] [--rerun 1] [--xparams ..]` | the one bench runner of the flow: views x corners x benches (x seeds), one run folder and one ngspice thread each, `--jobs` at once; writes the spec rows and every MEAS line (`meas.tsv`). Limits are never held here: `scripts/spec_table.py` holds the figures against `spec/spec.tsv`. |
+| `run_bench.py BENCH CORNER [--dut F] [--wrap CELL] [--xparams "k=v .."] [--set name=value ..] [--workdir D] [--seed N] [--dry-run]` (`--set code=N` runs at trim code N) | one run: fills the placeholders, writes the spec's conditions and the corner's temperature into the deck, copies the kit `.spiceinit` into the run folder (default `/tmp/sro_bench/<bench>_<corner>_<pid>`), sets `PDK=ihp-sg13g2`, runs `ngspice -b`, prints the MEAS lines; exit 1 on an ngspice error or a missing/NaN value, exit 3 with a `nokit:` line when the kit or ngspice is missing. The log is `<workdir>/ngspice.log`. |
+| `../scripts/run_benches.py --view NAME=NETLIST[:CELL] [--view-corners NAME=c1,..] --corners .. --benches .. [--calibrate] [--trim-from RESULTS:VIEW:CORNER] [--seeds 1-20] [--rerun 1] [--xparams ..]` | the one bench runner of the flow: views x corners x benches (x seeds), one run folder and one ngspice thread each, `--jobs` at once; writes the spec rows and every MEAS line (`meas.tsv`). `--calibrate`: the trim calibration per view and corner (below). `--trim-from`: run at the code a calibration chose (the `trim_code` row). Limits are never held here: `scripts/spec_table.py` holds the figures against `spec/spec.tsv`. |
 | `mc.cir` + `corners/tt_mm.inc` | mismatch Monte-Carlo bench (below); `run_bench.py ... --seed N` |
-| `fr.cir`, `env.cir`, `cur.cir`, `lin.cir` | the benches (below) |
-| `stimulus.inc` | shared stimulus and quench parameters, pasted in at `@STIM@` (so every bench uses the same input common mode and quench) |
+| `fr.cir`, `env.cir`, `cur.cir`, `lin.cir`, `cal.cir` | the benches (below) |
+| `stimulus.inc` | shared stimulus, time step, trim code and sources, and quench parameters, pasted in at `@STIM@` (so every bench uses the same input common mode, step, trim and quench) |
 | `corners/*.inc` | one file per corner: one `.lib` line each for MOS/CAP/RES and one `.temp`, nothing else (`run_bench.py` derives the PTAT quench's `corner_temp` from `.temp`) |
 | `sro_core_handsized.spice` | hand-sized `sro_core`; every size and the spiral model (`Lind`, `Rind`, `Csub`, `tcr`) are subckt parameters with the design values as defaults |
 | `results/` | records of the hand-sizing runs quoted in the design report, made on the hand-sized netlist with an earlier matrix runner (since folded into `scripts/run_benches.py`): `main.txt/json` (binding corners), `cross.txt/json` (MIM x MOS crossed corners), `sensitivity.txt` (constant quench, spiral-R temperature coefficient, Rind +-10 %, input common mode), `response_tt.txt` (gain vs input frequency), `lsweep_explore.txt` (L = 3/4/5 nH variants), `mc_pex.txt` (the first Monte Carlo on the extracted view). They are not read by the flow. |
@@ -42,66 +47,157 @@ file's `.temp`, so no deck or include file restates a spec figure or a corner (`
 | corner | MOS | MIM | RES | T |
 |---|---|---|---|---|
 | `tt` | mos_tt | cap_typ | res_typ | 27 C |
-| `ss` | mos_ss | cap_wcs (MIM +10 %) | res_wcs | 85 C |
-| `ff` | mos_ff | cap_bcs (MIM -10 %) | res_bcs | -40 C |
-| `sf` | mos_sf | cap_typ | res_typ | 27 C |
-| `fs` | mos_fs | cap_typ | res_typ | 27 C |
-| `tt_cw` | mos_tt | cap_wcs | res_typ | 27 C |
-| `tt_cb` | mos_tt | cap_bcs | res_typ | 27 C |
-| `ff_cw` | mos_ff | cap_wcs | res_typ | -40 C |
-| `ss_cb` | mos_ss | cap_bcs | res_typ | 85 C |
+| `tt_typ_m40` | mos_tt | cap_typ | res_typ | -40 C |
+| `tt_typ_85` | mos_tt | cap_typ | res_typ | 85 C |
+| `tt_wcs_m40` | mos_tt | cap_wcs (MIM +10 %) | res_typ | -40 C |
+| `tt_wcs_27` | mos_tt | cap_wcs (MIM +10 %) | res_typ | 27 C |
+| `tt_wcs_85` | mos_tt | cap_wcs (MIM +10 %) | res_typ | 85 C |
+| `tt_bcs_m40` | mos_tt | cap_bcs (MIM -10 %) | res_typ | -40 C |
+| `tt_bcs_27` | mos_tt | cap_bcs (MIM -10 %) | res_typ | 27 C |
+| `tt_bcs_85` | mos_tt | cap_bcs (MIM -10 %) | res_typ | 85 C |
+| `ss_typ_m40` | mos_ss | cap_typ | res_typ | -40 C |
+| `ss_typ_27` | mos_ss | cap_typ | res_typ | 27 C |
+| `ss_typ_85` | mos_ss | cap_typ | res_typ | 85 C |
+| `ss_wcs_m40` | mos_ss | cap_wcs (MIM +10 %) | res_typ | -40 C |
+| `ss_wcs_27` | mos_ss | cap_wcs (MIM +10 %) | res_typ | 27 C |
+| `ss_wcs_85` | mos_ss | cap_wcs (MIM +10 %) | res_typ | 85 C |
+| `ss_bcs_m40` | mos_ss | cap_bcs (MIM -10 %) | res_typ | -40 C |
+| `ss_bcs_27` | mos_ss | cap_bcs (MIM -10 %) | res_typ | 27 C |
+| `ss_bcs_85` | mos_ss | cap_bcs (MIM -10 %) | res_typ | 85 C |
+| `ff_typ_m40` | mos_ff | cap_typ | res_typ | -40 C |
+| `ff_typ_27` | mos_ff | cap_typ | res_typ | 27 C |
+| `ff_typ_85` | mos_ff | cap_typ | res_typ | 85 C |
+| `ff_wcs_m40` | mos_ff | cap_wcs (MIM +10 %) | res_typ | -40 C |
+| `ff_wcs_27` | mos_ff | cap_wcs (MIM +10 %) | res_typ | 27 C |
+| `ff_wcs_85` | mos_ff | cap_wcs (MIM +10 %) | res_typ | 85 C |
+| `ff_bcs_m40` | mos_ff | cap_bcs (MIM -10 %) | res_typ | -40 C |
+| `ff_bcs_27` | mos_ff | cap_bcs (MIM -10 %) | res_typ | 27 C |
+| `ff_bcs_85` | mos_ff | cap_bcs (MIM -10 %) | res_typ | 85 C |
+| `sf_typ_m40` | mos_sf | cap_typ | res_typ | -40 C |
+| `sf_typ_27` | mos_sf | cap_typ | res_typ | 27 C |
+| `sf_typ_85` | mos_sf | cap_typ | res_typ | 85 C |
+| `sf_wcs_m40` | mos_sf | cap_wcs (MIM +10 %) | res_typ | -40 C |
+| `sf_wcs_27` | mos_sf | cap_wcs (MIM +10 %) | res_typ | 27 C |
+| `sf_wcs_85` | mos_sf | cap_wcs (MIM +10 %) | res_typ | 85 C |
+| `sf_bcs_m40` | mos_sf | cap_bcs (MIM -10 %) | res_typ | -40 C |
+| `sf_bcs_27` | mos_sf | cap_bcs (MIM -10 %) | res_typ | 27 C |
+| `sf_bcs_85` | mos_sf | cap_bcs (MIM -10 %) | res_typ | 85 C |
+| `fs_typ_m40` | mos_fs | cap_typ | res_typ | -40 C |
+| `fs_typ_27` | mos_fs | cap_typ | res_typ | 27 C |
+| `fs_typ_85` | mos_fs | cap_typ | res_typ | 85 C |
+| `fs_wcs_m40` | mos_fs | cap_wcs (MIM +10 %) | res_typ | -40 C |
+| `fs_wcs_27` | mos_fs | cap_wcs (MIM +10 %) | res_typ | 27 C |
+| `fs_wcs_85` | mos_fs | cap_wcs (MIM +10 %) | res_typ | 85 C |
+| `fs_bcs_m40` | mos_fs | cap_bcs (MIM -10 %) | res_typ | -40 C |
+| `fs_bcs_27` | mos_fs | cap_bcs (MIM -10 %) | res_typ | 27 C |
+| `fs_bcs_85` | mos_fs | cap_bcs (MIM -10 %) | res_typ | 85 C |
 | `tt_mm` | mos_tt_mismatch | cap_typ_mismatch | res_typ | 27 C |
-| `x_ss27` | mos_ss | cap_wcs | res_wcs | 27 C |
-| `x_ff27` | mos_ff | cap_bcs | res_bcs | 27 C |
-| `x_tt85` | mos_tt | cap_typ | res_typ | 85 C |
-| `x_ttm40` | mos_tt | cap_typ | res_typ | -40 C |
 
-The table's binding corners are the spec's `corners` row (today `tt,ss,ff`, paired slow with slow and fast with
-fast); `spec/spec.tsv` row `pvt_cover` counts them against the brief's 135-corner PVT set and stays in `UNMET`
-until the full set runs. `sf`/`fs` are the MOS skews; `tt_cw`/`tt_cb` move the MIM alone; `ff_cw`/`ss_cb` cross
-MOS and MIM (the worst f0 shifts); `tt_mm` draws local mismatch (for `mc.cir` only); `x_*` separate process from
-temperature.
+The table's binding corners are the spec's `corners` row: the 45 corners MOS {tt, ss, ff, sf, fs} x MIM {typ, wcs,
+bcs} x T {-40, 27, 85} C, all at `res_typ` and 1.2 V, named `<mos>_<mim>_<temp>` after their content (`m40` for
+-40 C; `tt` is the nominal `tt_typ_27`). `sf` is slow NMOS / fast PMOS, `fs` the reverse (the core has NMOS only).
+`spec/spec.tsv` row `pvt_cover` counts them against the brief's 135-corner PVT set (x 3 RES corners): 45 of 135,
+so it stays in `UNMET` until the RES corners run too. `tt_mm` draws local mismatch (for `mc.cir` only). The
+paired and crossed corners of issues 4-6 (`ss`, `ff`, `sf`, `fs`, `tt_cw`, ..., `x_*`) are gone: every MOS x MIM
+x T point is now in the set, each under its systematic name (the records in `results/` still use the old names).
 
 The RES corner also sets the spirals' metal: the kit's corner libraries carry no metal corner, so the spiral
 model (`cells/spiral_model`, written into every netlist) follows `cornerRES.lib`: `res_typ` -> target,
 `res_wcs` -> maximum, `res_bcs` -> minimum sheet resistance of the process spec (TopMetal2 7.5 / 11 / 14.5
 mOhm/sq, TopMetal1 15 / 18 / 21, TopVia2 0.5 / 1.1 / 2.2 Ohm), keyed on the `rsh_rppd` each section sets; the
-temperature enters through `tc1` (process spec TC1, 3800 / 3700 ppm/K). So `ss` has the lossiest tank (about
-1.7x the typical spiral resistance: x1.41 for the sheet, x1.22 for 85 C) and `ff` the least lossy (about 0.49x).
+temperature enters through `tc1` (process spec TC1, 3800 / 3700 ppm/K). With every table corner at `res_typ`, the
+85 C corners have the lossiest tank (x1.22 the spiral resistance at 27 C) and the -40 C ones the least lossy; the
+maximum-metal case (`res_wcs`, x1.41 more) waits for the RES corners (`tests/test_spiral_corner.py` checks the
+netlist at all three RES sections and temperatures already).
 
 ## Stimulus and quench (`stimulus.inc`)
 
 * `vdd`, `fin_*` and `vin` from the spec (above); input common mode `vcm=0.5` on rfp/rfn (ideal sources);
   input `rfp = vcm + vin/2 sin(2 pi f t)`, `rfn = vcm - vin/2 sin` (vin = peak differential).
-* Quench: ideal current source into `q` (the diode M4; tail M3 = about 4-4.8 x the q current),
-  a sawtooth with a dead time, per period `tq = tq_hold + tq_rise + tq_fall + 1 ps`:
-  hold at `iq_min=0.5u` for `tq_hold=9n` (the oscillation of the previous period dies),
-  linear rise to `iq_pk=52u` in `tq_rise=10n` (regeneration), drop in `tq_fall=1n`:
-  20 ns, 50 MHz quench. The first period starts from the DC point at `iq_min`.
+* Quench: ideal current source into `q` (the diode M4; tail M3 = about 4-4.8 x the q current), a sawtooth with a
+  dead time, per period `tq = tq_fall + tq_hold + tq_rise + 1 ps`: drop from `iq_pk=52u` to `iq_min=0.5u` in
+  `tq_fall=1n`, hold for `tq_hold=9n` (the oscillation of the previous period dies, about 87 dB), linear rise back to
+  `iq_pk` in `tq_rise=10n` (regeneration): 20 ns, 50 MHz quench, `PULSE({kq*iq_pk} {kq*iq_min} 0 {tq_fall}
+  {tq_rise} {tq_hold} {tq})`. **The run starts at the DC point at the top (`iq_pk`)**, so the first period begins
+  with a drop like every later one; the envelope peaks during the next drop, so a run ends `tq_fall` after its last
+  whole period (`tstop = nq*tq + tq_fall`; `tc0`, `tm0`, `tpe`: start, ramp start and end of the last whole period).
+  Before issue 7 the run started at the DC point at `iq_min`: the first hold then began from the quench node's DC
+  state instead of its state after a drop, and the first period's average current was 2.7 % below a later one's.
 * `q_ptat=1` (default): `iq_min` and `iq_pk` are multiplied by `kq = (T/300.15 K)` of the corner
   (PTAT, as the quench generator is to deliver); `q_ptat=0` gives constant currents.
-* `nq=3` periods are simulated; the last one is measured (period 2 and 4 give the same
-  envelope within 0.02 dB at tt).
+* `nq`, the quench periods simulated, is set by each deck on a `.param nq=` line above `@STIM@`; the last whole
+  period is measured. `env`, `lin`, `mc`: nq=1; `cur`: nq=2 (its two whole periods). One period from the top gives
+  the figures of a later one (measured against nq=3 on a trim test fixture at tt, the issue-6 extracted core with an
+  ideal-capacitor trim: env gain -0.04 dB, FM-to-AM -0.07 dB, current +0.04 %; lin compression -0.01 dB, headroom
+  +0.04 dB; mc seed 1 gain -0.05 dB, self-start +0.17 dB, signal over self-start -0.22 dB; before, with the quench
+  starting at `iq_min` on the extracted view: gain within 0.03 dB, FM-to-AM within 0.11 dB).
+* `tstep=2p`: the fixed step of every transient.
+* Trim: `.param code=16` (mid code) and the bits `b_k = floor(code/2^k) - 2 floor(code/2^(k+1))`; ideal DC sources
+  `Vtrim_k trim_k 0 {vdd*b_k}` on the nets `trim0..trim4`, which every `sro_core` instance of a deck shares.
+  `run_bench.py ... --set code=N`; every bench echoes `MEAS code`. `cal.cir` steps the code itself with `alter`.
+* `iq_dc=40u`: the DC current into `q` of the free-running benches (`fr`, `cal`).
 
 ## Benches
 
 ### `fr.cir` - free-running frequency
-DC current `iq_dc=40u` into q (tail = the mirror ratio, 4, times that: 160 uA; it oscillates at every
-corner), a 20 uA x 0.1 ns differential current kick at t=0, `fr_tstop=40n` at a 2 ps step.
-After `tskip=18n`, `f0 = nper / (t(rise nper+1) - t(rise 1))` of the zero crossings of
-`v(outp)-v(outn)`, `nper=60`.
+DC current `iq_dc=40u` into q (tail = the mirror ratio, 4, times that: 160 uA), a 20 uA x 0.1 ns differential
+current kick at t=0, at the trim code `code`. After `tskip=14n`, `f0 = nper / (t(rise nper+1) - t(rise 1))` of the
+zero crossings of `v(outp)-v(outn)`, `nper=30`; the run stops at `fr_tstop = tskip + (nper+2)/fr_fmin`
+(`fr_fmin=3.5g`, the lowest frequency it must measure): 23.1 ns, where issue 6 ran 40 ns (skip 18 ns, 60 periods).
+The shorter window reads f0 within 17 ppm of the 40 ns one on the extracted view with the trim (tt code 16; +5 ppm
+at ss_typ_85 code 0) and within 15 ppm at the slowest start-up seen (issue-6 core at the old ss corner with
+`res_wcs`), the 0.01 % the change was allowed.
+
+Caveat (extracted view with the trim bank, commit 793f42f): at 160 uA the tank is close to its start-up threshold.
+At tt code 16 the oscillation grows slowly (3 mV to 50 mV in 110 ns) and f0 creeps up with the amplitude: the 40 ns
+and the 23 ns bench both read 0.055 % below the limit cycle's frequency. At high codes and hot/slow corners (tt
+code 31, ss_wcs_85 code 16) the tank does not oscillate at all: fr reads the frequency of the kick's decaying ring
+(still a resonance, within about 0.1 % over the window). `amp_diff_v` and `f0_settle_ppm` show which case a run is.
 
 | MEAS | meaning |
 |---|---|
 | `f0_hz` | free-running frequency |
-| `amp_diff_v` | differential amplitude (peak) after start-up |
+| `amp_diff_v` | differential amplitude (peak) after the skip (under about 10 mV: the tank rings down or has barely started) |
 | `idd_a` | VDD current at that DC tail |
+| `f0_settle_ppm` | f0 over the second half of the window against the first half, ppm (a drifting or ringing-down oscillation shows here) |
+| `code` | the trim code of the run |
+
+### `cal.cir` - f0 for every trim code (small signal), the calibration's predictor
+The `fr` bias (`iq_dc` into q, DC inputs), a differential AC current of 1 A (0.5 A into outp, 0.5 A out of outn),
+so `v(outp)-v(outn)` is the differential impedance Z. For each code 0..31 (a `foreach` loop in `.control`, the five
+trim sources set by `alter`, a new operating point each time) an AC sweep, `cal_np=601` points from `cal_fstart=3g`
+to `cal_fstop=6g` (5 MHz apart), and the |Z| peak: where d|Z|/df crosses zero, linear between points. One ngspice
+run gives all 32 codes (about 15 s on the extracted view). The small-signal peak is a prediction only: the
+calibration scales it by fr/AC at a measured code (on the extracted view with the trim the ratio is within 0.1 % of
+1 at tt code 16).
+
+| MEAS | meaning |
+|---|---|
+| `fac_c0` .. `fac_c31` | the |Z| peak frequency at code 0 .. 31, Hz |
+
+### Calibration (`scripts/run_benches.py --calibrate`)
+The rule a chip applies: take the code whose free-running f0 (bench `fr`) is closest to `fin_c`. Per view and
+corner, in sequence: `cal` (one run, 32 predictions); `fr` at the code whose prediction is closest to `fin_c`;
+the predictions rescaled by fr/AC at the nearest measured code; `fr` at the next code the rescaled prediction points
+to, inside the interval the measurements leave open, until two adjacent codes bracket `fin_c`
+(f0(c) >= fin_c > f0(c+1); f0 falls as the code rises, so the closest code is one of the pair), or the end of the
+range (code 31 with f0 still above `fin_c`, code 0 with f0 already below: taken, and said so). The measured code
+nearest `fin_c` is chosen; a trim that does not move f0 (two codes with the same f0) and a non-monotonic f0 are
+reported. Then `fr` at the mid code 16 if not yet measured, and `env` at the chosen code and at 16. The logic is a
+pure function, `calibrate()`, tested without ngspice (`tests/test_calibration.py`).
+Gate: the chosen f0 must be within the spec row `f0_cal`'s limit (1 %) of `fin_c`, else the corner fails (the row
+is binding; the runner prints pass/FAIL per corner and the spec table holds the row).
+Run folders `SIM_DIR/<view>/<corner>/cal`, `fr_c<code>`, `env_c<code>`; `meas.tsv` labels the benches the same way
+and adds bench `calib` (`trim_code`, `f0_hz`, `f0_err_pct`, `fr_runs`, `pass`, `end_of_range`, `fr_amp_v`,
+`fr_settle_ppm`). Results rows: `f0`, `gain`, `fm_am`, `i_avg` at the chosen code, `trim_code`, `f0_cal`
+(% from `fin_c`), and `f0_mid`, `gain_mid`, `fm_am_mid` at code 16 (information). Corners run in parallel
+(`--jobs`), each calibration in sequence.
 
 ### `env.cir` - envelope gain and FM-to-AM ratio
-Three identical DUT instances in one transient, each with its own quench source and its own
-input tone: A at `fin_c=4.5g`, L at `fin_lo=4.25g`, H at `fin_hi=4.75g`. The envelope is the
-peak of `|v(outp)-v(outn)|` over the ramp + drop of the last period (it peaks at the end of the
-ramp).
+Three identical DUT instances in one transient (nq=1), each with its own quench source and its own
+input tone: A at `fin_c=4.5g`, L at `fin_lo=4.25g`, H at `fin_hi=4.75g`, all at the trim code `code`. The envelope
+is the peak of `|v(outp)-v(outn)|` over the ramp of the last period and the drop after it (it peaks at the end of
+the ramp).
 
 | MEAS | meaning |
 |---|---|
@@ -114,8 +210,8 @@ ramp).
 | `itot_a` | average VDD + quench current of A over the last period |
 
 ### `cur.cir` - average supply current
-One DUT with the same quench and the 4.5 GHz input. Averages over the last `nav=2` whole
-quench periods.
+One DUT with the same quench and the 4.5 GHz input. `nq=2` periods from the top, averages over the last
+`nav=2` whole quench periods (both; the first period is within 0.04 % of a later one).
 
 | MEAS | meaning |
 |---|---|
@@ -127,7 +223,7 @@ quench periods.
 | `ptot_w` | `itot_avg_a * vdd` |
 
 ### `lin.cir` - linear-mode check
-Three DUTs at 4.5 GHz: `vin`, `lin_k*vin` (`lin_k=2`), and `vin_sat=20m` (drives the SRO into
+Three DUTs at 4.5 GHz (nq=1): `vin`, `lin_k*vin` (`lin_k=2`), and `vin_sat=20m` (drives the SRO into
 its saturated mode).
 
 | MEAS | meaning |
@@ -171,7 +267,7 @@ python3 bench/run_bench.py mc tt --dut sro_pex.spice --wrap sro_core_pex     # n
 ## Limits
 No bench or runner holds a limit. `scripts/spec_table.py` holds every figure against `spec/spec.tsv`;
 linear mode is not a spec row: read `compression_db`/`headroom_db` of the `lin` bench (the hand design keeps
-compression < 0.5 dB and headroom >= 20 dB at tt/ss/ff/sf/fs).
+compression < 0.5 dB and headroom >= 20 dB at the issue-4 corners).
 
 ## Run times (one core each, this machine)
 Hand or schematic netlist: fr about 3 s, env about 4-8 s, cur about 1.5 s, lin about 5 s. Extracted netlist:
@@ -179,11 +275,12 @@ fr about 60 s, env about 120 s, lin about 105 s, mc about 50 s.
 
 ## Examples
 ```
-python3 bench/run_bench.py env ss
-python3 bench/run_bench.py env tt --set iq_pk=26u --set q_ptat=0
-python3 bench/run_bench.py fr tt --xparams "Lind=4n Rind=10.8 Csub=52f w12=80u ng12=40 cmw=3.995u cml=3.995u"
-python3 scripts/run_benches.py --view hand=bench/sro_core_handsized.spice --corners tt,ss,ff,sf,fs \
-    --benches fr,env,cur,lin --out /tmp/r.tsv --sim-dir /tmp/sim
+D="--dut build/pex/sro_pex.spice --wrap sro_core_pex"
+python3 bench/run_bench.py env ss_wcs_85 $D --set code=12
+python3 bench/run_bench.py env tt $D --set iq_pk=26u --set q_ptat=0
+python3 bench/run_bench.py cal ff_bcs_m40 $D
+python3 scripts/run_benches.py --calibrate --view extracted=build/pex/sro_pex.spice:sro_core_pex \
+    --corners tt,ss_wcs_85 --out /tmp/r.tsv --sim-dir /tmp/sim
 python3 scripts/run_benches.py --view extracted=build/pex/sro_pex.spice:sro_core_pex --corners tt \
-    --benches env --out /tmp/r.tsv --sim-dir /tmp/sim
+    --benches lin,cur --trim-from build/results_sim.tsv:extracted:tt --out /tmp/r.tsv --sim-dir /tmp/sim
 ```
