@@ -187,7 +187,7 @@ class NoKit(Exception):
     pass
 
 
-def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, log, run_bench=RUN_BENCH):
+def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, log, run_bench=RUN_BENCH, mid=True):
     """The calibration of one view/corner, in sequence: cal, fr until the bracket, fr at the mid code, env at the
     chosen code and at the mid code. Returns (records, result or None, failures)."""
     records, failures = [], []
@@ -234,9 +234,9 @@ def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, 
         # from the kick, and fr reads the ring's frequency) and the drift of f0 over the window
         res["fr_amp"] = float(frm[res["code"]].get("amp_diff_v", "nan"))
         res["fr_settle_ppm"] = float(frm[res["code"]].get("f0_settle_ppm", "nan"))
-        if MID_CODE not in res["measured"]:
+        if mid and MID_CODE not in res["measured"]:
             measure(MID_CODE)
-        for code in sorted({res["code"], MID_CODE}):
+        for code in sorted({res["code"], MID_CODE} if mid else {res["code"]}):
             if bench("env", code) is None:
                 raise RuntimeError(f"{view}/{corner}/env_c{code} failed")
         return records, res, failures
@@ -286,6 +286,8 @@ def main():
                                              "to show that a fixed seed gives a fixed result")
     ap.add_argument("--xparams", default="", help="text after each sro_core instance (parameterised hand netlist only)")
     ap.add_argument("--run-bench", default=RUN_BENCH, help="the one-run script (tests put a stand-in here)")
+    ap.add_argument("--no-mid", action="store_true", help="--calibrate without the mid-code fr and env runs (no *_mid "
+                                                        "rows; about 30 %% of a corner's cost)")
     a = ap.parse_args()
     views = []
     for v in a.view:
@@ -330,7 +332,8 @@ def main():
         chains = [(v, d, cell, c) for v, d, cell in views for c in vcorners[v]]
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
             futs = {ex.submit(calibrate_corner, v, d, cell, c, a.sim_dir, sets, a.xparams, fin, tol,
-                              lambda s: print(s, flush=True), a.run_bench): (v, c) for v, d, cell, c in chains}
+                              lambda s: print(s, flush=True), a.run_bench, not a.no_mid): (v, c)
+                    for v, d, cell, c in chains}
             for f in cf.as_completed(futs):
                 v, c = futs[f]
                 try:
@@ -408,7 +411,7 @@ def main():
                     lines.append(f"{row}\t{view}\t{corner}\t{val:.6g}")
                 lines.append(f"f0_cal\t{view}\t{corner}\t{res['err_pct'] if res else float('nan'):.6g}")
                 lines.append(f"trim_code\t{view}\t{corner}\t{code if code is not None else 'nan'}")
-                for row, bench, name, scale in MID_ROWS:
+                for row, bench, name, scale in ([] if a.no_mid else MID_ROWS):
                     val = value(view, corner, f"{bench}_c{MID_CODE}", name, scale) if res else float("nan")
                     lines.append(f"{row}\t{view}\t{corner}\t{val:.6g}")
         if cal:

@@ -3,7 +3,8 @@
 A super-regenerative oscillator (SRO) core for a 4.5 GHz FM-UWB sensor-node receiver, on IHP SG13G2 with
 1.2 V `sg13_lv` devices. A Rust generator writes the SPICE netlist, the CDL, the GDS and the LEF of the core
 from one circuit description. The flow signs the core off with the kit's own DRC and LVS decks, extracts it
-with klayout-pex, simulates the schematic and the extracted netlist at three corners with ngspice, and holds
+with klayout-pex, calibrates the trim and simulates the extracted netlist at 45 PVT corners (the schematic at tt)
+with ngspice, and holds
 every figure against the one specification table (`spec/spec.tsv`).
 
 Before any transistor work there is a Rust model of the linear-mode frequency-domain SRO analysis
@@ -199,11 +200,16 @@ parameters from the drawing.
 
 ## Benches and the specification table
 
-The benches are ngspice decks in `bench/` (see `bench/README.md`). All use trap integration, a fixed step of
-5 ps (2 ps for the frequency bench), `set num_threads=1`, and run lengths fixed by a count of quench periods.
+The benches are ngspice decks in `bench/` (see `bench/README.md`). All use trap integration with KLU, a fixed step
+of 2 ps (`tstep` in `bench/stimulus.inc`; 5 ps was not converged), `set num_threads=1`, and run lengths fixed by a
+count of quench periods (one period from the quench's top for `env`, `lin`, `mc`; two for `cur`) or of oscillation
+periods after a fixed skip (`fr`). The trim pins are driven by ideal DC sources from the code (`.param code=16`,
+`run_bench.py --set code=N`).
 `bench/run_bench.py` writes the spec's conditions (supply, tones, input amplitude: the cond rows of
 `spec/spec.tsv`) and the corner's temperature into every deck, so no deck restates them.
 
+- **`cal`:** the small-signal |Z| peak at the `fr` bias for all 32 trim codes in one AC run: the calibration's
+  predictor.
 - **`fr`:** the free-running frequency, with the tail held at a DC current (40 µA into `q`, 160 µA tail).
 - **`env`:** envelope gain at `fin_c` (100 µV peak differential input, sawtooth quench current into `q`).
   The same run gives the FM-to-AM ratio against `fin_lo` and `fin_hi`, and the average supply current. That
@@ -383,10 +389,8 @@ for a time-varying one), tight enough that a factor of 2 fails.
 
 ## Known limits
 
-- **The corner set is paired, not the brief's.** The table holds tt, ss and ff; `pvt_cover` (3 of 135) is in
-  `UNMET`. Crossed MOS/MIM corners (ff MOS with cap_wcs, ss with cap_bcs) move f0 in the same direction by
-  about 2.4 % and fail FM-to-AM by about 3 dB on the hand netlist (`bench/results/cross.txt`). A MIM trim is
-  the next issue.
+- **45 of the brief's 135 corners.** The table holds MOS x MIM x T at `res_typ`; `pvt_cover` (45 of 135) stays in
+  `UNMET` until the RES corners run too.
 - **The gain is exponential in the quench current** (about 1.6 dB/µA near the peak). The PTAT quench holds
   it across the paired corners. The quench generator must track temperature, and better also tank loss.
 - **The SNR stretch row** is not measured yet.
