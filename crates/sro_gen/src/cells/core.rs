@@ -339,31 +339,39 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
     let placed_r = trim::place(&caps_r, (xn0 + clear + step - 1).div_euclid(step) * step, false, gap_cap);
     let placed: Vec<trim::Placed> = placed_l.iter().chain(&placed_r).copied().collect();
     let mut at_x: Vec<(String, Nm)> = Vec::new();
+    let mut widths: Vec<(String, Nm)> = Vec::new();
     for p in &placed {
         at_x.push((format!("ta{}", p.bit), p.a_cx()));
         at_x.push((format!("tb{}", p.bit), p.b_cx()));
+        let w = trim::vertical_width(t, p);
+        widths.push((format!("ta{}", p.bit), w));
+        widths.push((format!("tb{}", p.bit), w));
     }
     for (c, _) in at_x.iter().filter(|(_, x)| x % step != 0) {
         return Err(format!("core: trim cap {c} is off the 10 nm step its stack is centred on"));
     }
     // Each code pin's vertical runs down through the row near its switch, clear of every other
     // vertical (the capacitors' rise through the row too).
-    let m3_pitch = first.up["outp"].w() + Metal::M3.safe_space(t);
-    let mut taken: Vec<Nm> = at_x.iter().map(|(_, x)| *x).collect();
-    taken.extend(first.up.values().map(|r| r.cx()));
-    taken.extend(first.pins.iter().filter(|p| p.metal == Metal::M3 && !p.name.starts_with("trim")).map(|p| p.rect.cx()));
+    let pad = first.up["outp"].w();
+    let m3_space = Metal::M3.safe_space(t);
+    // (centre, width) of every vertical already placed.
+    let mut taken: Vec<(Nm, Nm)> = at_x.iter().zip(&widths).map(|((_, x), (_, w))| (*x, *w)).collect();
+    taken.extend(first.up.values().map(|r| (r.cx(), r.w())));
+    taken.extend(first.pins.iter().filter(|p| p.metal == Metal::M3 && !p.name.starts_with("trim")).map(|p| (p.rect.cx(), p.rect.w())));
     for k in 0..bits {
         let dev = first.marks.devices.iter().find(|d| d.device == format!("sw{k}")).ok_or("core: no trim switch")?;
         let home = (dev.active.cx()).div_euclid(step) * step;
         // Search outward from the switch's centre (its gate track reaches the vertical wherever it is).
-        let x = (0..=20 * m3_pitch / step)
+        let x = (0..=20 * (pad + m3_space) / step)
             .flat_map(|i: Nm| [home + i * step, home - i * step])
-            .find(|x| taken.iter().all(|o| (x - o).abs() >= m3_pitch))
+            .find(|x| taken.iter().all(|(o, w)| (x - o).abs() >= (pad + w) / 2 + m3_space))
             .ok_or_else(|| format!("core: no room for trim{k}'s vertical over sw{k}"))?;
-        taken.push(x);
+        taken.push((x, pad));
         at_x.push((format!("trim{k}"), x));
     }
-    let pair = pair::draw(t, &drawn, &pair::plan(&drawn, &at_x), faults.pair)?;
+    let mut plan = pair::plan(&drawn, &at_x);
+    plan.width = widths;
+    let pair = pair::draw(t, &drawn, &plan, faults.pair)?;
     let mut l = pair.layout.clone();
     let mut pins = pair.pins.clone();
     let ring = pair.ring_outer;

@@ -82,6 +82,9 @@ pub struct RowPlan {
     pub at_x: Vec<(String, Nm)>,
     /// Nets whose vertical runs down to the bottom edge as a pin; the others rise out of the ring.
     pub pins: Vec<String>,
+    /// Nets whose vertical is wider than a via landing (a wide trim bit carries the tank's current), with
+    /// a Via2 array where it crosses its tracks.
+    pub width: Vec<(String, Nm)>,
 }
 
 /// Number of trim bits in a circuit: its switches sw0, sw1, ...
@@ -130,7 +133,7 @@ pub fn plan(c: &Circuit, at_x: &[(String, Nm)]) -> RowPlan {
     over_device.extend((0..bits).map(|k| (format!("trim{k}"), format!("sw{k}"))));
     let mut pins: Vec<String> = PAIR_PINS.iter().map(|n| s(n)).collect();
     pins.extend((0..bits).map(|k| format!("trim{k}")));
-    RowPlan { row, bottom, top, over_device, at_x: at_x.to_vec(), pins }
+    RowPlan { row, bottom, top, over_device, at_x: at_x.to_vec(), pins, width: Vec::new() }
 }
 
 struct Track {
@@ -223,11 +226,13 @@ pub fn draw(t: &Tech, c: &Circuit, plan: &RowPlan, faults: PairFaults) -> Result
     for (n, x) in &plan.at_x {
         vertical_x.insert(n.as_str(), *x);
     }
+    let v_width = |net: &str| plan.width.iter().find(|(n, _)| n == net).map(|(_, w)| (*w).max(pad)).unwrap_or(pad);
     for (net, x) in &vertical_x {
+        let half = (v_width(net) - pad) / 2;
         for tracks in [&mut bottom, &mut top] {
             if let Some(tr) = tracks.get_mut(*net) {
-                tr.x0 = tr.x0.min(*x);
-                tr.x1 = tr.x1.max(*x);
+                tr.x0 = tr.x0.min(*x - half);
+                tr.x1 = tr.x1.max(*x + half);
             }
         }
     }
@@ -236,7 +241,7 @@ pub fn draw(t: &Tech, c: &Circuit, plan: &RowPlan, faults: PairFaults) -> Result
     let last_bottom = bottom_y(plan.bottom.len() - 1);
     let last_top = top_y(plan.top.len() - 1);
     // The tracks reach every vertical (a trim capacitor's may stand beyond the devices).
-    let (vx0, vx1) = vertical_x.values().fold((0, 0), |(a, b), x| (a.min(*x - pad), b.max(*x + pad)));
+    let (vx0, vx1) = vertical_x.iter().fold((0, 0), |(a, b), (n, x)| (a.min(*x - v_width(n)), b.max(*x + v_width(n))));
     let content = l.bbox().unwrap().union(&Rect::new(vx0, last_bottom - track_w / 2, vx1, last_top + track_w / 2));
     let ring_w = t.rules.snap_up(pad.max(t.nm("Cnt_a") + 2 * t.nm("Cnt_c")) + t.nm("Cnt_c"));
     let inner = content.grow(t.rules.snap_up(draw::ring_clearance(t).max(Metal::M1.safe_space(t)) + pad));
@@ -278,13 +283,18 @@ pub fn draw(t: &Tech, c: &Circuit, plan: &RowPlan, faults: PairFaults) -> Result
     let v_bottom = ring_outer.y0 - pin_len;
     for (net, x) in &vertical_x {
         let ys: Vec<Nm> = [bottom.get(*net), top.get(*net)].iter().flatten().map(|tr| tr.y).collect();
+        let w = v_width(net);
         for y in &ys {
-            l.rect(v2.layer, Rect::centered(*x, *y, v2.size, v2.size));
+            if w == pad {
+                l.rect(v2.layer, Rect::centered(*x, *y, v2.size, v2.size));
+            } else {
+                let enc = v2.enc_below.max(v2.enc_above);
+                draw::cut_array(t, &mut l, v2.layer, Rect::centered(*x, *y, w, pad).grow(-enc), v2.size, v2.space);
+            }
         }
         let is_pin = plan.pins.iter().any(|p| p == net);
         let y_lo = if is_pin { v_bottom } else { ys.iter().min().copied().unwrap() - pad / 2 };
         let y_hi = if is_pin { ys.iter().max().copied().unwrap() + pad / 2 } else { v_top };
-        let w = pad;
         let vert = Rect::new(x - w / 2, y_lo, x - w / 2 + w, y_hi);
         if *net == "outp" && faults.open_outp {
             // Leave out a stretch between the highest track and the ring's top edge.

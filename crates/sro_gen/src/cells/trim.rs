@@ -42,6 +42,16 @@ impl Placed {
     }
 }
 
+/// Width of a bit's Metal3 vertical and of its stack onto the bottom plate: a bit's series resistance
+/// costs the tank Q in proportion to its capacitance, so the wiring widens with the bit's weight
+/// (a quarter of the MIM's side), from a via landing up to the MIM's side.
+pub fn vertical_width(t: &Tech, p: &Placed) -> Nm {
+    let s35 = via_stack_min(t, Metal::M3, Metal::M5);
+    let step = 2 * t.rules.grid;
+    let w = (p.side / 4).max(s35).min(p.side);
+    (w + step - 1) / step * step
+}
+
 /// Width of a TopMetal1 landing that holds a TopVia2 array.
 fn landing_w(t: &Tech) -> Nm {
     let v = via_rule(t, Metal::TM1);
@@ -80,8 +90,8 @@ pub struct Heights {
 }
 
 pub fn heights(t: &Tech, placed: &[Placed], y_base: Nm, bar_w: Nm) -> Heights {
-    let s35 = via_stack_min(t, Metal::M3, Metal::M5);
-    let y_mim = y_base + s35 + t.nm("Mim_c");
+    let stack = placed.iter().map(|p| vertical_width(t, p)).max().unwrap_or(0);
+    let y_mim = y_base + stack + t.nm("Mim_c");
     let tallest = placed.iter().map(|p| p.side).max().unwrap_or(0);
     let y_n = y_mim + tallest + t.nm("Mim_e") + bar_w / 2;
     let y_p = y_n + bar_w + Metal::TM1.safe_space(t).max(Metal::TM2.safe_space(t));
@@ -91,13 +101,11 @@ pub fn heights(t: &Tech, placed: &[Placed], y_base: Nm, bar_w: Nm) -> Heights {
 /// Draw the bank: MIMs, stacks, plates, the outn bus to `lead_n` and the outp bar to `lead_p` (the
 /// TopMetal2 leads' rectangles).
 pub fn draw(t: &Tech, placed: &[Placed], y_base: Nm, h: &Heights, bar_w: Nm, lead_p: Rect, lead_n: Rect) -> Result<Layout, String> {
-    let s35 = via_stack_min(t, Metal::M3, Metal::M5);
     let (tm1, tm2) = (Metal::TM1.drawing(t), Metal::TM2.drawing(t));
     let v = via_rule(t, Metal::TM1);
     let enc = v.enc_below.max(v.enc_above);
     let lw = landing_w(t);
     let mut l = Layout::new();
-    let y_st = y_base + s35 / 2;
     let bus = |x0: Nm, x1: Nm, y: Nm| Rect::new(x0, y - bar_w / 2, x1, y - bar_w / 2 + bar_w);
     let (mut a_hi, mut b_lo) = (Nm::MIN, Nm::MAX);
     for p in placed {
@@ -105,7 +113,10 @@ pub fn draw(t: &Tech, placed: &[Placed], y_base: Nm, h: &Heights, bar_w: Nm, lea
             let cap = cmim(t, p.side, p.side).map_err(|e| format!("trim bit {}: {e}", p.bit))?;
             l.place(&cap.layout, x0, h.y_mim);
             let cx = x0 + p.side / 2;
-            via_stack(t, &mut l, Metal::M3, Metal::M5, Rect::centered(cx, y_st, s35, s35));
+            let w = vertical_width(t, p);
+            via_stack(t, &mut l, Metal::M3, Metal::M5, Rect::new(cx - w / 2, y_base, cx - w / 2 + w, y_base + w));
+            // Metal5 from the stack up into the bottom plate (the stacks are as tall as the widest).
+            l.rect(Metal::M5.drawing(t), Rect::new(cx - w / 2, y_base, cx - w / 2 + w, h.y_mim));
             if is_a {
                 l.rect(tm1, Rect::new(x0, h.y_mim, x0 + p.side, h.y_p + bar_w / 2));
                 a_hi = a_hi.max(x0 + p.side);

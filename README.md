@@ -301,7 +301,7 @@ tones, a ratio upside down and min taken for max, in a copy of a real run's figu
 
 ## Placing the block (LEF)
 
-`build/sro/sro.lef` describes macro `sro_core`, CLASS BLOCK, 376.000 × 249.300 µm. Its origin is the
+`build/sro/sro.lef` describes macro `sro_core`, CLASS BLOCK, 376.000 × 251.060 µm. Its origin is the
 lower-left corner. `FOREIGN sro_core -157.420 -9.560` gives that corner in the GDS cell's coordinates,
 so a GDS merge after placement (KLayout, as ORFS does it) lands the GDS on the LEF.
 
@@ -314,16 +314,16 @@ Pins, in macro coordinates (µm), as the LEF gives them:
 | rfn | input, signal | Metal3 | (172.600, 0.000)–(172.890, 0.580) | bottom edge |
 | q | input, signal (quench current) | Metal3 | (186.385, 0.000)–(186.675, 0.580) | bottom edge |
 | rfp | input, signal | Metal3 | (203.110, 0.000)–(203.400, 0.580) | bottom edge |
-| trim0 | input, signal (trim code, LSB) | Metal3 | (204.755, 0.000)–(205.045, 0.580) | bottom edge |
+| trim0 | input, signal (trim code, LSB) | Metal3 | (204.635, 0.000)–(204.925, 0.580) | bottom edge |
 | trim2 | input, signal (trim code) | Metal3 | (208.945, 0.000)–(209.235, 0.580) | bottom edge |
 | trim3 | input, signal (trim code) | Metal3 | (214.875, 0.000)–(215.165, 0.580) | bottom edge |
-| VSS | inout, ground | Metal1 | (190.820, 0.580)–(191.400, 0.950) | guard ring, 0.58 µm above the bottom edge |
-| VDD | inout, power | TopMetal1 | (184.140, 42.580)–(191.860, 46.440) | middle of the VDD bar, inside the block; TopMetal2 above it and Metal5 below it are free for a strap |
-| outp | output, analog | TopMetal2 | (98.665, 59.440)–(102.525, 63.300) | left spiral's port, just below its marker |
-| outn | output, analog | TopMetal2 | (255.665, 59.440)–(259.525, 63.300) | right spiral's port |
+| VSS | inout, ground | Metal1 | (190.505, 0.580)–(191.085, 0.950) | guard ring, 0.58 µm above the bottom edge |
+| VDD | inout, power | TopMetal1 | (184.140, 44.340)–(191.860, 48.200) | middle of the VDD bar, inside the block; TopMetal2 above it and Metal5 below it are free for a strap |
+| outp | output, analog | TopMetal2 | (98.665, 61.200)–(102.525, 65.060) | left spiral's port, just below its marker |
+| outn | output, analog | TopMetal2 | (255.665, 61.200)–(259.525, 65.060) | right spiral's port |
 
 **Keep-outs.** Every routing metal, Metal1 to TopMetal2, is blocked over the spirals: one box,
-(0.000, 63.300)–(376.000, 249.300), the top 186 µm of the block, over both spiral markers and the 4 µm
+(0.000, 65.060)–(376.000, 251.060), the top 186 µm of the block, over both spiral markers and the 4 µm
 channel between them. Metal of another net over, under or between the spirals couples into the tank and
 costs Q. Below it, each metal's real metal is blocked as boxes: the pair at the bottom centre on
 Metal1–Metal5, the VDD bar on TopMetal1, the tank leads on TopMetal2. Each pin keeps a clear frame, one
