@@ -29,13 +29,22 @@ SPECQ   := python3 scripts/specdb.py
 CORNERS ?= $(shell $(SPECQ) corners)
 SEEDS   := $(shell $(SPECQ) seeds)
 EXT     := extracted=$(PEXNET):$(TOP)_pex
+# The screening view: the same extracted netlist at a 5 ps step, its tones and free-running frequencies mapped
+# through the trapezoidal rule's frequency warping onto the benches' 2 ps (scripts/warp.py); all 45 corners run on
+# it, the full view (2 ps) at tt and at every row's worst corner, and scripts/screen.py shows that they agree.
+SCREEN_STEP := 5p
+SCREEN  := screen=$(PEXNET):$(TOP)_pex@$(SCREEN_STEP)
+# The mid-code (untrimmed) env runs, for information: the corners at 27 C.
+MIDC    := $(shell $(SPECQ) corners | tr ',' '\n' | grep -E '^tt$$|_27$$' | paste -sd, -)
+TRIM_TT := --trim-from $(B)/results_sim.tsv:screen:tt
 
 include signoff/pex.mk
 
 # From the first release (a v* tag) on, an unmet binding row fails the flow.
 SPEC_STRICT := $(if $(shell git tag -l 'v*' 2>/dev/null | head -1),--strict,)
 
-.PHONY: sro test flow kit rust model views drc lvs pex pexrepeat sim mc diag spiral area spec xcheck route faults unit \
+.PHONY: sro test flow kit rust model views drc lvs pex pexrepeat sim full stepcheck info plots mc diag spiral area spec \
+        xcheck route faults unit \
         gates stages clean
 
 kit:
@@ -70,22 +79,36 @@ pexrepeat: pex
 	@$(STAGE) pexrepeat bash -c "python3 tests/test_pex_canonical.py --extract --work $(B)/pex2 && \
 	    cmp $(PEXNET) $(B)/pex2/x1/sro_pex.spice && echo 'the flow extraction is identical too'"
 
-# The trim calibration and the benches at the calibrated code (cal, fr until the code nearest fin_c is bracketed, env;
-# fr and env at the mid code too): the extracted netlist at the spec's corners, the schematic at tt (cross-check).
+# Calibration and benches at the spec's corners: the screening view at every corner (the trim code calibrated there:
+# the code whose fr f0 is closest to fin_c; fr and env at the mid code too at 27 C), the schematic at tt.
 sim: views pex
 	@$(STAGE) sim python3 scripts/run_benches.py --calibrate --jobs $(JOBS) --corners $(CORNERS) \
-	    --view schematic=$(VIEWS)/sro.spice --view-corners schematic=tt --view $(EXT) \
+	    --view schematic=$(VIEWS)/sro.spice --view-corners schematic=tt --view $(SCREEN) --mid-corners $(MIDC) \
 	    --out $(B)/results_sim.tsv --sim-dir $(B)/sim
 
-# Fixed-seed mismatch Monte Carlo on the extracted netlist (seeds 1..mc_seeds, seed 1 twice), at the trim code the
+# The full extracted view (2 ps) at tt and at the screening view's worst corner of every row, each at the code
+# calibrated there; fr at codes 0 and 31 at tt (the trim's reach, against the AC prediction).
+full: sim
+	@$(STAGE) full scripts/full_view.sh $(B) "$(EXT)" $(JOBS)
+
+# Time-step convergence: env at 2 ps and 1 ps at tt and the full view's worst corner (rows step_gain_db, step_fmam_db).
+stepcheck: full
+	@$(STAGE) stepcheck python3 scripts/step_check.py --dut $(PEXNET) --wrap $(TOP)_pex --view extracted \
+	    --corners-from $(B)/results_full.tsv --steps 2p,1p --benches env --jobs $(JOBS) --sim-dir $(B)/sim_step \
+	    --out $(B)/results_step.tsv
+
+# The tank's Q at every trim code (tt, extracted; AC), and the supply at 1.14 / 1.26 V at tt (screening view).
+info: sim
+	@$(STAGE) info scripts/info_runs.sh $(B) "$(EXT)" "$(SCREEN)" $(JOBS)
+
+# Fixed-seed mismatch Monte Carlo on the screening view (seeds 1..mc_seeds, seed 1 twice), at the trim code the
 # calibration chose at tt: gain statistics, and the signal over the envelope that grows from mismatch alone.
-TRIM_TT := --trim-from $(B)/results_sim.tsv:extracted:tt
 mc: sim
 	@$(STAGE) mc bash -c "python3 scripts/run_benches.py --jobs $(JOBS) --corners tt_mm --benches mc --seeds $(SEEDS) \
-	    --rerun 1 --view $(EXT) $(TRIM_TT) --out $(B)/sim_mc.tsv --sim-dir $(B)/sim_mc && \
-	    python3 scripts/mc_stats.py --meas $(B)/sim_mc/meas.tsv --out $(B)/results_mc.tsv"
+	    --rerun 1 --view $(SCREEN) $(TRIM_TT) --out $(B)/sim_mc.tsv --sim-dir $(B)/sim_mc && \
+	    python3 scripts/mc_stats.py --meas $(B)/sim_mc/meas.tsv --view screen --out $(B)/results_mc.tsv"
 
-# The other benches on the extracted view at tt and its calibrated trim code, for the cross-checks: linear-mode
+# The other benches on the full extracted view at tt and its calibrated trim code, for the cross-checks: linear-mode
 # check (compression at 2x input, headroom to the saturated envelope), the two-period current, the mc deck's nominal run.
 diag: sim
 	@$(STAGE) diag python3 scripts/run_benches.py --jobs $(JOBS) --corners tt --benches lin,cur,mc --view $(EXT) $(TRIM_TT) \
@@ -103,21 +126,32 @@ spiral: views
 area: views
 	@$(STAGE) area $(PYTHON_EXE) scripts/area.py $(VIEWS)/sro.gds $(TOP) $(B)/results_area.tsv $(VIEWS)/sro.lef $(B)/area_meas.tsv
 
-spec: sim mc area spiral
-	@python3 scripts/pvt_cover.py --results $(B)/results_sim.tsv --view extracted --out $(B)/results_pvt.tsv
-	@{ cat $(B)/results_sim.tsv; for f in mc area pvt spiral; do tail -n +2 $(B)/results_$$f.tsv; done; } > $(B)/results.tsv
+spec: sim full stepcheck info mc area spiral
+	@python3 scripts/pvt_cover.py --results $(B)/results_sim.tsv --view screen --out $(B)/results_pvt.tsv
+	@{ cat $(B)/results_sim.tsv; for f in full mc area pvt spiral step qtank vdd; do tail -n +2 $(B)/results_$$f.tsv; done; } > $(B)/results.tsv
 	@$(STAGE) spec python3 scripts/spec_table.py --spec spec/spec.tsv --results $(B)/results.tsv --out $(B)/spec.tsv $(SPEC_STRICT)
 
 # Every figure against an independent bench or method.
-xcheck: sim diag area
-	@$(STAGE) xcheck python3 scripts/crosscheck.py --meas $(B)/sim/meas.tsv --meas $(B)/sim_diag/meas.tsv \
-	    --meas $(B)/area_meas.tsv --view extracted --corner tt --out $(B)/crosscheck.tsv
+xcheck: sim full diag area
+	@$(STAGE) xcheck bash -c "python3 scripts/crosscheck.py --meas $(B)/sim/meas.tsv --meas $(B)/sim_full/meas.tsv \
+	    --meas $(B)/sim_diag/meas.tsv --meas $(B)/area_meas.tsv --view extracted --corner tt --out $(B)/crosscheck.tsv && \
+	    python3 scripts/screen.py check --results $(B)/results_sim.tsv --results $(B)/results_full.tsv \
+	        --reach $(B)/results_reach.tsv --out $(B)/results_screen.tsv"
+
+# The receive response at tt and its calibrated code (screening view), cross-checked against the flow's env run
+# there (0.1 dB); its plot; the corner map of the FM-to-AM and gain margins over the PVT grid.
+plots: spec
+	@$(STAGE) plots bash -c "python3 scripts/fmam_response.py --dut $(PEXNET) --wrap $(TOP)_pex --view screen --corner tt \
+	    --step $(SCREEN_STEP) --code-from $(B)/results_sim.tsv --meas $(B)/sim/meas.tsv --jobs $(JOBS) \
+	    --sim-dir $(B)/sim_fmam --out $(B)/fmam/response_tt.tsv && \
+	    $(PLOTPY) scripts/fmam_plot.py --tsv $(B)/fmam/response_tt.tsv --out $(B)/fmam/fmam_tt.png && \
+	    $(PLOTPY) scripts/corner_map.py --results $(B)/results.tsv --view screen --out $(B)/corner_map.png"
 
 # The LEF in a real client: OpenROAD places the macro and routes a net to each signal pin.
 route: views
 	@$(STAGE) route python3 signoff/route_lef.py --lef $(VIEWS)/sro.lef --top $(TOP) --run-dir $(B)/route
 
-flow: model drc lvs spec xcheck route
+flow: model drc lvs spec xcheck plots route
 
 sro:
 	@rm -f $(B)/stages.tsv

@@ -32,7 +32,7 @@ Vtrim4 trim4 0 {vdd*b4}
 * the first period's average current 2.7 % below the steady periods'); the envelope peaks during the next drop,
 * so every run ends tq_fall after its last whole period.
 .param iq_min=0.5u
-.param iq_pk=52u
+.param iq_pk=80u
 * q_ptat=1: iq_min and iq_pk scale with absolute temperature (PTAT, x T/300.15 K), as the
 * quench generator is to deliver; q_ptat=0: constant quench currents.
 .param q_ptat=1

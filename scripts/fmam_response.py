@@ -31,6 +31,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import specdb  # noqa: E402
+import warp  # noqa: E402
+from run_benches import reference_step  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 RUN_BENCH = os.path.join(HERE, "..", "bench", "run_bench.py")
@@ -61,14 +63,18 @@ def groups(points):
     return out
 
 
-def run_group(run_bench, dut, wrap, corner, code, k, pts, sim_dir, sets):
+def run_group(run_bench, dut, wrap, corner, code, k, pts, sim_dir, sets, step=None):
     wd = os.path.abspath(os.path.join(sim_dir, f"run_{k:02d}"))
     os.makedirs(wd, exist_ok=True)
     cmd = [sys.executable, run_bench, "env", corner, "--dut", os.path.abspath(dut), "--workdir", wd]
     if wrap:
         cmd += ["--wrap", wrap]
+    h, h_ref = (warp.seconds(step), warp.seconds(reference_step())) if step else (0, 0)
     for slot, f in zip(ORDER, pts):
-        cmd += ["--set", f"{SLOTS[slot][0]}={f}"]
+        # a screening run (--step): each tone moved by trap's warping (scripts/warp.py), as run_benches.py does
+        cmd += ["--set", f"{SLOTS[slot][0]}={warp.tone(f, h, h_ref) if step else f:.9g}"]
+    if step:
+        cmd += ["--set", f"tstep={step}"]
     if code is not None:
         cmd += ["--set", f"code={code}"]
     for s in sets:
@@ -79,6 +85,10 @@ def run_group(run_bench, dut, wrap, corner, code, k, pts, sim_dir, sets):
         tok = line.split()
         if len(tok) == 3 and tok[0] == "MEAS":
             meas[tok[1]] = tok[2]
+    if step:
+        for key in ("fin_c_hz", "fin_lo_hz", "fin_hi_hz"):
+            if key in meas:
+                meas[key] = f"{warp.untone(float(meas[key]), h, h_ref):.9g}"
     return k, pts, p.returncode, meas, (p.stdout + p.stderr).strip()
 
 
@@ -144,6 +154,8 @@ def main():
     ap.add_argument("--fstop", type=float, default=5.0)
     ap.add_argument("--fstep", type=float, default=0.05)
     ap.add_argument("--set", action="append", default=[], help="further bench parameter name=value")
+    ap.add_argument("--step", default=None, help="screening step (e.g. 5p): tones moved by trap's warping, as the "
+                                                 "flow's screening view (scripts/warp.py)")
     ap.add_argument("--run-bench", default=RUN_BENCH)
     a = ap.parse_args()
     if sum(x is not None and x is not False for x in (a.meas, a.ref, a.no_check or None)) != 1:
@@ -188,7 +200,7 @@ def main():
           f"{a.corner}, code {a.code if a.code is not None else '-'}, on {a.jobs} workers")
     resp, env, where, fails = {}, {}, {}, []
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        futs = [ex.submit(run_group, a.run_bench, a.dut, a.wrap, a.corner, a.code, k, g, a.sim_dir, a.set)
+        futs = [ex.submit(run_group, a.run_bench, a.dut, a.wrap, a.corner, a.code, k, g, a.sim_dir, a.set, a.step)
                 for k, g in enumerate(grp)]
         for fu in cf.as_completed(futs):
             k, g, rc, meas, log = fu.result()

@@ -33,9 +33,56 @@ import sys
 import time
 
 import specdb
+import warp
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 RUN_BENCH = os.path.join(HERE, "..", "bench", "run_bench.py")
+STIMULUS = os.path.join(HERE, "..", "bench", "stimulus.inc")
+
+
+def reference_step():
+    """The benches' time step (bench/stimulus.inc `.param tstep=`), which a screening view is mapped onto."""
+    for line in open(STIMULUS):
+        t = line.split()
+        if len(t) == 2 and t[0] == ".param" and t[1].startswith("tstep="):
+            return t[1].split("=", 1)[1]
+    raise ValueError(f"{STIMULUS}: no .param tstep=")
+
+
+# A view NAME=NETLIST[:CELL]@STEP is a screening view: the same netlist at a coarser fixed step. Trapezoidal
+# integration rings a resonator slow by atan(pi f h)/(pi f h) while the sources' sines stay exact, so the input tones
+# are moved by the ratio of the two steps' warpings and the free-running frequencies measured at STEP are mapped to
+# the reference step (scripts/warp.py). The flow shows the agreement with the full view (scripts/crosscheck.py).
+TONES = ("fin_c", "fin_lo", "fin_hi")
+FREQS = ("f0_hz", "f_osc_hz")
+
+
+def screen_sets(step):
+    """--set lines of a screening run: the step and the moved tones."""
+    h, h_ref = warp.seconds(step), warp.seconds(reference_step())
+    tones = specdb.bench_params()
+    return [f"tstep={step}"] + [f"{k}={warp.tone(tones[k], h, h_ref):.9g}" for k in TONES]
+
+
+def screen_meas(meas, step):
+    """Map a screening run's free-running frequencies to the reference step, and its tones' echoes back to the
+    tones they stand for (raw values kept as *_raw)."""
+    h, h_ref = warp.seconds(step), warp.seconds(reference_step())
+    for k in ("fin_c_hz", "fin_lo_hz", "fin_hi_hz"):
+        if k in meas:
+            try:
+                meas[k + "_raw"] = meas[k]
+                meas[k] = f"{warp.untone(float(meas[k]), h, h_ref):.9g}"
+            except ValueError:
+                pass
+    for k in FREQS:
+        if k in meas:
+            try:
+                meas[k + "_raw"] = meas[k]
+                meas[k] = f"{warp.f0_at_ref(float(meas[k]), h, h_ref):.9g}"
+            except ValueError:
+                pass
+    return meas
 
 # spec row <- (bench, MEAS name, scale to the row's unit)
 ROWS = [
@@ -137,6 +184,19 @@ def calibrate(fac, measure, fin, tol_pct, mid=MID_CODE):
             "measured": measured}
 
 
+def trim_span(res, fin):
+    """The trim's reach at a corner, from the AC prediction of every code rescaled by fr/AC at the chosen code:
+    trim_up (code 0 above fin_c, %), trim_down (code 31 below fin_c, %), trim_step (largest step between adjacent
+    codes, % of f0). The issue's range: the corners' spread plus +-5 % model uncertainty, so each corner keeps 5 %
+    on either side."""
+    if not res or "fac" not in res:
+        return []
+    fac, k = res["fac"], res["f0"] / res["fac"][res["code"]]
+    est = [fac[c] * k for c in sorted(fac)]
+    step = max(abs(a / b - 1) for a, b in zip(est, est[1:]))
+    return [("trim_up", 100 * (est[0] / fin - 1)), ("trim_down", 100 * (1 - est[-1] / fin)), ("trim_step", 100 * step)]
+
+
 def report(where, r):
     """One line per corner: code, f0, error against fin_c, status, the codes fr ran at, notes."""
     return (f"  cal {where:24s} code {r['code']:2d}  f0 {r['f0'] / 1e9:.4f} GHz  {r['err_pct']:+.3f} %  {r['status']:4s}"
@@ -157,7 +217,7 @@ def cal_tolerance(path=specdb.SPEC):
 # ----------------------------------------------------------------------------------------------------------------
 
 def run_one(view, dut, cell, corner, bench, sim_dir, sets, seed=None, rerun=False, xparams="", code=None,
-            run_bench=RUN_BENCH):
+            run_bench=RUN_BENCH, step=None):
     label = corner if seed is None else f"{corner}#{seed}" + ("r" if rerun else "")
     blabel = bench if code is None else f"{bench}_c{code}"
     wd = os.path.abspath(os.path.join(sim_dir, view, label.replace("#", "_seed"), blabel))
@@ -171,6 +231,9 @@ def run_one(view, dut, cell, corner, bench, sim_dir, sets, seed=None, rerun=Fals
         cmd += ["--set", s]
     if code is not None:
         cmd += ["--set", f"code={code}"]
+    if step:
+        for x in screen_sets(step):
+            cmd += ["--set", x]
     if seed is not None:
         cmd += ["--seed", str(seed)]
     t0 = time.time()
@@ -180,6 +243,8 @@ def run_one(view, dut, cell, corner, bench, sim_dir, sets, seed=None, rerun=Fals
         tok = line.split()
         if len(tok) == 3 and tok[0] == "MEAS":
             meas[tok[1]] = tok[2]
+    if step:
+        meas = screen_meas(meas, step)
     return view, label, blabel, p.returncode, meas, time.time() - t0, p.stdout + p.stderr
 
 
@@ -187,13 +252,15 @@ class NoKit(Exception):
     pass
 
 
-def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, log, run_bench=RUN_BENCH, mid=True):
+def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, log, run_bench=RUN_BENCH, mid=True,
+                     step=None):
     """The calibration of one view/corner, in sequence: cal, fr until the bracket, fr at the mid code, env at the
     chosen code and at the mid code. Returns (records, result or None, failures)."""
     records, failures = [], []
 
     def bench(name, code=None):
-        r = run_one(view, dut, cell, corner, name, sim_dir, sets, xparams=xparams, code=code, run_bench=run_bench)
+        r = run_one(view, dut, cell, corner, name, sim_dir, sets, xparams=xparams, code=code, run_bench=run_bench,
+                    step=step)
         v, c, b, rc, meas, dt, out = r
         records.append((v, c, b, meas, dt))
         log(f"  sim {v:10s} {c:10s} {b:7s} {dt:6.1f} s  {'ok' if rc == 0 else 'FAILED'}")
@@ -230,6 +297,7 @@ def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, 
             return number(mm, "f0_hz", f"fr_c{code}")
 
         res = calibrate(fac, measure, fin, tol)
+        res["fac"] = fac
         # the chosen code's fr run: amplitude after the skip (a tank that does not oscillate at iq_dc rings down
         # from the kick, and fr reads the ring's frequency) and the drift of f0 over the window
         res["fr_amp"] = float(frm[res["code"]].get("amp_diff_v", "nan"))
@@ -288,15 +356,26 @@ def main():
     ap.add_argument("--run-bench", default=RUN_BENCH, help="the one-run script (tests put a stand-in here)")
     ap.add_argument("--no-mid", action="store_true", help="--calibrate without the mid-code fr and env runs (no *_mid "
                                                         "rows; about 30 %% of a corner's cost)")
+    ap.add_argument("--mid-corners", default="", help="--calibrate: the mid-code fr and env runs only at these corners "
+                                                      "(elsewhere f0_mid is the AC prediction rescaled by fr/AC)")
+    ap.add_argument("--codes-from", default="", help="RESULTS:VIEW: run each corner at the trim code calibrated there "
+                                                     "(the trim_code rows of a --calibrate run)")
     a = ap.parse_args()
-    views = []
+    views, steps = [], {}
     for v in a.view:
         if "=" not in v:
-            ap.error(f"--view {v}: expected NAME=NETLIST[:CELL]")
+            ap.error(f"--view {v}: expected NAME=NETLIST[:CELL][@STEP]")
         name, rest = v.split("=", 1)
+        rest, _, step = rest.partition("@")
         dut, _, cell = rest.partition(":")
         if not os.path.isfile(dut):
             ap.error(f"--view {v}: no netlist {dut}")
+        if step:
+            try:
+                warp.seconds(step)
+            except ValueError:
+                ap.error(f"--view {v}: step {step} is not a time (e.g. 5p)")
+            steps[name] = step
         views.append((name, dut, cell or None))
     per_view = {}
     for vc in a.view_corners:
@@ -317,6 +396,20 @@ def main():
             sets.append(f"code={trim_from(a.trim_from)}")
         except (OSError, ValueError, KeyError) as e:
             ap.error(str(e))
+    mid_list = [c for c in a.mid_corners.split(",") if c]
+    mid_at = lambda c: (not a.no_mid) and (not mid_list or c in mid_list)
+    codes = {}
+    if a.codes_from:
+        path, _, cview = a.codes_from.rpartition(":")
+        try:
+            for r in specdb.read_tsv(path):
+                if r["row"] == "trim_code" and r["view"] == cview and r["value"] not in ("nan", ""):
+                    codes[r["corner"]] = int(round(float(r["value"])))
+        except (OSError, ValueError, KeyError) as e:
+            ap.error(f"--codes-from {a.codes_from}: {e}")
+        lack = [c for cs in vcorners.values() for c in cs if c not in codes]
+        if lack:
+            ap.error(f"--codes-from {a.codes_from}: no trim_code at {','.join(lack)}")
     seeds = parse_seeds(a.seeds) or [None]
     reruns = parse_seeds(a.rerun)
     if any(r not in seeds for r in reruns):
@@ -332,7 +425,7 @@ def main():
         chains = [(v, d, cell, c) for v, d, cell in views for c in vcorners[v]]
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
             futs = {ex.submit(calibrate_corner, v, d, cell, c, a.sim_dir, sets, a.xparams, fin, tol,
-                              lambda s: print(s, flush=True), a.run_bench, not a.no_mid): (v, c)
+                              lambda s: print(s, flush=True), a.run_bench, mid_at(c), steps.get(v)): (v, c)
                     for v, d, cell, c in chains}
             for f in cf.as_completed(futs):
                 v, c = futs[f]
@@ -354,7 +447,8 @@ def main():
         jobs += [(v, d, cell, c, b, sd, True) for v, d, cell in views for c in vcorners[v] for b in benches
                  for sd in reruns]
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-            futs = [ex.submit(run_one, v, d, cell, c, b, a.sim_dir, sets, sd, rr, a.xparams, None, a.run_bench)
+            futs = [ex.submit(run_one, v, d, cell, c, b, a.sim_dir, sets, sd, rr, a.xparams, codes.get(c), a.run_bench,
+                              steps.get(v))
                     for v, d, cell, c, b, sd, rr in jobs]
             for f in cf.as_completed(futs):
                 view, corner, bench, rc, meas, dt, log = f.result()
@@ -411,8 +505,16 @@ def main():
                     lines.append(f"{row}\t{view}\t{corner}\t{val:.6g}")
                 lines.append(f"f0_cal\t{view}\t{corner}\t{res['err_pct'] if res else float('nan'):.6g}")
                 lines.append(f"trim_code\t{view}\t{corner}\t{code if code is not None else 'nan'}")
+                for row, val in trim_span(res, fin):
+                    lines.append(f"{row}\t{view}\t{corner}\t{val:.6g}")
                 for row, bench, name, scale in ([] if a.no_mid else MID_ROWS):
-                    val = value(view, corner, f"{bench}_c{MID_CODE}", name, scale) if res else float("nan")
+                    if res and bench == "fr" and (view, corner, f"fr_c{MID_CODE}") not in got:
+                        # no fr run at the mid code here: the AC prediction rescaled by fr/AC at the chosen code
+                        val = res["fac"][MID_CODE] * res["f0"] / res["fac"][res["code"]] * scale
+                    elif res and (view, corner, f"{bench}_c{MID_CODE}") in got:
+                        val = value(view, corner, f"{bench}_c{MID_CODE}", name, scale)
+                    else:
+                        continue
                     lines.append(f"{row}\t{view}\t{corner}\t{val:.6g}")
         if cal:
             print("Calibration (code whose fr f0 is closest to fin_c; gate: spec row f0_cal):")
@@ -422,11 +524,20 @@ def main():
         labels = {v: [c if sd is None else f"{c}#{sd}" for c in vcorners[v] for sd in seeds] for v, _, _ in views}
         for view, _, _ in views:
             for corner in labels[view]:
+                code = codes.get(corner)
                 for row, bench, name, scale in ROWS:
                     if bench not in benches:
                         continue
-                    val = value(view, corner, bench, name, scale)
+                    val = value(view, corner, bench if code is None else f"{bench}_c{code}", name, scale)
                     lines.append(f"{row}\t{view}\t{corner}\t{val:.6g}")
+                if code is not None:
+                    # the code calibrated on another view (--codes-from): this view's f0 there against fin_c
+                    lines.append(f"trim_code\t{view}\t{corner}\t{code}")
+                    meas_lines.append(f"{view}\t{corner}\tcalib\ttrim_code\t{code}")
+                    if "fr" in benches:
+                        f0 = value(view, corner, f"fr_c{code}", "f0_hz", 1.0)
+                        fin = specdb.bench_params()["fin_c"]
+                        lines.append(f"f0_cal\t{view}\t{corner}\t{100 * (f0 / fin - 1):.6g}")
     for path, body in ((a.out, lines), (os.path.join(a.sim_dir, "meas.tsv"), meas_lines)):
         specdb.write_tsv(path, body)
     if failed:

@@ -81,9 +81,12 @@ def main():
     ap.add_argument("--results", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--strict", action="store_true", help="fail when a binding row is unmet (release mode)")
-    ap.add_argument("--binding-views", default="extracted,layout,silicon",
+    ap.add_argument("--binding-views", default="extracted,screen,layout,silicon",
                     help="views whose figures are held against the limits (the brief binds after extraction); "
                          "other views are printed beside them for information")
+    ap.add_argument("--screen", default="screen=extracted",
+                    help="SCREEN=FULL: the screening view stands in for the full view at the corners where the full "
+                         "view has no figure; where both have one, the full view's is held (and the screen's printed)")
     a = ap.parse_args()
     try:
         spec, cond = specdb.load_spec(a.spec)
@@ -103,6 +106,7 @@ def main():
         sys.exit(2)
 
     binding_views = set(a.binding_views.split(","))
+    screen, _, full = a.screen.partition("=")
     order = cname_order(corners)
     info_cols = []          # (view, corner) of the information views, printed beside the binding figures
     bind_corners = {}       # binding view -> its corners
@@ -122,7 +126,9 @@ def main():
         kind, lim, unit = r["kind"], r["lim"], r["unit"]
         got = {(v, c): x for v, c, x in values.get(r["row"], [])}
         cells = [fmt(got[k], unit) if k in got else "" for k in info_cols]
-        held = {k: x for k, x in got.items() if k[0] in binding_views}
+        held_all = {k: x for k, x in got.items() if k[0] in binding_views}
+        # The full view's figure where it has one; the screening view's elsewhere.
+        held = {k: x for k, x in held_all.items() if not (k[0] == screen and (full, k[1]) in held_all)}
         nominal = [x for (v, c), x in held.items() if c == NOMINAL]
         nom = fmt(nominal[0], unit) if len(nominal) == 1 else ""
         for (v, c), x in held.items():
@@ -141,16 +147,20 @@ def main():
             for (view, corner), x in got.items():
                 out_lines.append(f"{r['row']}\t{view}\t{corner}\t{x:.6g}\t-\tinfo")
             continue
-        # A row measured at one of the table's corners on a binding view must be measured at all of them.
-        missing = sorted({f"{v}/{c}" for v in {k[0] for k in held} for c in corners
-                          if any(k[1] in corners for k in held if k[0] == v) and (v, c) not in held})
+        # A row measured at one of the table's corners on a binding view must be measured at all of them (the
+        # full view may hold a subset where the screening view holds them all).
+        covered = {c for (v, c) in held}
+        vs = {k[0] for k in held}
+        missing = sorted({f"{v}/{c}" for v in vs for c in corners
+                          if any(k[1] in corners for k in held if k[0] == v) and (v, c) not in held
+                          and not (v == full and screen in vs) and not (v == screen and c in covered)})
         w = worst_of(kind, lim, list(held.values()))
         wk = [k for k, x in held.items() if w is not None and x == w]
         wk = min(wk, key=lambda k: (k[0], order(k[1]))) if wk else None
         ok = bool(held) and not missing and all(passes(kind, lim, x) for x in held.values())
         status = "pass" if ok else ("no data" if not held else "FAIL")
         for (view, corner), x in got.items():
-            st = ("pass" if passes(kind, lim, x) else "FAIL") if view in binding_views else (
+            st = ("pass" if passes(kind, lim, x) else "FAIL") if (view, corner) in held else (
                 "info-pass" if passes(kind, lim, x) else "info-fail")
             out_lines.append(f"{r['row']}\t{view}\t{corner}\t{x:.6g}\t{r['limit']}\t{st}")
         limit_txt = r["limit"] if r["limit"] == r["brief_limit"] else f"{r['limit']} (brief {r['brief_limit']}: {r['reason']})"

@@ -157,6 +157,7 @@ def main():
     ap.add_argument("--sim-dir", default="build/sim_step")
     ap.add_argument("--out", default=None, help="TSV of the rows step_gain_db / step_fmam_db")
     ap.add_argument("--view", default="extracted", help="view name written in the rows")
+    ap.add_argument("--benches", default="env,fr", help="benches run at both steps (fr's f0 change is printed only)")
     ap.add_argument("--set", action="append", default=[], help="further bench parameter name=value (all runs)")
     ap.add_argument("--run-bench", default=RUN_BENCH, help="the single-run tool (a development copy of the benches)")
     ap.add_argument("--meas", default=None, help="judge this step_meas.tsv instead of running")
@@ -190,7 +191,7 @@ def main():
             ap.error("--dut and at least one --corner are needed (or --meas)")
         if not os.path.isfile(a.dut):
             ap.error(f"--dut {a.dut}: no such file")
-        jobs = [(c, code, s, b) for c, code in corners for s in steps for b in ("env", "fr")]
+        jobs = [(c, code, s, b) for c, code in corners for s in steps for b in a.benches.split(",")]
         rows, runfail = [], []
         print(f"step_check: {len(jobs)} runs ({', '.join(f'{c}:{k}' for c, k in corners)} x {steps[0]}/{steps[1]} "
               f"x env/fr) on {a.jobs} workers" + (f", --set {' '.join(a.set)}" if a.set else ""))
@@ -237,8 +238,9 @@ def main():
         out.append([r["corner"], r["code"], f2(ga), f2(gb), sg(gd), f2(fa), f2(fb), sg(fd),
                     f"{lim_g:g}/{lim_f:g} dB", "pass" if ok else "FAIL", f2(oa * 1e-9, 4), f2(ob * 1e-9, 4),
                     sg(od, 3), rt("rt_env"), rt("rt_fr")])
-        lines.append(f"step_gain_db\t{a.view}\t{r['corner']}\t{abs(gd):.6g}")
-        lines.append(f"step_fmam_db\t{a.view}\t{r['corner']}\t{abs(fd):.6g}")
+        # labelled <corner>#step: a check at two corners, not a row of every corner of the table
+        lines.append(f"step_gain_db\t{a.view}\t{r['corner']}#step\t{abs(gd):.6g}")
+        lines.append(f"step_fmam_db\t{a.view}\t{r['corner']}#step\t{abs(fd):.6g}")
     src = sorted({s for _, s in lims.values()})
     print(f"Time-step check: {c0} -> {c1}, |change| of gain and FM-to-AM <= limit ({', '.join(src)}); "
           f"f0 (fr bench) for information; run times coarse/fine")

@@ -35,3 +35,11 @@ def seconds(text):
     units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
     t = text.strip().lower()
     return float(t[:-1]) * units[t[-1]] if t and t[-1] in units else float(t)
+
+
+def untone(f_run, h_run, h_ref):
+    """The inverse of tone(): the tone at h_ref that a tone f_run applied at h_run stands for."""
+    f = f_run
+    for _ in range(6):
+        f = f_run * warped(f, h_ref) / warped(f, h_run)
+    return f

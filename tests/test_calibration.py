@@ -87,7 +87,8 @@ def end_to_end(case, corner, d):
 
 def spec_on(rows, d):
     """The spec table on tests/cases/results_base.tsv with the extracted rows of rows' corners replaced."""
-    repl = {(r["row"], r["view"], r["corner"]): r["value"] for r in rows}
+    # The stand-in bench's AC prediction is a coarse grid (its trim_* reach rows are not what this test is about).
+    repl = {(r["row"], r["view"], r["corner"]): r["value"] for r in rows if not r["row"].startswith("trim_") or r["row"] == "trim_code"}
     base = [l for l in open(os.path.join(CASES, "results_base.tsv")) if not l.startswith("#")]
     out = [base[0]]
     for l in base[1:]:

@@ -84,6 +84,26 @@ def main():
             gate = case["row"] if case["row"] != "-" else "all rows"
             change = "none" if case["row"] == "-" else f"{case['row']} {case['view']}/{case['corner']} = {case['value']}"
             table.append((f"spec {gate}", case["case"], change, case["expect"], got, ev))
+        # The screening view stands in where the full extracted view has no figure: a corner held by the screen
+        # alone (every extracted row there moved to view `screen`) is judged like any other, and is not missing.
+        for case, value, expect in (("screen_stands_in_past", "34.9", "fail"), ("screen_stands_in_inside", "35.1", "pass")):
+            res = os.path.join(d, "results.tsv")
+            with open(res, "w") as f:
+                for l in open(base):
+                    if l.startswith("#"):
+                        continue
+                    c = l.rstrip("\n").split("\t")
+                    if c[1:3] == ["extracted", "ff_typ_85"]:
+                        c[1] = "screen"
+                        if c[0] == "gain":
+                            c[3] = value
+                    f.write("\t".join(c) + "\n")
+            try:
+                got, ev = outcome(res, d, "screen", "ff_typ_85", "gain")
+            except AssertionError as e:
+                got, ev = "error", str(e)
+            table.append(("spec gain (screen)", case, f"extracted rows of ff_typ_85 only on the screen, gain {value}",
+                          expect, got, ev))
         # Monte Carlo: from the seeds to the gate
         for name, expect in (("past", "fail"), ("inside", "pass")):
             out = os.path.join(d, "mc.tsv")

@@ -57,7 +57,7 @@ with tempfile.TemporaryDirectory() as d:
         out = os.path.join(d, case + ".tsv")
         rc, log = run([sys.executable, S("step_check.py"), "--meas", os.path.join(CASES, case + ".tsv"), "--out", out])
         got = "pass" if rc == 0 else "fail" if rc == 1 else f"exit {rc}"
-        vals = {(r["corner"], r["row"]): float(r["value"]) for r in specdb.read_tsv(out)} if os.path.exists(out) else {}
+        vals = {(r["corner"].split("#")[0], r["row"]): float(r["value"]) for r in specdb.read_tsv(out)} if os.path.exists(out) else {}
         wrong = [f"{k}={vals.get(k)}" for k, v in rows.items() if vals.get(k) is None or abs(vals[k] - v) > 1e-9]
         if len(vals) != 4:
             wrong.append(f"{len(vals)} rows")
