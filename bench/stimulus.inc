@@ -22,7 +22,7 @@ Vtrim2 trim2 0 {vdd*b2}
 Vtrim3 trim3 0 {vdd*b3}
 Vtrim4 trim4 0 {vdd*b4}
 * DC current into q of the free-running benches (fr, cal): tail = mirror ratio x iq_dc
-.param iq_dc=40u
+.param iq_dc=80u
 * Quench: a sawtooth current into q, per period tq = tq_fall + tq_hold + tq_rise + 1 ps: a sharp drop from iq_pk
 * to iq_min in tq_fall, a hold at iq_min for tq_hold (the oscillation of the previous period dies: about 87 dB),
 * a linear rise back to iq_pk in tq_rise (regeneration), a 1 ps top (ngspice PULSE reads PW=0 as 'as long as
