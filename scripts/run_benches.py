@@ -107,7 +107,7 @@ def calibrate(fac, measure, fin, tol_pct, mid=MID_CODE):
 
     fac: {code: predicted f0 in Hz} for every code (bench cal: the small-signal |Z| peak); measure(code) -> the
     measured f0 in Hz (bench fr; called at most once per code). f0 falls as the code rises.
-    fr runs first at the code whose prediction is closest to fin (ties: nearest the mid code); then the prediction
+    fr runs first at the mid code (as a chip's search starts); then the prediction
     is rescaled by measured/predicted at the nearest measured code, and the next code measured is the unmeasured
     one whose rescaled prediction is closest to fin, inside the interval the measurements leave open (ties: the
     far end in the search direction, so a trim that does not move goes straight to the end of the range). It
@@ -127,7 +127,9 @@ def calibrate(fac, measure, fin, tol_pct, mid=MID_CODE):
         n = min(measured, key=lambda m: (abs(m - c), m))
         return fac[c] * measured[n] / fac[n]
 
-    run(min(codes, key=lambda c: (abs(fac[c] - fin), abs(c - mid), c)))
+    # The first fr at the mid code, where a chip's search starts too: the small-signal peak sits 2-3 % below the
+    # oscillation at the fr bias, so its own nearest code is 3-4 codes off; rescaled at the mid code it is not.
+    run(mid if mid in fac else min(codes, key=lambda c: (abs(fac[c] - fin), abs(c - mid), c)))
     case = None
     for _ in range(len(codes)):
         above = [c for c in measured if measured[c] >= fin]
@@ -187,13 +189,19 @@ def calibrate(fac, measure, fin, tol_pct, mid=MID_CODE):
 def trim_span(res, fin):
     """The trim's reach at a corner, from the AC prediction of every code rescaled by fr/AC at the chosen code:
     trim_up (code 0 above fin_c, %), trim_down (code 31 below fin_c, %), trim_step (largest step between adjacent
-    codes, % of f0). The issue's range: the corners' spread plus +-5 % model uncertainty, so each corner keeps 5 %
-    on either side."""
+    codes, % of f0, scaled up by fr/AC of the measured steps). The issue's range: the corners' spread plus +-5 %
+    model uncertainty, so each corner keeps 5 % on either side. The rescaled AC sweep understates the reach at the
+    range's ends (at tt 0.73 / 0.50 points against fr at codes 0 / 31: scripts/screen.py checks it)."""
     if not res or "fac" not in res:
         return []
     fac, k = res["fac"], res["f0"] / res["fac"][res["code"]]
     est = [fac[c] * k for c in sorted(fac)]
-    step = max(abs(a / b - 1) for a, b in zip(est, est[1:]))
+    # The small-signal steps scaled by the largest ratio of a measured fr step to its AC step (the codes fr ran at
+    # next to each other): at tt fr's 15 -> 16 step was 1.09 % where the AC sweep gave 1.01 %.
+    meas = res.get("measured", {})
+    ratios = [abs(meas[c] / meas[c + 1] - 1) / abs(fac[c] / fac[c + 1] - 1)
+              for c in meas if c + 1 in meas and fac[c] != fac[c + 1]]
+    step = max(abs(a / b - 1) for a, b in zip(est, est[1:])) * max([1.0] + ratios)
     return [("trim_up", 100 * (est[0] / fin - 1)), ("trim_down", 100 * (1 - est[-1] / fin)), ("trim_step", 100 * step)]
 
 

@@ -52,14 +52,22 @@ impl TrimParams {
         let n = 1u32 << k;
         MosParams { w: self.sw.w * n as Nm, l: self.sw.l, ng: self.sw.ng * n }
     }
-    /// Side (nm) of bit k's square MIM: 2^k times bit 0's capacitance by the kit's cmim model,
-    /// rounded to a 20 nm step (the MIM's centre, where its via stack sits, stays on the 10 nm step).
+    /// Side (nm) of bit k's square MIM: 2^k times the unit capacitance (a MIM of `lsb_side` by the kit's
+    /// cmim model) times the bit's weight correction `TRIM_WEIGHT[k]`, rounded to a 20 nm step (the MIM's
+    /// centre, where its via stack sits, stays on the 10 nm step).
     pub fn cap_side(&self, m: &sg13g2_tech::CmimModel, k: usize) -> Nm {
         let s0 = self.lsb_side as f64 / 1e3;
-        let c = m.c(s0, s0) * (1u64 << k) as f64;
+        let c = m.c(s0, s0) * (1u64 << k) as f64 * TRIM_WEIGHT.get(k).copied().unwrap_or(1.0);
         ((m.square_side(c) * 50.0).round() as Nm) * 20
     }
 }
+
+/// Per-bit correction of the binary MIM weights. A bit moves f0 by its MIMs less what stays on when it is off
+/// (its nodes' wiring and the switch's junctions, a larger share of a small MIM): with plain binary MIMs the five
+/// bits moved the tank capacitance by 1 : 2.34 : 4.80 : 9.94 : 20.31 (extracted, tt, AC), so the largest steps came
+/// where bit 4 or 3 turns on (1.01 % and 0.94 % against a mean of 0.6 %). Scaled so that bit 2 stays as it is; with
+/// these the steps at tt run 0.45 to 0.82 % (mean 0.63 %).
+pub const TRIM_WEIGHT: [f64; TRIM_BITS] = [1.10, 1.03, 1.00, 0.965, 0.945];
 
 impl Default for CoreParams {
     /// Sizing (bench/README.md): two 4-turn spirals and the trim bank's capacitors, which are the
@@ -70,10 +78,11 @@ impl Default for CoreParams {
             tail: MosParams { w: 16000, l: 500, ng: 8 },
             mirror: MosParams { w: 4000, l: 500, ng: 2 },
             input: MosParams { w: 2000, l: 130, ng: 1 },
-            // LSB: 2.1 um MIM (about 7 fF a side, 3.5 fF differential: about 0.6 % of f0 a code);
+            // Unit: a 2.2 um MIM (about 7.6 fF a side, 3.8 fF differential: about 0.63 % of f0 a code at tt;
+            // with 2.1 um the range sat 1.5 % high: code 0 10.9 % above fin_c, code 31 7.9 % below);
             // 2.4 um switch fingers: Q of a switched branch about 35 at 4.5 GHz (bench/README.md).
             trim: TrimParams {
-                lsb_side: 2100,
+                lsb_side: 2200,
                 sw: MosParams { w: 2400, l: 130, ng: 1 },
                 pd: MosParams { w: 1000, l: 130, ng: 1 },
             },

@@ -106,17 +106,30 @@ temporary files and moved in together).
   transconductor with an rppd feedback resistor) delivers exactly that current.
 - **Input pair:** NMOS 2/0.13 µm on `rfp`/`rfn`. It injects the RF signal as a differential current into the
   tank.
-- **Tank:** two single-ended octagonal spirals from VDD to `outp` and to `outn` (5 turns, w 5 µm,
-  s 2 µm, d 104 µm; 4.85 nH at DC each by the segment model, Q_se 13.4 at 4.5 GHz; coupled by M = -0.18 nH).
-  The TopMetal1 underpasses land on two-line-width pads (8 TopVia2 cuts each). Two `cap_cmim` of
-  4.34 × 4.34 µm are cross-connected between `outp` and `outn`, so each node sees one top plate and one
-  bottom plate; their size centres the extracted f0 at tt on 4.5 GHz.
+- **Tank:** two single-ended octagonal spirals from VDD to `outp` and to `outn` (4 turns, w 5 µm, s 2 µm,
+  d 124 µm; 3.85 nH at DC each by the segment model, L_se 4.07 nH and Q_se 13.2 at 4.5 GHz). The TopMetal1
+  underpasses land on two-line-width pads (8 TopVia2 cuts each). The tank's only capacitors are the trim bank's.
+- **Trim bank (issue 7):** 5 binary-weighted bits. Bit k: a `cap_cmim` from `outp` to node `ta<k>`, an NMOS
+  switch from `ta<k>` to `tb<k>` with its gate on pin `trim<k>` (1.2 V logic), a `cap_cmim` from `tb<k>` to `outn`,
+  and a 1/0.13 µm NMOS pull-down on `ta<k>` (same gate) that holds the bit's nodes at VSS while it is on. A bit on
+  adds its two MIMs in series across the tank; off, they hang on the switch's junctions. The LSB's MIMs are
+  2.1 × 2.1 µm (about 7 fF a side, 3.5 fF differential); bit k's MIMs are 2^k times that capacitance by the kit's
+  own cmim model (area and perimeter terms read from `capacitors_mod.lib`/`cornerCAP.lib`), up to 8.56 µm square.
+  The switches are 2^k fingers of 2.4/0.13 µm, so every bit has the same switched-branch Q (about 37 at 4.5 GHz
+  for bit 4 alone, measured on the branch). Code c = sum trim_k 2^k; f0 falls as the code rises. At tt the bank
+  spans about 4.1 to 5.0 GHz (AC, pair off: 5.045 GHz at code 0, 4.145 GHz at code 31) in steps of about 0.6 %.
 - **Guard ring:** a p+ ring around all NMOS, tied to VSS.
 
-The layout places the pair row in its guard ring at the bottom, with pins `rfp`, `rfn`, `q` (Metal3) and
-`VSS` (Metal1) on the bottom edge. Above it run the TopMetal2 tank leads with the two MIMs between them, then
-the TopMetal1 VDD bar (pin `VDD`), then the two spirals with their ports down. The `outp`/`outn` pins sit
-where the leads meet the spirals. Sizing and hand analysis are in `bench/README.md`.
+The layout places the pair row in its guard ring at the bottom, the trim switches and pull-downs at both ends of
+the same row (bits 1 and 4 left, 0, 2, 3 right), with pins `rfp`, `rfn`, `q`, `trim0`..`trim4` (Metal3) and `VSS`
+(Metal1) on the bottom edge. Each bit's two MIMs stand side by side right above its switch, so its nodes are one
+Metal3 vertical and a stack (every femtofarad on `ta`/`tb` is capacitance the switch cannot take away); the
+vertical, its Via2 array and the stack widen with the bit's weight (a quarter of the MIM's side), which raised the
+tank Q at code 16 from 6.9 to 8.7. The MIMs' top plates are TopMetal1 led up out of the MIM (as the kit's own cmim
+is contacted at its minimum size; a 1.6 µm test of the kit's deck passes): the `outn` plates into a TopMetal2 bus,
+the `outp` plates, under that bus, into a TopMetal1 bar; bus and bar join the TopMetal2 tank leads that run up to the
+spirals outside the bank. Then the TopMetal1 VDD bar (pin `VDD`) and the two spirals with their ports down. The
+`outp`/`outn` pins sit where the leads meet the spirals. Sizing notes are in `bench/README.md`.
 
 A centre-tapped differential spiral would be smaller. The kit's LVS has an `inductor3` device for it, which
 this spine has not tried yet.
@@ -210,7 +223,10 @@ periods after a fixed skip (`fr`). The trim pins are driven by ideal DC sources 
 
 - **`cal`:** the small-signal |Z| peak at the `fr` bias for all 32 trim codes in one AC run: the calibration's
   predictor.
-- **`fr`:** the free-running frequency, with the tail held at a DC current (40 µA into `q`, 160 µA tail).
+- **`fr`:** the free-running frequency, with the tail held at a DC current (80 µA into `q`, the quench's peak;
+  320 µA tail), at the trim code of the run.
+- **`qtank`** (stage `info`, extracted view, tt): the tank's Q at every trim code, pair off (AC: |Z| peak and its
+  -3 dB width), printed as a table; row `q_tank` at the calibrated code.
 - **`env`:** envelope gain at `fin_c` (100 µV peak differential input, sawtooth quench current into `q`).
   The same run gives the FM-to-AM ratio against `fin_lo` and `fin_hi`, and the average supply current. That
   current includes the quench source, taken over a whole quench period.
@@ -225,8 +241,18 @@ periods after a fixed skip (`fr`). The trim pins are driven by ideal DC sources 
 `scripts/run_benches.py` (the one bench runner) reads the `MEAS` lines, so no figure is typed by hand, and
 `scripts/spec_table.py` holds them against `spec/spec.tsv`, the one place for limits.
 
-**The brief binds after extraction.** Worst case, margin, status and `UNMET:` are taken over the extracted
-view (and the layout, for area). The pre-layout schematic values are printed beside them for information.
+**The brief binds after extraction, at every corner, at the calibrated code.** Per corner the flow calibrates the
+trim as a chip would (the code whose free-running f0 is closest to 4.5 GHz; bench/README.md) and measures there.
+The 45 corners run on the **screening view** (`screen`): the extracted netlist itself at a 5 ps step, with the input
+tones and the free-running frequencies mapped through the trapezoidal rule's frequency warping onto the benches'
+2 ps (`scripts/warp.py`); at 5 ps unmapped, FM-to-AM would be 1.5 dB off. The **full view** (`extracted`, 2 ps) runs
+at tt and at the screen's worst corner of every binding row (at least 5 corners, `make full`), at the code the
+screen calibrated, and `scripts/screen.py check` holds the two views to 0.5 dB (gain, FM-to-AM) and 0.3 % (f0) at
+every corner both ran. Worst case, margin, status and `UNMET:` are taken over the full view where it ran and the
+screen elsewhere (and the layout, for area); the table's `at` column names the view of each worst case. The time
+step is shown converged on the full view (`make stepcheck`: env at 2 ps and 1 ps at tt and the worst corner, rows
+`step_gain_db`, `step_fmam_db`, limit 0.5 dB). The pre-layout schematic values (tt) are printed beside them for
+information.
 The schematic is made to predict the layout. Written as one card per MOS, it resonated 14.6 % above the
 extraction: the kit model's outer gate fringe scales as `cfrw = 2e-16/ng`, so one `ng=15` card has about 25 %
 less drain capacitance than the 15 one-finger cards the extractor writes, and the wiring's capacitance and
@@ -264,8 +290,10 @@ Each gate has a case just past its limit that must fail and one just inside that
 flow runs it; `make test` ends with the one gate table (gate, case, expected, got):
 
 - **Spec rows** (`tests/test_gates.py` on `tests/cases/gates.tsv`): f0 low and high, gain, FM-to-AM, current,
-  area, `gain_mc`, `pvt_cover`, a corner or a row with no number, and a schematic-only miss that must not
-  enter `UNMET`. The just-past value sits at a corner that is not the worst one, so a worst case taken the
+  area, `gain_mc`, `pvt_cover`, `f0_cal` (each side), the trim's reach `trim_up`/`trim_down` (5 %) and step
+  `trim_step` (1 %), the time-step rows `step_gain_db`/`step_fmam_db` (0.5 dB), a corner or a row with no number,
+  a schematic-only miss that must not enter `UNMET`, and the screening view standing in for the full view at a
+  corner the full view did not run (34.9 dB fails, 35.1 dB passes) but not where the full view has a figure. The just-past value sits at a corner that is not the worst one, so a worst case taken the
   wrong way is caught. A limit moved by more than 2x and a malformed results file are refused.
 - **Monte Carlo**: 20 committed seeds whose spread puts mean − 3 sigma at 34.95 / 35.05 dB (every seed above
   35 dB) go through `mc_stats.py` and the spec table; a seed that gives another result on its rerun fails.
@@ -275,6 +303,10 @@ flow runs it; `make test` ends with the one gate table (gate, case, expected, go
   in the layout), `pin-wrong-net` (the `q` text on the `rfp` metal), `tank-short`, `net-open` and
   `tail-mis-sized` fail.
 - **Gain** on the extracted view: `pair-half-width` fails the gain row.
+- **LVS, trim:** `trim-half-width` (the largest trim switch, sw4, drawn at half its netlist width) fails.
+- **Calibration** (`tests/test_calibration.py`, the calibration logic without ngspice and end to end with a
+  stand-in bench): a stuck code (every code gives the same f0, 4.62 GHz) finds nothing within 1 % and fails; a
+  code 1.01 % off fails and 0.99 % passes, on each side; the ends of the range and a non-monotonic trim are reported.
 
 | fault | change | caught by |
 |---|---|---|
@@ -287,6 +319,8 @@ flow runs it; `make test` ends with the one gate table (gate, case, expected, go
 | `spacing-cut` | Metal2 tracks one grid step under the minimum space `Mn_b` | DRC `M2.b` |
 | `spacing-min` | the same tracks at exactly `Mn_b` (not a fault) | DRC clean |
 | `no-guard-ring` | guard ring left out | DRC `LU.b` (the kit's latch-up rule) |
+| `trim-half-width` | trim switch sw4 drawn at half its width | LVS mismatch |
+| stuck code (test) | the trim does not move f0 | calibration FAIL: no code within 1 % |
 
 ### Cross-check: each figure against an independent one
 
@@ -296,12 +330,16 @@ tones, a ratio upside down and min taken for max, in a copy of a real run's figu
 
 | check | figure | independent | tolerance |
 |---|---|---|---|
-| f0/fosc | `fr` f0 (zero crossings, 160 µA DC tail) | `env`'s f_osc, 10 cycles at the envelope peak (the ramp's top bias), another bench | 3 % |
+| f0/fosc | `fr` f0 (zero crossings, 320 µA DC tail) | `env`'s f_osc, 10 cycles at the envelope peak (the ramp's top bias), another bench | 3 % |
 | f0/center | `fr` f0 | the receive centre fitted to the three envelopes (a parabola in ln envelope through 4.25, 4.5, 4.75 GHz); it ties each envelope to its tone | 1.5 % |
 | fm_am | `env`'s FM-to-AM | recomputed from the three envelopes, `20 log10(env_c / max(env_lo, env_hi))` | 0.01 dB |
 | gain | `env` | the `lin` deck's 1x envelope over vin, and the `mc` deck's nominal run | 0.5 dB |
 | current | `env`, one quench period | `cur`, two whole periods | 2 % |
 | area | GDS bounding box (KLayout) | LEF `SIZE` (text) | 0.1 % |
+| screen | the screening view's f0, gain, FM-to-AM at every corner the full view ran (5 or more) | the full extracted view at 2 ps, same code (`scripts/screen.py check`) | 0.3 %, 0.5 dB, 0.5 dB |
+| trim reach | `trim_up`/`trim_down` at tt (AC prediction rescaled by fr/AC at the calibrated code) | fr at codes 0 and 31 on the full view | fr − AC within −0.3..+1.0 points (the AC estimate may understate the reach, not overstate it) |
+| step | gain, FM-to-AM at 2 ps | the same runs at 1 ps (`scripts/step_check.py`, rows `step_*`) | 0.5 dB |
+| response | env's gains at 4.25/4.5/4.75 GHz | the 21-point response sweep (`scripts/fmam_response.py`), other runs and instances | 0.1 dB |
 
 ## Placing the block (LEF)
 

@@ -114,8 +114,12 @@ netlist at all three RES sections and temperatures already).
 
 * `vdd`, `fin_*` and `vin` from the spec (above); input common mode `vcm=0.5` on rfp/rfn (ideal sources);
   input `rfp = vcm + vin/2 sin(2 pi f t)`, `rfn = vcm - vin/2 sin` (vin = peak differential).
+* `iq_pk` is 80 uA since issue 7 (52 uA before): the 4-turn spiral (3.85 nH against 4.85) and the trim bank lower
+  the tank's parallel resistance, which raises the start-up threshold; at tt and code 16 the gain is 29.6 / 40.5 /
+  51.4 dB at 60 / 70 / 80 uA (about 1.1 dB per uA). One value for every corner, PTAT as before; it is the bench's
+  stand-in for the quench generator (issue 8), not tuned per corner.
 * Quench: ideal current source into `q` (the diode M4; tail M3 = about 4-4.8 x the q current), a sawtooth with a
-  dead time, per period `tq = tq_fall + tq_hold + tq_rise + 1 ps`: drop from `iq_pk=52u` to `iq_min=0.5u` in
+  dead time, per period `tq = tq_fall + tq_hold + tq_rise + 1 ps`: drop from `iq_pk=80u` to `iq_min=0.5u` in
   `tq_fall=1n`, hold for `tq_hold=9n` (the oscillation of the previous period dies, about 87 dB), linear rise back to
   `iq_pk` in `tq_rise=10n` (regeneration): 20 ns, 50 MHz quench, `PULSE({kq*iq_pk} {kq*iq_min} 0 {tq_fall}
   {tq_rise} {tq_hold} {tq})`. **The run starts at the DC point at the top (`iq_pk`)**, so the first period begins
@@ -140,19 +144,14 @@ netlist at all three RES sections and temperatures already).
 ## Benches
 
 ### `fr.cir` - free-running frequency
-DC current `iq_dc=40u` into q (tail = the mirror ratio, 4, times that: 160 uA), a 20 uA x 0.1 ns differential
-current kick at t=0, at the trim code `code`. After `tskip=14n`, `f0 = nper / (t(rise nper+1) - t(rise 1))` of the
-zero crossings of `v(outp)-v(outn)`, `nper=30`; the run stops at `fr_tstop = tskip + (nper+2)/fr_fmin`
-(`fr_fmin=3.5g`, the lowest frequency it must measure): 23.1 ns, where issue 6 ran 40 ns (skip 18 ns, 60 periods).
-The shorter window reads f0 within 17 ppm of the 40 ns one on the extracted view with the trim (tt code 16; +5 ppm
-at ss_typ_85 code 0) and within 15 ppm at the slowest start-up seen (issue-6 core at the old ss corner with
-`res_wcs`), the 0.01 % the change was allowed.
-
-Caveat (extracted view with the trim bank, commit 793f42f): at 160 uA the tank is close to its start-up threshold.
-At tt code 16 the oscillation grows slowly (3 mV to 50 mV in 110 ns) and f0 creeps up with the amplitude: the 40 ns
-and the 23 ns bench both read 0.055 % below the limit cycle's frequency. At high codes and hot/slow corners (tt
-code 31, ss_wcs_85 code 16) the tank does not oscillate at all: fr reads the frequency of the kick's decaying ring
-(still a resonance, within about 0.1 % over the window). `amp_diff_v` and `f0_settle_ppm` show which case a run is.
+DC current `iq_dc=80u` into q (the quench's peak; tail = the mirror ratio, 4, times that: 320 uA), a 20 uA x 0.1 ns
+differential current kick at t=0, at the trim code `code`. After `tskip=8n`, `f0 = nper / (t(rise nper+1) - t(rise 1))`
+of the zero crossings of `v(outp)-v(outn)`, `nper=30`; the run stops at `fr_tstop = tskip + (nper+2)/fr_fmin`
+(`fr_fmin=3.5g`, the lowest frequency it must measure): 17.1 ns, where issue 6 ran 40 ns (skip 18 ns, 60 periods).
+At 80 uA the tank oscillates at every code and corner tried (350-520 mV peak differential after the skip; tt,
+ss_wcs_85 at codes 16 and 31), and the 8 ns skip reads f0 within 5 ppm of a 14 ns one. At the earlier 40 uA bias
+the 4-turn tank sat near its start-up threshold and did not oscillate at high codes and hot corners (fr then reads
+the kick's ring-down). `amp_diff_v` and `f0_settle_ppm` show which case a run is.
 
 | MEAS | meaning |
 |---|---|
@@ -192,6 +191,21 @@ and adds bench `calib` (`trim_code`, `f0_hz`, `f0_err_pct`, `fr_runs`, `pass`, `
 `fr_settle_ppm`). Results rows: `f0`, `gain`, `fm_am`, `i_avg` at the chosen code, `trim_code`, `f0_cal`
 (% from `fin_c`), and `f0_mid`, `gain_mid`, `fm_am_mid` at code 16 (information). Corners run in parallel
 (`--jobs`), each calibration in sequence.
+
+### The screening view (`--view NAME=NETLIST[:CELL]@STEP`)
+The table's 45 corners do not fit the CI budget on the full extracted view at 2 ps (about 140 s of ngspice per
+corner). The screening view is the same extracted netlist run at a coarser fixed step, 5 ps, with the one error
+that step makes taken out: the trapezoidal rule rings a resonator at `atan(pi f h)/(pi h)`, 0.16 % low at 5 ps and
+0.026 % at 2 ps near 4.5 GHz, while a source's sine is exact. So `run_benches.py` moves each input tone by the ratio
+of the two warpings (the tones stand against the tank where they stand at 2 ps) and maps every free-running
+frequency it reads (`f0_hz`, `f_osc_hz`) from 5 ps to 2 ps; the raw values stay in `meas.tsv` as `*_raw`, the tone
+echoes are mapped back (`scripts/warp.py`, `tests/test_warp.py`). `cal` is an AC sweep and needs no mapping. At tt,
+code 16: fr 5 ps mapped 4.455946 GHz against 2 ps 4.45592 (6 ppm); env gain -0.17 dB, FM-to-AM +0.02 dB.
+The flow calibrates and runs every corner on the screen, then the full view (2 ps) at tt and at the screen's worst
+corner of every row, at the code calibrated there (`scripts/screen.py pick`, `scripts/full_view.sh`), and
+`scripts/screen.py check` holds the two views to 0.5 dB (gain, FM-to-AM) and 0.3 % (f0) at every corner both ran (5
+or more). The spec table holds the full view's figure where it has one and the screen's elsewhere, and names the
+view beside each worst case.
 
 ### `env.cir` - envelope gain and FM-to-AM ratio
 Three identical DUT instances in one transient (nq=1), each with its own quench source and its own
