@@ -71,10 +71,11 @@ pexrepeat: pex
 	    cmp $(PEXNET) $(B)/pex2/x1/sro_pex.spice && echo 'the flow extraction is identical too'"
 
 # The trim calibration and the benches at the calibrated code (cal, fr until the code nearest fin_c is bracketed, env;
-# fr and env at the mid code too): the extracted netlist at the spec's corners, the schematic at tt (cross-check).
+# fr and env at the mid code too) on the extracted netlist at the spec's corners; the schematic at tt at the mid code
+# only (fr, env), for the cross-check against the extracted view's mid-code runs.
 sim: views pex
 	@$(STAGE) sim python3 scripts/run_benches.py --calibrate --jobs $(JOBS) --corners $(CORNERS) \
-	    --view schematic=$(VIEWS)/sro.spice --view-corners schematic=tt --view $(EXT) \
+	    --view schematic=$(VIEWS)/sro.spice --view-corners schematic=tt --mid-only schematic --view $(EXT) \
 	    --out $(B)/results_sim.tsv --sim-dir $(B)/sim
 
 # Fixed-seed mismatch Monte Carlo on the extracted netlist (seeds 1..mc_seeds, seed 1 twice), at the trim code the

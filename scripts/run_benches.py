@@ -20,7 +20,8 @@ that bracket fin_c are both measured (f0 falls as the code rises), or the end of
 31). The measured code nearest fin_c is chosen (`calibrate()`, a pure function); env runs at that code. The mid
 code 16 is measured too (fr and env, for information). Rows: f0, gain, fm_am, i_avg at the chosen code;
 trim_code; f0_cal (the chosen f0 against fin_c, %; the spec row holds it to its limit); f0_mid, gain_mid,
-fm_am_mid at code 16. A corner's calibration runs in sequence; corners run in parallel.
+fm_am_mid at code 16. A corner's calibration runs in sequence; corners run in parallel. --mid-only VIEW: fr and env
+at the mid code alone on that view (the schematic's cross-check against the extracted view's mid-code runs).
 Limits are never held here: scripts/spec_table.py holds every figure against spec/spec.tsv (the calibration's
 pass/FAIL column reads the f0_cal row's limit from there, to print it).
 """
@@ -187,9 +188,11 @@ class NoKit(Exception):
     pass
 
 
-def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, log, run_bench=RUN_BENCH, mid=True):
+def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, log, run_bench=RUN_BENCH, mid=True,
+                     mid_only=False):
     """The calibration of one view/corner, in sequence: cal, fr until the bracket, fr at the mid code, env at the
-    chosen code and at the mid code. Returns (records, result or None, failures)."""
+    chosen code and at the mid code (mid_only: fr and env at the mid code alone, no calibration). Returns (records,
+    result or None, failures)."""
     records, failures = [], []
 
     def bench(name, code=None):
@@ -215,6 +218,11 @@ def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, 
         return x
 
     try:
+        if mid_only:
+            for b in ("fr", "env"):
+                if bench(b, MID_CODE) is None:
+                    raise RuntimeError(f"{view}/{corner}/{b}_c{MID_CODE} failed")
+            return records, None, failures
         m = bench("cal")
         if m is None:
             return records, None, failures
@@ -286,6 +294,8 @@ def main():
                                              "to show that a fixed seed gives a fixed result")
     ap.add_argument("--xparams", default="", help="text after each sro_core instance (parameterised hand netlist only)")
     ap.add_argument("--run-bench", default=RUN_BENCH, help="the one-run script (tests put a stand-in here)")
+    ap.add_argument("--mid-only", action="append", default=[], metavar="VIEW",
+                    help="--calibrate: on VIEW run fr and env at the mid code only, no calibration (rows *_mid)")
     ap.add_argument("--no-mid", action="store_true", help="--calibrate without the mid-code fr and env runs (no *_mid "
                                                         "rows; about 30 %% of a corner's cost)")
     a = ap.parse_args()
@@ -305,6 +315,9 @@ def main():
             ap.error(f"--view-corners {vc}: expected NAME=c1,c2 for a --view NAME")
         per_view[name] = cs.split(",")
     vcorners = {v: per_view.get(v, a.corners.split(",")) for v, _, _ in views}
+    for v in a.mid_only:
+        if v not in vcorners:
+            ap.error(f"--mid-only {v}: not a --view")
     benches = a.benches.split(",")
     for c in sorted({c for cs in vcorners.values() for c in cs}):
         try:
@@ -332,7 +345,7 @@ def main():
         chains = [(v, d, cell, c) for v, d, cell in views for c in vcorners[v]]
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
             futs = {ex.submit(calibrate_corner, v, d, cell, c, a.sim_dir, sets, a.xparams, fin, tol,
-                              lambda s: print(s, flush=True), a.run_bench, not a.no_mid): (v, c)
+                              lambda s: print(s, flush=True), a.run_bench, not a.no_mid, v in a.mid_only): (v, c)
                     for v, d, cell, c in chains}
             for f in cf.as_completed(futs):
                 v, c = futs[f]
@@ -395,6 +408,11 @@ def main():
         for view, _, _ in views:
             for corner in vcorners[view]:
                 res = cal.get((view, corner))
+                if view in a.mid_only:
+                    for row, bench, name, scale in MID_ROWS:
+                        val = value(view, corner, f"{bench}_c{MID_CODE}", name, scale)
+                        lines.append(f"{row}\t{view}\t{corner}\t{val:.6g}")
+                    continue
                 if res is None:
                     failed.append(f"{view}/{corner}: no calibration")
                     code = None

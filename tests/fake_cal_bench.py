@@ -3,7 +3,7 @@
 answers `fake_cal_bench.py cal|fr|env CORNER [--set code=N] [--workdir DIR] ...` from a committed case, the case
 $FAKE_CAL_CASE of the table $FAKE_CAL_FILE (`case code fac_hz fr_hz`, tests/cases/calibration.tsv): cal gives every
 code's fac_hz, fr the fr_hz of its code, env fixed figures (gain 50 dB, FM-to-AM 15 dB, 0.12 mA) at its code.
-Every run is appended to $FAKE_CAL_LOG (`bench code`), so the test can count the runs."""
+Every run is appended to $FAKE_CAL_LOG (`bench code workdir`), so the test can count the runs."""
 import os
 import sys
 
@@ -17,7 +17,8 @@ code = int(sets.get("code", "16"))
 table = {int(r["code"]): (r["fac_hz"], r["fr_hz"]) for r in specdb.read_tsv(os.environ["FAKE_CAL_FILE"])
          if r["case"] == os.environ["FAKE_CAL_CASE"]}
 with open(os.environ["FAKE_CAL_LOG"], "a") as f:
-    f.write(f"{bench} {code}\n")
+    wd = args[args.index("--workdir") + 1] if "--workdir" in args else "-"
+    f.write(f"{bench} {code} {wd}\n")
 if bench == "cal":
     for c in sorted(table):
         print(f"MEAS fac_c{c} {table[c][0]}")

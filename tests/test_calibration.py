@@ -11,7 +11,7 @@ come out), without ngspice.
 - every monotonic case ends on the code a brute force over all 32 fr values picks, and fr never runs twice at a code;
 - the gate is the spec's (row f0_cal, 1 %), and fin_c the spec's;
 - end to end: `run_benches.py --calibrate` with a stand-in bench (tests/fake_cal_bench.py) on the stuck case and on
-  the just-inside case: the run folders and meas.tsv labels (cal, fr_c<code>, env_c<code>, calib), the rows, the
+  the just-inside case (with a second view at the mid code only, `--mid-only`, as the flow runs the schematic): the run folders and meas.tsv labels (cal, fr_c<code>, env_c<code>, calib), the rows, the
   FAIL / pass in its calibration table, and the spec table on them (the stuck case puts f0_cal in UNMET and
   --strict exits 1; the just-inside case leaves UNMET empty).
 """
@@ -70,7 +70,7 @@ for e in specdb.read_tsv(os.path.join(CASES, "calibration_expect.tsv")):
     table.append((e["case"], f"{e['status']} code {e['code']}", f"{r['status']} code {r['code']}", ok))
 
 
-def end_to_end(case, corner, d):
+def end_to_end(case, corner, d, extra=()):
     """run_benches.py --calibrate on the stand-in bench; returns (exit code, stdout, results rows, meas rows, runs)."""
     env = dict(os.environ, FAKE_CAL_FILE=os.path.join(CASES, "calibration.tsv"), FAKE_CAL_CASE=case,
                FAKE_CAL_LOG=os.path.join(d, "runs.txt"))
@@ -78,7 +78,7 @@ def end_to_end(case, corner, d):
     p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "run_benches.py"), "--calibrate", "--jobs", "1",
                         "--view", f"extracted={os.path.join(CASES, 'calibration.tsv')}", "--corners", corner,
                         "--out", out, "--sim-dir", os.path.join(d, "sim"), "--run-bench",
-                        os.path.join(ROOT, "tests", "fake_cal_bench.py")], capture_output=True, text=True, env=env)
+                        os.path.join(ROOT, "tests", "fake_cal_bench.py"), *extra], capture_output=True, text=True, env=env)
     res = specdb.read_tsv(out) if os.path.exists(out) else []
     meas = specdb.read_tsv(os.path.join(d, "sim", "meas.tsv")) if os.path.exists(os.path.join(d, "sim", "meas.tsv")) else []
     runs = open(os.path.join(d, "runs.txt")).read().split("\n") if os.path.exists(os.path.join(d, "runs.txt")) else []
@@ -105,7 +105,9 @@ def spec_on(rows, d):
 
 for case, corner, want in (("stuck", "ss_wcs_85", "FAIL"), ("inside_high", "tt", "pass")):
     with tempfile.TemporaryDirectory() as d:
-        rc, out, res, meas, runs = end_to_end(case, corner, d)
+        sch = ("--view", f"schematic={os.path.join(CASES, 'calibration.tsv')}", "--view-corners", "schematic=tt",
+               "--mid-only", "schematic") if want == "pass" else ()
+        rc, out, res, meas, runs = end_to_end(case, corner, d, sch)
         where = f"run_benches --calibrate, case {case}"
         ok = check(rc == 0, f"{where}: exit {rc} (the runner holds no limit; a failed run would exit 1)\n{out}")
         line = next((l for l in out.splitlines() if l.startswith(f"  cal extracted/{corner}")), "")
@@ -123,7 +125,12 @@ for case, corner, want in (("stuck", "ss_wcs_85", "FAIL"), ("inside_high", "tt",
         for b in need - {"calib"}:
             ok &= check(os.path.isdir(os.path.join(d, "sim", "extracted", corner, b)), f"{where}: no run folder {b}")
         ok &= check(len(runs) == len(set(runs)), f"{where}: a bench ran twice at one code: {runs}")
-        src, unmet = spec_on(res, d)
+        if sch:
+            srows = {r["row"] for r in res if r["view"] == "schematic"}
+            sbench = {r["bench"] for r in meas if r["view"] == "schematic"}
+            ok &= check(srows == {"f0_mid", "gain_mid", "fm_am_mid"} and sbench == {"fr_c16", "env_c16"},
+                        f"{where}: --mid-only schematic gave rows {sorted(srows)}, runs {sorted(sbench)}")
+        src, unmet = spec_on([r for r in res if r["view"] == "extracted"], d)
         if want == "FAIL":
             ok &= check(src == 1 and unmet.startswith("- f0_cal") and f"extracted/{corner}=2.67" in unmet
                         and unmet.count("\n  - ") == 0,

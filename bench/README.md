@@ -191,7 +191,10 @@ Run folders `SIM_DIR/<view>/<corner>/cal`, `fr_c<code>`, `env_c<code>`; `meas.ts
 and adds bench `calib` (`trim_code`, `f0_hz`, `f0_err_pct`, `fr_runs`, `pass`, `end_of_range`, `fr_amp_v`,
 `fr_settle_ppm`). Results rows: `f0`, `gain`, `fm_am`, `i_avg` at the chosen code, `trim_code`, `f0_cal`
 (% from `fin_c`), and `f0_mid`, `gain_mid`, `fm_am_mid` at code 16 (information). Corners run in parallel
-(`--jobs`), each calibration in sequence.
+(`--jobs`), each calibration in sequence. `--no-mid` leaves the mid-code runs out (about 30 % of a corner's
+cost, no `*_mid` rows); `--mid-only VIEW` runs only `fr` and `env` at code 16 on that view, no calibration: the flow
+runs the schematic so (at tt), for the cross-check against the extracted view's mid-code runs (the schematic's AC
+operating point does not converge with the trim bank of 793f42f..4285570, see the issue 7 notes below).
 
 ### `env.cir` - envelope gain and FM-to-AM ratio
 Three identical DUT instances in one transient (nq=1), each with its own quench source and its own
