@@ -22,7 +22,7 @@ Vtrim2 trim2 0 {vdd*b2}
 Vtrim3 trim3 0 {vdd*b3}
 Vtrim4 trim4 0 {vdd*b4}
 * DC current into q of the free-running benches (fr, cal): tail = mirror ratio x iq_dc
-.param iq_dc=40u
+.param iq_dc=80u
 * Quench: a sawtooth current into q, per period tq = tq_fall + tq_hold + tq_rise + 1 ps: a sharp drop from iq_pk
 * to iq_min in tq_fall, a hold at iq_min for tq_hold (the oscillation of the previous period dies: about 87 dB),
 * a linear rise back to iq_pk in tq_rise (regeneration), a 1 ps top (ngspice PULSE reads PW=0 as 'as long as
@@ -32,7 +32,7 @@ Vtrim4 trim4 0 {vdd*b4}
 * the first period's average current 2.7 % below the steady periods'); the envelope peaks during the next drop,
 * so every run ends tq_fall after its last whole period.
 .param iq_min=0.5u
-.param iq_pk=52u
+.param iq_pk=80u
 * q_ptat=1: iq_min and iq_pk scale with absolute temperature (PTAT, x T/300.15 K), as the
 * quench generator is to deliver; q_ptat=0: constant quench currents.
 .param q_ptat=1
