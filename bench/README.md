@@ -115,7 +115,7 @@ netlist at all three RES sections and temperatures already).
 * `vdd`, `fin_*` and `vin` from the spec (above); input common mode `vcm=0.5` on rfp/rfn (ideal sources);
   input `rfp = vcm + vin/2 sin(2 pi f t)`, `rfn = vcm - vin/2 sin` (vin = peak differential).
 * Quench: ideal current source into `q` (the diode M4; tail M3 = about 4-4.8 x the q current), a sawtooth with a
-  dead time, per period `tq = tq_fall + tq_hold + tq_rise + 1 ps`: drop from `iq_pk=52u` to `iq_min=0.5u` in
+  dead time, per period `tq = tq_fall + tq_hold + tq_rise + 1 ps`: drop from `iq_pk=80u` (52u before the 4-turn tank) to `iq_min=0.5u` in
   `tq_fall=1n`, hold for `tq_hold=9n` (the oscillation of the previous period dies, about 87 dB), linear rise back to
   `iq_pk` in `tq_rise=10n` (regeneration): 20 ns, 50 MHz quench, `PULSE({kq*iq_pk} {kq*iq_min} 0 {tq_fall}
   {tq_rise} {tq_hold} {tq})`. **The run starts at the DC point at the top (`iq_pk`)**, so the first period begins
@@ -135,12 +135,12 @@ netlist at all three RES sections and temperatures already).
 * Trim: `.param code=16` (mid code) and the bits `b_k = floor(code/2^k) - 2 floor(code/2^(k+1))`; ideal DC sources
   `Vtrim_k trim_k 0 {vdd*b_k}` on the nets `trim0..trim4`, which every `sro_core` instance of a deck shares.
   `run_bench.py ... --set code=N`; every bench echoes `MEAS code`. `cal.cir` steps the code itself with `alter`.
-* `iq_dc=40u`: the DC current into `q` of the free-running benches (`fr`, `cal`).
+* `iq_dc=80u` (= the quench peak; 40u until 76d44c8): the DC current into `q` of the free-running benches (`fr`, `cal`).
 
 ## Benches
 
 ### `fr.cir` - free-running frequency
-DC current `iq_dc=40u` into q (tail = the mirror ratio, 4, times that: 160 uA), a 20 uA x 0.1 ns differential
+DC current `iq_dc` into q (80 uA; tail = the mirror ratio, 4, times that), a 20 uA x 0.1 ns differential
 current kick at t=0, at the trim code `code`. After `tskip=14n`, `f0 = nper / (t(rise nper+1) - t(rise 1))` of the
 zero crossings of `v(outp)-v(outn)`, `nper=30`; the run stops at `fr_tstop = tskip + (nper+2)/fr_fmin`
 (`fr_fmin=3.5g`, the lowest frequency it must measure): 23.1 ns, where issue 6 ran 40 ns (skip 18 ns, 60 periods).
@@ -148,11 +148,14 @@ The shorter window reads f0 within 17 ppm of the 40 ns one on the extracted view
 at ss_typ_85 code 0) and within 15 ppm at the slowest start-up seen (issue-6 core at the old ss corner with
 `res_wcs`), the 0.01 % the change was allowed.
 
-Caveat (extracted view with the trim bank, commit 793f42f): at 160 uA the tank is close to its start-up threshold.
+Caveat (extracted view with the trim bank, commit 793f42f, at the old `iq_dc=40u`): at 160 uA the tank is close to
+its start-up threshold.
 At tt code 16 the oscillation grows slowly (3 mV to 50 mV in 110 ns) and f0 creeps up with the amplitude: the 40 ns
 and the 23 ns bench both read 0.055 % below the limit cycle's frequency. At high codes and hot/slow corners (tt
 code 31, ss_wcs_85 code 16) the tank does not oscillate at all: fr reads the frequency of the kick's decaying ring
 (still a resonance, within about 0.1 % over the window). `amp_diff_v` and `f0_settle_ppm` show which case a run is.
+76d44c8 raised `iq_dc` to 80 uA for that reason; the window was not re-checked at 80 uA (a larger tail starts
+faster, so the 14 ns skip should hold; `f0_settle_ppm` shows it per run).
 
 | MEAS | meaning |
 |---|---|
@@ -166,7 +169,7 @@ code 31, ss_wcs_85 code 16) the tank does not oscillate at all: fr reads the fre
 The `fr` bias (`iq_dc` into q, DC inputs), a differential AC current of 1 A (0.5 A into outp, 0.5 A out of outn),
 so `v(outp)-v(outn)` is the differential impedance Z. For each code 0..31 (a `foreach` loop in `.control`, the five
 trim sources set by `alter`, a new operating point each time) an AC sweep, `cal_np=601` points from `cal_fstart=3g`
-to `cal_fstop=6g` (5 MHz apart), and the |Z| peak: where d|Z|/df crosses zero, linear between points. One ngspice
+to `cal_fstop=6g` (5 MHz apart; 251 points from 3.5 GHz since 76d44c8), and the |Z| peak: where d|Z|/df crosses zero, linear between points. One ngspice
 run gives all 32 codes (about 15 s on the extracted view). The small-signal peak is a prediction only: the
 calibration scales it by fr/AC at a measured code (on the extracted view with the trim the ratio is within 0.1 % of
 1 at tt code 16).
@@ -272,9 +275,30 @@ No bench or runner holds a limit. `scripts/spec_table.py` holds every figure aga
 linear mode is not a spec row: read `compression_db`/`headroom_db` of the `lin` bench (the hand design keeps
 compression < 0.5 dB and headroom >= 20 dB at the issue-4 corners).
 
-## Run times (one core each, this machine)
-Hand or schematic netlist: fr about 3 s, env about 4-8 s, cur about 1.5 s, lin about 5 s. Extracted netlist:
-fr about 60 s, env about 120 s, lin about 105 s, mc about 50 s.
+## Run times (one ngspice thread each, this machine)
+Extracted view with the trim bank (4285570: 88 devices, 776 R, 4707 C per instance), 2 ps, KLU, `iq_dc=40u`,
+measured in the calibration of 15 corners with 2 runs at once (`taskset -c 0,1`, the machine shared, load 3 to 12):
+`cal` 16.5 s (12-23), `fr` 27 s (21-35), `env` 65 s (55-80); `lin` 217 s (nq=1: its saturated instance needs
+more Newton steps), `cur` 35 s (nq=2). Per corner, `cal` + 3.2 `fr` + 2 `env` (chosen and mid code) = 227 s of
+ngspice (145-271), so the 45 corners are about 10200 s: 85 min on 2 cores for the calibration alone (the mid-code
+runs are 30 % of it, `--no-mid`). On the issue-6 extracted netlist (44 devices) at 5 ps without KLU: fr about
+60 s, env about 120 s, lin about 105 s, mc about 50 s.
+
+## Issue 7 notes (trim bank of 793f42f / 4285570)
+* The schematic view's operating point does not converge: the B plate node `tb<k>` of an off bit floats (the
+  pull-down `pd<k>` sits on `ta<k>` only; `singular matrix: check node x1.tb1`), ngspice falls back to a transient
+  operating point, and the AC loop of `cal` spends over 20 minutes on one code. The flow therefore runs the
+  schematic at the mid code only (`--mid-only schematic`: `fr`, `env`). With the fallback, the schematic's `cal`
+  gave about 5.71 GHz at codes 0 and 16 alike (the trim has no effect there), 27 % above the extracted view: the
+  cross-check's `sch/f0` should catch it. The extracted view converges by gmin stepping.
+* The MSB step is large: at tt (40 uA) code 15 -> 16 moves f0 by 1.1 % (4285570; 1.3 % on 793f42f), an LSB step
+  by about 0.53 %, so a corner whose f0 falls between 15 and 16 lands up to about 0.55 % off.
+* The fr/AC ratio (large-signal over small-signal f0) is 1.000 where the tank barely oscillates and up to 1.014
+  at -40 C (250 mV swing); the calibration rescales by the ratio at the nearest measured code, and needed 3.2 fr
+  runs per corner on average (2 to 4).
+* At `iq_dc=40u` the mid code 16 barely oscillated at tt on 793f42f (11.7 mV after the skip) while code 15 did
+  (147 mV); with 4285570's wider trim wiring all calibrated codes oscillated (100-250 mV) but code 16 at 85 C still
+  only 20-70 mV. See the `fr` caveat.
 
 ## Examples
 ```
