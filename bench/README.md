@@ -276,13 +276,16 @@ linear mode is not a spec row: read `compression_db`/`headroom_db` of the `lin` 
 compression < 0.5 dB and headroom >= 20 dB at the issue-4 corners).
 
 ## Run times (one ngspice thread each, this machine)
-Extracted view with the trim bank (4285570: 88 devices, 776 R, 4707 C per instance), 2 ps, KLU, `iq_dc=40u`,
-measured in the calibration of 15 corners with 2 runs at once (`taskset -c 0,1`, the machine shared, load 3 to 12):
-`cal` 16.5 s (12-23), `fr` 27 s (21-35), `env` 65 s (55-80); `lin` 217 s (nq=1: its saturated instance needs
-more Newton steps), `cur` 35 s (nq=2). Per corner, `cal` + 3.2 `fr` + 2 `env` (chosen and mid code) = 227 s of
-ngspice (145-271), so the 45 corners are about 10200 s: 85 min on 2 cores for the calibration alone (the mid-code
-runs are 30 % of it, `--no-mid`). On the issue-6 extracted netlist (44 devices) at 5 ps without KLU: fr about
-60 s, env about 120 s, lin about 105 s, mc about 50 s.
+Extracted view with the trim bank (4285570: 88 devices, 776 R, 4707 C per instance), KLU, `iq_dc=iq_pk=80u`,
+calibrating tt, ss_wcs_85, ff_bcs_m40, sf_typ_m40 with 2 runs at once under `taskset -c 0,1` (the machine shared,
+load 4 to 8): at 2 ps `cal` 11 s, `fr` 33 s (28-41), `env` 80 s (71-89); per corner (`cal`, 3.5 `fr`, `env` at
+the chosen code and at code 16 where they differ) 248 s of ngspice (177-323): the 45 corners need about 11200 s,
+93 min on 2 cores. The screening view (`@5p`) on the same corners: `cal` 12 s, `fr` 15 s, `env` 34 s, 115 s a
+corner (89-141), about 43 min for 45 corners on 2 cores (less with `--mid-corners`). One corner alone (tt, one
+core): 173 s at 2 ps, 92 s at 5 ps (CPU time = wall). Earlier, at `iq_dc=40u` (15 corners, 2 at once): `cal`
+16.5 s, `fr` 27 s, `env` 65 s, `lin` 217 s (nq=1: its saturated instance needs more Newton steps), `cur` 35 s (nq=2).
+On the issue-6 extracted netlist (44 devices) at 5 ps without KLU: fr about 60 s, env about 120 s, lin about 105 s,
+mc about 50 s.
 
 ## Issue 7 notes (trim bank of 793f42f / 4285570)
 * The schematic view's operating point does not converge: the B plate node `tb<k>` of an off bit floats (the
