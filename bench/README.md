@@ -139,7 +139,7 @@ netlist at all three RES sections and temperatures already).
 * Trim: `.param code=16` (mid code) and the bits `b_k = floor(code/2^k) - 2 floor(code/2^(k+1))`; ideal DC sources
   `Vtrim_k trim_k 0 {vdd*b_k}` on the nets `trim0..trim4`, which every `sro_core` instance of a deck shares.
   `run_bench.py ... --set code=N`; every bench echoes `MEAS code`. `cal.cir` steps the code itself with `alter`.
-* `iq_dc=40u`: the DC current into `q` of the free-running benches (`fr`, `cal`).
+* `iq_dc=80u` (= the quench peak; 40u until 76d44c8): the DC current into `q` of the free-running benches (`fr`, `cal`).
 
 ## Benches
 
@@ -165,7 +165,7 @@ the kick's ring-down). `amp_diff_v` and `f0_settle_ppm` show which case a run is
 The `fr` bias (`iq_dc` into q, DC inputs), a differential AC current of 1 A (0.5 A into outp, 0.5 A out of outn),
 so `v(outp)-v(outn)` is the differential impedance Z. For each code 0..31 (a `foreach` loop in `.control`, the five
 trim sources set by `alter`, a new operating point each time) an AC sweep, `cal_np=601` points from `cal_fstart=3g`
-to `cal_fstop=6g` (5 MHz apart), and the |Z| peak: where d|Z|/df crosses zero, linear between points. One ngspice
+to `cal_fstop=6g` (5 MHz apart; 251 points from 3.5 GHz since 76d44c8), and the |Z| peak: where d|Z|/df crosses zero, linear between points. One ngspice
 run gives all 32 codes (about 15 s on the extracted view). The small-signal peak is a prediction only: the
 calibration scales it by fr/AC at a measured code (on the extracted view with the trim the ratio is within 0.1 % of
 1 at tt code 16).
@@ -190,7 +190,10 @@ Run folders `SIM_DIR/<view>/<corner>/cal`, `fr_c<code>`, `env_c<code>`; `meas.ts
 and adds bench `calib` (`trim_code`, `f0_hz`, `f0_err_pct`, `fr_runs`, `pass`, `end_of_range`, `fr_amp_v`,
 `fr_settle_ppm`). Results rows: `f0`, `gain`, `fm_am`, `i_avg` at the chosen code, `trim_code`, `f0_cal`
 (% from `fin_c`), and `f0_mid`, `gain_mid`, `fm_am_mid` at code 16 (information). Corners run in parallel
-(`--jobs`), each calibration in sequence.
+(`--jobs`), each calibration in sequence. `--no-mid` leaves the mid-code runs out (about 30 % of a corner's
+cost, no `*_mid` rows); `--mid-only VIEW` runs only `fr` and `env` at code 16 on that view, no calibration: the flow
+runs the schematic so (at tt), for the cross-check against the extracted view's mid-code runs (the schematic's AC
+operating point does not converge with the trim bank of 793f42f..4285570, see the issue 7 notes below).
 
 ### The screening view (`--view NAME=NETLIST[:CELL]@STEP`)
 The table's 45 corners do not fit the CI budget on the full extracted view at 2 ps (about 140 s of ngspice per
@@ -283,9 +286,33 @@ No bench or runner holds a limit. `scripts/spec_table.py` holds every figure aga
 linear mode is not a spec row: read `compression_db`/`headroom_db` of the `lin` bench (the hand design keeps
 compression < 0.5 dB and headroom >= 20 dB at the issue-4 corners).
 
-## Run times (one core each, this machine)
-Hand or schematic netlist: fr about 3 s, env about 4-8 s, cur about 1.5 s, lin about 5 s. Extracted netlist:
-fr about 60 s, env about 120 s, lin about 105 s, mc about 50 s.
+## Run times (one ngspice thread each, this machine)
+Extracted view with the trim bank (4285570: 88 devices, 776 R, 4707 C per instance), KLU, `iq_dc=iq_pk=80u`,
+calibrating tt, ss_wcs_85, ff_bcs_m40, sf_typ_m40 with 2 runs at once under `taskset -c 0,1` (the machine shared,
+load 4 to 8): at 2 ps `cal` 11 s, `fr` 33 s (28-41), `env` 80 s (71-89); per corner (`cal`, 3.5 `fr`, `env` at
+the chosen code and at code 16 where they differ) 248 s of ngspice (177-323): the 45 corners need about 11200 s,
+93 min on 2 cores. The screening view (`@5p`) on the same corners: `cal` 12 s, `fr` 15 s, `env` 34 s, 115 s a
+corner (89-141), about 43 min for 45 corners on 2 cores (less with `--mid-corners`). One corner alone (tt, one
+core): 173 s at 2 ps, 92 s at 5 ps (CPU time = wall). Earlier, at `iq_dc=40u` (15 corners, 2 at once): `cal`
+16.5 s, `fr` 27 s, `env` 65 s, `lin` 217 s (nq=1: its saturated instance needs more Newton steps), `cur` 35 s (nq=2).
+On the issue-6 extracted netlist (44 devices) at 5 ps without KLU: fr about 60 s, env about 120 s, lin about 105 s,
+mc about 50 s.
+
+## Issue 7 notes (trim bank of 793f42f / 4285570)
+* The schematic view's operating point does not converge: the B plate node `tb<k>` of an off bit floats (the
+  pull-down `pd<k>` sits on `ta<k>` only; `singular matrix: check node x1.tb1`), ngspice falls back to a transient
+  operating point, and the AC loop of `cal` spends over 20 minutes on one code. The flow therefore runs the
+  schematic at the mid code only (`--mid-only schematic`: `fr`, `env`). With the fallback, the schematic's `cal`
+  gave about 5.71 GHz at codes 0 and 16 alike (the trim has no effect there), 27 % above the extracted view: the
+  cross-check's `sch/f0` should catch it. The extracted view converges by gmin stepping.
+* The MSB step is large: at tt (40 uA) code 15 -> 16 moves f0 by 1.1 % (4285570; 1.3 % on 793f42f), an LSB step
+  by about 0.53 %, so a corner whose f0 falls between 15 and 16 lands up to about 0.55 % off.
+* The fr/AC ratio (large-signal over small-signal f0) is 1.000 where the tank barely oscillates and up to 1.014
+  at -40 C (250 mV swing); the calibration rescales by the ratio at the nearest measured code, and needed 3.2 fr
+  runs per corner on average (2 to 4).
+* At `iq_dc=40u` the mid code 16 barely oscillated at tt on 793f42f (11.7 mV after the skip) while code 15 did
+  (147 mV); with 4285570's wider trim wiring all calibrated codes oscillated (100-250 mV) but code 16 at 85 C still
+  only 20-70 mV. See the `fr` caveat.
 
 ## Examples
 ```
