@@ -34,8 +34,9 @@ EXT     := extracted=$(PEXNET):$(TOP)_pex
 # it, the full view (2 ps) at tt and at every row's worst corner, and scripts/screen.py shows that they agree.
 SCREEN_STEP := 5p
 SCREEN  := screen=$(PEXNET):$(TOP)_pex@$(SCREEN_STEP)
-# The mid-code (untrimmed) env runs, for information: the corners at 27 C.
-MIDC    := $(shell $(SPECQ) corners | tr ',' '\n' | grep -E '^tt$$|_27$$' | paste -sd, -)
+# The mid-code (untrimmed) fr and env runs, for information, at five corners (elsewhere f0_mid is the AC prediction
+# rescaled by fr/AC at the calibrated code): tt, the MIM corners and the MOS corners at 27 C.
+MIDC    := tt,tt_wcs_27,tt_bcs_27,ss_typ_27,ff_typ_27
 TRIM_TT := --trim-from $(B)/results_sim.tsv:screen:tt
 
 include signoff/pex.mk
@@ -43,7 +44,7 @@ include signoff/pex.mk
 # From the first release (a v* tag) on, an unmet binding row fails the flow.
 SPEC_STRICT := $(if $(shell git tag -l 'v*' 2>/dev/null | head -1),--strict,)
 
-.PHONY: sro test flow kit rust model views drc lvs pex pexrepeat sim full stepcheck info plots mc diag spiral area spec \
+.PHONY: sro test flow kit rust model views drc lvs pex pexrepeat sim sch full stepcheck info plots mc diag spiral area spec \
         xcheck route faults unit \
         gates stages clean
 
@@ -80,11 +81,18 @@ pexrepeat: pex
 	    cmp $(PEXNET) $(B)/pex2/x1/sro_pex.spice && echo 'the flow extraction is identical too'"
 
 # Calibration and benches at the spec's corners: the screening view at every corner (the trim code calibrated there:
-# the code whose fr f0 is closest to fin_c; fr and env at the mid code too at 27 C), the schematic at tt.
+# the code whose fr f0 is closest to fin_c; fr and env at the mid code too at MIDC).
 sim: views pex
 	@$(STAGE) sim python3 scripts/run_benches.py --calibrate --jobs $(JOBS) --corners $(CORNERS) \
-	    --view schematic=$(VIEWS)/sro.spice --view-corners schematic=tt --view $(SCREEN) --mid-corners $(MIDC) \
-	    --out $(B)/results_sim.tsv --sim-dir $(B)/sim
+	    --view $(SCREEN) --mid-corners $(MIDC) --out $(B)/results_sim.tsv --sim-dir $(B)/sim
+
+# The schematic (pre-layout, information) at tt at the screening step: calibrated on its own (its f0, gain and
+# FM-to-AM at its code), and fr at the code the screening view calibrated (the cross-check's sch/f0).
+sch: sim
+	@$(STAGE) sch bash -c "python3 scripts/run_benches.py --calibrate --no-mid --jobs $(JOBS) --corners tt \
+	        --view schematic=$(VIEWS)/sro.spice@$(SCREEN_STEP) --out $(B)/results_sch.tsv --sim-dir $(B)/sim_sch && \
+	    python3 scripts/run_benches.py --jobs $(JOBS) --corners tt --benches fr --view schematic=$(VIEWS)/sro.spice@$(SCREEN_STEP) \
+	        --codes-from $(B)/results_sim.tsv:screen --out $(B)/sch_same.tsv --sim-dir $(B)/sim_sch_same"
 
 # The full extracted view (2 ps) at tt and at the screening view's worst corner of every row, each at the code
 # calibrated there; fr at codes 0 and 31 at tt (the trim's reach, against the AC prediction).
@@ -126,14 +134,15 @@ spiral: views
 area: views
 	@$(STAGE) area $(PYTHON_EXE) scripts/area.py $(VIEWS)/sro.gds $(TOP) $(B)/results_area.tsv $(VIEWS)/sro.lef $(B)/area_meas.tsv
 
-spec: sim full stepcheck info mc area spiral
+spec: sim sch full stepcheck info mc area spiral
 	@python3 scripts/pvt_cover.py --results $(B)/results_sim.tsv --view screen --out $(B)/results_pvt.tsv
-	@{ cat $(B)/results_sim.tsv; for f in full mc area pvt spiral step qtank vdd; do tail -n +2 $(B)/results_$$f.tsv; done; } > $(B)/results.tsv
+	@{ cat $(B)/results_sim.tsv; for f in sch full mc area pvt spiral step qtank vdd; do tail -n +2 $(B)/results_$$f.tsv; done; } > $(B)/results.tsv
 	@$(STAGE) spec python3 scripts/spec_table.py --spec spec/spec.tsv --results $(B)/results.tsv --out $(B)/spec.tsv $(SPEC_STRICT)
 
 # Every figure against an independent bench or method.
-xcheck: sim full diag area
-	@$(STAGE) xcheck bash -c "python3 scripts/crosscheck.py --meas $(B)/sim/meas.tsv --meas $(B)/sim_full/meas.tsv \
+xcheck: sim sch full diag area
+	@$(STAGE) xcheck bash -c "python3 scripts/crosscheck.py --meas $(B)/sim_sch_same/meas.tsv --meas $(B)/sim_sch/meas.tsv \
+	    --meas $(B)/sim_full/meas.tsv \
 	    --meas $(B)/sim_diag/meas.tsv --meas $(B)/area_meas.tsv --view extracted --corner tt --out $(B)/crosscheck.tsv && \
 	    python3 scripts/screen.py check --results $(B)/results_sim.tsv --results $(B)/results_full.tsv \
 	        --reach $(B)/results_reach.tsv --out $(B)/results_screen.tsv"

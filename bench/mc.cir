@@ -7,8 +7,10 @@
 * placeholders filled by run_bench.py: @CORNER@ @DUT@ @XPARAMS@ @STIM@ @SEED@
 .include @CORNER@
 .include @DUT@
-* quench periods simulated (from the DC point at the top, see stimulus.inc); the last is measured
-.param nq=3
+* quench periods simulated (from the DC point at the top, see stimulus.inc); the last is measured. One period gives
+* what three do (screen view, tt_mm seed 2, code 16: gain 51.276 / 51.265 dB, signal over the self-start floor
+* 58.65 / 58.64 dB) in a third of the time: the 9 ns hold damps the previous period by about 87 dB.
+.param nq=1
 @STIM@
 @SEED@
 .csparam vcm_v={vcm}

@@ -18,7 +18,8 @@ def main():
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     m = {r["name"]: float(r["value"]) for r in specdb.read_tsv(a.meas)
-         if r["view"] == a.view and r["corner"] == a.corner and r["bench"].startswith("qtank")}
+         if r["view"] == a.view and r["corner"] == a.corner and r["bench"].startswith("qtank")
+         and r["name"].startswith("qt_")}
     codes = sorted(int(k[len("qt_q_c"):]) for k in m if k.startswith("qt_q_c"))
     if len(codes) != 32:
         sys.exit(f"qtank: {len(codes)} codes in {a.meas}, expected 32")

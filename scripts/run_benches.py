@@ -564,6 +564,7 @@ def main():
                         f0 = value(view, corner, f"fr_c{code}", "f0_hz", 1.0)
                         fin = specdb.bench_params()["fin_c"]
                         lines.append(f"f0_cal\t{view}\t{corner}\t{100 * (f0 / fin - 1):.6g}")
+                        meas_lines.append(f"{view}\t{corner}\tcalib\tf0_hz\t{f0:.9g}")
     for path, body in ((a.out, lines), (os.path.join(a.sim_dir, "meas.tsv"), meas_lines)):
         specdb.write_tsv(path, body)
     if failed:

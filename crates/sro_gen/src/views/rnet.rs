@@ -224,6 +224,16 @@ impl RNet {
                     terminals.insert(n, net.clone());
                 }
             }
+            if port.is_none() {
+                // A net with no pin (an internal node) keeps its name at its highest shape: where a trim bit's
+                // MIM bottom plate sits on its node (the netlist's capacitor cards use the bare net name).
+                if let Some(&o) = ids.iter().max_by_key(|&&o| (w.shapes[o].1.y1, w.shapes[o].0, std::cmp::Reverse(w.shapes[o].1.x0))) {
+                    let r = w.shapes[o].1;
+                    let n = new_node();
+                    points.entry(o).or_default().push((pt(r.cx(), r.cy()), n));
+                    terminals.insert(n, net.clone());
+                }
+            }
             let m1_shape_at = |p: Pt| ids.iter().copied().find(|&o| w.shapes[o].0 == m1 && contains(&w.shapes[o].1, p));
             let mut groups: BTreeMap<(String, Role), usize> = BTreeMap::new();
             let mut finger_rects: BTreeMap<(String, usize), Rect> = BTreeMap::new();

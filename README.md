@@ -343,7 +343,7 @@ tones, a ratio upside down and min taken for max, in a copy of a real run's figu
 
 ## Placing the block (LEF)
 
-`build/sro/sro.lef` describes macro `sro_core`, CLASS BLOCK, 376.000 × 251.060 µm. Its origin is the
+`build/sro/sro.lef` describes macro `sro_core`, CLASS BLOCK, 376.000 × 251.240 µm. Its origin is the
 lower-left corner. `FOREIGN sro_core -157.420 -9.560` gives that corner in the GDS cell's coordinates,
 so a GDS merge after placement (KLayout, as ORFS does it) lands the GDS on the LEF.
 
@@ -356,16 +356,16 @@ Pins, in macro coordinates (µm), as the LEF gives them:
 | rfn | input, signal | Metal3 | (172.600, 0.000)–(172.890, 0.580) | bottom edge |
 | q | input, signal (quench current) | Metal3 | (186.385, 0.000)–(186.675, 0.580) | bottom edge |
 | rfp | input, signal | Metal3 | (203.110, 0.000)–(203.400, 0.580) | bottom edge |
-| trim0 | input, signal (trim code, LSB) | Metal3 | (204.635, 0.000)–(204.925, 0.580) | bottom edge |
+| trim0 | input, signal (trim code, LSB) | Metal3 | (204.795, 0.000)–(205.085, 0.580) | bottom edge |
 | trim2 | input, signal (trim code) | Metal3 | (208.945, 0.000)–(209.235, 0.580) | bottom edge |
 | trim3 | input, signal (trim code) | Metal3 | (214.875, 0.000)–(215.165, 0.580) | bottom edge |
-| VSS | inout, ground | Metal1 | (190.505, 0.580)–(191.085, 0.950) | guard ring, 0.58 µm above the bottom edge |
-| VDD | inout, power | TopMetal1 | (184.140, 44.340)–(191.860, 48.200) | middle of the VDD bar, inside the block; TopMetal2 above it and Metal5 below it are free for a strap |
-| outp | output, analog | TopMetal2 | (98.665, 61.200)–(102.525, 65.060) | left spiral's port, just below its marker |
-| outn | output, analog | TopMetal2 | (255.665, 61.200)–(259.525, 65.060) | right spiral's port |
+| VSS | inout, ground | Metal1 | (190.740, 0.580)–(191.320, 0.950) | guard ring, 0.58 µm above the bottom edge |
+| VDD | inout, power | TopMetal1 | (184.140, 44.520)–(191.860, 48.380) | middle of the VDD bar, inside the block; TopMetal2 above it and Metal5 below it are free for a strap |
+| outp | output, analog | TopMetal2 | (98.665, 61.380)–(102.525, 65.240) | left spiral's port, just below its marker |
+| outn | output, analog | TopMetal2 | (255.665, 61.380)–(259.525, 65.240) | right spiral's port |
 
 **Keep-outs.** Every routing metal, Metal1 to TopMetal2, is blocked over the spirals: one box,
-(0.000, 65.060)–(376.000, 251.060), the top 186 µm of the block, over both spiral markers and the 4 µm
+(0.000, 65.240)–(376.000, 251.240), the top 186 µm of the block, over both spiral markers and the 4 µm
 channel between them. Metal of another net over, under or between the spirals couples into the tank and
 costs Q. Below it, each metal's real metal is blocked as boxes: the pair at the bottom centre on
 Metal1–Metal5, the VDD bar on TopMetal1, the tank leads on TopMetal2. Each pin keeps a clear frame, one
@@ -427,18 +427,22 @@ for a time-varying one), tight enough that a factor of 2 fails.
 
 ## Known limits
 
-- **45 of the brief's 135 corners.** The table holds MOS x MIM x T at `res_typ`; `pvt_cover` (45 of 135) stays in
-  `UNMET` until the RES corners run too.
-- **The gain is exponential in the quench current** (about 1.6 dB/µA near the peak). The PTAT quench holds
-  it across the paired corners. The quench generator must track temperature, and better also tank loss.
+- **45 of the brief's 135 corners.** The table holds MOS x MIM x T at `res_typ` (issue 7's set); `pvt_cover`
+  (45 of 135) stays in `UNMET` until the RES corners run too. The RES corner also sets the spirals' metal (issue 6):
+  at `res_wcs` and 85 C the spirals are about 1.7x lossier, which raises the start-up threshold; those corners
+  are not in the table yet.
+- **The gain is exponential in the quench current** (about 1.1 dB/µA near the peak at tt). The bench's ideal
+  PTAT quench (80 µA peak, one value for every corner) holds the gain at all 45 corners; the quench generator
+  (issue 8) must track the threshold over PVT, including the RES/metal corner.
+- **The screening view** is the extracted netlist at 5 ps with trap's warping mapped out; it reads the gain about
+  0.2 dB low against the full view (the quench ramp's own discretisation), shown at every corner the full view ran.
+- **The trim's reach and step** (`trim_up`, `trim_down`, `trim_step`) come from the AC sweep of every code,
+  rescaled by fr/AC at the calibrated code (and the steps by the measured fr/AC step ratio); fr itself runs only at
+  the codes the calibration needs, at codes 0 and 31 at tt (the cross-check).
 - **The SNR stretch row** is not measured yet.
 - **Spiral model against silicon:** L within 5 % and Q at 1 GHz within 20 % of the measured IHP L6n2, but Q at
-  5 GHz about 21 % high and the differential self-resonance about 18 % high (`spiral_q_5g`, `spiral_srf` in
-  UNMET): the model's shunt path is too small. Its substrate return is a disc on the bulk to a distant ground; the
-  measured spiral sat in a probe frame whose ground is close (the study fitted 623 Ohm / 109 fF where our disc
-  gives about 960 Ohm / 56 fF), and the lead and pad geometry of the measured structure is not known to us. The
-  spirals are not extracted by kpex (the model is spliced at their ports).
-- **The metal corner moves the start-up threshold.** With the metal at its maximum sheet resistance and 85 C (the
-  ss corner), the spirals' loss rises about 1.7x, and the bench's fixed PTAT quench no longer reaches the gain;
-  the FM-to-AM at ss also fails because f0 sits 2.5 % low there. Both are in UNMET until the trim (issue 7) and a
-  quench that tracks the threshold (issue 8).
+  5 GHz about 19 % high and the differential self-resonance about 17 % high (`spiral_srf` in UNMET): the model's
+  shunt path is too small. Its substrate return is a disc on the bulk to a distant ground; the measured spiral sat
+  in a probe frame whose ground is close (the study fitted 623 Ohm / 109 fF where our disc gives about 960 Ohm /
+  56 fF), and the lead and pad geometry of the measured structure is not known to us. The spirals are not extracted
+  by kpex (the model is spliced at their ports).
