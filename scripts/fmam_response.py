@@ -26,13 +26,12 @@ import argparse
 import concurrent.futures as cf
 import math
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import specdb  # noqa: E402
 import warp  # noqa: E402
-from run_benches import reference_step  # noqa: E402
+from run_benches import nokit_line, reference_step, run_deck  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 RUN_BENCH = os.path.join(HERE, "..", "bench", "run_bench.py")
@@ -65,31 +64,16 @@ def groups(points):
 
 def run_group(run_bench, dut, wrap, corner, code, k, pts, sim_dir, sets, step=None):
     wd = os.path.abspath(os.path.join(sim_dir, f"run_{k:02d}"))
-    os.makedirs(wd, exist_ok=True)
-    cmd = [sys.executable, run_bench, "env", corner, "--dut", os.path.abspath(dut), "--workdir", wd]
-    if wrap:
-        cmd += ["--wrap", wrap]
     h, h_ref = (warp.seconds(step), warp.seconds(reference_step())) if step else (0, 0)
-    for slot, f in zip(ORDER, pts):
-        # a screening run (--step): each tone moved by trap's warping (scripts/warp.py), as run_benches.py does
-        cmd += ["--set", f"{SLOTS[slot][0]}={warp.tone(f, h, h_ref) if step else f:.9g}"]
-    if step:
-        cmd += ["--set", f"tstep={step}"]
-    if code is not None:
-        cmd += ["--set", f"code={code}"]
-    for s in sets:
-        cmd += ["--set", s]
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    meas = {}
-    for line in p.stdout.splitlines():
-        tok = line.split()
-        if len(tok) == 3 and tok[0] == "MEAS":
-            meas[tok[1]] = tok[2]
+    # a screening run (--step): each tone moved by trap's warping (scripts/warp.py), as run_benches.py does
+    tones = [f"{SLOTS[slot][0]}={warp.tone(f, h, h_ref) if step else f:.9g}" for slot, f in zip(ORDER, pts)]
+    allsets = tones + ([f"tstep={step}"] if step else []) + ([f"code={code}"] if code is not None else []) + list(sets)
+    rc, meas, log = run_deck(run_bench, "env", corner, dut, wd, wrap, allsets)
     if step:
         for key in ("fin_c_hz", "fin_lo_hz", "fin_hi_hz"):
             if key in meas:
                 meas[key] = f"{warp.untone(float(meas[key]), h, h_ref):.9g}"
-    return k, pts, p.returncode, meas, (p.stdout + p.stderr).strip()
+    return k, pts, rc, meas, log.strip()
 
 
 def reference_from_meas(path, view, label, code):
@@ -207,9 +191,8 @@ def main():
             rt = meas.get("runtime_s", "n/a")
             print(f"  sim run_{k:02d} {' '.join(f'{f / 1e9:.2f}' for f in g)} GHz  {rt} s  {'ok' if rc == 0 else 'FAILED'}")
             if rc != 0:
-                kit = [l for l in log.splitlines() if l.startswith("nokit:")]
-                if kit:
-                    print(kit[0])
+                if nokit_line(log):
+                    print(nokit_line(log))
                     ex.shutdown(cancel_futures=True)
                     sys.exit(3)
                 fails.append(f"run_{k:02d}: " + (log.splitlines()[-1] if log else "no output"))

@@ -225,36 +225,41 @@ def cal_tolerance(path=specdb.SPEC):
 
 # ----------------------------------------------------------------------------------------------------------------
 
-def run_one(view, dut, cell, corner, bench, sim_dir, sets, seed=None, rerun=False, xparams="", code=None,
-            run_bench=RUN_BENCH, step=None):
-    label = corner if seed is None else f"{corner}#{seed}" + ("r" if rerun else "")
-    blabel = bench if code is None else f"{bench}_c{code}"
-    wd = os.path.abspath(os.path.join(sim_dir, view, label.replace("#", "_seed"), blabel))
+def run_deck(run_bench, bench, corner, dut, wd, cell=None, sets=(), extra=()):
+    """One bench run through bench/run_bench.py in folder `wd`: (exit code, {MEAS name: value}, stdout + stderr).
+    The one place that starts a run and reads its MEAS lines (scripts/step_check.py, fmam_response.py use it too)."""
     os.makedirs(wd, exist_ok=True)
     cmd = [sys.executable, run_bench, bench, corner, "--dut", os.path.abspath(dut), "--workdir", wd]
     if cell:
         cmd += ["--wrap", cell]
-    elif xparams:
-        cmd += ["--xparams", xparams]
-    for s in sets:
-        cmd += ["--set", s]
-    if code is not None:
-        cmd += ["--set", f"code={code}"]
-    if step:
-        for x in screen_sets(step):
-            cmd += ["--set", x]
-    if seed is not None:
-        cmd += ["--seed", str(seed)]
-    t0 = time.time()
-    p = subprocess.run(cmd, capture_output=True, text=True)
+    for x in sets:
+        cmd += ["--set", x]
+    p = subprocess.run(cmd + list(extra), capture_output=True, text=True)
     meas = {}
     for line in p.stdout.splitlines():
         tok = line.split()
         if len(tok) == 3 and tok[0] == "MEAS":
             meas[tok[1]] = tok[2]
+    return p.returncode, meas, p.stdout + p.stderr
+
+
+def nokit_line(log):
+    """The run's `nokit:` line (the kit or ngspice is missing), or None."""
+    return next((l for l in log.splitlines() if l.startswith("nokit:")), None)
+
+
+def run_one(view, dut, cell, corner, bench, sim_dir, sets, seed=None, rerun=False, xparams="", code=None,
+            run_bench=RUN_BENCH, step=None):
+    label = corner if seed is None else f"{corner}#{seed}" + ("r" if rerun else "")
+    blabel = bench if code is None else f"{bench}_c{code}"
+    wd = os.path.abspath(os.path.join(sim_dir, view, label.replace("#", "_seed"), blabel))
+    allsets = list(sets) + ([f"code={code}"] if code is not None else []) + (screen_sets(step) if step else [])
+    extra = (["--xparams", xparams] if xparams and not cell else []) + (["--seed", str(seed)] if seed is not None else [])
+    t0 = time.time()
+    rc, meas, log = run_deck(run_bench, bench, corner, dut, wd, cell, allsets, extra)
     if step:
         meas = screen_meas(meas, step)
-    return view, label, blabel, p.returncode, meas, time.time() - t0, p.stdout + p.stderr
+    return view, label, blabel, rc, meas, time.time() - t0, log
 
 
 class NoKit(Exception):
@@ -275,9 +280,8 @@ def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, 
         records.append((v, c, b, meas, dt))
         log(f"  sim {v:10s} {c:10s} {b:7s} {dt:6.1f} s  {'ok' if rc == 0 else 'FAILED'}")
         if rc != 0:
-            kit = [l for l in out.splitlines() if l.startswith("nokit:")]
-            if kit:
-                raise NoKit(kit[0])
+            if nokit_line(out):
+                raise NoKit(nokit_line(out))
             failures.append(f"{v}/{c}/{b}: " + (out.strip().splitlines()[-1] if out.strip() else "no output"))
             return None
         return meas
@@ -477,9 +481,8 @@ def main():
                 status = "ok" if rc == 0 else "FAILED"
                 print(f"  sim {view:10s} {corner:8s} {bench:4s} {dt:6.1f} s  {status}")
                 if rc != 0:
-                    kit = [l for l in log.splitlines() if l.startswith("nokit:")]
-                    if kit:
-                        print(kit[0])
+                    if nokit_line(log):
+                        print(nokit_line(log))
                         ex.shutdown(cancel_futures=True)
                         sys.exit(3)
                     failed.append(f"{view}/{corner}/{bench}: " + log.strip().splitlines()[-1] if log.strip() else "no output")

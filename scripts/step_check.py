@@ -26,11 +26,11 @@ import argparse
 import concurrent.futures as cf
 import math
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import specdb  # noqa: E402
+from run_benches import nokit_line, run_deck  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 RUN_BENCH = os.path.join(HERE, "..", "bench", "run_bench.py")
@@ -83,22 +83,9 @@ def pick_corners(results, view="extracted", spec=specdb.SPEC):
 
 def run_one(run_bench, dut, wrap, corner, code, step, bench, sim_dir, sets):
     wd = os.path.abspath(os.path.join(sim_dir, corner, step, bench))
-    os.makedirs(wd, exist_ok=True)
-    cmd = [sys.executable, run_bench, bench, corner, "--dut", os.path.abspath(dut), "--workdir", wd,
-           "--set", f"tstep={step}"]
-    if wrap:
-        cmd += ["--wrap", wrap]
-    if code != "-":
-        cmd += ["--set", f"code={code}"]
-    for s in sets:
-        cmd += ["--set", s]
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    meas = {}
-    for line in p.stdout.splitlines():
-        tok = line.split()
-        if len(tok) == 3 and tok[0] == "MEAS":
-            meas[tok[1]] = tok[2]
-    return corner, code, step, bench, p.returncode, meas, (p.stdout + p.stderr).strip()
+    allsets = [f"tstep={step}"] + ([f"code={code}"] if code != "-" else []) + list(sets)
+    rc, meas, log = run_deck(run_bench, bench, corner, dut, wd, wrap, allsets)
+    return corner, code, step, bench, rc, meas, log.strip()
 
 
 def num(x):
@@ -202,9 +189,8 @@ def main():
                 c, code, s, b, rc, meas, log = f.result()
                 print(f"  sim {c:12s} {s:4s} {b:4s} {num(meas.get('runtime_s')):7.1f} s  {'ok' if rc == 0 else 'FAILED'}")
                 if rc != 0:
-                    kit = [l for l in log.splitlines() if l.startswith("nokit:")]
-                    if kit:
-                        print(kit[0])
+                    if nokit_line(log):
+                        print(nokit_line(log))
                         ex.shutdown(cancel_futures=True)
                         sys.exit(3)
                     runfail.append(f"{c}/{s}/{b}: " + (log.splitlines()[-1] if log else "no output"))

@@ -60,7 +60,7 @@ found by `scripts/find_python.sh`, never by a user's home path).
 
 | command | what it does | what it prints |
 |---|---|---|
-| `make sro` | The main job, in order: the model reference case; generate the views; full DRC; LVS; RC extraction; benches on the schematic and the extracted netlist at the spec's corners; the 20-seed mismatch Monte Carlo; area; the spiral model against silicon and the tank spiral's table and plot; the specification table; the diagnostic benches and the cross-check of every figure; the LEF routed by OpenROAD. | The model table against the paper. `DRC sro_core: 0 errors`. `LVS sro_core: match`. Extraction counts. Per-run simulation times. The Monte Carlo seeds and statistics. The spiral table (model, second method, silicon, error) and `build/spiral/spiral_lq.png`. The specification table with every view and corner, worst case, margin and status. The `UNMET:` list. The cross-check table. The OpenROAD route. Each stage's wall time. |
+| `make sro` | The main job, in order: the model reference case; generate the views; full DRC; LVS; RC extraction; the trim calibration and the benches at every one of the 45 corners on the screening view (`sim`); the schematic at tt (`sch`); the full extracted view at tt and at every row's worst corner, and fr at codes 0 and 31 (`full`); the time-step check, 2 ps against 1 ps (`stepcheck`); the tank Q at every code and the supply at 1.14 / 1.26 V (`info`); the 20-seed mismatch Monte Carlo; area; the spiral model against silicon; the specification table; the diagnostic benches, the cross-check of every figure and the screen-against-full check; the FM-to-AM response and corner map (`plots`); the LEF routed by OpenROAD. | The model table against the paper. `DRC sro_core: 0 errors`. `LVS sro_core: match`. Extraction counts. Per-run simulation times and each corner's calibration (code, f0, error, the codes fr ran at). The step check, the tank-Q table, the VDD figures. The Monte Carlo seeds and statistics. The spiral table. The specification table with every view and corner, worst case (and the view that gave it), margin and status, and a per-corner table. The `UNMET:` list. The cross-check and screen tables. `build/fmam/fmam_tt.png` (envelope gain against input frequency, 4.0 to 5.0 GHz, tt, calibrated code) and `build/corner_map.png` (FM-to-AM and gain margins over the 45 corners). The OpenROAD route. Each stage's wall time. |
 | `make test` | Unit tests (Rust crates; the scripts against the committed cases in `tests/cases/`: every gate's just-past and just-inside case, the cross-check's planted disagreements, the corners and conditions the benches use, nokit, the old LEF), everything in `make sro`, a second extraction that must be byte-identical, then the planted faults. `.ci/run` calls exactly this. | All of the above, plus the fault table and the one gate table (gate, case, expected, got) and the stage times. |
 
 Any stage that misses fails the command: a DRC error, an LVS mismatch, a failed extraction or two extractions
@@ -87,7 +87,8 @@ Outputs go to `build/`, which is never committed:
 | `build/faults/<gate>_<case>/` | The views and checks of each planted fault; `build/faults/gates.tsv` and `build/gates_spec.tsv` feed the gate table. |
 | `build/stages.tsv` | Stage wall times. |
 
-Run single steps with `make model`, `make views`, `make drc`, `make lvs`, `make pex`, `make pexrepeat`,
+Run single steps with `make model`, `make views`, `make drc`, `make lvs`, `make pex`, `make pexrepeat`, `make sch`,
+`make full`, `make stepcheck`, `make info`, `make plots`,
 `make sim`, `make mc`, `make diag`, `make xcheck`, `make route`, `make faults`, `make gates`.
 `target/release/sro-gen --help` lists the generator's options: `--fault NAME` plants a fault, and
 `--param name=value` changes a size for sizing studies (never for sign-off); every parameter has a stated
