@@ -84,7 +84,7 @@ pexrepeat: pex
 # the code whose fr f0 is closest to fin_c; fr and env at the mid code too at MIDC).
 sim: views pex
 	@$(STAGE) sim python3 scripts/run_benches.py --calibrate --jobs $(JOBS) --corners $(CORNERS) \
-	    --view $(SCREEN) --mid-corners $(MIDC) --out $(B)/results_sim.tsv --sim-dir $(B)/sim
+	    --view $(SCREEN) --mid-corners $(MIDC) --cal-prior 1.025 --out $(B)/results_sim.tsv --sim-dir $(B)/sim
 
 # The schematic (pre-layout, information) at tt at the screening step: calibrated on its own (its f0, gain and
 # FM-to-AM at its code), and fr at the code the screening view calibrated (the cross-check's sch/f0).

@@ -11,7 +11,7 @@
 * sweep: cal_np points from cal_fstart to cal_fstop (linear)
 .param cal_fstart=3.5g
 .param cal_fstop=6g
-.param cal_np=251
+.param cal_np=151
 .csparam cal_fstart={cal_fstart}
 .csparam cal_fstop={cal_fstop}
 .csparam cal_np={cal_np}

@@ -9,9 +9,10 @@
 * frequency it must measure (fr_fmin) after the skip. tskip 14n / nper 30 read f0 within 15 ppm of a 40 ns skip /
 * 150 periods at the slowest start-up seen (mos_ss/cap_wcs/res_wcs 85 C, the lossiest tank; the table's corners are
 * all res_typ), within 1 ppm at tt; f0_settle_ppm (the second half of the window against the first) shows it.
-* At the 80 uA bias the oscillation builds faster: tskip 8n reads f0 within 5 ppm of 14n (tt and ss_wcs_85, code 16).
+* At the 80 uA bias the oscillation builds faster: tskip 8n reads f0 within 5 ppm of 14n (tt and ss_wcs_85, code 16),
+* and nper 20 within 2 ppm of 30 (ss_wcs_85, code 13).
 .param tskip=8n
-.param nper=30
+.param nper=20
 .param fr_fmin=3.5g
 .param fr_tstop={tskip+(nper+2)/fr_fmin}
 VDD vdd 0 {vdd}

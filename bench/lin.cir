@@ -7,7 +7,7 @@
 .include @CORNER@
 .include @DUT@
 * quench periods simulated (from the DC point at the top, see stimulus.inc); the last is measured
-.param nq=3
+.param nq=1
 @STIM@
 .param lin_k=2
 .param vin_sat=20m

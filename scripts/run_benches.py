@@ -103,7 +103,7 @@ MID_CODE = 16
 # ----------------------------------------------------------------------------------------------------------------
 # Calibration logic: pure, no ngspice (tests/test_calibration.py feeds it committed cases).
 
-def calibrate(fac, measure, fin, tol_pct, mid=MID_CODE):
+def calibrate(fac, measure, fin, tol_pct, mid=MID_CODE, prior=None):
     """Pick the trim code whose measured f0 is closest to fin, as a chip's calibration does.
 
     fac: {code: predicted f0 in Hz} for every code (bench cal: the small-signal |Z| peak); measure(code) -> the
@@ -128,9 +128,13 @@ def calibrate(fac, measure, fin, tol_pct, mid=MID_CODE):
         n = min(measured, key=lambda m: (abs(m - c), m))
         return fac[c] * measured[n] / fac[n]
 
-    # The first fr at the mid code, where a chip's search starts too: the small-signal peak sits 2-3 % below the
-    # oscillation at the fr bias, so its own nearest code is 3-4 codes off; rescaled at the mid code it is not.
-    run(mid if mid in fac else min(codes, key=lambda c: (abs(fac[c] - fin), abs(c - mid), c)))
+    # The first fr: with a prior fr/AC ratio (the small-signal peak sits 1.6 to 3.2 % below the oscillation at the fr
+    # bias, 2.5 % on average over the 45 corners), at the code whose scaled prediction is closest to fin; without one,
+    # at the mid code, where a chip's search starts too.
+    if prior:
+        run(min(codes, key=lambda c: (abs(fac[c] * prior - fin), abs(c - mid), c)))
+    else:
+        run(mid if mid in fac else min(codes, key=lambda c: (abs(fac[c] - fin), abs(c - mid), c)))
     case = None
     for _ in range(len(codes)):
         above = [c for c in measured if measured[c] >= fin]
@@ -267,7 +271,7 @@ class NoKit(Exception):
 
 
 def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, log, run_bench=RUN_BENCH, mid=True,
-                     step=None, mid_only=False):
+                     step=None, mid_only=False, prior=None):
     """The calibration of one view/corner, in sequence: cal, fr until the bracket, fr at the mid code, env at the
     chosen code and at the mid code (mid_only: fr and env at the mid code alone, no calibration). Returns (records,
     result or None, failures)."""
@@ -315,7 +319,7 @@ def calibrate_corner(view, dut, cell, corner, sim_dir, sets, xparams, fin, tol, 
             frm[code] = mm
             return number(mm, "f0_hz", f"fr_c{code}")
 
-        res = calibrate(fac, measure, fin, tol)
+        res = calibrate(fac, measure, fin, tol, prior=prior)
         res["fac"] = fac
         # the chosen code's fr run: amplitude after the skip (a tank that does not oscillate at iq_dc rings down
         # from the kick, and fr reads the ring's frequency) and the drift of f0 over the window
@@ -377,6 +381,8 @@ def main():
                     help="--calibrate: on VIEW run fr and env at the mid code only, no calibration (rows *_mid)")
     ap.add_argument("--no-mid", action="store_true", help="--calibrate without the mid-code fr and env runs (no *_mid "
                                                         "rows; about 30 %% of a corner's cost)")
+    ap.add_argument("--cal-prior", type=float, default=None, help="--calibrate: the fr/AC ratio the first fr run "
+                                                                  "assumes (default: the first fr at the mid code)")
     ap.add_argument("--mid-corners", default="", help="--calibrate: the mid-code fr and env runs only at these corners "
                                                       "(elsewhere f0_mid is the AC prediction rescaled by fr/AC)")
     ap.add_argument("--codes-from", default="", help="RESULTS:VIEW: run each corner at the trim code calibrated there "
@@ -450,7 +456,7 @@ def main():
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
             futs = {ex.submit(calibrate_corner, v, d, cell, c, a.sim_dir, sets, a.xparams, fin, tol,
                               lambda s: print(s, flush=True), a.run_bench, mid_at(c), steps.get(v),
-                              v in a.mid_only): (v, c)
+                              v in a.mid_only, a.cal_prior): (v, c)
                     for v, d, cell, c in chains}
             for f in cf.as_completed(futs):
                 v, c = futs[f]

@@ -146,8 +146,9 @@ netlist at all three RES sections and temperatures already).
 ### `fr.cir` - free-running frequency
 DC current `iq_dc=80u` into q (the quench's peak; tail = the mirror ratio, 4, times that: 320 uA), a 20 uA x 0.1 ns
 differential current kick at t=0, at the trim code `code`. After `tskip=8n`, `f0 = nper / (t(rise nper+1) - t(rise 1))`
-of the zero crossings of `v(outp)-v(outn)`, `nper=30`; the run stops at `fr_tstop = tskip + (nper+2)/fr_fmin`
-(`fr_fmin=3.5g`, the lowest frequency it must measure): 17.1 ns, where issue 6 ran 40 ns (skip 18 ns, 60 periods).
+of the zero crossings of `v(outp)-v(outn)`, `nper=20`; the run stops at `fr_tstop = tskip + (nper+2)/fr_fmin`
+(`fr_fmin=3.5g`, the lowest frequency it must measure): 14.3 ns, where issue 6 ran 40 ns (skip 18 ns, 60 periods).
+20 periods read f0 within 2 ppm of 30 (ss_wcs_85, code 13).
 At 80 uA the tank oscillates at every code and corner tried (350-520 mV peak differential after the skip; tt,
 ss_wcs_85 at codes 16 and 31), and the 8 ns skip reads f0 within 5 ppm of a 14 ns one. At the earlier 40 uA bias
 the 4-turn tank sat near its start-up threshold and did not oscillate at high codes and hot corners (fr then reads
@@ -165,7 +166,7 @@ the kick's ring-down). `amp_diff_v` and `f0_settle_ppm` show which case a run is
 The `fr` bias (`iq_dc` into q, DC inputs), a differential AC current of 1 A (0.5 A into outp, 0.5 A out of outn),
 so `v(outp)-v(outn)` is the differential impedance Z. For each code 0..31 (a `foreach` loop in `.control`, the five
 trim sources set by `alter`, a new operating point each time) an AC sweep, `cal_np=601` points from `cal_fstart=3g`
-to `cal_fstop=6g` (5 MHz apart; 251 points from 3.5 GHz since 76d44c8), and the |Z| peak: where d|Z|/df crosses zero, linear between points. One ngspice
+to `cal_fstop=6g` (151 points from 3.5 GHz, 16.7 MHz apart, since issue 7's screening: within 0.002 % of 251 points), and the |Z| peak: where d|Z|/df crosses zero, linear between points. One ngspice
 run gives all 32 codes (about 15 s on the extracted view). The small-signal peak is a prediction only: the
 calibration scales it by fr/AC at a measured code (on the extracted view with the trim the ratio is within 0.1 % of
 1 at tt code 16).
