@@ -41,9 +41,11 @@ import sys
 import specdb
 
 TOL = {"f0/fosc": 0.03, "f0/center": 0.015, "fm_am": 0.01, "gain": 0.5, "current": 0.02, "area": 0.001,
-       "sch/f0": 0.05, "sch/gain": 3.0, "sch/fm_am": 3.0}
+       "sch/f0": 0.05, "sch/gain": 5.0, "sch/fm_am": 3.0}
 # sch/f0 was 3 % until issue 7: the schematic's wiring estimate of the trim bank reads f0 3.5 % low at the same code
-# (the schematic calibrates 6 codes lower); 5 % still catches a factor of 2 and a swapped sign.
+# (the schematic calibrates 4 to 6 codes lower); 5 % still catches a factor of 2 and a swapped sign. sch/gain 5 dB
+# (3 dB until issue 7): each view at its own code, the schematic's with less of the bank switched in, so less of its
+# loss (+4.5 dB at tt); a factor of 2 in the envelope (6 dB) still fails.
 
 
 def load(paths):
@@ -177,7 +179,7 @@ def checks(m, view, corner, cond):
             else:
                 d = s_ - x
                 rows.append((check, f"schematic/{corner}", f"schematic {name} {s_:.2f} dB", f"{view} {x:.2f} dB",
-                             f"{d:+.2f} dB", "3 dB", abs(d) <= TOL[check]))
+                             f"{d:+.2f} dB", f"{TOL[check]:g} dB", abs(d) <= TOL[check]))
     ag, al = m.get(("layout", "-", "gds", "area_mm2")), m.get(("layout", "-", "lef", "area_mm2"))
     if ag is None or al is None:
         rows.append(("area", "layout", "-", "GDS or LEF area missing", "-", "0.1 %", False))
