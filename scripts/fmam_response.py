@@ -104,7 +104,7 @@ def check(resp, ref, tol):
     the response and agree within tol dB."""
     lines, fails = [], []
     for f, g in sorted(ref.items()):
-        hit = [x for x in resp if abs(x - f) < 1.0]
+        hit = [x for x in resp if abs(x - f) < max(1.0, 1e-5 * f)]   # a screening run's echo: ngspice's 6 digits
         if not hit:
             fails.append(f"{f / 1e9:g} GHz is not a point of the response")
             continue
@@ -204,7 +204,8 @@ def main():
                 except (KeyError, ValueError):
                     fails.append(f"run_{k:02d}: no {ename}/{gname}/{echo}")
                     continue
-                if abs(fe - f) > 1.0:
+                # the deck echoes its tone to ngspice's 6 digits (a screening run's moved tone is not a round number)
+                if abs(fe - f) > max(1.0, 1e-5 * f):
                     fails.append(f"run_{k:02d} instance {slot}: deck tone {fe:.0f} Hz, asked {f} Hz")
                     continue
                 if f in resp:         # the repeated last point of a short run

@@ -69,11 +69,15 @@ def screen_meas(meas, step):
     """Map a screening run's free-running frequencies to the reference step, and its tones' echoes back to the
     tones they stand for (raw values kept as *_raw)."""
     h, h_ref = warp.seconds(step), warp.seconds(reference_step())
+    spec = specdb.bench_params()
     for k in ("fin_c_hz", "fin_lo_hz", "fin_hi_hz"):
         if k in meas:
             try:
                 meas[k + "_raw"] = meas[k]
-                meas[k] = f"{warp.untone(float(meas[k]), h, h_ref):.9g}"
+                f = warp.untone(float(meas[k]), h, h_ref)
+                # the deck echoes the moved tone to ngspice's 6 digits: the spec's tone when it is within that
+                want = spec[k[:-3]]
+                meas[k] = f"{want if abs(f / want - 1) < 1e-5 else f:.9g}"
             except ValueError:
                 pass
     for k in FREQS:

@@ -11,40 +11,53 @@ Before any transistor work there is a Rust model of the linear-mode frequency-do
 (Bonet-Dalmau et al., `../shared/references/001_*.txt`). It prints the paper's reference case with our
 figures beside the paper's, for comparison only.
 
-## Datasheet (extracted view, as `make test` measured it on 2026-12-16, after issue 6)
+## Datasheet (after issue 7: trimmed tank, 45 corners, as `make test` measured it on 2026-12-17)
 
-At VDD 1.2 V, 100 µV peak differential input, sawtooth quench (50 MHz, PTAT bench source). The binding figure
-is the extracted view's worst over the table's corners; the live table is what `make sro` prints. The spirals are
-simulated with the segment-by-segment model of issue 6 (metal at the corner's sheet resistance and temperature,
-the two spirals' mutual inductance included).
+At VDD 1.2 V, 100 µV peak differential input, sawtooth quench (50 MHz, PTAT bench source, 80 µA peak). Every corner
+is measured at its calibrated trim code (the code whose free-running f0 is closest to 4.5 GHz). The binding figure
+is the worst over the 45 corners MOS {tt, ss, ff, sf, fs} x MIM {typ, wcs, bcs} x {-40, 27, 85} C (res_typ): the
+full extracted view (2 ps) where it ran (tt and every row's worst corner), the screening view (the same extracted
+netlist at 5 ps, trap's frequency warping mapped out) elsewhere; the live table is what `make sro` prints.
 
-| figure | tt (27 C) | ss (85 C) | ff (-40 C) | worst | limit (brief) | margin |
-|---|---|---|---|---|---|---|
-| f0, GHz | 4.472 | 4.362 | 4.570 | 4.362 (ss) | 4.05..4.95 (4.5 ± 10 %) | 6.9 % of centre |
-| envelope gain, dB | 58.89 | 27.71 | 66.71 | 27.71 (ss) | >= 35 | **-7.29 dB, UNMET** |
-| FM-to-AM 4.5 vs 4.25/4.75 GHz, dB | 15.05 | -7.67 | 10.68 | -7.67 (ss) | >= 6 | **-13.67 dB, UNMET** |
-| average current, mA | 0.1179 | 0.1205 | 0.1103 | 0.1205 (ss) | <= 1.5 | 92 % |
-| area, mm² | | | | 0.0867 (364.0 × 238.3 µm) | <= 0.1 | 13 % |
-| gain under mismatch, 20 seeds (tt_mm), dB | | | | mean 59.60, σ 2.35, min 55.27; mean − 3σ 52.55 | >= 35 | +17.55 dB |
-| PVT corners covered | | | | 3 of 135 | 135 (the brief's set) | **UNMET** |
-| SNR at −80 dBm (stretch) | | | | not measured | printed only | |
+| figure | tt (27 C) | worst (corner, view) | limit (brief) | margin |
+|---|---|---|---|---|
+| f0 at the calibrated code, GHz | 4.5002 (code 14) | 4.5193 (sf_wcs_85, full) | 4.05..4.95 (4.5 ± 10 %) | 9.6 % of centre |
+| envelope gain, dB | 53.64 | 41.55 (ss_wcs_m40, full) | >= 35 | +6.55 dB |
+| FM-to-AM 4.5 vs 4.25/4.75 GHz, dB | 18.83 | 12.82 (ss_wcs_m40, full) | >= 6 (aim 12) | +6.82 dB |
+| average current, mA | 0.1554 | 0.2419 (ff_typ_85, full) | <= 1.5 | 84 % |
+| area, mm² | | 0.0945 (376.0 × 251.2 µm) | <= 0.1 | 5.5 % |
+| gain under mismatch, 20 seeds (tt_mm, screen), dB | | mean 52.74, σ 1.77, min 48.40; mean − 3σ 47.44 | >= 35 | +12.44 dB |
+| calibrated f0 against 4.5 GHz (`f0_cal`), % | 0.00 | +0.43 (sf_wcs_85) | ±1 (issue 7) | 0.57 points |
+| trim reach above 4.5 GHz, code 0 (`trim_up`), % | 10.37 | 8.98 (ff_wcs_85, screen) | >= 5 (issue 7) | +3.98 points |
+| trim reach below 4.5 GHz, code 31 (`trim_down`), % | 9.25 | 6.18 (ss_bcs_m40, screen) | >= 5 (issue 7) | +1.18 points |
+| largest step between codes (`trim_step`), % of f0 | 0.91 | 0.99 (ss_wcs_85, screen) | <= 1 (issue 7) | 0.7 % |
+| time step: 2 ps -> 1 ps, gain / FM-to-AM, dB | +0.07 / +0.21 | +0.10 / +0.21 (ss_wcs_m40) | <= 0.5 (issue 7) | 0.29 dB |
+| PVT corners covered | | 45 of 135 | 135 (the brief's set) | **UNMET** |
+| SNR at −80 dBm (stretch) | | not measured | printed only | |
 
-The ss corner fails because the spirals now carry the metal corner: maximum sheet resistance at 85 C makes them
-about 1.7x lossier than at tt, which raises the start-up threshold beyond the fixed PTAT quench (gain), and f0 sits
-2.5 % low there (FM-to-AM). The trim (issue 7) and a quench that tracks the threshold (issue 8) are the cures; see
-Known limits.
+**Trim and calibration.** Codes chosen: 11 to 18 over the 45 corners (tt 14; cap_wcs corners 11-13, cap_bcs 16-18),
+every calibrated f0 within 0.43 % of 4.5 GHz. Untrimmed, at the mid code 16, f0 spans 4.33 to 4.57 GHz and FM-to-AM
+falls to -12.8 dB (tt_wcs_27): the trim is what holds FM-to-AM. The bank spans about 10 % above and 9 % below
+4.5 GHz at tt. Tank Q (pair off, AC, tt): 9.66 at code 0 to 8.26 at code 31, 8.85 at the calibrated code 14 (the
+table `make sro` prints gives every code). VDD 1.14 / 1.26 V at tt, code 14: f0 4.4988 / 4.5015 GHz, gain 51.1 /
+55.5 dB, FM-to-AM 19.2 / 18.4 dB (information).
+
+**Screening against the full view** (`scripts/screen.py check`, same code, 5 corners): gain +0.19 to +0.23 dB,
+FM-to-AM within 0.09 dB, f0 within 0.001 % (tolerance 0.5 dB, 0.5 dB, 0.3 %). The trim's reach from the AC sweep
+understates fr at codes 0 and 31 by 0.5 to 0.7 points (allowed: -0.3 to +1.0).
 
 The spiral model against silicon (IHP L6n2, `make spiral`): L_diff -0.5 % at 0.1 GHz and -4.3 % at 4 GHz (limit
 5 %), Q_diff +5.0 % at 1 GHz and +19.4 % at 5 GHz (limit 20 %), differential self-resonance +17.4 % (limit 15 %,
-**UNMET**). The tank spiral at 4.5 GHz (typical metal, 27 C): L_dc 4.85 nH by segments, 5.21 nH by the current
-sheet; L_se 5.18 nH, Q_se 13.1, srf_se 16.9 GHz; L_diff 5.04 nH, Q_diff 16.2, srf_diff 21.2 GHz; the two tank
-spirals couple with M = -0.18 nH (k = -0.037).
+**UNMET**). The tank spiral (4 turns, w 5, s 2, d 124 µm) at 4.5 GHz (typical metal, 27 C): L_dc 3.85 nH by
+segments, 4.17 nH by the current sheet; L_se 4.07 nH, Q_se 13.2, srf_se 18.1 GHz; L_diff 3.98 nH, Q_diff 15.4.
 
-Mode checks (tt, extracted): compression at 2x input 1.49 dB, headroom to the saturated envelope 12.9 dB; signal
-over the envelope that mismatch alone grows, worst of 20 seeds 56.7 dB. Every figure agrees with an independent
-bench or method (the cross-check below). The schematic view now predicts the extracted one at tt: f0 4.462 GHz
-(-0.23 %), gain 60.92 dB (+2.03 dB), FM-to-AM 12.55 dB (-2.50 dB), within the 3 % / 3 dB / 3 dB the cross-check
-holds.
+Mode checks (tt, full view, code 14): compression at 2x input 0.46 dB, headroom to the saturated envelope 18.3 dB;
+signal over the envelope that mismatch alone grows, worst of 20 seeds 54.8 dB. Every figure agrees with an
+independent bench or method (the cross-check below). The schematic (pre-layout, information) calibrates to code 10
+against the layout's 14: at the same code its f0 is 2.6 % low (the wiring estimate of the trim bank), and at its own
+code it gives 58.1 dB gain and 16.3 dB FM-to-AM against 53.6 and 18.8.
+
+**UNMET:** `pvt_cover` (45 of the brief's 135 corners: the RES corners do not run yet), `spiral_srf` (+17.4 %).
 
 ## Set-up and the two commands
 
