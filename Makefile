@@ -34,9 +34,9 @@ EXT     := extracted=$(PEXNET):$(TOP)_pex
 # it, the full view (2 ps) at tt and at every row's worst corner, and scripts/screen.py shows that they agree.
 SCREEN_STEP := 5p
 SCREEN  := screen=$(PEXNET):$(TOP)_pex@$(SCREEN_STEP)
-# The mid-code (untrimmed) fr and env runs, for information, at five corners (elsewhere f0_mid is the AC prediction
-# rescaled by fr/AC at the calibrated code): tt, the MIM corners and the MOS corners at 27 C.
-MIDC    := tt,tt_wcs_27,tt_bcs_27,ss_typ_27,ff_typ_27
+# The mid-code (untrimmed) env run, for information, at tt (elsewhere only f0_mid: fr where the calibration ran it,
+# the AC prediction rescaled by fr/AC at the calibrated code otherwise); the CI budget keeps it to one corner.
+MIDC    := tt
 TRIM_TT := --trim-from $(B)/results_sim.tsv:screen:tt
 
 include signoff/pex.mk
@@ -102,7 +102,8 @@ full: sim
 # Time-step convergence: env at 2 ps and 1 ps at tt and the full view's worst corner (rows step_gain_db, step_fmam_db).
 stepcheck: full
 	@$(STAGE) stepcheck python3 scripts/step_check.py --dut $(PEXNET) --wrap $(TOP)_pex --view extracted \
-	    --corners-from $(B)/results_full.tsv --steps 2p,1p --benches env --jobs $(JOBS) --sim-dir $(B)/sim_step \
+	    --corners-from $(B)/results_full.tsv --coarse-from $(B)/sim_full/meas.tsv --steps 2p,1p --benches env \
+	    --jobs $(JOBS) --sim-dir $(B)/sim_step \
 	    --out $(B)/results_step.tsv
 
 # The tank's Q at every trim code (tt, extracted; AC), and the supply at 1.14 / 1.26 V at tt (screening view).

@@ -11,7 +11,7 @@
 * all res_typ), within 1 ppm at tt; f0_settle_ppm (the second half of the window against the first) shows it.
 * At the 80 uA bias the oscillation builds faster: tskip 8n reads f0 within 5 ppm of 14n (tt and ss_wcs_85, code 16),
 * and nper 20 within 2 ppm of 30 (ss_wcs_85, code 13).
-.param tskip=8n
+.param tskip=4n
 .param nper=20
 .param fr_fmin=3.5g
 .param fr_tstop={tskip+(nper+2)/fr_fmin}
@@ -19,9 +19,11 @@ VDD vdd 0 {vdd}
 Iq 0 q DC {iq_dc}
 Vrp rfp 0 {vcm}
 Vrn rfn 0 {vcm}
-* differential kick: 20 uA triangle, 0.1 ns
-Ikp 0 outp PWL(0 0 0.05n 20u 0.1n 0)
-Ikn outn 0 PWL(0 0 0.05n 20u 0.1n 0)
+* differential kick: a fr_kick triangle, 0.1 ns. 2 mA (20 uA until issue 7) starts the oscillation near its final
+* amplitude, so a 4 ns skip reads f0 within 14 ppm of the 20 uA kick with an 8 ns skip (tt, ss_wcs_85, ff_bcs_m40).
+.param fr_kick=2m
+Ikp 0 outp PWL(0 0 0.05n {fr_kick} 0.1n 0)
+Ikn outn 0 PWL(0 0 0.05n {fr_kick} 0.1n 0)
 X1 vdd 0 outp outn rfp rfn q trim0 trim1 trim2 trim3 trim4 sro_core @XPARAMS@
 .csparam fr_tstop={fr_tstop}
 .csparam tskip={tskip}

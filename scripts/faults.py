@@ -88,7 +88,8 @@ def plant(fault, gate, rule, a):
                  "--out", f"{d}/sro_pex.spice", "--splice", f"{d}/sro_spirals.spice", "--reduce", "ticer"], log)
         if rc != 0:
             return "error", "extraction failed: " + " | ".join(lines(log)[-3:]), time.time() - t0
-        sh([sys.executable, os.path.join(HERE, "run_benches.py"), "--view", f"extracted={d}/sro_pex.spice:sro_core_pex",
+        # the screening step (scripts/warp.py): the fault fails the gain by tens of dB, 0.2 dB do not matter here
+        sh([sys.executable, os.path.join(HERE, "run_benches.py"), "--view", f"screen={d}/sro_pex.spice:sro_core_pex@5p",
             "--corners", "tt", "--benches", "env", "--jobs", "1", "--out", f"{d}/results.tsv", "--sim-dir", f"{d}/sim"],
            os.path.join(d, "sim.log"))
         sh([sys.executable, os.path.join(HERE, "spec_table.py"), "--spec", os.path.join(ROOT, "spec/spec.tsv"),

@@ -145,6 +145,9 @@ def main():
     ap.add_argument("--out", default=None, help="TSV of the rows step_gain_db / step_fmam_db")
     ap.add_argument("--view", default="extracted", help="view name written in the rows")
     ap.add_argument("--benches", default="env,fr", help="benches run at both steps (fr's f0 change is printed only)")
+    ap.add_argument("--coarse-from", default=None, metavar="MEAS",
+                    help="take the coarse step's runs from this meas.tsv (run_benches.py: view --view, bench "
+                         "<bench>_c<code>) instead of running them again")
     ap.add_argument("--set", action="append", default=[], help="further bench parameter name=value (all runs)")
     ap.add_argument("--run-bench", default=RUN_BENCH, help="the single-run tool (a development copy of the benches)")
     ap.add_argument("--meas", default=None, help="judge this step_meas.tsv instead of running")
@@ -178,8 +181,20 @@ def main():
             ap.error("--dut and at least one --corner are needed (or --meas)")
         if not os.path.isfile(a.dut):
             ap.error(f"--dut {a.dut}: no such file")
-        jobs = [(c, code, s, b) for c, code in corners for s in steps for b in a.benches.split(",")]
         rows, runfail = [], []
+        run_steps = steps
+        if a.coarse_from:
+            # the coarse step's figures as the flow measured them (same netlist, code and step)
+            run_steps = steps[1:]
+            have = {(r["corner"], r["bench"], r["name"]): r["value"] for r in specdb.read_tsv(a.coarse_from)
+                    if r["view"] == a.view}
+            for c, code in corners:
+                for b in a.benches.split(","):
+                    got = {k[2]: v for k, v in have.items() if k[0] == c and k[1] == f"{b}_c{code}"}
+                    if not got:
+                        ap.error(f"--coarse-from {a.coarse_from}: no {b} run of {a.view}/{c} at code {code}")
+                    rows += [dict(corner=c, code=code, tstep=steps[0], bench=b, name=k, value=v) for k, v in got.items()]
+        jobs = [(c, code, s, b) for c, code in corners for s in run_steps for b in a.benches.split(",")]
         print(f"step_check: {len(jobs)} runs ({', '.join(f'{c}:{k}' for c, k in corners)} x {steps[0]}/{steps[1]} "
               f"x env/fr) on {a.jobs} workers" + (f", --set {' '.join(a.set)}" if a.set else ""))
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:

@@ -36,8 +36,10 @@ netlist at 5 ps, trap's frequency warping mapped out) elsewhere; the live table 
 | SNR at −80 dBm (stretch) | | not measured | printed only | |
 
 **Trim and calibration.** Codes chosen: 11 to 18 over the 45 corners (tt 14; cap_wcs corners 11-13, cap_bcs 16-18),
-every calibrated f0 within 0.43 % of 4.5 GHz. Untrimmed, at the mid code 16, f0 spans 4.33 to 4.57 GHz and FM-to-AM
-falls to -12.8 dB (tt_wcs_27): the trim is what holds FM-to-AM. The bank spans about 10 % above and 9 % below
+every calibrated f0 within 0.43 % of 4.5 GHz. Untrimmed, at the mid code 16, f0 spans 4.33 to 4.57 GHz over the
+corners (`f0_mid`), and FM-to-AM is 6.7 dB at tt (`fm_am_mid`; the flow runs the mid code's env at tt only, for the CI
+budget; a run at the five 27 C corners tt, tt_wcs_27, tt_bcs_27, ss_typ_27, ff_typ_27 gave -12.8 dB at tt_wcs_27):
+the trim is what holds FM-to-AM. The bank spans about 10 % above and 9 % below
 4.5 GHz at tt. Tank Q (pair off, AC, tt): 9.66 at code 0 to 8.26 at code 31, 8.85 at the calibrated code 14 (the
 table `make sro` prints gives every code). VDD 1.14 / 1.26 V at tt, code 14: f0 4.4988 / 4.5015 GHz, gain 51.1 /
 55.5 dB, FM-to-AM 19.2 / 18.4 dB (information).

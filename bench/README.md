@@ -144,10 +144,12 @@ netlist at all three RES sections and temperatures already).
 ## Benches
 
 ### `fr.cir` - free-running frequency
-DC current `iq_dc=80u` into q (the quench's peak; tail = the mirror ratio, 4, times that: 320 uA), a 20 uA x 0.1 ns
-differential current kick at t=0, at the trim code `code`. After `tskip=8n`, `f0 = nper / (t(rise nper+1) - t(rise 1))`
+DC current `iq_dc=80u` into q (the quench's peak; tail = the mirror ratio, 4, times that: 320 uA), a `fr_kick=2m` x
+0.1 ns differential current kick at t=0 (20 uA until issue 7; the large kick starts the oscillation near its final
+amplitude: with `tskip=4n` f0 is within 14 ppm of the 20 uA kick and 8 ns skip at tt, ss_wcs_85 and ff_bcs_m40),
+at the trim code `code`. After `tskip=4n`, `f0 = nper / (t(rise nper+1) - t(rise 1))`
 of the zero crossings of `v(outp)-v(outn)`, `nper=20`; the run stops at `fr_tstop = tskip + (nper+2)/fr_fmin`
-(`fr_fmin=3.5g`, the lowest frequency it must measure): 14.3 ns, where issue 6 ran 40 ns (skip 18 ns, 60 periods).
+(`fr_fmin=3.5g`, the lowest frequency it must measure): 10.3 ns, where issue 6 ran 40 ns (skip 18 ns, 60 periods).
 20 periods read f0 within 2 ppm of 30 (ss_wcs_85, code 13).
 At 80 uA the tank oscillates at every code and corner tried (350-520 mV peak differential after the skip; tt,
 ss_wcs_85 at codes 16 and 31), and the 8 ns skip reads f0 within 5 ppm of a 14 ns one. At the earlier 40 uA bias
