@@ -11,7 +11,7 @@ Before any transistor work there is a Rust model of the linear-mode frequency-do
 (Bonet-Dalmau et al., `../shared/references/001_*.txt`). It prints the paper's reference case with our
 figures beside the paper's, for comparison only.
 
-## Datasheet (after issue 7: trimmed tank, 45 corners, as `make test` measured it on 2026-12-17)
+## Datasheet (after issue 7: trimmed tank, 45 corners, as `make test` measured it on 2026-12-17, clean-clone CI 2420 s on 2 cores)
 
 At VDD 1.2 V, 100 µV peak differential input, sawtooth quench (50 MHz, PTAT bench source, 80 µA peak). Every corner
 is measured at its calibrated trim code (the code whose free-running f0 is closest to 4.5 GHz). The binding figure
@@ -24,19 +24,19 @@ netlist at 5 ps, trap's frequency warping mapped out) elsewhere; the live table 
 | f0 at the calibrated code, GHz | 4.5002 (code 14) | 4.5193 (sf_wcs_85, full) | 4.05..4.95 (4.5 ± 10 %) | 9.6 % of centre |
 | envelope gain, dB | 53.64 | 41.55 (ss_wcs_m40, full) | >= 35 | +6.55 dB |
 | FM-to-AM 4.5 vs 4.25/4.75 GHz, dB | 18.83 | 12.82 (ss_wcs_m40, full) | >= 6 (aim 12) | +6.82 dB |
-| average current, mA | 0.1554 | 0.2419 (ff_typ_85, full) | <= 1.5 | 84 % |
+| average current, mA | 0.1554 | 0.2419 (ff_wcs_85, screen) | <= 1.5 | 84 % |
 | area, mm² | | 0.0945 (376.0 × 251.2 µm) | <= 0.1 | 5.5 % |
 | gain under mismatch, 20 seeds (tt_mm, screen), dB | | mean 52.74, σ 1.77, min 48.40; mean − 3σ 47.44 | >= 35 | +12.44 dB |
 | calibrated f0 against 4.5 GHz (`f0_cal`), % | 0.00 | +0.43 (sf_wcs_85) | ±1 (issue 7) | 0.57 points |
 | trim reach above 4.5 GHz, code 0 (`trim_up`), % | 10.37 | 8.98 (ff_wcs_85, screen) | >= 5 (issue 7) | +3.98 points |
 | trim reach below 4.5 GHz, code 31 (`trim_down`), % | 9.25 | 6.18 (ss_bcs_m40, screen) | >= 5 (issue 7) | +1.18 points |
-| largest step between codes (`trim_step`), % of f0 | 0.91 | 0.99 (ss_wcs_85, screen) | <= 1 (issue 7) | 0.7 % |
+| largest step between codes (`trim_step`), % of f0 | 0.87 | 0.99 (ss_wcs_85, screen) | <= 1 (issue 7) | 0.8 % |
 | time step: 2 ps -> 1 ps, gain / FM-to-AM, dB | +0.07 / +0.21 | +0.10 / +0.21 (ss_wcs_m40) | <= 0.5 (issue 7) | 0.29 dB |
 | PVT corners covered | | 45 of 135 | 135 (the brief's set) | **UNMET** |
 | SNR at −80 dBm (stretch) | | not measured | printed only | |
 
 **Trim and calibration.** Codes chosen: 11 to 18 over the 45 corners (tt 14; cap_wcs corners 11-13, cap_bcs 16-18),
-every calibrated f0 within 0.43 % of 4.5 GHz. Untrimmed, at the mid code 16, f0 spans 4.33 to 4.57 GHz over the
+every calibrated f0 within 0.43 % of 4.5 GHz. Untrimmed, at the mid code 16, f0 spans 4.34 to 4.56 GHz over the
 corners (`f0_mid`), and FM-to-AM is 6.7 dB at tt (`fm_am_mid`; the flow runs the mid code's env at tt only, for the CI
 budget; a run at the five 27 C corners tt, tt_wcs_27, tt_bcs_27, ss_typ_27, ff_typ_27 gave -12.8 dB at tt_wcs_27):
 the trim is what holds FM-to-AM. The bank spans about 10 % above and 9 % below
@@ -46,7 +46,7 @@ table `make sro` prints gives every code). VDD 1.14 / 1.26 V at tt, code 14: f0 
 
 **Screening against the full view** (`scripts/screen.py check`, same code, 5 corners): gain +0.19 to +0.23 dB,
 FM-to-AM within 0.09 dB, f0 within 0.001 % (tolerance 0.5 dB, 0.5 dB, 0.3 %). The trim's reach from the AC sweep
-understates fr at codes 0 and 31 by 0.5 to 0.7 points (allowed: -0.3 to +1.0).
+understates fr at codes 0 and 31 by 0.67 and 0.62 points (allowed: -0.3 to +1.0).
 
 The spiral model against silicon (IHP L6n2, `make spiral`): L_diff -0.5 % at 0.1 GHz and -4.3 % at 4 GHz (limit
 5 %), Q_diff +5.0 % at 1 GHz and +19.4 % at 5 GHz (limit 20 %), differential self-resonance +17.4 % (limit 15 %,
