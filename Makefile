@@ -169,9 +169,10 @@ sro:
 	@$(MAKE) --no-print-directory stages
 
 # Unit tests: the Rust crates, and the scripts against committed cases (tests/cases): the gate cases of every
-# spec row, the cross-check's planted disagreements, the conditions and corners the benches use, nokit.
+# spec row, the cross-check's planted disagreements, the conditions and corners the benches use, nokit. Every
+# script runs; the stage fails if any one fails (scripts/run_tests.py).
 unit: rust
-	@$(STAGE) unit bash -c "$(CARGO) test --release --workspace --quiet && for t in tests/test_*.py; do python3 \$$t; done"
+	@$(STAGE) unit bash -c "$(CARGO) test --release --workspace --quiet && python3 scripts/run_tests.py tests"
 
 faults: rust kpex
 	@$(STAGE) faults python3 scripts/faults.py --gen $(GEN) --kpex $(KPEX) --out $(B)/faults --jobs $(JOBS)

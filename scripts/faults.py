@@ -88,19 +88,30 @@ def plant(fault, gate, rule, a):
                  "--out", f"{d}/sro_pex.spice", "--splice", f"{d}/sro_spirals.spice", "--reduce", "ticer"], log)
         if rc != 0:
             return "error", "extraction failed: " + " | ".join(lines(log)[-3:]), time.time() - t0
-        # the screening step (scripts/warp.py): the fault fails the gain by tens of dB, 0.2 dB do not matter here
-        sh([sys.executable, os.path.join(HERE, "run_benches.py"), "--view", f"screen={d}/sro_pex.spice:sro_core_pex@5p",
-            "--corners", "tt", "--benches", "env", "--jobs", "1", "--out", f"{d}/results.tsv", "--sim-dir", f"{d}/sim"],
-           os.path.join(d, "sim.log"))
-        sh([sys.executable, os.path.join(HERE, "spec_table.py"), "--spec", os.path.join(ROOT, "spec/spec.tsv"),
-            "--results", f"{d}/results.tsv", "--out", f"{d}/spec.tsv"], os.path.join(d, "spec.log"))
-        gain = [l.rstrip("\n").split("\t") for l in open(f"{d}/spec.tsv") if l.startswith("gain\t")] \
-            if os.path.exists(f"{d}/spec.tsv") else []
-        if not gain:
-            return "error", "no gain figure", time.time() - t0
-        ev = ", ".join(f"gain {g[1]}/{g[2]} = {float(g[3]):.1f} dB vs >= {g[4]} dB: {g[5]}" for g in gain)
-        return ("fail" if all(g[5] == "FAIL" for g in gain) else "pass"), ev, time.time() - t0
+        got, ev = gain_gate(d, f"{d}/sro_pex.spice")
+        return got, ev, time.time() - t0
     raise ValueError(gate)
+
+
+def gain_gate(d, netlist, run_bench=None):
+    """The gain row on the screening view at tt, judged by the spec table: ('fail' | 'pass' | 'error', evidence).
+    A simulation that fails (non-zero exit), gives no gain or a NaN is an error, never a caught fault."""
+    # the screening step (scripts/warp.py): the fault fails the gain by tens of dB, 0.2 dB do not matter here
+    rc = sh([sys.executable, os.path.join(HERE, "run_benches.py"), "--view", f"screen={netlist}:sro_core_pex@5p",
+             "--corners", "tt", "--benches", "env", "--jobs", "1", "--out", f"{d}/results.tsv", "--sim-dir", f"{d}/sim"]
+            + (["--run-bench", run_bench] if run_bench else []), os.path.join(d, "sim.log"))
+    if rc != 0:
+        return "error", f"simulation failed (exit {rc}): " + " | ".join(lines(os.path.join(d, "sim.log"))[-2:])
+    sh([sys.executable, os.path.join(HERE, "spec_table.py"), "--spec", os.path.join(ROOT, "spec/spec.tsv"),
+        "--results", f"{d}/results.tsv", "--out", f"{d}/spec.tsv"], os.path.join(d, "spec.log"))
+    gain = [l.rstrip("\n").split("\t") for l in open(f"{d}/spec.tsv") if l.startswith("gain\t")] \
+        if os.path.exists(f"{d}/spec.tsv") else []
+    if not gain:
+        return "error", "no gain figure"
+    if any(g[3].lower() == "nan" for g in gain):
+        return "error", "the gain is NaN: " + ", ".join(f"{g[1]}/{g[2]}" for g in gain)
+    ev = ", ".join(f"gain {g[1]}/{g[2]} = {float(g[3]):.2f} dB vs >= {g[4]} dB: {g[5]}" for g in gain)
+    return ("fail" if all(g[5] == "FAIL" for g in gain) else "pass"), ev
 
 
 def describe(gen):
