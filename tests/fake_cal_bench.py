@@ -1,20 +1,20 @@
 #!/usr/bin/env python3
-"""A stand-in for bench/run_bench.py in the trim calibration's tests (tests/test_calibration.py, no ngspice):
-answers `fake_cal_bench.py cal|fr|env CORNER [--set code=N] [--workdir DIR] ...` from a committed case, the case
+"""A stand-in for flow/bench.py in the trim calibration's tests (tests/test_calibration.py, no ngspice):
+answers `fake_cal_bench.py BLOCK cal|fr|env CORNER [--set code=N] [--workdir DIR] ...` from a committed case, the case
 $FAKE_CAL_CASE of the table $FAKE_CAL_FILE (`case code fac_hz fr_hz`, tests/cases/calibration.tsv): cal gives every
 code's fac_hz, fr the fr_hz of its code, env fixed figures (gain 50 dB, FM-to-AM 15 dB, 0.12 mA) at its code.
 Every run is appended to $FAKE_CAL_LOG (`bench code workdir`), so the test can count the runs."""
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
-import specdb  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from flow.tables import read_tsv  # noqa: E402
 
-args = sys.argv[1:]
+args = sys.argv[2:]
 bench = args[0]
 sets = dict(args[i + 1].split("=", 1) for i, x in enumerate(args) if x == "--set")
 code = int(sets.get("code", "16"))
-table = {int(r["code"]): (r["fac_hz"], r["fr_hz"]) for r in specdb.read_tsv(os.environ["FAKE_CAL_FILE"])
+table = {int(r["code"]): (r["fac_hz"], r["fr_hz"]) for r in read_tsv(os.environ["FAKE_CAL_FILE"])
          if r["case"] == os.environ["FAKE_CAL_CASE"]}
 with open(os.environ["FAKE_CAL_LOG"], "a") as f:
     wd = args[args.index("--workdir") + 1] if "--workdir" in args else "-"

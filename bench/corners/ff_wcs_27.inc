@@ -1,6 +1,0 @@
-* corner ff_wcs_27: fast MOS, MIM +10 %, typical resistors, 27 C
-* (the sections and the temperature are the lines below; bench/run_bench.py takes the quench's corner_temp from .temp)
-.lib cornerMOSlv.lib mos_ff
-.lib cornerCAP.lib cap_wcs
-.lib cornerRES.lib res_typ
-.temp 27

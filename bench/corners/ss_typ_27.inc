@@ -1,6 +1,0 @@
-* corner ss_typ_27: slow MOS, typical MIM, typical resistors, 27 C
-* (the sections and the temperature are the lines below; bench/run_bench.py takes the quench's corner_temp from .temp)
-.lib cornerMOSlv.lib mos_ss
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
-.temp 27

@@ -1,6 +1,0 @@
-* corner tt_wcs_m40: typical MOS, MIM +10 %, typical resistors, -40 C
-* (the sections and the temperature are the lines below; bench/run_bench.py takes the quench's corner_temp from .temp)
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_wcs
-.lib cornerRES.lib res_typ
-.temp -40
