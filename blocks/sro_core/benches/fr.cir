@@ -19,7 +19,7 @@ VDD vdd 0 {vdd}
 Iq 0 q DC {iq_dc}
 Vrp rfp 0 {vcm}
 Vrn rfn 0 {vcm}
-* differential kick: a fr_kick triangle, 0.1 ns. 2 mA (20 uA until issue 7) starts the oscillation near its final
+* differential kick: a fr_kick triangle, 0.1 ns. 2 mA (20 uA before the trim bank) starts the oscillation near its final
 * amplitude, so a 4 ns skip reads f0 within 14 ppm of the 20 uA kick with an 8 ns skip (tt, ss_wcs_85, ff_bcs_m40).
 .param fr_kick=2m
 Ikp 0 outp PWL(0 0 0.05n {fr_kick} 0.1n 0)
