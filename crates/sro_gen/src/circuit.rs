@@ -26,6 +26,7 @@ pub struct Device {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Circuit {
     pub name: String,
+    /// The subckt's ports in order: the block's declared ports (crate::block).
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
 }

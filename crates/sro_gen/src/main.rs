@@ -1,15 +1,25 @@
-//! sro-gen: writes the SRO core's views (SPICE, CDL, GDS, LEF) from one circuit description.
+//! sro-gen: writes a block's views (SPICE, CDL, GDS, LEF) from one circuit description and the
+//! block's declaration (blocks/<name>/block.toml, read by block::Block).
 //!
-//!   sro-gen --out DIR [--fault NAME] [--param name=value ...]
+//!   sro-gen --block NAME --out DIR [--fault NAME] [--param name=value ...]
+//!   sro-gen --block NAME --list-faults
+//!   sro-gen spiral ...            (one drawn spiral's L, R and Q: spiral_cli)
+//!
+//! The declaration gives the top cell, the ports in the subckt's order with their LEF direction
+//! and use, and the code bus; a block that is not built, or whose top cell has no cell function
+//! here (CELLS), is refused. The views are named after the top cell: <top>.spice, <top>.cdl,
+//! <top>.lef, <top>.gds, <top>_pex_in.cdl, <top>_spirals.spice and <top>_pex_in.gds.
 //!
 //! Faults are planted through the generator, never by editing files: see FAULTS. Every view is
 //! built in memory and written as one set (views::write_set): a failed run writes nothing.
 
+mod block;
 mod cells;
 mod circuit;
 mod spiral_cli;
 mod views;
 
+use block::{Block, Status};
 use cells::core::{self, CoreParams, LayoutFaults, View};
 use cells::pair::TrackSpace;
 use circuit::DeviceKind;
@@ -17,67 +27,91 @@ use sg13g2_tech::Tech;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-/// Planted faults: name, what it changes, and which check must catch it.
+/// Planted faults of the top cell sro_core: name and what it changes. The flow's table of them,
+/// with the check that must catch each, is blocks/sro_core/faults.tsv (the wording here is its
+/// `change` column); the generator does not read it.
 const FAULTS: [(&str, &str); 10] = [
-    ("pair-half-width", "cross-coupled pair drawn and netlisted at half width (gain row must fail)"),
-    ("tank-short", "Metal3 bar shorting outp to outn in the layout (LVS must fail)"),
-    ("spacing-cut", "Metal2 tracks above and below the row one grid step under the kit's minimum Metal2 space Mn_b (DRC M2.b must fail)"),
-    ("spacing-min", "not a fault: the same Metal2 tracks at exactly the kit's minimum space Mn_b (DRC must pass)"),
-    ("no-guard-ring", "guard ring left out of the layout (DRC LU.b must fail)"),
-    ("net-open", "gap in the outp Metal3 vertical in the layout (LVS must fail)"),
-    ("tail-mis-sized", "tail drawn at twice the netlist width (LVS must fail)"),
-    ("width-step", "input device in_p (one finger) drawn one grid step wider than the netlist says (LVS must fail)"),
-    ("pin-wrong-net", "the q pin's net-name text put on the rfp pin's Metal3, shapes unchanged (LVS must fail)"),
-    ("trim-half-width", "trim bank's largest switch sw4 drawn at half the netlist width (LVS must fail)"),
+    ("pair-half-width", "cross-coupled pair drawn and netlisted at half width"),
+    ("tank-short", "Metal3 bar shorting outp to outn in the layout"),
+    ("spacing-cut", "Metal2 tracks above and below the row one grid step (5 nm) under the kit's minimum Metal2 space Mn_b"),
+    ("spacing-min", "not a fault: the same Metal2 tracks at exactly the kit's minimum space Mn_b"),
+    ("no-guard-ring", "guard ring left out of the layout (the kit's latch-up rule)"),
+    ("net-open", "gap in the outp Metal3 vertical in the layout"),
+    ("tail-mis-sized", "tail drawn at twice the netlist width"),
+    ("width-step", "input device in_p (one finger) drawn one grid step wider than the netlist says"),
+    ("pin-wrong-net", "the q pin's net-name text put on the rfp pin's Metal3, shapes unchanged"),
+    ("trim-half-width", "trim bank's largest switch sw4 drawn at half the netlist width"),
 ];
 
+/// The views of one run, `(file name, bytes)`, and the report printed once they are written.
+struct Built {
+    views: Vec<(String, Vec<u8>)>,
+    report: String,
+}
+
+/// A cell function: builds every view of a block whose top cell it draws.
+type CellFn = fn(&Block, &Args) -> Result<Built, String>;
+
+/// The top cells this generator draws, each with its cell function.
+const CELLS: [(&str, CellFn); 1] = [(core::CELL, sro_core)];
+
 struct Args {
-    out: PathBuf,
+    /// `--block NAME`: see block::resolve.
+    block: String,
+    out: Option<PathBuf>,
     fault: Option<String>,
+    list_faults: bool,
     /// Size overrides, `name=value` in nm (or a count), each checked against its range in
     /// core::PARAMS: for sizing studies, never for sign-off.
     params: Vec<(String, i64)>,
 }
 
 fn usage() -> String {
-    let mut s = String::from("usage: sro-gen --out DIR [--fault NAME] [--list-faults] [--param name=value ...]\n");
+    let mut s = String::from("usage: sro-gen --block NAME --out DIR [--fault NAME] [--param name=value ...]\n");
+    s += "       sro-gen --block NAME --list-faults\n";
+    s += "       sro-gen spiral ...  (one spiral's L, R and Q: sro-gen spiral --help)\n";
+    s += "  --block NAME        the block to build, as declared in blocks/NAME/block.toml under the current\n";
+    s += "                      folder, else under the repository this sro-gen was built in (the folder\n";
+    s += "                      above its target/); a NAME with a '/' is the block's folder. A block that is\n";
+    s += "                      not built is refused. The views are named after its top cell: <top>.spice,\n";
+    s += "                      <top>.cdl, <top>.lef, <top>.gds, <top>_pex_in.cdl, <top>_spirals.spice,\n";
+    s += "                      <top>_pex_in.gds.\n";
+    s += "  --list-faults       print the names of the faults the block's top cell can plant, one a line\n";
     s += "  --param name=value  change a size (integer, nm or a count); each parameter has a stated range,\n";
     s += "                      checked before anything is drawn (the kit's minimum sizes and grid are\n";
     s += "                      checked by the drawers, also before any view is written):\n";
     s += &core::params_help();
-    s += "  --fault NAME        plant a fault (a failed run writes no view):\n";
+    s += "  --fault NAME        plant a fault of sro_core (a failed run writes no view):\n";
     for (n, d) in FAULTS {
         s += &format!("    {n:16} {d}\n");
     }
     s
 }
 
-fn parse_args() -> Result<Args, String> {
+fn parse_args(argv: &[String]) -> Result<Args, String> {
+    let mut block = None;
     let mut out = None;
     let mut fault = None;
+    let mut list_faults = false;
     let mut params = Vec::new();
-    let mut it = std::env::args().skip(1);
+    let mut it = argv.iter();
     while let Some(a) = it.next() {
         match a.as_str() {
+            "--block" => block = Some(it.next().ok_or("--block needs a name")?.clone()),
             "--out" => out = Some(PathBuf::from(it.next().ok_or("--out needs a folder")?)),
             "--fault" => {
                 let f = it.next().ok_or("--fault needs a name")?;
-                if !FAULTS.iter().any(|(n, _)| *n == f) {
+                if !FAULTS.iter().any(|(n, _)| n == f) {
                     let names: Vec<_> = FAULTS.iter().map(|(n, _)| *n).collect();
                     return Err(format!("unknown fault '{f}'; known: {}", names.join(", ")));
                 }
-                fault = Some(f);
+                fault = Some(f.clone());
             }
             "--param" => {
                 let kv = it.next().ok_or("--param needs name=value")?;
-                params.push(core::parse_param(&kv)?);
+                params.push(core::parse_param(kv)?);
             }
-            "--list-faults" => {
-                for (n, d) in FAULTS {
-                    println!("{n}\t{d}");
-                }
-                std::process::exit(0);
-            }
+            "--list-faults" => list_faults = true,
             "-h" | "--help" => {
                 print!("{}", usage());
                 std::process::exit(0);
@@ -85,7 +119,22 @@ fn parse_args() -> Result<Args, String> {
             other => return Err(format!("unknown argument '{other}' (try --help)")),
         }
     }
-    Ok(Args { out: out.ok_or("missing --out DIR")?, fault, params })
+    let block = block.ok_or("missing --block NAME")?;
+    if out.is_none() && !list_faults {
+        return Err("missing --out DIR".into());
+    }
+    Ok(Args { block, out, fault, list_faults, params })
+}
+
+/// The cell function of a block, or why the block is not built.
+fn cell_function(b: &Block) -> Result<CellFn, String> {
+    if b.status != Status::Built {
+        return Err(format!("its declaration ({}) says status \"not built\"", b.path.display()));
+    }
+    let known: Vec<&str> = CELLS.iter().map(|(n, _)| *n).collect();
+    CELLS.iter().find(|(n, _)| *n == b.top).map(|(_, f)| *f).ok_or_else(|| {
+        format!("the generator has no cell function for its top cell {} (it draws: {})", b.top, known.join(", "))
+    })
 }
 
 /// Plant a fault of FAULTS: in the sizes (netlist and layout) or in the layout alone.
@@ -119,8 +168,28 @@ fn substrate_net(c: &circuit::Circuit) -> Result<&str, String> {
         .ok_or_else(|| "no NMOS: cannot tell the substrate net".to_string())
 }
 
-fn run(args: &Args) -> Result<(), String> {
-    // Sizes first: a bad size is refused before the kit is read or anything is drawn.
+/// The file names of a top cell's views, in the order they are written.
+fn view_names(top: &str) -> [String; 7] {
+    [
+        format!("{top}.spice"),
+        format!("{top}.cdl"),
+        format!("{top}.lef"),
+        format!("{top}.gds"),
+        format!("{top}_pex_in.cdl"),
+        format!("{top}_spirals.spice"),
+        format!("{top}_pex_in.gds"),
+    ]
+}
+
+/// The cell function of sro_core: checks the declaration against the circuit and the layout,
+/// then builds every view in memory.
+fn sro_core(b: &Block, args: &Args) -> Result<Built, String> {
+    // The declaration first: a block that does not fit the cell is refused before anything else.
+    if b.top != core::CELL {
+        return Err(format!("{}: top cell {} is not {}", b.path.display(), b.top, core::CELL));
+    }
+    b.check_code(core::TRIM_BITS)?;
+    // Sizes next: a bad size is refused before the kit is read or anything is drawn.
     let mut params = CoreParams::default();
     for (k, v) in &args.params {
         params.set(k, *v)?;
@@ -130,18 +199,25 @@ fn run(args: &Args) -> Result<(), String> {
     if let Some(f) = args.fault.as_deref() {
         apply_fault(f, tech.rules.grid, &mut params, &mut faults)?;
     }
-    let circuit = core::circuit(&params, &tech.cmim);
+    let circuit = core::circuit(&params, &tech.cmim, &b.port_names());
+    b.check_circuit(&circuit)?;
     let lay = core::layout(&tech, &circuit, &faults, View::Full)?;
     let pex_in = core::layout(&tech, &circuit, &faults, View::WithoutSpirals)?;
+    b.check_pins(&lay.pins, "full view")?;
+    b.check_pins(&pex_in.pins, "view without the spirals")?;
     let bbox = lay.layout.bbox().ok_or("empty layout")?;
+    let top = b.top.as_str();
 
     let header = format!(
         "{} - generated by sro-gen {} from one circuit description; do not edit.\nkit: {}\nfault: {}",
-        core::CELL,
+        top,
         env!("CARGO_PKG_VERSION"),
         tech.kit.root.display(),
         args.fault.as_deref().unwrap_or("none"),
     );
+    // The note names the splice file `sro_spirals.spice`, as it was called before the views were
+    // named after the top cell (it is now <top>_spirals.spice); the text is kept so that the
+    // netlists stay byte for byte as they were.
     let pex_note = "extraction input: the layout and circuit without the spirals (kpex 0.6.12 cannot model\n\
                     IND.pin in RC mode); sro_spirals.spice puts our lumped spiral models back on the port nets.";
     // Build every view in memory first, then write them as one set: an error leaves no view.
@@ -150,14 +226,15 @@ fn run(args: &Args) -> Result<(), String> {
     let spirals = views::spice::spirals(&tech, &circuit, &lay.spirals)?;
     let spice = views::spice::netlist(&tech, &circuit, &spirals, &header, &est)?;
     let cdl = views::cdl::netlist(&circuit, &header);
-    let lef = views::lef::text(&tech, core::CELL, &lay.layout, &lay.pins)?;
-    let gds = views::gds::to_bytes(core::CELL, &lay.layout)?;
+    let lef = views::lef::text(&tech, top, &lay.layout, &lay.pins, &b.ports)?;
+    let gds = views::gds::to_bytes(top, &lay.layout)?;
     let pex_cdl = views::cdl::netlist(&circuit.without_spirals(), &format!("{header}\n{pex_note}"));
     let splice = views::spice::spiral_splice(&spirals, &format!("{header}\n{pex_note}"));
-    let pex_gds = views::gds::to_bytes(core::CELL, &pex_in.layout)?;
+    let pex_gds = views::gds::to_bytes(top, &pex_in.layout)?;
 
-    let dir = &args.out;
-    let mut report = format!("sro-gen: {} -> {}\n", core::CELL, dir.display());
+    let dir = args.out.as_ref().ok_or("missing --out DIR")?;
+    let mut report = format!("sro-gen: {top} -> {}\n", dir.display());
+    report += &format!("  block: {} ({})\n", b.name, b.path.display());
     report += &format!("  fault: {}\n", args.fault.as_deref().unwrap_or("none"));
     for d in &circuit.devices {
         let size = match &d.kind {
@@ -175,20 +252,17 @@ fn run(args: &Args) -> Result<(), String> {
         bbox.h() as f64 / 1e3,
         bbox.area_um2() / 1e6
     );
+    let bytes = [spice.into_bytes(), cdl.into_bytes(), lef.into_bytes(), gds, pex_cdl.into_bytes(), splice.into_bytes(), pex_gds];
+    let views = view_names(top).into_iter().zip(bytes).collect();
+    Ok(Built { views, report })
+}
 
-    views::write_set(
-        dir,
-        &[
-            ("sro.spice", spice.as_bytes()),
-            ("sro.cdl", cdl.as_bytes()),
-            ("sro.lef", lef.as_bytes()),
-            ("sro.gds", &gds),
-            ("sro_pex_in.cdl", pex_cdl.as_bytes()),
-            ("sro_spirals.spice", splice.as_bytes()),
-            ("sro_pex_in.gds", &pex_gds),
-        ],
-    )?;
-    print!("{report}");
+fn run(cell: CellFn, b: &Block, args: &Args) -> Result<(), String> {
+    let built = cell(b, args)?;
+    let dir = args.out.as_ref().ok_or("missing --out DIR")?;
+    let views: Vec<(&str, &[u8])> = built.views.iter().map(|(n, v)| (n.as_str(), v.as_slice())).collect();
+    views::write_set(dir, &views)?;
+    print!("{}", built.report);
     Ok(())
 }
 
@@ -221,14 +295,43 @@ fn main() -> ExitCode {
     if argv.first().map(|s| s.as_str()) == Some("spiral") {
         return spiral_main(&argv[1..]);
     }
-    let args = match parse_args() {
+    let args = match parse_args(&argv) {
         Ok(a) => a,
         Err(e) => {
             eprintln!("sro-gen: {e}");
             return ExitCode::from(2);
         }
     };
-    match run(&args) {
+    let cwd = std::env::current_dir().unwrap_or_default();
+    let exe = std::env::current_exe().ok();
+    let decl = match block::resolve(&args.block, &cwd, exe.as_deref()) {
+        Ok(d) => d,
+        Err(e) => {
+            eprintln!("sro-gen: {e}");
+            return ExitCode::from(2);
+        }
+    };
+    let b = match Block::load(&decl) {
+        Ok(b) => b,
+        Err(e) => {
+            eprintln!("sro-gen: {e}");
+            return ExitCode::from(1);
+        }
+    };
+    let cell = match cell_function(&b) {
+        Ok(f) => f,
+        Err(e) => {
+            eprintln!("sro-gen: block {} is not built: {e}", b.name);
+            return ExitCode::from(1);
+        }
+    };
+    if args.list_faults {
+        for (n, _) in FAULTS {
+            println!("{n}");
+        }
+        return ExitCode::SUCCESS;
+    }
+    match run(cell, &b, &args) {
         Ok(()) => ExitCode::SUCCESS,
         Err(e) if e.starts_with("nokit") => {
             eprintln!("{e}");
@@ -245,8 +348,12 @@ fn main() -> ExitCode {
 mod tests {
     use super::*;
 
+    fn ports() -> Vec<String> {
+        block::sro_core().port_names()
+    }
+
     fn gds_bytes(tech: &Tech) -> Vec<u8> {
-        let c = core::circuit(&CoreParams::default(), &tech.cmim);
+        let c = core::circuit(&CoreParams::default(), &tech.cmim, &ports());
         let lay = core::layout(tech, &c, &LayoutFaults::default(), View::Full).unwrap();
         let lib = views::gds::to_library(core::CELL, &lay.layout).unwrap();
         let mut bytes = Vec::new();
@@ -263,7 +370,7 @@ mod tests {
     #[test]
     fn netlists_carry_every_device_once() {
         let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
-        let c = core::circuit(&CoreParams::default(), &tech.cmim);
+        let c = core::circuit(&CoreParams::default(), &tech.cmim, &ports());
         let lay = core::layout(&tech, &c, &LayoutFaults::default(), View::Full).unwrap();
         let sp = views::spice::spirals(&tech, &c, &lay.spirals).unwrap();
         let spice = views::spice::netlist(&tech, &c, &sp, "t", &views::estimate::Parasitics::none()).unwrap();
@@ -295,12 +402,12 @@ mod tests {
     fn every_fault_is_planted_and_changes_something() {
         let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
         let p0 = CoreParams::default();
-        let c0 = core::circuit(&p0, &tech.cmim);
+        let c0 = core::circuit(&p0, &tech.cmim, &ports());
         let g0 = gds_bytes(&tech);
         for (name, _) in FAULTS {
             let (mut p, mut f) = (p0.clone(), LayoutFaults::default());
             apply_fault(name, tech.rules.grid, &mut p, &mut f).unwrap();
-            let c = core::circuit(&p, &tech.cmim);
+            let c = core::circuit(&p, &tech.cmim, &ports());
             let lay = core::layout(&tech, &c, &f, View::Full).unwrap_or_else(|e| panic!("{name}: {e}"));
             core::layout(&tech, &c, &f, View::WithoutSpirals).unwrap_or_else(|e| panic!("{name}: {e}"));
             let lib = views::gds::to_library(core::CELL, &lay.layout).unwrap();
@@ -319,5 +426,76 @@ mod tests {
         assert!(p.set("pair_w", 0).is_err());
         assert!(p.set("no_such", 5).is_err());
         assert!(p.set("pair_w", 20000).is_ok());
+    }
+
+    #[test]
+    fn the_fault_names_and_words_are_the_flows() {
+        // blocks/sro_core/faults.tsv: every case but `none` is a fault of FAULTS, in the same words.
+        let tsv = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../../blocks/sro_core/faults.tsv")).unwrap();
+        let mut rows: Vec<(String, String)> = tsv
+            .lines()
+            .filter(|l| !l.starts_with('#') && !l.starts_with("case\t"))
+            .map(|l| {
+                let f: Vec<&str> = l.split('\t').collect();
+                (f[0].to_string(), f[5].to_string())
+            })
+            .filter(|(c, _)| c != "none")
+            .collect();
+        rows.sort();
+        let mut ours: Vec<(String, String)> = FAULTS.iter().map(|(n, d)| (n.to_string(), d.to_string())).collect();
+        ours.sort();
+        assert_eq!(ours, rows);
+    }
+
+    #[test]
+    fn a_block_not_built_or_of_another_top_cell_has_no_cell_function() {
+        let b = block::sro_core();
+        assert!(cell_function(&b).is_ok());
+        let e = cell_function(&Block { status: Status::NotBuilt, ..b.clone() }).err().unwrap();
+        assert!(e.contains("status \"not built\""), "{e}");
+        let e = cell_function(&Block { top: "lna_core".into(), ..b }).err().unwrap();
+        assert!(e.contains("no cell function for its top cell lna_core") && e.contains("sro_core"), "{e}");
+    }
+
+    #[test]
+    fn the_views_are_named_after_the_top_cell() {
+        assert_eq!(
+            view_names("sro_core"),
+            ["sro_core.spice", "sro_core.cdl", "sro_core.lef", "sro_core.gds", "sro_core_pex_in.cdl", "sro_core_spirals.spice", "sro_core_pex_in.gds"]
+        );
+    }
+
+    #[test]
+    fn the_declared_ports_are_the_circuits_and_the_layouts() {
+        let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
+        let b = block::sro_core();
+        let c = core::circuit(&CoreParams::default(), &tech.cmim, &b.port_names());
+        b.check_circuit(&c).unwrap();
+        b.check_code(core::TRIM_BITS).unwrap();
+        let lay = core::layout(&tech, &c, &LayoutFaults::default(), View::Full).unwrap();
+        b.check_pins(&lay.pins, "full").unwrap();
+        // A port that is not a net; an internal net declared as a port has no pin.
+        let mut extra = b.clone();
+        extra.ports.push(block::Port { name: "vbias".into(), ..b.ports[6].clone() });
+        let e = extra.check_circuit(&core::circuit(&CoreParams::default(), &tech.cmim, &extra.port_names())).unwrap_err();
+        assert!(e.contains("port vbias is not a net"), "{e}");
+        let mut tail = b.clone();
+        tail.ports.push(block::Port { name: "tail".into(), ..b.ports[6].clone() });
+        tail.check_circuit(&core::circuit(&CoreParams::default(), &tech.cmim, &tail.port_names())).unwrap();
+        let e = tail.check_pins(&lay.pins, "full").unwrap_err();
+        assert!(e.contains("port tail has no pin"), "{e}");
+        // A pin that is not declared; a missing code bit; another width of the bus.
+        let mut no_q = b.clone();
+        no_q.ports.retain(|p| p.name != "q");
+        let e = no_q.check_pins(&lay.pins, "full").unwrap_err();
+        assert!(e.contains("pin q that is not a declared port"), "{e}");
+        let mut no_bit = b.clone();
+        no_bit.ports.retain(|p| p.name != "trim4");
+        assert!(no_bit.check_code(core::TRIM_BITS).unwrap_err().contains("trim4"));
+        assert!(b.check_code(4).unwrap_err().contains("bits = 5"));
+        // A pin drawn twice.
+        let mut twice = lay.pins.clone();
+        twice.push(lay.pins[0].clone());
+        assert!(b.check_pins(&twice, "full").unwrap_err().contains("2 pins"));
     }
 }

@@ -1,11 +1,27 @@
-//! The built `sro-gen` binary: bad sizes and a missing kit are refused with a clear message and a
+//! The built `sro-gen` binary: bad sizes, a missing kit, an unknown block, a block that is not
+//! built and a declaration that does not fit the circuit are refused with a clear message and a
 //! non-zero exit, and a failed run leaves its output folder as it was (no view, no temporary).
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 const GEN: &str = env!("CARGO_BIN_EXE_sro-gen");
-const VIEWS: [&str; 7] = ["sro.spice", "sro.cdl", "sro.lef", "sro.gds", "sro_pex_in.cdl", "sro_spirals.spice", "sro_pex_in.gds"];
+const VIEWS: [&str; 7] =
+    ["sro_core.spice", "sro_core.cdl", "sro_core.lef", "sro_core.gds", "sro_core_pex_in.cdl", "sro_core_spirals.spice", "sro_core_pex_in.gds"];
+const FAULTS: [&str; 10] = [
+    "pair-half-width", "tank-short", "spacing-cut", "spacing-min", "no-guard-ring", "net-open", "tail-mis-sized", "width-step",
+    "pin-wrong-net", "trim-half-width",
+];
+
+/// The repository: the blocks' declarations are under it.
+fn repo() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").canonicalize().unwrap()
+}
+
+/// The folder of the repository's sro_core declaration (a `--block` argument with a '/').
+fn sro_core() -> String {
+    repo().join("blocks/sro_core").to_str().unwrap().to_string()
+}
 
 /// A fresh, empty folder for one test.
 fn scratch(name: &str) -> PathBuf {
@@ -20,8 +36,15 @@ fn pdk_root() -> String {
     std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())
 }
 
+/// sro-gen --block <the repository's sro_core> --out OUT ARGS.
 fn gen(out: &Path, args: &[&str]) -> Output {
+    gen_block(&sro_core(), out, args)
+}
+
+fn gen_block(block: &str, out: &Path, args: &[&str]) -> Output {
     Command::new(GEN)
+        .arg("--block")
+        .arg(block)
         .arg("--out")
         .arg(out)
         .args(args)
@@ -68,7 +91,7 @@ fn huge_width_is_refused_before_drawing() {
 
 #[test]
 fn huge_spiral_is_refused_and_writes_no_view() {
-    // Used to fail at the GDS after writing sro.spice, sro.cdl and sro.lef.
+    // Used to fail at the GDS after writing the SPICE, CDL and LEF views.
     refused("huge_d", "spiral_inner_d=4000000000", "limit 1000000 nm");
 }
 
@@ -107,13 +130,13 @@ fn a_view_that_cannot_be_written_leaves_the_folder_as_it_was() {
     // A folder named like the GDS view is in the way: every other view was already built, and none
     // may appear; an older view in the folder stays as it was.
     let d = scratch("in_the_way");
-    std::fs::create_dir(d.join("sro.gds")).unwrap();
-    std::fs::write(d.join("sro.cdl"), b"older run").unwrap();
+    std::fs::create_dir(d.join("sro_core.gds")).unwrap();
+    std::fs::write(d.join("sro_core.cdl"), b"older run").unwrap();
     let o = gen(&d, &[]);
     assert_eq!(o.status.code(), Some(1), "{}", stderr(&o));
-    assert!(stderr(&o).contains("sro.gds"), "{}", stderr(&o));
-    assert_eq!(listing(&d), ["sro.cdl", "sro.gds"]);
-    assert_eq!(std::fs::read(d.join("sro.cdl")).unwrap(), b"older run");
+    assert!(stderr(&o).contains("sro_core.gds"), "{}", stderr(&o));
+    assert_eq!(listing(&d), ["sro_core.cdl", "sro_core.gds"]);
+    assert_eq!(std::fs::read(d.join("sro_core.cdl")).unwrap(), b"older run");
     std::fs::remove_dir_all(&d).unwrap();
 }
 
@@ -139,7 +162,13 @@ fn a_good_run_writes_every_view_and_no_temporary() {
 fn nokit(test: &str, root: &Path) {
     let d = scratch(test);
     let out = d.join("out");
-    let o = Command::new(GEN).arg("--out").arg(&out).env("PDK_ROOT", root).env_remove("SG13G2_KIT").output().unwrap();
+    let o = Command::new(GEN)
+        .args(["--block", &sro_core(), "--out"])
+        .arg(&out)
+        .env("PDK_ROOT", root)
+        .env_remove("SG13G2_KIT")
+        .output()
+        .unwrap();
     let e = stderr(&o);
     assert_eq!(o.status.code(), Some(3), "{e}");
     assert!(e.lines().any(|l| l.starts_with("nokit:")), "no line starting 'nokit:' in '{e}'");
@@ -170,9 +199,143 @@ fn help_states_every_range() {
     for (name, range) in [("pair_ng", "1..500"), ("tail_w", "1..1000000 nm"), ("spiral_inner_d", "1..1000000 nm"), ("trim_lsb_side", "1..12500 nm")] {
         assert!(h.lines().any(|l| l.contains(name) && l.contains(range)), "--help lacks {name} {range}:\n{h}");
     }
-    for f in ["spacing-cut", "spacing-min", "width-step", "pin-wrong-net", "trim-half-width"] {
+    for f in FAULTS {
         assert!(h.contains(f), "--help lacks fault {f}");
     }
+    for w in ["--block NAME", "--list-faults", "sro-gen spiral"] {
+        assert!(h.contains(w), "--help lacks {w}");
+    }
+}
+
+/// sro-gen ARGS in the folder `cwd`, with the kit.
+fn gen_in(cwd: &Path, args: &[&str]) -> Output {
+    Command::new(GEN).args(args).current_dir(cwd).env("PDK_ROOT", pdk_root()).env_remove("SG13G2_KIT").output().unwrap()
+}
+
+fn stdout(o: &Output) -> String {
+    String::from_utf8_lossy(&o.stdout).into_owned()
+}
+
+#[test]
+fn list_faults_prints_the_names_one_a_line() {
+    let o = gen_in(&repo(), &["--block", "sro_core", "--list-faults"]);
+    assert!(o.status.success(), "{}", stderr(&o));
+    assert_eq!(stdout(&o).lines().collect::<Vec<_>>(), FAULTS);
+}
+
+#[test]
+fn a_block_is_found_by_name_under_the_current_folder_or_beside_the_generator() {
+    // In the repository: blocks/sro_core/block.toml under the current folder.
+    let d = scratch("by_name");
+    let o = gen_in(&repo(), &["--block", "sro_core", "--out", d.to_str().unwrap()]);
+    assert!(o.status.success(), "{}", stderr(&o));
+    let mut want: Vec<String> = VIEWS.iter().map(|s| s.to_string()).collect();
+    want.sort();
+    assert_eq!(listing(&d), want);
+    assert!(stdout(&o).contains("block: sro_core"), "{}", stdout(&o));
+    // Elsewhere: the repository that holds the generator (target/<profile>/sro-gen), where the
+    // build put it inside the repository.
+    let elsewhere = scratch("by_name_elsewhere");
+    let o = gen_in(&elsewhere, &["--block", "sro_core", "--list-faults"]);
+    let beside = Path::new(GEN).ancestors().nth(3).unwrap().join("blocks/sro_core/block.toml");
+    if beside.is_file() {
+        assert!(o.status.success(), "{}", stderr(&o));
+        assert_eq!(stdout(&o).lines().count(), FAULTS.len());
+    } else {
+        assert_eq!(o.status.code(), Some(2), "{}", stderr(&o));
+    }
+    std::fs::remove_dir_all(&d).unwrap();
+    std::fs::remove_dir_all(&elsewhere).unwrap();
+}
+
+#[test]
+fn block_is_required_and_an_unknown_one_is_refused() {
+    let d = scratch("unknown_block");
+    let out = d.join("out");
+    let o = gen_in(&d, &["--out", out.to_str().unwrap()]);
+    assert_eq!(o.status.code(), Some(2), "{}", stderr(&o));
+    assert!(stderr(&o).contains("missing --block NAME"), "{}", stderr(&o));
+    let o = gen_in(&d, &["--list-faults"]);
+    assert_eq!(o.status.code(), Some(2), "{}", stderr(&o));
+    for name in ["no_such_block", "./no_such_block"] {
+        let o = gen_in(&d, &["--block", name, "--out", out.to_str().unwrap()]);
+        assert_eq!(o.status.code(), Some(2), "{}", stderr(&o));
+        assert!(stderr(&o).contains(&format!("unknown block '{name}'")), "{}", stderr(&o));
+    }
+    assert!(!out.exists(), "output folder created");
+    std::fs::remove_dir_all(&d).unwrap();
+}
+
+/// A block folder under `d` whose declaration is the repository's sro_core one with each `from`
+/// replaced by its `to` (each must occur).
+fn declared(d: &Path, name: &str, edits: &[(&str, &str)]) -> String {
+    let mut text = std::fs::read_to_string(repo().join("blocks/sro_core/block.toml")).unwrap();
+    for (from, to) in edits {
+        assert!(text.contains(from), "the declaration has no '{from}'");
+        text = text.replacen(from, to, 1);
+    }
+    let folder = d.join(name);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("block.toml"), text).unwrap();
+    folder.to_str().unwrap().to_string()
+}
+
+/// The block is refused with exit 1 and a message holding each of `words`; nothing is written.
+fn block_refused(test: &str, edits: &[(&str, &str)], words: &[&str]) {
+    let d = scratch(test);
+    let folder = declared(&d, "blk", edits);
+    let out = d.join("out");
+    let o = gen_block(&folder, &out, &[]);
+    let e = stderr(&o);
+    assert_eq!(o.status.code(), Some(1), "{e}");
+    for w in words {
+        assert!(e.contains(w), "'{e}' lacks '{w}'");
+    }
+    assert!(!out.exists(), "output folder created: {:?}", listing(&out));
+    assert_eq!(listing(&d), ["blk"]);
+    std::fs::remove_dir_all(&d).unwrap();
+}
+
+#[test]
+fn a_block_not_built_is_refused_and_writes_nothing() {
+    block_refused("not_built", &[("status = \"built\"", "status = \"not built\"")], &["sro-gen: block sro_core is not built:", "not built"]);
+    // Nor are its faults listed.
+    let d = scratch("not_built_faults");
+    let folder = declared(&d, "blk", &[("status = \"built\"", "status = \"not built\"")]);
+    let o = gen_in(&d, &["--block", &folder, "--list-faults"]);
+    assert_eq!(o.status.code(), Some(1), "{}", stderr(&o));
+    assert!(stdout(&o).is_empty());
+    std::fs::remove_dir_all(&d).unwrap();
+}
+
+#[test]
+fn a_block_of_a_top_cell_without_a_cell_function_is_refused() {
+    block_refused(
+        "other_top",
+        &[("name = \"sro_core\"", "name = \"lna\""), ("top = \"sro_core\"", "top = \"lna_core\"")],
+        &["sro-gen: block lna is not built:", "no cell function for its top cell lna_core"],
+    );
+}
+
+#[test]
+fn a_declaration_that_does_not_fit_the_circuit_is_refused() {
+    // A port that is not a net of the circuit.
+    let vbias = "  { name = \"vbias\", direction = \"input\", use = \"analog\", what = \"bias\" },\n]";
+    block_refused("not_a_net", &[("\n]", &format!("\n{vbias}"))], &["port vbias is not a net of the circuit"]);
+    // A missing trim bit.
+    let trim4 = "  { name = \"trim4\", direction = \"input\",  use = \"signal\", what = \"trim code bit 4 (MSB)\" },\n";
+    block_refused("no_trim4", &[(trim4, "")], &["code bit trim4", "not a declared port"]);
+    // A narrower code bus.
+    block_refused("four_bits", &[("bits = 5", "bits = 4"), ("mid = 16", "mid = 8")], &["bits = 4", "5-bit code bus"]);
+    // An internal net declared as a port: the layout has no pin for it.
+    let tail = "  { name = \"tail\", direction = \"inout\", use = \"analog\", what = \"tail node\" },\n]";
+    block_refused("no_pin", &[("\n]", &format!("\n{tail}"))], &["declared port tail has no pin in the layout"]);
+    // A port left out: the layout has its pin, the declaration does not.
+    let q = "  { name = \"q\",     direction = \"input\",  use = \"signal\", what = \"quench current into the tail mirror\" },\n";
+    block_refused("no_q", &[(q, "")], &["pin q that is not a declared port"]);
+    // A declaration that is refused as it is read.
+    block_refused("bad_direction", &[("direction = \"output\"", "direction = \"out\"")], &["unknown direction 'out'"]);
+    block_refused("twice", &[("name = \"outn\"", "name = \"outp\"")], &["port outp is declared twice"]);
 }
 
 fn spiral(args: &[&str], root: &str) -> Output {

@@ -10,14 +10,12 @@ use super::pair::{self, PairFaults};
 use super::trim::{self, BitCaps};
 use super::{Marks, Pin};
 use crate::circuit::{Circuit, Device, DeviceKind};
-use lef21::{LefPinDirection, LefPinUse};
 use sg13g2_tech::draw::{cut_array, via_rule, via_stack, via_stack_min, Metal, MosParams};
 use sg13g2_tech::{pt, Layout, Nm, Rect, Tech};
 
+/// The top cell this module draws.
 pub const CELL: &str = "sro_core";
-/// The core's ports, in order; the trim code pins trim0..trim{TRIM_BITS-1} follow q.
-pub const PORTS: [&str; 12] = ["VDD", "VSS", "outp", "outn", "rfp", "rfn", "q", "trim0", "trim1", "trim2", "trim3", "trim4"];
-/// Bits of the tank's trim bank.
+/// Bits of the tank's trim bank: its gates are the nets trim0..trim{TRIM_BITS-1}.
 pub const TRIM_BITS: usize = 5;
 
 /// Every size of the core. Defaults are the signed-off design (see bench/README.md for the sizing).
@@ -245,13 +243,16 @@ fn nets(n: &[&str]) -> Vec<String> {
     n.iter().map(|s| s.to_string()).collect()
 }
 
-/// The circuit: one description that the netlist writers print and the layout draws.
-pub fn circuit(p: &CoreParams, cmim: &sg13g2_tech::CmimModel) -> Circuit {
+/// The circuit: one description that the netlist writers print and the layout draws. Its ports,
+/// in the subckt's order, are the block's declaration's (`ports`); that each is a net of the
+/// circuit and has its pin is checked against the declaration (Block::check_circuit,
+/// Block::check_pins in crate::block), not here.
+pub fn circuit(p: &CoreParams, cmim: &sg13g2_tech::CmimModel, ports: &[String]) -> Circuit {
     let mos = |name: &str, m: MosParams, n: &[&str]| Device { name: name.into(), kind: DeviceKind::Nmos(m), nets: nets(n) };
     let spiral = |name: &str, n: &[&str]| Device { name: name.into(), kind: DeviceKind::Spiral(p.spiral.clone()), nets: nets(n) };
     let mut c = Circuit {
         name: CELL.into(),
-        ports: nets(&PORTS),
+        ports: ports.to_vec(),
         devices: vec![
             // Cross-coupled pair: each drain on its own tank node, gate on the other.
             mos("pair_p", p.pair, &["outp", "outn", "tail", "VSS"]),
@@ -468,10 +469,10 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
     }
 
     // Pins where the spirals meet their leads (outp, outn) and at the VDD bar's centre.
-    pins.push(Pin::new("VDD", Metal::TM1, Rect::centered(cx, y_vdd, 2 * bar_w, bar_w), LefPinDirection::Inout, LefPinUse::Power));
+    pins.push(Pin::new("VDD", Metal::TM1, Rect::centered(cx, y_vdd, 2 * bar_w, bar_w)));
     for (net, port) in [("outp", p2_left), ("outn", p1_right)] {
         let r = Rect::new(port.cx() - lead_w / 2, port.y1 - lead_w, port.cx() + lead_w / 2, port.y1);
-        pins.push(Pin::new(net, Metal::TM2, r, LefPinDirection::Output { tristate: false }, LefPinUse::Analog));
+        pins.push(Pin::new(net, Metal::TM2, r));
     }
     match faults.label_on {
         None => {
@@ -508,6 +509,11 @@ mod tests {
     use super::*;
     use crate::cells::pair::TrackSpace;
     use sg13g2_tech::Geom;
+
+    /// The declared ports of sro_core.
+    fn ports() -> Vec<String> {
+        crate::block::sro_core().port_names()
+    }
 
     fn tech() -> Tech {
         Tech::from_env().unwrap_or_else(|e| panic!("{e}: set PDK_ROOT to run the core tests"))
@@ -552,7 +558,7 @@ mod tests {
 
     /// Largest coordinate and shape count of a drawing (both views).
     fn size_of(t: &Tech, p: &CoreParams) -> Result<(usize, i64), String> {
-        let c = circuit(p, &t.cmim);
+        let c = circuit(p, &t.cmim, &ports());
         let mut shapes = 0;
         let mut reach = 0;
         for view in [View::Full, View::WithoutSpirals] {
@@ -644,7 +650,7 @@ mod tests {
     #[test]
     fn metal2_track_space_follows_the_kit_rule() {
         let t = tech();
-        let c = circuit(&CoreParams::default(), &t.cmim);
+        let c = circuit(&CoreParams::default(), &t.cmim, &ports());
         let space = |ts: TrackSpace| {
             let f = PairFaults { track_space: ts, ..Default::default() };
             m2_facing_space(&t, &pair::draw(&t, &c, &pair::plan(&c, &[]), f).unwrap().layout)
@@ -663,7 +669,7 @@ mod tests {
     fn a_layout_resize_leaves_the_netlist_alone() {
         let t = tech();
         let p = CoreParams::default();
-        let c = circuit(&p, &t.cmim);
+        let c = circuit(&p, &t.cmim, &ports());
         let g = t.rules.grid;
         let faults = LayoutFaults { drawn_w: vec![("pair_p", p.pair.w + p.pair.ng as Nm * g)], ..Default::default() };
         let activ = t.layer("Activ.drawing");
@@ -677,13 +683,13 @@ mod tests {
         assert_eq!(count(&before, wf + g), 0);
         assert_eq!(count(&after, wf + g), 1, "one device with fingers one grid step wider");
         assert_eq!(count(&after, wf), count(&before, wf) - 1, "every other device as drawn before");
-        assert_eq!(c, circuit(&p, &t.cmim));
+        assert_eq!(c, circuit(&p, &t.cmim, &ports()));
     }
 
     #[test]
     fn a_misplaced_label_moves_only_the_text() {
         let t = tech();
-        let c = circuit(&CoreParams::default(), &t.cmim);
+        let c = circuit(&CoreParams::default(), &t.cmim, &ports());
         let good = layout(&t, &c, &LayoutFaults::default(), View::Full).unwrap();
         let faults = LayoutFaults { label_on: Some(("q", "rfp")), ..Default::default() };
         let bad = layout(&t, &c, &faults, View::Full).unwrap();

@@ -9,23 +9,21 @@ pub mod pair;
 pub mod spiral_model;
 pub mod trim;
 
-use lef21::{LefPinDirection, LefPinUse};
 use sg13g2_tech::draw::{self, Metal};
 use sg13g2_tech::{Layout, Rect, Tech};
 
-/// A block pin: a rectangle on a metal, labelled for LVS, and described for the LEF.
+/// A block pin: a rectangle on a metal, labelled for LVS with its net's name. Its direction and
+/// use are the block's declaration's (see views::lef), not the drawing's.
 #[derive(Debug, Clone)]
 pub struct Pin {
     pub name: String,
     pub metal: Metal,
     pub rect: Rect,
-    pub direction: LefPinDirection,
-    pub use_: LefPinUse,
 }
 
 impl Pin {
-    pub fn new(name: &str, metal: Metal, rect: Rect, direction: LefPinDirection, use_: LefPinUse) -> Pin {
-        Pin { name: name.to_string(), metal, rect, direction, use_ }
+    pub fn new(name: &str, metal: Metal, rect: Rect) -> Pin {
+        Pin { name: name.to_string(), metal, rect }
     }
     /// Draw the pin shape and its net-name text.
     pub fn draw(&self, t: &Tech, l: &mut Layout) {

@@ -7,7 +7,6 @@
 
 use super::{DeviceMark, Marks, NetMark, Pin};
 use crate::circuit::Circuit;
-use lef21::{LefPinDirection, LefPinUse};
 use sg13g2_tech::draw::{self, nmos, via_rule, Metal, MosDrawn};
 use sg13g2_tech::{Layout, Nm, Rect, Tech};
 use std::collections::BTreeMap;
@@ -305,8 +304,7 @@ pub fn draw(t: &Tech, c: &Circuit, plan: &RowPlan, faults: PairFaults) -> Result
             l.rect(m3, vert);
         }
         if is_pin {
-            let dir = LefPinDirection::Input;
-            pins.push(Pin::new(net, Metal::M3, Rect::new(vert.x0, v_bottom, vert.x1, v_bottom + pin_len), dir, LefPinUse::Signal));
+            pins.push(Pin::new(net, Metal::M3, Rect::new(vert.x0, v_bottom, vert.x1, v_bottom + pin_len)));
         } else {
             up.insert(net.to_string(), vert);
         }
@@ -318,6 +316,6 @@ pub fn draw(t: &Tech, c: &Circuit, plan: &RowPlan, faults: PairFaults) -> Result
     }
     let bottom_side = Rect::new(ring_outer.x0, ring_outer.y0, ring_outer.x1, ring_outer.y0 + ring_w);
     let vss_pin = Rect::new(bottom_side.cx() - pad, bottom_side.y0, bottom_side.cx() + pad, bottom_side.y1);
-    pins.push(Pin::new("VSS", Metal::M1, vss_pin, LefPinDirection::Inout, LefPinUse::Ground));
+    pins.push(Pin::new("VSS", Metal::M1, vss_pin));
     Ok(PairCell { layout: l, ring_outer, up, pins, marks })
 }

@@ -1,5 +1,5 @@
-//! Abstract view (lef21): macro outline, pins as rectangles on their metal, and obstructions.
-//! Rectangles only: lef21 pre.2 cannot write PATH shapes.
+//! Abstract view (lef21): macro outline, pins as rectangles on their metal (with the direction
+//! and use of the block's declared ports), and obstructions. Rectangles only: lef21 pre.2 cannot write PATH shapes.
 //!
 //! Obstructions (OBS), per routing metal, all read from the drawn layout and the kit's rules:
 //! * **Keep-outs over the spirals** on every metal: the IND.drawing markers. Metal of another net
@@ -24,6 +24,7 @@
 //!   that keeps its spacing from it stays outside the marker (a pin is at least one minimum width
 //!   wide); drawn metal in it stays obstructed.
 
+use crate::block::Port;
 use crate::cells::Pin;
 use lef21::{
     LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
@@ -249,7 +250,10 @@ fn fix_lef21(text: &str, top: &str) -> Result<String, String> {
     Ok(out.join("\n") + "\n")
 }
 
-pub fn text(t: &Tech, top: &str, layout: &Layout, pins: &[Pin]) -> Result<String, String> {
+/// The LEF of the macro `top`: its outline, its pins in the order of `pins`, each with the
+/// direction and use of its port in `ports` (the block's declaration; a pin without a declared
+/// port is refused), and the obstructions.
+pub fn text(t: &Tech, top: &str, layout: &Layout, pins: &[Pin], ports: &[Port]) -> Result<String, String> {
     let bbox = layout.bbox().ok_or("empty layout")?;
     let origin = (bbox.x0, bbox.y0);
     let mut mac = LefMacro::new(top);
@@ -265,10 +269,11 @@ pub fn text(t: &Tech, top: &str, layout: &Layout, pins: &[Pin]) -> Result<String
     mac.origin = Some(LefPoint::new(dec(0), dec(0)));
     mac.size = Some((dec(bbox.w()), dec(bbox.h())));
     for p in pins {
+        let port = ports.iter().find(|d| d.name == p.name).ok_or_else(|| format!("LEF write: pin {} is not a declared port", p.name))?;
         mac.pins.push(LefPin {
             name: p.name.clone(),
-            direction: Some(p.direction.clone()),
-            use_: Some(p.use_),
+            direction: Some(port.direction.clone()),
+            use_: Some(port.use_),
             ports: vec![LefPort {
                 class: None,
                 layers: vec![LefLayerGeometries {
@@ -328,11 +333,21 @@ mod tests {
         l.rect(Metal::TM2.drawing(t), Rect::new(28000, 30000, 32000, 40000));
         l.rect(t.layer("IND.drawing"), Rect::new(5000, 35000, 55000, 85000));
         let pins = vec![
-            Pin::new("a", Metal::M1, Rect::new(2000, 1000, 2600, 1400), LefPinDirection::Inout, LefPinUse::Ground),
-            Pin::new("b", Metal::M3, Rect::new(2000, 0, 2300, 600), LefPinDirection::Input, LefPinUse::Signal),
-            Pin::new("c", Metal::TM2, Rect::new(28000, 31000, 32000, 35000), LefPinDirection::Output { tristate: false }, LefPinUse::Analog),
+            Pin::new("a", Metal::M1, Rect::new(2000, 1000, 2600, 1400)),
+            Pin::new("b", Metal::M3, Rect::new(2000, 0, 2300, 600)),
+            Pin::new("c", Metal::TM2, Rect::new(28000, 31000, 32000, 35000)),
         ];
         (l, pins)
+    }
+
+    /// The small block's declared ports (declared in another order than the pins are drawn).
+    fn ports() -> Vec<Port> {
+        let port = |name: &str, direction, use_| Port { name: name.into(), direction, use_, what: String::new() };
+        vec![
+            port("c", LefPinDirection::Output { tristate: false }, LefPinUse::Analog),
+            port("a", LefPinDirection::Inout, LefPinUse::Ground),
+            port("b", LefPinDirection::Input, LefPinUse::Signal),
+        ]
     }
 
     /// OBS rectangles per layer, read back from the text (macro coordinates, nm).
@@ -359,10 +374,30 @@ mod tests {
     fn macro_header_parses_as_lef58() {
         let t = tech();
         let (l, pins) = block(&t);
-        let lef = text(&t, "blk", &l, &pins).unwrap();
+        let lef = text(&t, "blk", &l, &pins, &ports()).unwrap();
         assert!(lef.lines().any(|s| s.trim_end() == "MACRO blk"), "{lef}");
         assert!(!lef.contains("MACRO blk ;"));
         assert!(lef.contains("FOREIGN blk"));
+    }
+
+    #[test]
+    fn pins_take_direction_and_use_from_the_declaration_in_drawing_order() {
+        let t = tech();
+        let (l, pins) = block(&t);
+        let lef = text(&t, "blk", &l, &pins, &ports()).unwrap();
+        let heads: Vec<String> = lef
+            .lines()
+            .map(str::trim)
+            .filter(|s| s.starts_with("PIN ") || s.starts_with("DIRECTION") || s.starts_with("USE"))
+            .map(|s| s.trim_end_matches(';').trim().to_string())
+            .collect();
+        let want = ["PIN a", "DIRECTION INOUT", "USE GROUND", "PIN b", "DIRECTION INPUT", "USE SIGNAL", "PIN c", "DIRECTION OUTPUT", "USE ANALOG"];
+        assert_eq!(heads, want, "{lef}");
+        // A drawn pin that is not declared has no direction or use to write.
+        let mut few = ports();
+        few.retain(|p| p.name != "b");
+        let e = text(&t, "blk", &l, &pins, &few).unwrap_err();
+        assert!(e.contains("pin b is not a declared port"), "{e}");
     }
 
     #[test]
@@ -370,7 +405,7 @@ mod tests {
         let t = tech();
         let (l, pins) = block(&t);
         let o = l.bbox().unwrap();
-        let lef = text(&t, "blk", &l, &pins).unwrap();
+        let lef = text(&t, "blk", &l, &pins, &ports()).unwrap();
         let obs: Vec<(String, Rect)> = obs_of(&lef).into_iter().map(|(n, r)| (n, r.shift(o.x0, o.y0))).collect();
         let ind = t.layer("IND.drawing");
         let marker = l.shapes.iter().find(|s| s.layer == ind).unwrap().geom.bbox();
@@ -420,7 +455,7 @@ mod tests {
         let (mut l, pins) = block(&t);
         // A second marker 4 um right of the first: no channel between two spirals.
         l.rect(t.layer("IND.drawing"), Rect::new(59000, 35000, 109000, 85000));
-        let lef = text(&t, "blk", &l, &pins).unwrap();
+        let lef = text(&t, "blk", &l, &pins, &ports()).unwrap();
         let o = l.bbox().unwrap();
         let gap = Rect::new(55000, 70000, 59000, 85000).shift(-o.x0, -o.y0);
         for m in Metal::ALL {

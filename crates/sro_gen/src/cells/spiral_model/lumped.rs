@@ -411,7 +411,7 @@ mod tests {
     fn lumped_network_follows_the_computation_1_to_8_ghz() {
         let t = Tech::from_env().expect("nokit: set PDK_ROOT");
         // The tank's two spirals as the core places them, then one spiral alone (another size).
-        let c = core::circuit(&CoreParams::default(), &t.cmim);
+        let c = core::circuit(&CoreParams::default(), &t.cmim, &crate::block::sro_core().port_names());
         let lay = core::layout(&t, &c, &LayoutFaults::default(), View::Full).unwrap();
         let placed: Vec<Placed> = lay.spirals.iter().map(|(_, p)| p.clone()).collect();
         let alone = [Placed { params: SpiralParams { turns: 3, width: 8000, space: 3000, inner_d: 140000 }, dx: 0.0, dy: 0.0 }];
