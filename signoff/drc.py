@@ -15,7 +15,7 @@ count of every deck (run_drc.py defaults it to all cores); we default it to 2.
 Result: D/<gds stem>_<TOP>_full.lyrdb (the merge of the main and the extra deck's
 reports); errors are counted as <item> entries per category.
 
-Exit codes (a planted fault is caught by this normal exit, scripts/faults.py):
+Exit codes (a planted fault is caught by this normal exit, flow/faults.py):
   0  no error
   1  DRC errors
   2  bad arguments

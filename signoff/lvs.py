@@ -19,7 +19,7 @@ LA/LB(/LC) on the inductor's port nets, so a port wired straight to a spiral rea
 --ignore_top_ports_mismatch and do the same check ourselves, as strictly, allowing only
 those inductor port texts beside the port's own name (check_port_names below).
 
-Exit codes (a planted fault is caught by this normal exit, scripts/faults.py):
+Exit codes (a planted fault is caught by this normal exit, flow/faults.py):
   0  match
   1  mismatch
   2  bad arguments

@@ -35,7 +35,7 @@ sim: views pex
 # f0, gain and FM-to-AM at its code), and fr at the code the screening view calibrated (the cross-check's sch/f0).
 sch: sim
 	@$(STAGE) sch bash -c "python3 $(SC)/calibrate.py --no-mid --jobs $(JOBS) --corners $(NOMINAL) --view $(SCH) \
-	        --codes-out $(B)/calibration_sch.tsv --out $(RES)/sch.tsv --sim-dir $(B)/sim_sch && \
+	        --out $(RES)/sch.tsv --sim-dir $(B)/sim_sch && \
 	    python3 $(SC)/calibrate.py --at-codes $(CODES):screen --benches fr --jobs $(JOBS) --corners $(NOMINAL) \
 	        --view $(SCH) --out $(B)/sch_same.tsv --sim-dir $(B)/sim_sch_same"
 

@@ -2,7 +2,7 @@
 """The trim calibration of sro_core, as a chip applies it: at every view and corner, the trim code whose free-running
 f0 (bench fr) is closest to fin_c. The runs go through the flow's bench runner (flow/runner.py run_one).
 
-    calibrate.py --view NAME=NETLIST[:CELL][@STEP] --corners C1,SET --out RESULTS --sim-dir DIR --codes-out FILE
+    calibrate.py --view NAME=NETLIST[:CELL][@STEP] --corners C1,SET --out RESULTS --sim-dir DIR [--codes-out FILE]
                  [--mid-corners C,...] [--no-mid] [--cal-prior R] [--jobs N] [--set name=value] [--run-bench PATH]
     calibrate.py --at-codes FILE:VIEW --view ... --corners ... --out RESULTS --sim-dir DIR [--benches fr,env]
 
@@ -271,8 +271,6 @@ def main():
     for name, dut, cell, step in views:
         if not os.path.isfile(dut):
             ap.error(f"--view {name}: no netlist {dut}")
-    if not a.at_codes and not a.codes_out:
-        ap.error("calibrating needs --codes-out (or give --at-codes)")
     fin = spec.bench_params(BLOCK)["fin_c"]
     tol = cal_tolerance()
     mid_code = BLOCK.code["mid"]

@@ -2,8 +2,8 @@
 * At the fr bench's DC bias (iq_dc into q), a differential AC current of 1 A (0.5 A into outp, 0.5 A out of outn)
 * gives Z = v(outp)-v(outn); f of the |Z| peak (the zero of d|Z|/df, linear between the sweep's points) per
 * code 0..31, the trim sources stepped by alter. The peak is a prediction only: the flow scales it by fr/AC
-* measured at one code (scripts/run_benches.py --calibrate).
-* placeholders filled by run_bench.py: @CORNER@ @DUT@ @STIM@ (vdd, vcm, iq_dc, trim sources from there)
+* measured at one code (calibrate.py).
+* placeholders filled by flow/bench.py: @CORNER@ @DUT@ @STIM@ (vdd, vcm, iq_dc, trim sources from there)
 .include @CORNER@
 .include @DUT@
 .param nq=1

@@ -1,11 +1,11 @@
 * SRO average supply-current bench
 * One DUT with the same quench and 4.5 GHz input as env.cir; averages the VDD current and the
 * quench-source current over the last nav whole quench periods.
-* placeholders filled by run_bench.py: @CORNER@ @DUT@ @STIM@
+* placeholders filled by flow/bench.py: @CORNER@ @DUT@ @STIM@
 .include @CORNER@
 .include @DUT@
 * quench periods simulated (from the DC point at the top, see stimulus.inc), and the last nav whole periods
-* averaged: the first period's average is within 0.04 % of a later one's (fixture at tt)
+* averaged: the first period's average is within 0.04 % of a later one's (fixture at tt_typ_typ_27)
 .param nq=2
 .param nav=2
 @STIM@

@@ -2,7 +2,7 @@
 * Three identical DUT instances run in one transient, each driven by its own
 * 100 uV-peak differential CW tone: XA at fin_c (4.5 GHz), XL at fin_lo (4.25 GHz),
 * XH at fin_hi (4.75 GHz). Each has its own ideal sawtooth quench current into q.
-* placeholders filled by run_bench.py: @CORNER@ @DUT@ @STIM@
+* placeholders filled by flow/bench.py: @CORNER@ @DUT@ @STIM@
 .include @CORNER@
 .include @DUT@
 * quench periods simulated (from the DC point at the top, see stimulus.inc); the last is measured: one period

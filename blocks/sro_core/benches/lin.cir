@@ -3,7 +3,7 @@
 *   XA: vin (100 uV), XB: vin*lin_k (default 2x = 200 uV), XS: vin_sat (default 20 mV, drives
 *   the SRO into its saturated (non-linear) mode; its envelope is the saturated amplitude).
 * Linear mode: env(XB)/env(XA) ~ lin_k (compression_db ~ 0) and env(XA) well below env(XS).
-* placeholders filled by run_bench.py: @CORNER@ @DUT@ @STIM@
+* placeholders filled by flow/bench.py: @CORNER@ @DUT@ @STIM@
 .include @CORNER@
 .include @DUT@
 * quench periods simulated (from the DC point at the top, see stimulus.inc); the last is measured

@@ -3,12 +3,12 @@
 * SAME circuit (same mismatch draw) in one ngspice run: 1) with the input tone (gain_db),
 * 2) with the tone switched off by 'alter' (vin = 0: the envelope the mismatch alone builds from the
 * common-mode quench kick, the self-start floor). Two instances would get two DIFFERENT draws.
-* Use a mismatch corner (tt_mm); the draw is fixed by '.option seed' (@SEED@, run_bench.py --seed).
-* placeholders filled by run_bench.py: @CORNER@ @DUT@ @STIM@ @SEED@
+* Use a mismatch corner (tt_typ_typ_27_mm); the draw is fixed by '.option seed' (@SEED@, flow/bench.py --seed).
+* placeholders filled by flow/bench.py: @CORNER@ @DUT@ @STIM@ @SEED@
 .include @CORNER@
 .include @DUT@
 * quench periods simulated (from the DC point at the top, see stimulus.inc); the last is measured. One period gives
-* what three do (screen view, tt_mm seed 2, code 16: gain 51.276 / 51.265 dB, signal over the self-start floor
+* what three do (screen view, tt_typ_typ_27_mm seed 2, code 16: gain 51.276 / 51.265 dB, signal over the self-start floor
 * 58.65 / 58.64 dB) in a third of the time: the 9 ns hold damps the previous period by about 87 dB.
 .param nq=1
 @STIM@

@@ -3,7 +3,7 @@
 * loss. A differential AC current of 1 A (0.5 A into outp, 0.5 A out of outn) gives Z = v(outp)-v(outn); per
 * code 0..31: f of the |Z| peak, the peak |Z| (Ohm, differential) and Q = f_peak / (-3 dB bandwidth), the two
 * -3 dB points found on either side of the peak (linear between the sweep's points).
-* placeholders filled by run_bench.py: @CORNER@ @DUT@ @STIM@ (vdd, vcm, trim sources from there)
+* placeholders filled by flow/bench.py: @CORNER@ @DUT@ @STIM@ (vdd, vcm, trim sources from there)
 .include @CORNER@
 .include @DUT@
 .param nq=1

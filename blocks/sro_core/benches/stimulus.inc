@@ -33,7 +33,7 @@
 .param tq_fall=1n
 * The number of quench periods simulated (nq) is set by each deck on a '.param nq=' line above @STIM@; the
 * last whole period is measured. The 9 ns hold damps the previous period by about 87 dB, so the first period
-* gives the envelope of a later one: env with nq=1 against nq=3, fixture at tt: gain -0.04 dB, FM-to-AM -0.07 dB,
+* gives the envelope of a later one: env with nq=1 against nq=3, fixture at tt_typ_typ_27: gain -0.04 dB, FM-to-AM -0.07 dB,
 * average current +0.04 %.
 .param tq={tq_fall+tq_hold+tq_rise+1p}
 * The bench quench: the sawtooth current from ground into its node (a deck writes `XIq<x> <node> bench_quench`).

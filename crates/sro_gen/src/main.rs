@@ -215,11 +215,10 @@ fn sro_core(b: &Block, args: &Args) -> Result<Built, String> {
         tech.kit.root.display(),
         args.fault.as_deref().unwrap_or("none"),
     );
-    // The note names the splice file `sro_spirals.spice`, as it was called before the views were
-    // named after the top cell (it is now <top>_spirals.spice); the text is kept so that the
-    // netlists stay byte for byte as they were.
-    let pex_note = "extraction input: the layout and circuit without the spirals (kpex 0.6.12 cannot model\n\
-                    IND.pin in RC mode); sro_spirals.spice puts our lumped spiral models back on the port nets.";
+    let pex_note = format!(
+        "extraction input: the layout and circuit without the spirals (kpex 0.6.12 cannot model\n\
+         IND.pin in RC mode); {top}_spirals.spice puts our lumped spiral models back on the port nets."
+    );
     // Build every view in memory first, then write them as one set: an error leaves no view.
     // The parasitics of the drawn wiring, from the layout the extraction reads.
     let est = views::estimate::estimate(&tech, &pex_in.layout, &pex_in.marks, substrate_net(&circuit)?)?;
