@@ -136,7 +136,7 @@ mod tests {
 
     #[test]
     fn pair_fingers_carry_the_extractions_values() {
-        // The extracted netlist (build/pex/sro_pex.spice, klayout-pex 0.6.12) writes the 30 um /
+        // The extracted netlist (build/sro_core/pex/sro_core_pex.spice, klayout-pex 0.6.12) writes the 30 um /
         // 15-finger pair as 15 cards of w=2u; the first finger: as=6.8e-13 ad=3.8e-13
         // ps=4.68e-06 pd=2.38e-06 (source outer), the inner ones 3.8e-13 / 2.38e-06 both sides.
         let t = tech();
