@@ -18,7 +18,7 @@ pub const CELL: &str = "sro_core";
 /// Bits of the tank's trim bank: its gates are the nets trim0..trim{TRIM_BITS-1}.
 pub const TRIM_BITS: usize = 5;
 
-/// Every size of the core. Defaults are the signed-off design (see bench/README.md for the sizing).
+/// Every size of the core. Defaults are the signed-off design (see blocks/sro_core/README.md, "Sizing notes").
 #[derive(Debug, Clone, PartialEq)]
 pub struct CoreParams {
     pub pair: MosParams,
@@ -68,7 +68,7 @@ impl TrimParams {
 pub const TRIM_WEIGHT: [f64; TRIM_BITS] = [1.10, 1.03, 1.00, 0.965, 0.945];
 
 impl Default for CoreParams {
-    /// Sizing (bench/README.md): two 4-turn spirals and the trim bank's capacitors, which are the
+    /// Sizing (blocks/sro_core/README.md, "Sizing notes"): two 4-turn spirals and the trim bank's capacitors, which are the
     /// tank's only MIMs; the bank spans about 4.1 to 4.9 GHz at tt, code 16 near 4.5 GHz.
     fn default() -> Self {
         CoreParams {
@@ -78,7 +78,7 @@ impl Default for CoreParams {
             input: MosParams { w: 2000, l: 130, ng: 1 },
             // Unit: a 2.2 um MIM (about 7.6 fF a side, 3.8 fF differential: about 0.63 % of f0 a code at tt;
             // with 2.1 um the range sat 1.5 % high: code 0 10.9 % above fin_c, code 31 7.9 % below);
-            // 2.4 um switch fingers: Q of a switched branch about 35 at 4.5 GHz (bench/README.md).
+            // 2.4 um switch fingers: Q of a switched branch about 35 at 4.5 GHz (blocks/sro_core/README.md).
             trim: TrimParams {
                 lsb_side: 2200,
                 sw: MosParams { w: 2400, l: 130, ng: 1 },
