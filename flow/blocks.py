@@ -11,7 +11,8 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BLOCKS_DIR = os.path.join(ROOT, "blocks")
+# The folder of the block declarations; CLARQ_BLOCKS_DIR puts another in its place (tests plant declarations there).
+BLOCKS_DIR = os.environ.get("CLARQ_BLOCKS_DIR") or os.path.join(ROOT, "blocks")
 STATUS = ("built", "not built")
 DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "analog", "power", "ground", "clock")
