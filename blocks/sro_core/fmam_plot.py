@@ -14,7 +14,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from blockenv import bench_params, corners, read_tsv, spec_rows  # noqa: E402
+from blockenv import bench_params, cond, corners, read_tsv, spec_rows  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -60,8 +60,9 @@ def main():
     corner = meta.get("corner", "?")
     try:
         legend = corners.legend(corners.corner(corner))
+        vdd = corners.corner(corner)["vdd"]       # a run's supply is its corner's
     except ValueError:
-        legend = corner
+        legend, vdd = corner, cond()["vdd"]
     code = meta.get("code", "-")
     view = meta.get("view", "?")
 
@@ -95,7 +96,7 @@ def main():
     ax.legend(fontsize=7.5, loc="upper center", bbox_to_anchor=(0.5, -0.12), ncol=2, frameon=False)
     ax.set_title(f"Envelope gain vs input frequency: FM-to-AM {fm:.2f} dB (limit >= {fm_lim:g} dB, {status})\n"
                  f"corner {legend}, trim code {code}, {view} view, vin {bp['vin'] * 1e6:g} uV peak diff., "
-                 f"VDD {bp['vdd']:g} V" + (f", bench --set {meta['sets']}" if meta.get("sets", "-") != "-" else ""),
+                 f"VDD {vdd:g} V" + (f", bench --set {meta['sets']}" if meta.get("sets", "-") != "-" else ""),
                  fontsize=9.5)
     fig.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
