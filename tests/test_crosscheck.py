@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
-"""The cross-check (scripts/crosscheck.py) passes on a real run's figures (tests/cases/crosscheck_base.tsv, the
-MEAS lines of one flow run) and trips on each planted disagreement of tests/cases/crosscheck_cases.tsv, with the
-just-inside case of each tolerance beside it. Each case changes values of the base (value `x<k>` multiplies the
-base value by k, `rel:<bench>:<name>:<k>` sets it to k times another figure of the run, `swap:<name>` swaps it with the named figure of the same run, `=<v>` sets it; `recompute_min`
-sets fmam_db to the ratio over the smaller envelope). expect names the check that must fail, or `pass`."""
+"""The cross-check (blocks/sro_core/crosscheck.py) passes on a real run's figures (tests/cases/crosscheck_base.tsv, the
+MEAS lines of one flow run, with the calibration's run labels: fr_c<code> / env_c<code>, and the diag decks lin, cur,
+mc as <bench>_c<code> at the nominal corner's code) and trips on each planted disagreement of
+tests/cases/crosscheck_cases.tsv, with the just-inside case of each tolerance beside it. Each case changes values of
+the base (value `x<k>` multiplies the base value by k, `rel:<bench>:<name>:<k>` sets it to k times another figure of
+the run, `relv:<view>:<k>` / `addv:<view>:<k>` to k times / k plus the same figure of another view, `swap:<name>`
+swaps it with the named figure of the same run, `=<v>` sets it; `recompute_min` sets fmam_db to the ratio over the
+smaller envelope). expect names the check that must fail, or `pass`. Prints the table of cases; exit 1 on any
+failure."""
 import math
 import os
 import subprocess
@@ -11,14 +15,14 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
-import specdb  # noqa: E402
+sys.path.insert(0, ROOT)
+from flow.tables import read_tsv  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def load_base():
-    return [dict(r) for r in specdb.read_tsv(os.path.join(CASES, "crosscheck_base.tsv"))]
+    return [dict(r) for r in read_tsv(os.path.join(CASES, "crosscheck_base.tsv"))]
 
 
 def apply(rows, view, corner, bench, name, how):
@@ -51,7 +55,7 @@ def run(rows, d):
     with open(path, "w") as f:
         f.write("view\tcorner\tbench\tname\tvalue\n")
         f.write("".join(f"{r['view']}\t{r['corner']}\t{r['bench']}\t{r['name']}\t{r['value']}\n" for r in rows))
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "crosscheck.py"), "--meas", path,
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "blocks", "sro_core", "crosscheck.py"), "--meas", path,
                         "--out", os.path.join(d, "x.tsv")], capture_output=True, text=True)
     failed = []
     if os.path.exists(os.path.join(d, "x.tsv")):
@@ -61,7 +65,7 @@ def run(rows, d):
 
 
 cases = {}
-for c in specdb.read_tsv(os.path.join(CASES, "crosscheck_cases.tsv")):
+for c in read_tsv(os.path.join(CASES, "crosscheck_cases.tsv")):
     cases.setdefault((c["case"], c["expect"]), []).append(c)
 table, bad = [], []
 with tempfile.TemporaryDirectory() as d:
@@ -76,9 +80,12 @@ with tempfile.TemporaryDirectory() as d:
         rc, failed, out = run(rows, d)
         got = "pass" if rc == 0 and not failed else ",".join(failed) or f"exit {rc}"
         table.append((case, expect, got))
+print("Cross-check cases (tests/cases/crosscheck_*.tsv, blocks/sro_core/crosscheck.py):")
+w = max(len(c) for c, _, _ in table)
+print(f"  {'case'.ljust(w)}  {'expected':16s} {'got':16s} ok")
 for case, expect, got in table:
     ok = got == expect
-    print(f"  {case:22s} expected {expect:10s} got {got:10s} {'ok' if ok else 'NO'}")
+    print(f"  {case.ljust(w)}  {expect:16s} {got:16s} {'yes' if ok else 'NO'}")
     if not ok:
         bad.append(case)
 if bad:

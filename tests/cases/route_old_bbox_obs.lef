@@ -1,5 +1,5 @@
-# Planted fault for signoff/route_lef.py (make route): sro.lef as the LEF writer wrote it before
-# issue 5 item 7, with only the MACRO line corrected. Each metal's obstruction is the bounding box
+# Planted fault for signoff/route_lef.py (make route): the core's LEF as the LEF writer once wrote it, with only
+# the MACRO line corrected. Each metal's obstruction is the bounding box
 # of everything on it, which buries outp/outn on TopMetal2: OpenROAD finds no access point
 # (DRT-0073). The route check must fail on it.
 VERSION 5.8 ; 

@@ -1,5 +1,5 @@
-# Planted fault for signoff/route_lef.py (make route): sro.lef as the LEF writer wrote it before
-# issue 5 item 7, verbatim. lef21 3.0.0-pre.2 writes `MACRO sro_core ;`: OpenROAD stops there
+# Planted fault for signoff/route_lef.py (make route): the core's LEF as the LEF writer once wrote it,
+# verbatim. lef21 3.0.0-pre.2 writes `MACRO sro_core ;`: OpenROAD stops there
 # (LEFPARS-1) and discards the macro (ODB-0292). The route check must fail on it.
 VERSION 5.8 ; 
 MACRO sro_core ; 

@@ -1,5 +1,0 @@
-* corner fs_bcs_27 (test case of scripts/corner_map.py: a corner file of the 45-corner naming)
-.lib cornerMOSlv.lib mos_fs
-.lib cornerCAP.lib cap_bcs
-.lib cornerRES.lib res_bcs
-.temp 27

@@ -1,5 +1,0 @@
-* corner sf_typ_85 (test case of scripts/corner_map.py: a corner file of the 45-corner naming)
-.lib cornerMOSlv.lib mos_sf
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
-.temp 85
