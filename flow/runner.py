@@ -168,6 +168,47 @@ def run_one(block, view, dut, cell, corner, bench, sim_dir, sets=(), seed=None, 
     return view, label, blabel, rc, meas, time.time() - t0, log
 
 
+def run_all(block, jobs, sim_dir, sets=(), run_bench=RUN_BENCH, workers=2):
+    """Run jobs (view (name, netlist, cell, step), corner, bench, seed, rerun, code), `workers` at once, printing a
+    line per run. Returns (results [(view, corner label, bench label, meas, seconds)], failures); exits 3 with the
+    `nokit:` line when the kit or ngspice is missing."""
+    t0 = time.time()
+    results, failed = [], []
+    with cf.ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        futs = [ex.submit(run_one, block, v[0], v[1], v[2], c, b, sim_dir, sets, sd, rr, code, run_bench, v[3])
+                for v, c, b, sd, rr, code in jobs]
+        for f in cf.as_completed(futs):
+            view, corner, bench, rc, meas, dt, log = f.result()
+            results.append((view, corner, bench, meas, dt))
+            print(f"  sim {view:10s} {corner:20s} {bench:8s} {dt:6.1f} s  {'ok' if rc == 0 else 'FAILED'}", flush=True)
+            if rc != 0:
+                if nokit_line(log):
+                    print(nokit_line(log))
+                    ex.shutdown(cancel_futures=True)
+                    sys.exit(3)
+                failed.append(f"{view}/{corner}/{bench}: " + (log.strip().splitlines()[-1] if log.strip() else "no output"))
+    print(f"  {len(jobs)} runs on {workers} workers, wall {time.time() - t0:.1f} s, "
+          f"ngspice {sum(r[4] for r in results):.1f} s in all")
+    return results, failed
+
+
+def meas_table(results):
+    """The lines of a meas.tsv: every MEAS line of every run, `view corner bench name value`."""
+    lines = ["view\tcorner\tbench\tname\tvalue"]
+    for view, corner, bench, meas, dt in sorted(results):
+        lines += [f"{view}\t{corner}\t{bench}\t{k}\t{v}" for k, v in sorted(meas.items())]
+    return lines
+
+
+def exit_on(failed):
+    """Print the failures and exit 1, if there are any."""
+    if failed:
+        print("bench failures:")
+        for f in failed:
+            print("  " + f)
+        sys.exit(1)
+
+
 def parse_seeds(text):
     """'1-20' or '1,2,3' (or a mix) -> [1, ..., 20]."""
     seeds = []
@@ -224,25 +265,9 @@ def main():
     if any(r not in seeds for r in reruns):
         ap.error("--rerun seeds must be among --seeds")
 
-    jobs = [(v, c, b, sd, rr) for v in views for c in cs for b in benches for sd in seeds for rr in (False, True)
-            if not rr or sd in reruns]
-    t0 = time.time()
-    results, failed = [], []
-    with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        futs = [ex.submit(run_one, block, v[0], v[1], v[2], c, b, a.sim_dir, a.set, sd, rr, code_of.get(c),
-                          a.run_bench, v[3]) for v, c, b, sd, rr in jobs]
-        for f in cf.as_completed(futs):
-            view, corner, bench, rc, meas, dt, log = f.result()
-            results.append((view, corner, bench, meas, dt))
-            print(f"  sim {view:10s} {corner:20s} {bench:8s} {dt:6.1f} s  {'ok' if rc == 0 else 'FAILED'}", flush=True)
-            if rc != 0:
-                if nokit_line(log):
-                    print(nokit_line(log))
-                    ex.shutdown(cancel_futures=True)
-                    sys.exit(3)
-                failed.append(f"{view}/{corner}/{bench}: " + (log.strip().splitlines()[-1] if log.strip() else "no output"))
-    busy = sum(r[4] for r in results)
-    print(f"  {len(jobs)} runs on {a.jobs} workers, wall {time.time() - t0:.1f} s, ngspice {busy:.1f} s in all")
+    jobs = [(v, c, b, sd, rr, code_of.get(c)) for v in views for c in cs for b in benches for sd in seeds
+            for rr in (False, True) if not rr or sd in reruns]
+    results, failed = run_all(block, jobs, a.sim_dir, a.set, a.run_bench, a.jobs)
 
     show = [x for x in a.show.split(",") if x]
     if show:
@@ -264,16 +289,9 @@ def main():
                         failed.append(f"{view}/{label}/{blabel}: no {name}")
                         val = float("nan")
                     lines.append(f"{row}{a.suffix}\t{view}\t{label}\t{val:.6g}")
-    meas_lines = ["view\tcorner\tbench\tname\tvalue"]
-    for view, corner, bench, meas, dt in sorted(results):
-        meas_lines += [f"{view}\t{corner}\t{bench}\t{k}\t{v}" for k, v in sorted(meas.items())]
     write_tsv(a.out, lines)
-    write_tsv(os.path.join(a.sim_dir, "meas.tsv"), meas_lines)
-    if failed:
-        print("bench failures:")
-        for f in failed:
-            print("  " + f)
-        sys.exit(1)
+    write_tsv(os.path.join(a.sim_dir, "meas.tsv"), meas_table(results))
+    exit_on(failed)
 
 
 if __name__ == "__main__":

@@ -19,15 +19,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from flow import blocks, spec  # noqa: E402
+from flow.spec_table import show  # noqa: E402
 from flow.tables import read_tsv, write_tsv  # noqa: E402
-
-
-def show(rows, indent="  "):
-    widths = [max(len(r[i]) for r in rows) for i in range(len(rows[0]))]
-    for n, r in enumerate(rows):
-        print(indent + "  ".join(c.ljust(widths[i]) for i, c in enumerate(r)).rstrip())
-        if n == 0:
-            print(indent + "  ".join("-" * w for w in widths))
 
 
 def built_block(b, build):

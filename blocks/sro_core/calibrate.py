@@ -277,22 +277,13 @@ def main():
     mid_list = [c for c in a.mid_corners.split(",") if c]
     mid_at = lambda c: (not a.no_mid) and (not mid_list or c in mid_list)
     results, failed, cal = [], [], {}
-    t0 = time.time()
-    try:
-        with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-            if a.at_codes:
-                futs = {ex.submit(runner.run_one, BLOCK, v, d, cell, c, b, a.sim_dir, a.set, code=code_of[c],
-                                  run_bench=a.run_bench, step=step): (v, c)
-                        for v, d, cell, step in views for c in cs for b in a.benches.split(",")}
-                for f in cf.as_completed(futs):
-                    v, c, b, rc, meas, dt, log = f.result()
-                    results.append((v, c, b, meas, dt))
-                    print(f"  sim {v:10s} {c:20s} {b:8s} {dt:6.1f} s  {'ok' if rc == 0 else 'FAILED'}", flush=True)
-                    if rc != 0:
-                        if runner.nokit_line(log):
-                            raise runner.NoKit(runner.nokit_line(log))
-                        failed.append(f"{v}/{c}/{b}: " + (log.strip().splitlines()[-1] if log.strip() else "no output"))
-            else:
+    if a.at_codes:
+        jobs = [(v, c, b, None, False, code_of[c]) for v in views for c in cs for b in a.benches.split(",")]
+        results, failed = runner.run_all(BLOCK, jobs, a.sim_dir, a.set, a.run_bench, a.jobs)
+    else:
+        t0 = time.time()
+        try:
+            with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
                 futs = {ex.submit(calibrate_corner, v, d, cell, c, a.sim_dir, a.set, fin, tol,
                                   lambda s: print(s, flush=True), a.run_bench, mid_at(c), step, a.cal_prior): (v, c)
                         for v, d, cell, step in views for c in cs}
@@ -304,16 +295,14 @@ def main():
                     if res is not None:
                         cal[(v, c)] = res
                         print(report(f"{v}/{c}", res), flush=True)
-    except runner.NoKit as e:
-        print(e)
-        sys.exit(3)
-    print(f"  {len(results)} runs on {a.jobs} workers, wall {time.time() - t0:.1f} s, "
-          f"ngspice {sum(r[4] for r in results):.1f} s in all")
+        except runner.NoKit as e:
+            print(e)
+            sys.exit(3)
+        print(f"  {len(results)} runs on {a.jobs} workers, wall {time.time() - t0:.1f} s, "
+              f"ngspice {sum(r[4] for r in results):.1f} s in all")
     got = {(r[0], r[1], r[2]): r[3] for r in results}
     lines = ["row\tview\tcorner\tvalue"]
-    meas_lines = ["view\tcorner\tbench\tname\tvalue"]
-    for view, corner, bench, meas, dt in sorted(results):
-        meas_lines += [f"{view}\t{corner}\t{bench}\t{k}\t{v}" for k, v in sorted(meas.items())]
+    meas_lines = runner.meas_table(results)
     code_lines = ["view\tcorner\tcode\tf0_hz\terr_pct\tstatus\tcase"]
     for view, *_ in views:
         for corner in cs:
@@ -367,11 +356,7 @@ def main():
     write_tsv(os.path.join(a.sim_dir, "meas.tsv"), meas_lines)
     if a.codes_out:
         write_tsv(a.codes_out, code_lines)
-    if failed:
-        print("bench failures:")
-        for f in failed:
-            print("  " + f)
-        sys.exit(1)
+    runner.exit_on(failed)
 
 
 if __name__ == "__main__":

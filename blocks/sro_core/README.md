@@ -574,7 +574,7 @@ with sro_core flattened.
 **Check.** `make route` (part of `make sro` and `make test`) runs `signoff/route_lef.py`. OpenROAD reads
 the platform's `sg13g2_tech.lef` and `sro_core.lef`, builds a die 20 µm larger than the block on each side,
 places the block in N and routes a net from a die-edge IO pin to each signal pin (global_route, then
-detailed_route). It prints one line per pin and `OpenROAD route sro_core: 5 nets, 0 violations`. It
+detailed_route). It prints one line per pin and `OpenROAD route sro_core: 10 nets, 0 violations` (the 10 signal pins). It
 fails on any violation, any net whose wire does not join both pins, or a LEF OpenROAD throws away, and
 says `nokit:` (exit 3) without openroad or the platform. `tests/test_route_lef.py` (in `make unit`)
 checks that the old LEF fails: `tests/cases/route_old_macro_semicolon.lef` (the macro is thrown away)
