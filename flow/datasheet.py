@@ -16,6 +16,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from flow import blocks, corners, spec  # noqa: E402
+from flow.spec_table import fmt  # noqa: E402
 from flow.tables import read_tsv  # noqa: E402
 
 
@@ -48,7 +49,7 @@ def main():
         if r["kind"] == "cond" and r["row"] != "vdd":
             v = cond[r["row"]]
             conds.append(f"- {r['quantity']} (`{r['row']}`): " + (", ".join(v) if isinstance(v, list) else f"{v:g} {r['unit']}"))
-    conds.append(f"- binding corners: set `{b.corner('binding')}` ({len(cset)} corners), nominal `{nominal}` = "
+    conds.append(f"- binding corners: set `{b.corner('binding')}` ({len(cset)} corners), nominal "
                  f"{corners.legend(corners.corner(nominal))}; the specification's PVT set `{b.corner('cover')}` "
                  f"({len(corners.corner_set(b.corner('cover')))} corners)")
     text += conds + ["", "## Specification", "",
@@ -71,7 +72,7 @@ def main():
         text += ["", f"## Per corner, {view} view ({len(cs)} corners; `!` past the limit)", ""]
         t = [["corner"] + [f"{r} ({meta[r]['unit']})" for r in crow]]
         for c in [c for c in cset if c in cs]:
-            t.append([c] + [(f"{float(cs[c][r]['value']):.4g}" + (" !" if cs[c][r]["status"] == "FAIL" else ""))
+            t.append([c] + [(fmt(float(cs[c][r]["value"]), meta[r]["unit"]) + (" !" if cs[c][r]["status"] == "FAIL" else ""))
                             if r in cs[c] else "" for r in crow])
         text += md_table(t)
     text += ["", "## UNMET", ""]
