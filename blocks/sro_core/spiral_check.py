@@ -20,7 +20,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from blockenv import read_tsv, write_tsv  # noqa: E402
+from blockenv import read_tsv, spec_rows, write_tsv  # noqa: E402
 
 L6N2 = ["--style", "symmetric", "--turns", "4", "--width", "8", "--space", "5.5", "--inner-d", "160"]
 
@@ -67,12 +67,13 @@ def main():
     a = ap.parse_args()
     os.makedirs(a.out_dir, exist_ok=True)
     meas = read_tsv(a.fixture)
+    specs = spec_rows()
     # 1. L6n2: the model at each measured frequency.
     rows = []
     print("Spiral model vs silicon: IHP L6n2 (symmetric 4-turn octagon, w 8 um, s 5.5 um, inner d 160 um = "
           "257 um outer), drawn by `sro-gen spiral " + " ".join(L6N2) + "`; differential Zdiff")
     print(f"  {'row':13} {'quantity':9} {'f GHz':>6} {'model':>8} {'2nd method':>10} {'silicon':>8} {'unit':4} "
-          f"{'error %':>8} {'limit %':>8}")
+          f"{'error %':>8} {'limit %':>9}")
     srf = None
     for m in meas:
         f = m["freq_ghz"]
@@ -85,9 +86,9 @@ def main():
             second = f"{num(r, 'L_sheet'):.3f}" if m["quantity"].startswith("L") else "-"
         sil = float(m["value"])
         err = 100.0 * (model / sil - 1.0)
-        lim = f"+-{m['tol_pct']}" if m["tol_pct"] != "-" else "info"
+        lim = specs[m["row"]]["limit"] if m["row"] != "-" else "info"
         print(f"  {m['row']:13} {m['quantity']:9} {f:>6} {model:8.3f} {second:>10} {sil:8.3f} {m['unit']:4} "
-              f"{err:+8.1f} {lim:>8}")
+              f"{err:+8.1f} {lim:>9}")
         if m["row"] != "-":
             rows.append(f"{m['row']}\tsilicon\t-\t{err:.4f}")
     print("  second method: the current-sheet formula (Mohan et al. 1999) of the same octagon, L at DC")

@@ -169,7 +169,7 @@ pub fn via_stack_min(t: &Tech, from: Metal, to: Metal) -> Nm {
     (need + step - 1) / step * step
 }
 
-/// A straight wire on one metal from the rectangle's bounds (helper for readability).
+/// A straight wire on one metal from the rectangle's bounds (a shorthand).
 pub fn wire(t: &Tech, l: &mut Layout, m: Metal, r: Rect) {
     assert!(r.w().min(r.h()) >= m.min_width(t), "{} wire {r:?} narrower than the minimum", m.name());
     l.rect(m.drawing(t), r);
