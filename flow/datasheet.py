@@ -75,7 +75,7 @@ def main():
             t.append([c] + [(fmt(float(cs[c][r]["value"]), meta[r]["unit"]) + (" !" if cs[c][r]["status"] == "FAIL" else ""))
                             if r in cs[c] else "" for r in crow])
         text += md_table(t)
-    text += ["", "## UNMET", ""]
+    text += ["", "## Not met (in the one UNMET list of the summary)", ""]
     text += [f"- `{u['row']}` {u['what']}" for u in unmet] or ["none"]
     pngs = sorted(glob.glob(os.path.join(a.dir, "**", "*.png"), recursive=True))
     if pngs:

@@ -8,8 +8,9 @@ when a run gave no number). Prints, per row: unit, the specification's figure, t
 information view (e.g. the schematic at the nominal corner), the binding view's value at the block's nominal
 corner, the worst value over the binding views' corners and the view/corner it sits at, margin, status (an info
 row: its range over the corners, and where its ends sit); then, per corner of each binding view, every per-corner
-figure in one line (a figure past its limit marked `!`); then the block's `UNMET:` rows (a binding row with no value
-at all is unmet too; a stretch row not measured is listed as such).
+figure in one line (a figure past its limit marked `!`); then `Not met (B):`, the block's rows not met (a binding row with no value
+at all is unmet too; a stretch row not measured is listed as such), which flow/summary.py gathers with every
+other block's into the one UNMET list.
 
 Writes DIR/spec.tsv (`row view corner value limit status`, every view and corner), DIR/rows.tsv (a line per spec
 row: `row binding unit figure limit nominal worst at margin status`) and DIR/unmet.tsv (`row what`), which
@@ -214,7 +215,7 @@ def main():
             table_c.append([c] + [(fmt(d[r["row"]][0], units[r["row"]]) + ("" if d[r["row"]][1] else " !"))
                                   if r["row"] in d else "" for r in crows])
         show(table_c)
-    print(f"UNMET ({block.name}): " + ("none" if not unmet else ""))
+    print(f"Not met ({block.name}): " + ("none" if not unmet else ""))
     for row, what in unmet:
         print(f"  - {row} {what}")
     os.makedirs(a.out_dir, exist_ok=True)

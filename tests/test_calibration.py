@@ -124,7 +124,7 @@ def spec_on(rows, d):
     p = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "spec_table.py"), "--block", BLOCK.name,
                         "--results", path, "--out-dir", os.path.join(d, "spec"), "--strict"],
                        capture_output=True, text=True)
-    return p.returncode, p.stdout.split(f"UNMET ({BLOCK.name}):", 1)[-1].strip()
+    return p.returncode, p.stdout.split(f"Not met ({BLOCK.name}):", 1)[-1].strip()
 
 
 for case, corner, want in (("stuck", "ss_wcs_typ_85", "FAIL"), ("inside_high", NOMINAL, "pass")):

@@ -47,7 +47,7 @@ def outcome(results, d, view, corner, row):
     """('pass' | 'fail', evidence) with every way the table reports it checked to agree."""
     p, out = spec_table(results, d)
     assert p.returncode == 0, p.stdout + p.stderr
-    head = f"UNMET ({BLOCK.name}):"
+    head = f"Not met ({BLOCK.name}):"
     assert head in p.stdout, f"no '{head}' line"
     unmet = p.stdout.split(head, 1)[1]
     written = read_tsv(os.path.join(out, "unmet.tsv")) if os.path.exists(os.path.join(out, "unmet.tsv")) else None

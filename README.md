@@ -36,7 +36,7 @@ generator) and with Python's `tomllib` in the flow (`flow/blocks.py`): one file,
 
 What they print: for every block its own specification table (each row with its unit, the specification's figure,
 the limit, the nominal value, the worst value with the corner and view it sits at, margin and status), a per-corner
-table, and the block's `UNMET:` rows; then the stage wall times (`build/stages.tsv`); then **one summary** over every
+table, and the block's rows not met (`Not met (<block>):`); then the stage wall times (`build/stages.tsv`); then **one summary** over every
 declared block, a line per block and specification row, ending in **one `UNMET` list** over the whole specification:
 every binding row not met, every stretch row not measured, every declared bench, fault or block not built yet.
 `UNMET` is empty only when every block is built and every row met. `make test` adds the fault table of each block
@@ -72,7 +72,7 @@ The generator alone: `target/release/sro-gen --block sro_core --out DIR` writes 
 
 Each block's datasheet is `build/<block>/datasheet.md`, written by the flow (`flow/datasheet.py`) from what its
 stages measured: conditions, the specification table with corners, limits and margins, the per-corner table, the
-block's `UNMET` rows, its plots and stage times. It is never copied by hand into a README; read it there after
+block's rows not met, its plots and stage times. It is never copied by hand into a README; read it there after
 `make sro`. A block not built has no datasheet; the summary lists what it lacks.
 
 ## Rules of the flow
