@@ -117,15 +117,13 @@ class Block:
 
     def get(self, key):
         """A field by dotted name, for the Makefile: top, status, corners.binding, screen.step, code.mid."""
-        obj = self
-        for part in key.split("."):
-            obj = obj.get_field(part) if isinstance(obj, Block) else obj[part]
+        head, *rest = key.split(".")
+        if head.startswith("_") or not hasattr(self, head):
+            raise KeyError(head)
+        obj = getattr(self, head)
+        for part in rest:
+            obj = obj[part]
         return obj
-
-    def get_field(self, part):
-        if not hasattr(self, part):
-            raise KeyError(part)
-        return getattr(self, part)
 
 
 _cache = {}
