@@ -1,5 +1,6 @@
 //! IHP SG13G2 technology: the kit's rules, layers and interconnect stack read at run time, and
-//! primitive device drawers (MOSFET, guard ring, MIM capacitor, vias) built only from those rules.
+//! primitive device drawers (NMOS and PMOS, p-substrate and n-well tap rings, MIM capacitor, rppd
+//! resistor, vias) built only from those rules.
 
 pub mod draw;
 pub mod geom;
