@@ -9,7 +9,7 @@ pub mod models;
 pub mod rules;
 pub mod stack;
 
-pub use geom::{pt, Geom, Layout, Nm, Pt, Rect, Shape, Text};
+pub use geom::{pt, Cell, CellInst, Geom, Layout, Nm, Orient, Pt, Rect, Shape, Text};
 pub use kit::{Kit, KitError, KitResult};
 pub use layers::{GdsLayer, Layers};
 pub use rules::Rules;

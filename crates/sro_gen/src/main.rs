@@ -16,6 +16,8 @@
 mod block;
 mod cells;
 mod circuit;
+#[cfg(test)]
+mod hier_case;
 mod spiral_cli;
 mod views;
 
@@ -224,10 +226,10 @@ fn sro_core(b: &Block, args: &Args) -> Result<Built, String> {
     let est = views::estimate::estimate(&tech, &pex_in.layout, &pex_in.marks, substrate_net(&circuit)?)?;
     let spirals = views::spice::spirals(&tech, &circuit, &lay.spirals)?;
     let spice = views::spice::netlist(&tech, &circuit, &spirals, &header, &est)?;
-    let cdl = views::cdl::netlist(&circuit, &header);
+    let cdl = views::cdl::netlist(&circuit, &header)?;
     let lef = views::lef::text(&tech, top, &lay.layout, &lay.pins, &b.ports)?;
     let gds = views::gds::to_bytes(top, &lay.layout)?;
-    let pex_cdl = views::cdl::netlist(&circuit.without_spirals(), &format!("{header}\n{pex_note}"));
+    let pex_cdl = views::cdl::netlist(&circuit.without_spirals(), &format!("{header}\n{pex_note}"))?;
     let splice = views::spice::spiral_splice(&spirals, &format!("{header}\n{pex_note}"));
     let pex_gds = views::gds::to_bytes(top, &pex_in.layout)?;
 
@@ -373,7 +375,7 @@ mod tests {
         let lay = core::layout(&tech, &c, &LayoutFaults::default(), View::Full).unwrap();
         let sp = views::spice::spirals(&tech, &c, &lay.spirals).unwrap();
         let spice = views::spice::netlist(&tech, &c, &sp, "t", &views::estimate::Parasitics::none()).unwrap();
-        let cdl = views::cdl::netlist(&c, "t");
+        let cdl = views::cdl::netlist(&c, "t").unwrap();
         for d in &c.devices {
             let (x, letter) = match d.kind {
                 DeviceKind::Nmos(_) => ("XM", "MM"),

@@ -1,7 +1,7 @@
 //! The SRO core: circuit description (sizes and nets) and its layout.
 //!
 //! Floorplan, bottom to top: the pair cell in its guard ring (pins rfp, rfn, q and VSS on the
-//! bottom edge); the tank leads on TopMetal2 with the two cross-connected MIM capacitors between
+//! bottom edge); the tank feeds on TopMetal2 with the two cross-connected MIM capacitors between
 //! them; the VDD bar on TopMetal1; the two spirals side by side, ports down.
 
 use super::inductor::{self, SpiralParams};
@@ -267,6 +267,7 @@ pub fn circuit(p: &CoreParams, cmim: &sg13g2_tech::CmimModel, ports: &[String]) 
             spiral("ind_p", &["VDD", "outp", "VSS"]),
             spiral("ind_n", &["outn", "VDD", "VSS"]),
         ],
+        instances: Vec::new(),
     };
     // Trim bank, bit k: outp -|ca_k|- ta_k -[sw_k]- tb_k -|cb_k|- outn, gate trim_k; the pull-down
     // holds the bit's nodes at VSS while it is on.
@@ -309,7 +310,7 @@ pub struct CoreLayout {
 
 /// Which layout to draw: the real one, or the extraction input without the spirals (kpex 0.6.12
 /// cannot model the kit's IND.pin layer in RC mode; the spirals are simulated with our lumped
-/// model in both views anyway, joined at the pins, which sit where the leads meet the spirals).
+/// model in both views anyway, joined at the pins, which sit where the feeds meet the spirals).
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum View {
     Full,
@@ -394,34 +395,34 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
     let tm1 = Metal::TM1.drawing(t);
     let tm2_space = Metal::TM2.safe_space(t);
     let tv2 = via_rule(t, Metal::TM1);
-    let lead_w = t.rules.snap_up(2 * (tv2.size + tv2.enc_below.max(tv2.enc_above)) + tv2.space);
-    let bar_w = lead_w;
+    let feed_w = t.rules.snap_up(2 * (tv2.size + tv2.enc_below.max(tv2.enc_above)) + tv2.space);
+    let bar_w = feed_w;
     let gap = 2 * t.nm("TM1_b").max(tm2_space);
 
-    // Lead separation: the leads stand outside the trim bank, symmetric about the pair.
+    // Feed separation: the feeds stand outside the trim bank, symmetric about the pair.
     let cx = (xp + xn) / 2;
     let bank_x0 = placed.iter().map(|p| p.x0()).min().unwrap_or(xp);
     let bank_x1 = placed.iter().map(|p| p.x1()).max().unwrap_or(xn);
-    let half = (cx - bank_x0).max(bank_x1 - cx).max((xn - xp) / 2) + tm2_space + lead_w / 2;
+    let half = (cx - bank_x0).max(bank_x1 - cx).max((xn - xp) / 2) + tm2_space + feed_w / 2;
     let half = half + half % step;
     let (x_left, x_right) = (cx - half, cx + half);
 
-    // Pair to tank: Metal3 verticals up to Metal3..TopMetal2 stacks, TopMetal2 jogs out to the leads.
+    // Pair to tank: Metal3 verticals up to Metal3..TopMetal2 stacks, TopMetal2 jogs out to the feeds.
     let y_base = ring.y1 + Metal::M3.safe_space(t);
     let y_s = y_base + s3 / 2;
-    for (net, x, lead_x) in [("outp", xp, x_left), ("outn", xn, x_right)] {
+    for (net, x, feed_x) in [("outp", xp, x_left), ("outn", xn, x_right)] {
         let v = pair.up[net];
         l.rect(Metal::M3.drawing(t), Rect::new(v.x0, v.y1 - v.w(), v.x1, y_s));
         via_stack(t, &mut l, Metal::M3, Metal::TM2, Rect::centered(x, y_s, s3, s3));
-        l.rect(tm2, Rect::new(lead_x.min(x) - lead_w / 2, y_s - lead_w / 2, lead_x.max(x) + lead_w / 2, y_s + lead_w / 2));
+        l.rect(tm2, Rect::new(feed_x.min(x) - feed_w / 2, y_s - feed_w / 2, feed_x.max(x) + feed_w / 2, y_s + feed_w / 2));
     }
 
-    // Trim capacitors above the row; the outn bus and the outp bar join the leads.
+    // Trim capacitors above the row; the outn bus and the outp bar join the feeds.
     let h = trim::heights(t, &placed, y_base, bar_w);
-    let h = trim::Heights { y_n: h.y_n.max(y_s + lead_w / 2 + tm2_space + bar_w / 2), ..h };
+    let h = trim::Heights { y_n: h.y_n.max(y_s + feed_w / 2 + tm2_space + bar_w / 2), ..h };
     let h = trim::Heights { y_p: h.y_p.max(h.y_n + bar_w + gap / 2), ..h };
-    let lead_rect = |x: Nm| Rect::new(x - lead_w / 2, y_s - lead_w / 2, x + lead_w / 2, h.y_p + bar_w / 2);
-    l.append(trim::draw(t, &placed, y_base, &h, bar_w, lead_rect(x_left), lead_rect(x_right))?);
+    let feed_rect = |x: Nm| Rect::new(x - feed_w / 2, y_s - feed_w / 2, x + feed_w / 2, h.y_p + bar_w / 2);
+    l.append(trim::draw(t, &placed, y_base, &h, bar_w, feed_rect(x_left), feed_rect(x_right))?);
     let cap_top = h.y_p + bar_w / 2;
     for (net, _) in at_x.iter().filter(|(n, _)| !n.starts_with("trim")) {
         // The bit's vertical rises from the ring to its capacitor's stack.
@@ -431,8 +432,8 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
 
     // VDD bar on TopMetal1 above the trim bars; the spirals above it, ports down.
     let y_vdd = cap_top + gap + bar_w / 2;
-    let y_jog = y_vdd + bar_w / 2 + gap + lead_w / 2;
-    let port_y = y_jog + lead_w / 2 + gap;
+    let y_jog = y_vdd + bar_w / 2 + gap + feed_w / 2;
+    let port_y = y_jog + feed_w / 2 + gap;
     let half_gap = gap / 2;
     // Place the two spirals symmetric about cx, spaced by `gap`, their port bottoms at port_y.
     let dy = port_y - spiral.port1.y0.min(spiral.port2.y0);
@@ -447,31 +448,31 @@ pub fn layout(t: &Tech, c: &Circuit, faults: &LayoutFaults, view: View) -> Resul
     let p1_right = spiral.port1.shift(dx_right, dy);
     let p2_right = spiral.port2.shift(dx_right, dy);
     if p2_left.cx() > x_left || p1_right.cx() < x_right {
-        return Err("core: spiral ports lie inside the tank leads; the jog plan needs them outside".into());
+        return Err("core: spiral ports lie inside the tank feeds; the jog plan needs them outside".into());
     }
 
-    // Tank leads: port -> down to the jog -> across to the lead -> down to the pair's jog.
-    for (port, lead_x) in [(p2_left, x_left), (p1_right, x_right)] {
+    // Tank feeds: port -> down to the jog -> across to the feed -> down to the pair's jog.
+    for (port, feed_x) in [(p2_left, x_left), (p1_right, x_right)] {
         let px = port.cx();
-        l.rect(tm2, Rect::new(px - lead_w / 2, y_jog - lead_w / 2, px + lead_w / 2, port.y1));
-        l.rect(tm2, Rect::new(px.min(lead_x) - lead_w / 2, y_jog - lead_w / 2, px.max(lead_x) + lead_w / 2, y_jog + lead_w / 2));
-        l.rect(tm2, Rect::new(lead_x - lead_w / 2, y_s - lead_w / 2, lead_x + lead_w / 2, y_jog + lead_w / 2));
+        l.rect(tm2, Rect::new(px - feed_w / 2, y_jog - feed_w / 2, px + feed_w / 2, port.y1));
+        l.rect(tm2, Rect::new(px.min(feed_x) - feed_w / 2, y_jog - feed_w / 2, px.max(feed_x) + feed_w / 2, y_jog + feed_w / 2));
+        l.rect(tm2, Rect::new(feed_x - feed_w / 2, y_s - feed_w / 2, feed_x + feed_w / 2, y_jog + feed_w / 2));
     }
     // VDD: the outer ports down to the TopMetal1 bar through TopVia2 arrays.
-    let bar = Rect::new(p1_left.cx() - lead_w / 2, y_vdd - bar_w / 2, p2_right.cx() + lead_w / 2, y_vdd + bar_w / 2);
+    let bar = Rect::new(p1_left.cx() - feed_w / 2, y_vdd - bar_w / 2, p2_right.cx() + feed_w / 2, y_vdd + bar_w / 2);
     l.rect(tm1, bar);
     for port in [p1_left, p2_right] {
         let px = port.cx();
-        let down = Rect::new(px - lead_w / 2, bar.y0, px + lead_w / 2, port.y1);
+        let down = Rect::new(px - feed_w / 2, bar.y0, px + feed_w / 2, port.y1);
         l.rect(tm2, down);
         let landing = Rect::new(down.x0, bar.y0, down.x1, bar.y1);
         cut_array(t, &mut l, tv2.layer, landing.grow(-tv2.enc_below.max(tv2.enc_above)), tv2.size, tv2.space);
     }
 
-    // Pins where the spirals meet their leads (outp, outn) and at the VDD bar's centre.
+    // Pins where the spirals meet their feeds (outp, outn) and at the VDD bar's centre.
     pins.push(Pin::new("VDD", Metal::TM1, Rect::centered(cx, y_vdd, 2 * bar_w, bar_w)));
     for (net, port) in [("outp", p2_left), ("outn", p1_right)] {
-        let r = Rect::new(port.cx() - lead_w / 2, port.y1 - lead_w, port.cx() + lead_w / 2, port.y1);
+        let r = Rect::new(port.cx() - feed_w / 2, port.y1 - feed_w, port.cx() + feed_w / 2, port.y1);
         pins.push(Pin::new(net, Metal::TM2, r));
     }
     match faults.label_on {

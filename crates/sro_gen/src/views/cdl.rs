@@ -1,10 +1,14 @@
 //! LVS netlist in CDL style: M/C/L device letters with the parameters the kit's LVS compares.
+//! A circuit that places others is written hierarchically: each distinct placed circuit once, as
+//! its own .SUBCKT, before the first circuit that places it (children first, the top last), and
+//! each placement as an `X<inst> <nets> <cell>` card. Primitive devices keep their letters at
+//! every level: the kit's reader takes an X card as a subcircuit call, never as a device.
 
 use crate::circuit::{um, Circuit, DeviceKind};
 
-pub fn netlist(c: &Circuit, header: &str) -> String {
-    let mut s = super::comment(header);
-    s += &format!(".SUBCKT {} {}\n", c.name, c.ports.join(" "));
+/// One .SUBCKT: its devices, then its instances.
+fn subckt(c: &Circuit) -> String {
+    let mut s = format!(".SUBCKT {} {}\n", c.name, c.ports.join(" "));
     for d in &c.devices {
         let nets = d.nets.join(" ");
         match &d.kind {
@@ -15,6 +19,21 @@ pub fn netlist(c: &Circuit, header: &str) -> String {
             DeviceKind::Spiral(p) => s += &format!("LL{} {nets} inductor {}\n", d.name, p.cdl_params()),
         }
     }
+    for i in &c.instances {
+        s += &format!("X{} {} {}\n", i.name, i.nets.join(" "), i.cell.name);
+    }
     s += &format!(".ENDS {}\n", c.name);
     s
+}
+
+/// The netlist: the header, the placed circuits (each once, children first, each followed by a
+/// blank line), then `c`. Refused: a hierarchy that Circuit::subcircuits refuses.
+pub fn netlist(c: &Circuit, header: &str) -> Result<String, String> {
+    let mut s = super::comment(header);
+    for sub in c.subcircuits()? {
+        s += &subckt(sub);
+        s += "\n";
+    }
+    s += &subckt(c);
+    Ok(s)
 }

@@ -1,6 +1,12 @@
 //! Simulation netlist: X cards to the kit's model subcircuits, and our lumped model of the drawn
 //! spirals (the kit has no SPICE model for spirals): the spirals of a cell form one subcircuit,
 //! so their mutual inductance is in every netlist that carries them.
+//!
+//! A circuit that places others is written hierarchically: each distinct placed circuit once, as
+//! its own .subckt before the first circuit that places it (children first), holding plain model
+//! cards (MOSFETs per finger with their drawn diffusions, views::fingers, on the nets themselves:
+//! the parasitic estimate covers the top's own devices only); each placement is an
+//! `X<inst> <nets> <cell>` card in its parent.
 
 use crate::cells::spiral_model::{self, lumped, Corner, Placed};
 use super::estimate::Parasitics;
@@ -67,11 +73,38 @@ pub fn spiral_splice(sp: &SpiralText, header: &str) -> String {
     super::comment(header) + &sp.inst + "\n" + &sp.models
 }
 
+/// A placed circuit as a .subckt of plain cards (no parasitic estimate), then a blank line.
+fn child_subckt(t: &Tech, c: &Circuit) -> Result<String, String> {
+    let mut s = format!(".subckt {} {}\n", c.name, c.ports.join(" "));
+    for d in &c.devices {
+        match &d.kind {
+            DeviceKind::Nmos(p) => s += &super::fingers::cards(t, &d.name, *p, &d.nets, &|n, _| n.to_string())?,
+            DeviceKind::Cmim { w, l } => s += &format!("XC{} {} cap_cmim w={} l={} m=1\n", d.name, d.nets.join(" "), um(*w), um(*l)),
+            // The spiral model is fitted to the spirals' placement in the top cell (spirals()).
+            DeviceKind::Spiral(_) => {
+                return Err(format!("circuit {}: spiral {} in a placed circuit has no model (spirals belong to the top cell)", c.name, d.name))
+            }
+        }
+    }
+    s += &instance_cards(c);
+    s += &format!(".ends {}\n\n", c.name);
+    Ok(s)
+}
+
+/// A circuit's placements as X cards.
+fn instance_cards(c: &Circuit) -> String {
+    c.instances.iter().map(|i| format!("X{} {} {}\n", i.name, i.nets.join(" "), i.cell.name)).collect()
+}
+
 /// The simulation netlist. Each NMOS is written per finger with its drawn diffusions
 /// (views::fingers), its terminals on the nodes of the parasitic estimate `par`
-/// (views::estimate), whose R and C cards go in before `.ends`.
+/// (views::estimate), whose R and C cards go in before `.ends`. Placed circuits come first, each
+/// once (see the module's note), and the top's X cards after its devices.
 pub fn netlist(t: &Tech, c: &Circuit, sp: &SpiralText, header: &str, par: &Parasitics) -> Result<String, String> {
     let mut s = super::comment(header);
+    for sub in c.subcircuits()? {
+        s += &child_subckt(t, sub)?;
+    }
     s += &format!(".subckt {} {}\n", c.name, c.ports.join(" "));
     for d in &c.devices {
         let nets = d.nets.join(" ");
@@ -84,6 +117,7 @@ pub fn netlist(t: &Tech, c: &Circuit, sp: &SpiralText, header: &str, par: &Paras
             DeviceKind::Spiral(_) => {}
         }
     }
+    s += &instance_cards(c);
     s += &sp.inst;
     s += &par.spice_cards();
     s += &format!(".ends {}\n\n", c.name);
