@@ -19,6 +19,15 @@ LA/LB(/LC) on the inductor's port nets, so a port wired straight to a spiral rea
 --ignore_top_ports_mismatch and do the same check ourselves, as strictly, allowing only
 those inductor port texts beside the port's own name (check_port_names below).
 
+Completeness: a match counts only if every device of both netlists was compared
+(check_complete below, on the lvsdb's netlists as compared, i.e. after the deck's
+simplification): no circuit of either netlist under TOP is a black box (blanked, i.e.
+marked dont_purge, or holding neither devices nor subcircuits: only its pins would be
+compared), no circuit pair was skipped, and the devices by class are as many in the
+layout as in the schematic, for each circuit pair and over the whole hierarchy under TOP
+(each circuit counted once per placement).  A hierarchical layout is compared circuit by
+circuit against a hierarchical CDL (X cards calling .SUBCKTs of M/C/L devices).
+
 Exit codes (a planted fault is caught by this normal exit, flow/faults.py):
   0  match
   1  mismatch
@@ -29,6 +38,7 @@ Exit codes (a planted fault is caught by this normal exit, flow/faults.py):
 import argparse
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 from kitpaths import EXIT_FAIL, EXIT_OK, EXIT_TOOL, die, kit_klayout_script, log_tail, run_logged
@@ -208,6 +218,86 @@ def check_port_names(lvsdb_path, top):
     return problems
 
 
+def device_classes(circuit):
+    """A circuit's own devices by class (lower-case class name): Counter."""
+    return Counter(d.device_class().name.lower() for d in circuit.each_device())
+
+
+def circuits_under(circuit):
+    """The circuit and every circuit it places, directly or not, each once (top first)."""
+    seen, todo, out = set(), [circuit], []
+    while todo:
+        c = todo.pop(0)
+        if c is None or c.name in seen:
+            continue
+        seen.add(c.name)
+        out.append(c)
+        todo += [sc.circuit_ref() for sc in c.each_subcircuit()]
+    return out
+
+
+def hierarchy_devices(circuit, memo=None):
+    """Devices by class over the whole hierarchy under a circuit, each subcircuit counted once
+    per placement: Counter."""
+    memo = {} if memo is None else memo
+    if circuit.name not in memo:
+        n = device_classes(circuit)
+        for sc in circuit.each_subcircuit():
+            ref = sc.circuit_ref()
+            if ref is not None:
+                n = n + hierarchy_devices(ref, memo)
+        memo[circuit.name] = n
+    return memo[circuit.name]
+
+
+def fmt_counts(c):
+    return ", ".join(f"{k} {v}" for k, v in sorted(c.items())) or "none"
+
+
+def check_complete(layout, schematic, xref, top):
+    """Why a match would leave devices uncompared: black boxes, skipped circuit pairs, device
+    counts by class that differ (per circuit pair and over the hierarchy under TOP). Returns
+    (problems, summary line)."""
+    import klayout.db as db
+    X = db.NetlistCrossReference
+    problems = []
+    lay_top, sch_top = circuit_named(layout, top), circuit_named(schematic, top)
+    if lay_top is None or sch_top is None:
+        return [f"circuit {top} missing from the {'layout' if lay_top is None else 'schematic'} netlist"], ""
+    for side, root in (("layout", lay_top), ("schematic", sch_top)):
+        for c in circuits_under(root):
+            empty = not any(True for _ in c.each_device()) and not any(True for _ in c.each_subcircuit())
+            if c.dont_purge or empty:
+                problems.append(f"circuit {c.name} in the {side} is a black box "
+                                f"({'blanked' if c.dont_purge else 'no devices, no subcircuits'}): "
+                                "its contents were not compared")
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        if cp.status() == X.Skipped:
+            problems.append(f"circuit {(a or b).name}: skipped by the comparison")
+        if a is None or b is None:
+            continue
+        ca, cb = device_classes(a), device_classes(b)
+        if ca != cb:
+            problems.append(f"circuit {a.name}: devices by class differ: layout {fmt_counts(ca)}; "
+                            f"schematic {fmt_counts(cb)}")
+    ha, hb = hierarchy_devices(lay_top), hierarchy_devices(sch_top)
+    if ha != hb:
+        problems.append(f"devices under {top} by class differ: layout {fmt_counts(ha)}; schematic {fmt_counts(hb)}")
+    n_circ = len(circuits_under(sch_top))
+    summary = (f"every device compared: {fmt_counts(hb)} in {n_circ} circuit{'s' if n_circ > 1 else ''}, "
+               "no black box")
+    return problems, summary
+
+
+def complete_report(lvsdb_path, top):
+    """check_complete on an lvsdb."""
+    import klayout.db as db
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb_path))
+    return check_complete(lvs.netlist(), lvs.reference, lvs.xref(), top)
+
+
 def lvsdb_log_messages(lvsdb_path, limit=8):
     """Compare-log messages KLayout stores in the lvsdb: M(E B('...')) / M(W B('...'))."""
     try:
@@ -279,12 +369,20 @@ def main():
         die(EXIT_TOOL, f"LVS {args.top}: cannot read cross-reference from {lvsdb}: {e!r}")
     port_problems = check_port_names(lvsdb, args.top) if xmatch is True else []
     reasons += port_problems
-    matched = log_match and xmatch is True and not port_problems
+    complete_problems, complete_summary = [], ""
+    if xmatch is True:
+        try:
+            complete_problems, complete_summary = complete_report(lvsdb, args.top)
+        except Exception as e:  # unreadable lvsdb or API change: never a verdict
+            die(EXIT_TOOL, f"LVS {args.top}: cannot check completeness in {lvsdb}: {e!r}")
+    reasons += complete_problems
+    matched = log_match and xmatch is True and not port_problems and not complete_problems
     if log_match and xmatch is not True:
         die(EXIT_TOOL, f"LVS {args.top}: log says match but the lvsdb cross-reference does not: "
                        f"{'; '.join(reasons)}")
     if matched:
         print(f"LVS {args.top}: match")
+        print(f"  {complete_summary}")
         for n in notes:
             print(f"  note: {n}")
     else:

@@ -40,6 +40,16 @@ Reproducible, canonical output: the same GDS gives the same bytes.
     precision, no rounding.
   * The header holds no date and no run folder (file names and the layout's sha256 only).
 
+Hierarchical layouts: kpex extracts the top cell's own shapes as a flat netlist and takes the
+labels of every level as ports (a placed cell's "d", "g" next to the top's), so a GDS with more
+than one cell is flattened first (flatten_gds): TOP with every placed cell's shapes moved into
+it and only TOP's own texts (a placed cell's texts name that cell's nets; flattened they would
+put those names on the top's nets, as sro-gen's Cell::flatten also leaves them out), written as
+O/<stem>_flat.gds without timestamps, so the same input gives the same bytes.  kpex then runs on
+that file; a GDS of one cell is passed as it is.  The schematic may stay hierarchical (X cards
+calling .SUBCKTs): kpex's LVS step flattens it as it needs, and the extracted netlist and its
+canonical form are the same with the flattened CDL.
+
 Substrate: kpex names the substrate `sub!` and makes it a port when no labelled net
 ties it (no ptap on a labelled net).  sub! is TIED to the wrapper port --sub-port
 (default VSS); when the substrate is already tied to VSS kpex uses VSS itself and
@@ -96,6 +106,37 @@ def write_klayout_wrapper(out_dir, klayout):
                   f'exec {k} "$@"\n')
     sh.chmod(0o755)
     return sh
+
+
+def flatten_gds(gds, top, out_dir):
+    """The layout kpex reads: `gds` itself when it holds one cell, else a flat copy of TOP in
+    out_dir (see the module's note). Raises ValueError when TOP is not in the layout."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    if ly.cells() <= 1:
+        return gds
+    if not ly.has_cell(top):
+        raise ValueError(f"no cell {top} (cells: {', '.join(sorted(c.name for c in ly.each_cell()))})")
+    cell = ly.cell(top)
+    # The placed cells' texts go: only TOP's own name its nets.
+    for ci in cell.called_cells():
+        for li in ly.layer_indexes():
+            shapes = ly.cell(ci).shapes(li)
+            for t in list(shapes.each(kdb.Shapes.STexts)):
+                shapes.erase(t)
+    cell.flatten(-1, True)
+    # Any other top cell of the file is not part of TOP.
+    for other in [c.cell_index() for c in ly.top_cells() if c.cell_index() != cell.cell_index()]:
+        ly.prune_cell(other, -1)
+    opts = kdb.SaveLayoutOptions()
+    opts.format = "GDS2"
+    opts.gds2_write_timestamps = False
+    flat = out_dir / f"{gds.name.split('.')[0]}_flat.gds"
+    tmp = out_dir / f".{flat.name}.tmp"
+    ly.write(str(tmp), opts)
+    os.replace(tmp, flat)
+    return flat
 
 
 def device_locations(lvsdb, top):
@@ -207,14 +248,18 @@ def main():
 
     out_dir = Path(args.out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        kpex_gds = flatten_gds(gds, args.top, out_dir)
+    except (OSError, RuntimeError, ValueError) as e:
+        die(EXIT_FAIL, f"PEX {args.top}: cannot flatten {gds}: {e}")
     raw = out_dir / f"{args.top}_kpex.spice"
-    run_dir = out_dir / f"{gds.name.split('.')[0]}__{args.top}"   # kpex's run folder
+    run_dir = out_dir / f"{kpex_gds.name.split('.')[0]}__{args.top}"   # kpex's run folder
     lvsdb, lvs_log = run_dir / f"{args.top}.lvsdb.gz", run_dir / f"{args.top}_lvs.log"
     for stale in (raw, lvsdb, lvs_log):
         if stale.exists():
             stale.unlink()
     wrapper = write_klayout_wrapper(out_dir, shutil.which("klayout"))
-    cmd = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
+    cmd = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(kpex_gds.resolve()),
            "--cell", args.top, "--schematic", str(cdl.resolve()), "--2.5D", "--mode", args.mode,
            "--blackbox", "True", "--out-dir", str(out_dir), "--threads", "1",
            "--cache-lvs", "False", "--out-netlist", str(raw), "--reduce", args.reduce]
@@ -306,6 +351,8 @@ def main():
         + (f", TICER tau {args.reduce_tau}" if args.reduce == "ticer" else
            f", reduction {args.reduce}" if args.reduce != "none" else ""),
         f"* layout {gds.name} (sha256 {gds_sha})",
+    ] + ([f"* flattened for kpex into {kpex_gds.name} (sha256 {hashlib.sha256(kpex_gds.read_bytes()).hexdigest()})"]
+         if kpex_gds != gds else []) + [
         f"* schematic {cdl.name} (port order of .SUBCKT {args.top})",
         f"* {n_x} devices (X cards, kit ngspice models), {n_r} R, {n_c} C, total C {c_total * 1e15:.4f} fF",
         f"* substrate: {'; '.join(tied) if tied else 'no sub! port (substrate is a labelled net)'}",
