@@ -83,6 +83,9 @@ route: views
 
 # The block's own stages (its benches, calibration, cross-checks, plots): blocks/<name>/block.mk defines sim, the
 # stages only it has, BLOCK_SPEC (the stages whose results/*.tsv the specification table reads) and BLOCK_FLOW.
+# BLOCK_ROUTE is the route check of the flow; a block placed in no design (a test vehicle) may put a stage in its
+# place that says why it is not routed (blocks/primitives/block.mk).
+BLOCK_ROUTE := route
 -include blocks/$(BLOCK)/block.mk
 
 # The specification table: every results/*.tsv row against blocks/$(BLOCK)/spec.tsv.
@@ -97,7 +100,7 @@ datasheet: spec
 faults: rust kpex
 	@$(STAGE) faults python3 flow/faults.py --block $(BLOCK) --gen $(GEN) --kpex $(KPEX) --out $(B)/faults --jobs $(JOBS)
 
-flow: model drc lvs spec $(BLOCK_FLOW) route datasheet
+flow: model drc lvs spec $(BLOCK_FLOW) $(BLOCK_ROUTE) datasheet
 
 # Unit tests: the Rust crates, and every test script (tests/test_*.py) against committed cases; the stage fails if
 # any one script fails (flow/run_tests.py).

@@ -4,7 +4,8 @@
     datasheet.py --block B --dir build/B
 
 Reads DIR/rows.tsv, DIR/spec.tsv and DIR/unmet.tsv (flow/spec_table.py), the block's declaration and specification
-(conditions, corner sets), the stage times (build/stages.tsv) and the PNGs under DIR. Writes the conditions, the
+(conditions, corner sets), the block's own tables DIR/tables/*.tsv, the stage times (build/stages.tsv) and the PNGs
+under DIR. Writes the conditions, the
 specification table (figure, limit, nominal value, worst value and its corner and view, margin, status), the
 per-corner table of every binding view, the block's UNMET rows, the plots and the stage times. Never edited by
 hand: the README points here.
@@ -49,9 +50,12 @@ def main():
         if r["kind"] == "cond" and r["row"] != "vdd":
             v = cond[r["row"]]
             conds.append(f"- {r['quantity']} (`{r['row']}`): " + (", ".join(v) if isinstance(v, list) else f"{v:g} {r['unit']}"))
-    conds.append(f"- binding corners: set `{b.corner('binding')}` ({len(cset)} corners), nominal "
-                 f"{corners.legend(corners.corner(nominal))}; the specification's PVT set `{b.corner('cover')}` "
+    line = (f"- binding corners: set `{b.corner('binding')}` ({len(cset)} corners), nominal "
+            f"{corners.legend(corners.corner(nominal))}")
+    if "cover" in b.corners:
+        line += (f"; the specification's PVT set `{b.corner('cover')}` "
                  f"({len(corners.corner_set(b.corner('cover')))} corners)")
+    conds.append(line)
     text += conds + ["", "## Specification", "",
                      "Worst over the binding views (extracted, screen, layout, silicon) and their corners; `nominal` is "
                      f"the value at {nominal}.", ""]
@@ -75,6 +79,13 @@ def main():
             t.append([c] + [(fmt(float(cs[c][r]["value"]), meta[r]["unit"]) + (" !" if cs[c][r]["status"] == "FAIL" else ""))
                             if r in cs[c] else "" for r in crow])
         text += md_table(t)
+    # The block's own tables (DIR/tables/*.tsv, written by its stages): a '# ' first line is the heading.
+    for tsv in sorted(glob.glob(os.path.join(a.dir, "tables", "*.tsv"))):
+        first = open(tsv).readline()
+        title = first[2:].strip() if first.startswith("# ") else os.path.basename(tsv)
+        rows_t = read_tsv(tsv)
+        if rows_t:
+            text += ["", f"## {title}", ""] + md_table([list(rows_t[0])] + [list(r.values()) for r in rows_t])
     text += ["", "## Not met (in the one UNMET list of the summary)", ""]
     text += [f"- `{u['row']}` {u['what']}" for u in unmet] or ["none"]
     pngs = sorted(glob.glob(os.path.join(a.dir, "**", "*.png"), recursive=True))

@@ -192,6 +192,33 @@ def split_splice(text):
     return inst, defs
 
 
+def drop_rppd_contacts(ports, elements):
+    """The ContBar resistance kpex puts between an rppd terminal (a poly node) and its Metal1, removed.
+
+    The kit's rppd model already holds each end's contact head: r3_cmc's end resistance rc =
+    rz = rzspec / w (resistors_mod.lib), fitted to resistors measured from metal to metal. kpex
+    adds the Cont via resistance on top, so an extracted rppd counts its contacts twice (about
+    3 % on a 0.5 x 0.5 um resistor, 13 ohm on 394). Where a terminal node of an rppd card is tied
+    to the rest of the net by exactly one R (the ContBar) and is not a port, that R is dropped and
+    the node merged into the R's other node (its capacitances go with it). Returns (elements,
+    the ohms dropped, one per R); no rppd, nothing changes."""
+    heads = []
+    for dev in [e for e in elements if e["kind"] == "X" and e["model"].lower() == "rppd"]:
+        for p in dev["nets"][:2]:
+            if p in ports:
+                continue
+            rs = [e for e in elements if e["kind"] == "R" and p in e["nets"]]
+            if len(rs) != 1 or rs[0]["nets"][0] == rs[0]["nets"][1]:
+                continue
+            r = rs[0]
+            m = r["nets"][1] if r["nets"][0] == p else r["nets"][0]
+            heads.append(r["value"])
+            elements = [e for e in elements if e is not r]
+            for e in elements:
+                e["nets"] = [m if n == p else n for n in e["nets"]]
+    return elements, heads
+
+
 def main():
     ap = argparse.ArgumentParser(description="kpex 2.5D RC extraction of one IHP SG13G2 block, "
                                              "wrapped as TOP_pex with the schematic's port order.")
@@ -280,6 +307,7 @@ def main():
         ext_ports, elements = parse_subckt(text, args.top)
     except ValueError as e:
         die(EXIT_FAIL, f"PEX {args.top}: {raw}: {e}")
+    elements, rppd_heads = drop_rppd_contacts(ext_ports, elements)
 
     # wire extracted ports to schematic ports by name
     by_lower = {p.lower(): p for p in sch_ports}
@@ -354,6 +382,9 @@ def main():
     ] + ([f"* flattened for kpex into {kpex_gds.name} (sha256 {hashlib.sha256(kpex_gds.read_bytes()).hexdigest()})"]
          if kpex_gds != gds else []) + [
         f"* schematic {cdl.name} (port order of .SUBCKT {args.top})",
+    ] + ([f"* rppd: {len(rppd_heads)} ContBar resistances removed at the resistors' terminals "
+          f"({sum(rppd_heads):.6g} ohm in all): the kit's rppd model carries its contact heads (rz)"]
+         if rppd_heads else []) + [
         f"* {n_x} devices (X cards, kit ngspice models), {n_r} R, {n_c} C, total C {c_total * 1e15:.4f} fF",
         f"* substrate: {'; '.join(tied) if tied else 'no sub! port (substrate is a labelled net)'}",
         "* canonical form (signoff/pexcanon.py): devices by model and layout location, nets n<k> by",

@@ -81,25 +81,46 @@ def content_name(c, nominal_vdd):
 
 pvt = corners.corner_set("pvt")
 nom = TABLE[NOMINAL]
+SINGLE = ("nominal", "mc")        # corner keys that name one corner; every other key names a set
 for name in blocks.names():
     b = blocks.load(name)
     cond = spec.load(b)[1]
-    want = {(m, cap, r, float(t), float(cond["vdd"])) for m in cond["pvt_mos"] for cap in cond["pvt_mim"]
-            for r in cond["pvt_res"] for t in cond["pvt_temp"]}
-    got = [(TABLE[c]["mos"], TABLE[c]["mim"], TABLE[c]["res"], TABLE[c]["temp"], TABLE[c]["vdd"]) for c in pvt]
-    record("corner table", f"pvt = {name}'s pvt_mos x pvt_mim x pvt_res x pvt_temp at vdd", set(got) == want
-           and len(got) == len(want) == 135, f"{len(want)} points", f"{len(got)} corners, {len(set(got) & want)} of them")
-    cover = corners.corner_set(b.corner("cover"))
-    record("corner table", f"{name}: corners.cover ({b.corner('cover')}) is the pvt set", cover == pvt)
-    for key in ("binding", "cover", "supply"):
+    # A block that states the PVT set (its pvt_* conditions) covers it; a block held at single corners (primitives)
+    # states none and declares no cover set.
+    if "pvt_mos" in cond:
+        want = {(m, cap, r, float(t), float(cond["vdd"])) for m in cond["pvt_mos"] for cap in cond["pvt_mim"]
+                for r in cond["pvt_res"] for t in cond["pvt_temp"]}
+        got = [(TABLE[c]["mos"], TABLE[c]["mim"], TABLE[c]["res"], TABLE[c]["temp"], TABLE[c]["vdd"]) for c in pvt]
+        record("corner table", f"pvt = {name}'s pvt_mos x pvt_mim x pvt_res x pvt_temp at vdd", set(got) == want
+               and len(got) == len(want) == 135, f"{len(want)} points", f"{len(got)} corners, {len(set(got) & want)} of them")
+        cover = corners.corner_set(b.corner("cover"))
+        record("corner table", f"{name}: corners.cover ({b.corner('cover')}) is the pvt set", cover == pvt)
+    else:
+        record("corner table", f"{name}: states no PVT set, so declares no cover set", "cover" not in b.corners)
+    for key in ("binding", "nominal"):
+        record("corner table", f"{name}: declares corners.{key}", key in b.corners)
+    for key, val in b.corners.items():
+        if key in SINGLE:
+            record("corner table", f"{name}: corners.{key} = {val} is a corner of the table", val in TABLE)
+            continue
         ok = True
         try:
-            corners.corner_set(b.corner(key))
+            corners.corner_set(val)
         except ValueError:
             ok = False
-        record("corner table", f"{name}: corners.{key} = {b.corner(key)} is a set of the table", ok)
-    for key in ("nominal", "mc"):
-        record("corner table", f"{name}: corners.{key} = {b.corner(key)} is a corner of the table", b.corner(key) in TABLE)
+        record("corner table", f"{name}: corners.{key} = {val} is a set of the table", ok)
+
+# The block primitives: held at the nominal corner alone; its rppd spread rows at the kit's two other resistor
+# sections, 27 C, typical otherwise, at the spec's supply.
+P = blocks.load("primitives")
+record("corner table", "primitives: corners.binding is the nominal corner alone",
+       corners.corner_set(P.corner("binding")) == [P.corner("nominal")] == [NOMINAL])
+rset = corners.corner_set(P.corner("resistor"))
+pcond = spec.load(P)[1]
+want_r = {("mos_tt", "cap_typ", r, 27.0, float(pcond["vdd"])) for r in ("res_typ", "res_wcs", "res_bcs")}
+got_r = {(TABLE[c]["mos"], TABLE[c]["mim"], TABLE[c]["res"], TABLE[c]["temp"], TABLE[c]["vdd"]) for c in rset}
+record("corner table", "primitives: corners.resistor = mos_tt/cap_typ x res_typ/wcs/bcs at 27 C and the spec's vdd",
+       got_r == want_r and len(rset) == 3, "3 corners", f"{len(rset)}: " + ", ".join(rset))
 res_typ = [c for c in pvt if TABLE[c]["res"] == "res_typ"]
 record("corner table", "pvt_res_typ = the pvt corners at res_typ", corners.corner_set("pvt_res_typ") == res_typ
        and len(res_typ) == 45, "45", str(len(corners.corner_set("pvt_res_typ"))))

@@ -226,6 +226,14 @@ pub fn nmos(t: &Tech, p: MosParams) -> Result<MosDrawn, String> {
     finger_pattern(t, p, "nmos", false)
 }
 
+/// An sg13_lv_nmos that stands on its own (a cell of one device): the same finger pattern with its
+/// strips and gate bar lengthened to Metal1's minimum area M1.d where they fall short, as `pmos`
+/// draws them; checked against `mos_range` first.
+pub fn nmos_standalone(t: &Tech, p: MosParams) -> Result<MosDrawn, String> {
+    check_mos(t, "nmos", p)?;
+    finger_pattern(t, p, "nmos", true)
+}
+
 /// The multi-finger pattern shared by `nmos` and `pmos`: Activ, a contact column with its Metal1
 /// strip left of, between and right of the gates, gate fingers with their end caps below Activ,
 /// joined by a poly bar above it with one contact per finger under a Metal1 gate bar. Origin at
@@ -273,9 +281,10 @@ fn finger_pattern(t: &Tech, p: MosParams, who: &str, min_area: bool) -> Result<M
         let y0 = cc + ((col.h() - used) / 2 / g) * g;
         let mut strip = Rect::new(cx - strip_w / 2, y0 - m1_end, cx - strip_w / 2 + strip_w, y0 + used + m1_end);
         if min_area {
+            // Downwards only, away from the gate bar: the bar (and the gate poly up to it) stays
+            // as close to Activ as the contacts allow, so the gate carries no more poly than it must.
             let (lo, hi) = m1_area_growth(t, strip.h(), strip.w());
-            strip.y0 -= lo;
-            strip.y1 += hi;
+            strip.y0 -= lo + hi;
         }
         l.rect(t.layer("Metal1.drawing"), strip);
         sd.push(strip);
@@ -311,10 +320,11 @@ fn finger_pattern(t: &Tech, p: MosParams, who: &str, min_area: bool) -> Result<M
         cy0 + ca,
     );
     if min_area {
-        // The bar lies above the strips by M1.b: lengthening it sideways meets nothing.
-        let (lo, hi) = m1_area_growth(t, gate.w(), gate.h());
-        gate.x0 -= lo;
-        gate.x1 += hi;
+        // The bar lies above the strips by M1.b: it grows upwards, away from them, into a pad no
+        // wider than its contacts need (a bar lengthened sideways would run along the strips' ends
+        // and couple to them).
+        let (lo, hi) = m1_area_growth(t, gate.h(), gate.w());
+        gate.y1 += lo + hi;
     }
     l.rect(t.layer("Metal1.drawing"), gate);
     let extent = l.bbox().unwrap();

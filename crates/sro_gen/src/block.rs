@@ -222,12 +222,25 @@ impl Block {
         Ok(c)
     }
 
-    /// Every declared port is a net of the circuit, and the circuit's ports are the declared ones
-    /// in their order.
+    /// Every declared port is a net of the circuit (of a device or a placed circuit), and the
+    /// circuit's ports are the declared ones in their order.
     pub fn check_circuit(&self, c: &Circuit) -> Result<(), String> {
+        self.check_circuit_but(c, &[])
+    }
+
+    /// [`Block::check_circuit`], except that the ports in `bare` must be no device's net: a net
+    /// that is only drawn metal (the primitives' n-well tap rings), whose pin LVS still compares.
+    pub fn check_circuit_but(&self, c: &Circuit, bare: &[String]) -> Result<(), String> {
         let at = self.path.display();
         for p in &self.ports {
-            if !c.devices.iter().any(|d| d.nets.contains(&p.name)) {
+            let used = c.devices.iter().any(|d| d.nets.contains(&p.name)) || c.instances.iter().any(|i| i.nets.contains(&p.name));
+            if bare.contains(&p.name) {
+                if used {
+                    return Err(format!("{at}: port {} was to carry no device, but it is a net of the circuit of {}", p.name, c.name));
+                }
+                continue;
+            }
+            if !used {
                 return Err(format!("{at}: port {} is not a net of the circuit of {}", p.name, c.name));
             }
         }

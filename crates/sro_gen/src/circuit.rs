@@ -4,7 +4,7 @@
 //! always written: one subckt of devices.
 
 use crate::cells::inductor::SpiralParams;
-use sg13g2_tech::draw::MosParams;
+use sg13g2_tech::draw::{MosParams, RppdParams};
 use sg13g2_tech::Nm;
 use std::rc::Rc;
 
@@ -12,6 +12,10 @@ use std::rc::Rc;
 pub enum DeviceKind {
     /// sg13_lv_nmos; nets: drain, gate, source, bulk.
     Nmos(MosParams),
+    /// sg13_lv_pmos; nets: drain, gate, source, bulk (its n-well).
+    Pmos(MosParams),
+    /// rppd, straight (b = 0), w x l the body; nets: terminal a, terminal b, substrate.
+    Rppd(RppdParams),
     /// cap_cmim of w x l (the MIM rectangle); nets: top plate, bottom plate.
     Cmim { w: Nm, l: Nm },
     /// Our drawn spiral; nets: port 1 (smaller x), port 2, substrate.
@@ -140,7 +144,7 @@ impl Circuit {
     }
     pub fn mos(&self, name: &str) -> MosParams {
         match self.device(name).kind {
-            DeviceKind::Nmos(p) => p,
+            DeviceKind::Nmos(p) | DeviceKind::Pmos(p) => p,
             _ => panic!("{name} is not a MOSFET"),
         }
     }

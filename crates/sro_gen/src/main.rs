@@ -23,6 +23,7 @@ mod views;
 
 use block::{Block, Status};
 use cells::core::{self, CoreParams, LayoutFaults, View};
+use cells::primitives;
 use cells::pair::TrackSpace;
 use circuit::DeviceKind;
 use sg13g2_tech::Tech;
@@ -54,8 +55,12 @@ struct Built {
 /// A cell function: builds every view of a block whose top cell it draws.
 type CellFn = fn(&Block, &Args) -> Result<Built, String>;
 
-/// The top cells this generator draws, each with its cell function.
-const CELLS: [(&str, CellFn); 1] = [(core::CELL, sro_core)];
+/// A fault list: (name, what it changes), in the block's faults.tsv words.
+type FaultList = &'static [(&'static str, &'static str)];
+
+/// The top cells this generator draws, each with its cell function and the faults it plants.
+const CELLS: [(&str, CellFn, FaultList); 2] =
+    [(core::CELL, sro_core, &FAULTS), (primitives::CELL, primitives_block, &primitives::FAULTS)];
 
 struct Args {
     /// `--block NAME`: see block::resolve.
@@ -83,9 +88,11 @@ fn usage() -> String {
     s += "                      checked before anything is drawn (the kit's minimum sizes and grid are\n";
     s += "                      checked by the drawers, also before any view is written):\n";
     s += &core::params_help();
-    s += "  --fault NAME        plant a fault of sro_core (a failed run writes no view):\n";
-    for (n, d) in FAULTS {
-        s += &format!("    {n:16} {d}\n");
+    for (cell, _, faults) in CELLS {
+        s += &format!("  --fault NAME        plant a fault of {cell} (a failed run writes no view):\n");
+        for (n, d) in faults {
+            s += &format!("    {n:18} {d}\n");
+        }
     }
     s
 }
@@ -101,14 +108,8 @@ fn parse_args(argv: &[String]) -> Result<Args, String> {
         match a.as_str() {
             "--block" => block = Some(it.next().ok_or("--block needs a name")?.clone()),
             "--out" => out = Some(PathBuf::from(it.next().ok_or("--out needs a folder")?)),
-            "--fault" => {
-                let f = it.next().ok_or("--fault needs a name")?;
-                if !FAULTS.iter().any(|(n, _)| n == f) {
-                    let names: Vec<_> = FAULTS.iter().map(|(n, _)| *n).collect();
-                    return Err(format!("unknown fault '{f}'; known: {}", names.join(", ")));
-                }
-                fault = Some(f.clone());
-            }
+            // Checked against the block's cell's faults once the block is known (check_fault).
+            "--fault" => fault = Some(it.next().ok_or("--fault needs a name")?.clone()),
             "--param" => {
                 let kv = it.next().ok_or("--param needs name=value")?;
                 params.push(core::parse_param(kv)?);
@@ -128,15 +129,26 @@ fn parse_args(argv: &[String]) -> Result<Args, String> {
     Ok(Args { block, out, fault, list_faults, params })
 }
 
-/// The cell function of a block, or why the block is not built.
-fn cell_function(b: &Block) -> Result<CellFn, String> {
+/// The cell function of a block and the faults it plants, or why the block is not built.
+fn cell_function(b: &Block) -> Result<(CellFn, FaultList), String> {
     if b.status != Status::Built {
         return Err(format!("its declaration ({}) says status \"not built\"", b.path.display()));
     }
-    let known: Vec<&str> = CELLS.iter().map(|(n, _)| *n).collect();
-    CELLS.iter().find(|(n, _)| *n == b.top).map(|(_, f)| *f).ok_or_else(|| {
+    let known: Vec<&str> = CELLS.iter().map(|(n, _, _)| *n).collect();
+    CELLS.iter().find(|(n, _, _)| *n == b.top).map(|(_, f, l)| (*f, *l)).ok_or_else(|| {
         format!("the generator has no cell function for its top cell {} (it draws: {})", b.top, known.join(", "))
     })
+}
+
+/// A fault named on the command line must be one the block's cell plants.
+fn check_fault(fault: Option<&str>, faults: FaultList, top: &str) -> Result<(), String> {
+    match fault {
+        Some(f) if !faults.iter().any(|(n, _)| *n == f) => {
+            let names: Vec<_> = faults.iter().map(|(n, _)| *n).collect();
+            Err(format!("unknown fault '{f}' of {top}; known: {}", names.join(", ")))
+        }
+        _ => Ok(()),
+    }
 }
 
 /// Plant a fault of FAULTS: in the sizes (netlist and layout) or in the layout alone.
@@ -239,9 +251,8 @@ fn sro_core(b: &Block, args: &Args) -> Result<Built, String> {
     report += &format!("  fault: {}\n", args.fault.as_deref().unwrap_or("none"));
     for d in &circuit.devices {
         let size = match &d.kind {
-            DeviceKind::Nmos(m) => format!("sg13_lv_nmos W={:.2} um L={:.2} um ng={}", m.w as f64 / 1e3, m.l as f64 / 1e3, m.ng),
-            DeviceKind::Cmim { w, l } => format!("cap_cmim {:.2} x {:.2} um", *w as f64 / 1e3, *l as f64 / 1e3),
             DeviceKind::Spiral(p) => format!("spiral {} (model: {})", p.cdl_params(), views::spice::spirals_name(&circuit)),
+            _ => device_size(d),
         };
         report += &format!("  {:8} {:28} {}\n", d.name, d.nets.join(" "), size);
     }
@@ -254,6 +265,93 @@ fn sro_core(b: &Block, args: &Args) -> Result<Built, String> {
         bbox.area_um2() / 1e6
     );
     let bytes = [spice.into_bytes(), cdl.into_bytes(), lef.into_bytes(), gds, pex_cdl.into_bytes(), splice.into_bytes(), pex_gds];
+    let views = view_names(top).into_iter().zip(bytes).collect();
+    Ok(Built { views, report })
+}
+
+/// Plant a fault of primitives::FAULTS.
+fn primitives_fault(name: &str, grid: i64, f: &mut primitives::Faults) -> Result<(), String> {
+    match name {
+        "rppd-contact-moved" => f.rppd_contact_shift = Some(grid),
+        "rppd-contact-exact" => f.rppd_contact_shift = Some(0),
+        "pmos-nwell-cut" => f.pmos_nwell_short = Some(grid),
+        "pmos-nwell-min" => f.pmos_nwell_short = Some(0),
+        "ntap-removed" => f.ntap_removed = true,
+        "ntap-short" => f.ntap_short = true,
+        "rppd-double-length" => f.rppd_double_drawn = true,
+        "rppd-double-both" => (f.rppd_double_drawn, f.rppd_double_netlist) = (true, true),
+        "pmos-half-width" => f.pmos_half_drawn = true,
+        "pmos-half-both" => (f.pmos_half_drawn, f.pmos_half_netlist) = (true, true),
+        other => return Err(format!("fault '{other}' is not planted by this generator")),
+    }
+    Ok(())
+}
+
+/// A device's kind and size, as the report prints it.
+fn device_size(d: &circuit::Device) -> String {
+    let um = |v: i64| v as f64 / 1e3;
+    match &d.kind {
+        DeviceKind::Nmos(m) => format!("sg13_lv_nmos W={:.2} um L={:.2} um ng={}", um(m.w), um(m.l), m.ng),
+        DeviceKind::Pmos(m) => format!("sg13_lv_pmos W={:.2} um L={:.2} um ng={}", um(m.w), um(m.l), m.ng),
+        DeviceKind::Rppd(r) => format!("rppd w={:.2} um l={:.2} um", um(r.w), um(r.l)),
+        DeviceKind::Cmim { w, l } => format!("cap_cmim {:.2} x {:.2} um", um(*w), um(*l)),
+        DeviceKind::Spiral(p) => format!("spiral {}", p.cdl_params()),
+    }
+}
+
+/// The cell function of primitives: every drawer at its smallest, a typical and its largest size
+/// (the sizes are the drawers' ranges, so there is no --param), hierarchical views.
+fn primitives_block(b: &Block, args: &Args) -> Result<Built, String> {
+    if b.top != primitives::CELL {
+        return Err(format!("{}: top cell {} is not {}", b.path.display(), b.top, primitives::CELL));
+    }
+    if !args.params.is_empty() {
+        return Err("--param: primitives draws each drawer at the ends of its stated range and a typical size; it has no size parameters".into());
+    }
+    let tech = Tech::from_env().map_err(|e| e.to_string())?;
+    let mut faults = primitives::Faults::default();
+    if let Some(f) = args.fault.as_deref() {
+        primitives_fault(f, tech.rules.grid, &mut faults)?;
+    }
+    let sizes = primitives::Sizes::new(&tech);
+    let built = primitives::build(&tech, &sizes, &b.port_names(), &faults)?;
+    b.check_circuit_but(&built.circuit, &built.bare)?;
+    b.check_pins(&built.pins, "layout")?;
+    let top = b.top.as_str();
+    let header = format!(
+        "{} - generated by sro-gen {} from one circuit description; do not edit.\nkit: {}\nfault: {}",
+        top,
+        env!("CARGO_PKG_VERSION"),
+        tech.kit.root.display(),
+        args.fault.as_deref().unwrap_or("none"),
+    );
+    let pex_note = "extraction input: the layout and circuit as drawn (no spirals); signoff/pex.py flattens the\n\
+                    hierarchical GDS into one cell for klayout-pex.";
+    let spice = views::spice::netlist(&tech, &built.circuit, &views::spice::SpiralText::default(), &header, &views::estimate::Parasitics::none())?;
+    let cdl = views::cdl::netlist(&built.circuit, &header)?;
+    let flat = built.cell.flatten();
+    let lef = views::lef::text(&tech, top, &flat, &built.pins, &b.ports)?;
+    let gds = views::gds::cell_bytes(&built.cell)?;
+    let pex_cdl = views::cdl::netlist(&built.circuit, &format!("{header}\n{pex_note}"))?;
+    let splice = views::comment(&format!("{header}\n{pex_note}\nno spiral in this block: nothing to splice"));
+    let bbox = flat.bbox().ok_or("empty layout")?;
+
+    let dir = args.out.as_ref().ok_or("missing --out DIR")?;
+    let mut report = format!("sro-gen: {top} -> {}\n", dir.display());
+    report += &format!("  block: {} ({})\n", b.name, b.path.display());
+    report += &format!("  fault: {}\n", args.fault.as_deref().unwrap_or("none"));
+    let cells = built.cell.cells()?;
+    report += &format!("  cells: {}\n", cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(", "));
+    for d in &built.circuit.flattened()?.devices {
+        report += &format!("  {:14} {:48} {}\n", d.name, d.nets.join(" "), device_size(d));
+    }
+    report += &format!(
+        "  area: {:.1} x {:.1} um = {:.4} mm2 (bounding box)\n",
+        bbox.w() as f64 / 1e3,
+        bbox.h() as f64 / 1e3,
+        bbox.area_um2() / 1e6
+    );
+    let bytes = [spice.into_bytes(), cdl.into_bytes(), lef.into_bytes(), gds.clone(), pex_cdl.into_bytes(), splice.into_bytes(), gds];
     let views = view_names(top).into_iter().zip(bytes).collect();
     Ok(Built { views, report })
 }
@@ -319,7 +417,7 @@ fn main() -> ExitCode {
             return ExitCode::from(1);
         }
     };
-    let cell = match cell_function(&b) {
+    let (cell, faults) = match cell_function(&b) {
         Ok(f) => f,
         Err(e) => {
             eprintln!("sro-gen: block {} is not built: {e}", b.name);
@@ -327,10 +425,14 @@ fn main() -> ExitCode {
         }
     };
     if args.list_faults {
-        for (n, _) in FAULTS {
+        for (n, _) in faults {
             println!("{n}");
         }
         return ExitCode::SUCCESS;
+    }
+    if let Err(e) = check_fault(args.fault.as_deref(), faults, &b.top) {
+        eprintln!("sro-gen: {e}");
+        return ExitCode::from(2);
     }
     match run(cell, &b, &args) {
         Ok(()) => ExitCode::SUCCESS,

@@ -6,6 +6,7 @@ pub mod core;
 pub mod inductor;
 pub mod inductor_sym;
 pub mod pair;
+pub mod primitives;
 pub mod spiral_model;
 pub mod trim;
 

@@ -15,6 +15,11 @@ fn subckt(c: &Circuit) -> String {
             DeviceKind::Nmos(p) => {
                 s += &format!("MM{} {nets} sg13_lv_nmos W={} L={} ng={} m=1\n", d.name, um(p.w), um(p.l), p.ng)
             }
+            DeviceKind::Pmos(p) => {
+                s += &format!("MM{} {nets} sg13_lv_pmos W={} L={} ng={} m=1\n", d.name, um(p.w), um(p.l), p.ng)
+            }
+            // A straight resistor (b = 0): bent ones make the kit's LVS read another l.
+            DeviceKind::Rppd(p) => s += &format!("RR{} {nets} rppd w={} l={} b=0 m=1\n", d.name, um(p.w), um(p.l)),
             DeviceKind::Cmim { w, l } => s += &format!("CC{} {nets} cap_cmim w={} l={} m=1\n", d.name, um(*w), um(*l)),
             DeviceKind::Spiral(p) => s += &format!("LL{} {nets} inductor {}\n", d.name, p.cdl_params()),
         }

@@ -603,8 +603,8 @@ pub struct Parasitics {
 }
 
 impl Parasitics {
-    /// No parasitics: every device terminal on its net's name, no cards.
-    #[cfg(test)]
+    /// No parasitics: every device terminal on its net's name, no cards (a block whose schematic
+    /// view carries no wiring estimate, and the tests).
     pub fn none() -> Parasitics {
         Parasitics {
             ground: String::new(),

@@ -96,6 +96,12 @@ fn micro(l_nm: f64) -> String {
 /// netlist node where a column or gate finger meets its net (the net itself without a
 /// parasitic network, see views::rnet).
 pub fn cards(t: &Tech, name: &str, p: MosParams, nets: &[String], node: &dyn Fn(&str, Role) -> String) -> Result<String, String> {
+    cards_of(t, "sg13_lv_nmos", name, p, nets, node)
+}
+
+/// [`cards`] for a device of the kit's model `model` (sg13_lv_nmos or sg13_lv_pmos: the PMOS drawer
+/// lays the same finger pattern, so its diffusion columns are the NMOS's).
+pub fn cards_of(t: &Tech, model: &str, name: &str, p: MosParams, nets: &[String], node: &dyn Fn(&str, Role) -> String) -> Result<String, String> {
     let (drain, gate, source, bulk) = (&nets[0], &nets[1], &nets[2], &nets[3]);
     let f = fingers(t, p).map_err(|e| format!("{name}: {e}"))?;
     let wf: Nm = p.w / p.ng as Nm;
@@ -114,7 +120,7 @@ pub fn cards(t: &Tech, name: &str, p: MosParams, nets: &[String], node: &dyn Fn(
         let (dcol, scol) = if g.left_is_drain { (i, i + 1) } else { (i + 1, i) };
         let (d, gt, s_) = (node(drain, Role::Column(dcol)), node(gate, Role::Gate(i)), node(source, Role::Column(scol)));
         s += &format!(
-            "{inst} {d} {gt} {s_} {bulk} sg13_lv_nmos w={} l={} ng=1 m=1 as={} ad={} ps={} pd={}\n",
+            "{inst} {d} {gt} {s_} {bulk} {model} w={} l={} ng=1 m=1 as={} ad={} ps={} pd={}\n",
             um(wf),
             um(p.l),
             pm2(g.a_s),

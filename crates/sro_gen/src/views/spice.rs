@@ -79,6 +79,8 @@ fn child_subckt(t: &Tech, c: &Circuit) -> Result<String, String> {
     for d in &c.devices {
         match &d.kind {
             DeviceKind::Nmos(p) => s += &super::fingers::cards(t, &d.name, *p, &d.nets, &|n, _| n.to_string())?,
+            DeviceKind::Pmos(p) => s += &super::fingers::cards_of(t, "sg13_lv_pmos", &d.name, *p, &d.nets, &|n, _| n.to_string())?,
+            DeviceKind::Rppd(p) => s += &rppd_card(&d.name, &d.nets, p),
             DeviceKind::Cmim { w, l } => s += &format!("XC{} {} cap_cmim w={} l={} m=1\n", d.name, d.nets.join(" "), um(*w), um(*l)),
             // The spiral model is fitted to the spirals' placement in the top cell (spirals()).
             DeviceKind::Spiral(_) => {
@@ -89,6 +91,11 @@ fn child_subckt(t: &Tech, c: &Circuit) -> Result<String, String> {
     s += &instance_cards(c);
     s += &format!(".ends {}\n\n", c.name);
     Ok(s)
+}
+
+/// The kit's rppd subcircuit card of a straight resistor (b = 0).
+fn rppd_card(name: &str, nets: &[String], p: &sg13g2_tech::draw::RppdParams) -> String {
+    format!("XR{name} {} rppd w={} l={} b=0 m=1\n", nets.join(" "), um(p.w), um(p.l))
 }
 
 /// A circuit's placements as X cards.
@@ -113,6 +120,8 @@ pub fn netlist(t: &Tech, c: &Circuit, sp: &SpiralText, header: &str, par: &Paras
                 let node = |net: &str, role| par.node(net, &d.name, role);
                 s += &super::fingers::cards(t, &d.name, *p, &d.nets, &node)?
             }
+            DeviceKind::Pmos(p) => s += &super::fingers::cards_of(t, "sg13_lv_pmos", &d.name, *p, &d.nets, &|n, _| n.to_string())?,
+            DeviceKind::Rppd(p) => s += &rppd_card(&d.name, &d.nets, p),
             DeviceKind::Cmim { w, l } => s += &format!("XC{} {nets} cap_cmim w={} l={} m=1\n", d.name, um(*w), um(*l)),
             DeviceKind::Spiral(_) => {}
         }
