@@ -902,4 +902,28 @@ mod tests {
         let Some(t) = tech() else { panic!("nokit: set PDK_ROOT to run the technology tests") };
         assert!(via_stack_min(&t, Metal::M1, Metal::TM2) >= t.nm("TV2_a") + 2 * t.nm("TV2_c"));
     }
+
+    /// A device of one finger drawn to stand alone: every Metal1 shape holds M1.d, the strips grow
+    /// downwards only and the gate pad upwards only (away from each other); out of range refused.
+    #[test]
+    fn nmos_standalone_holds_metal1_area_and_its_range() {
+        let Some(t) = tech() else { panic!("nokit: set PDK_ROOT to run the technology tests") };
+        let r = mos_range(&t);
+        let p = MosParams { w: r.wf.0, l: r.l.0, ng: 1 };
+        let (a, b) = (nmos(&t, p).unwrap(), nmos_standalone(&t, p).unwrap());
+        let m1_d = t.rules.um("M1_d");
+        for m in b.sd.iter().chain([&b.gate]) {
+            assert!(m.area_um2() >= m1_d - 1e-9, "{m:?}");
+        }
+        for (s0, s1) in a.sd.iter().zip(&b.sd) {
+            assert_eq!(s0.y1, s1.y1, "a strip grows downwards only");
+            assert!(s1.y0 < s0.y0);
+        }
+        assert_eq!((a.gate.x0, a.gate.x1, a.gate.y0), (b.gate.x0, b.gate.x1, b.gate.y0));
+        assert!(b.gate.y1 > a.gate.y1);
+        assert_eq!(a.active, b.active);
+        assert!(nmos_standalone(&t, MosParams { w: r.wf.1 * 2, l: r.l.0, ng: 1 }).unwrap_err().contains("outside its range"));
+        assert!(nmos_standalone(&t, MosParams { w: r.wf.0, l: r.l.1 + t.rules.grid, ng: 1 }).is_err());
+        assert!(nmos_standalone(&t, MosParams { w: r.wf.0 * 17, l: r.l.0, ng: r.ng.1 + 1 }).is_err());
+    }
 }

@@ -484,6 +484,7 @@ mod tests {
                 DeviceKind::Cmim { .. } => ("XC", "CC"),
                 // The spirals of a cell are one coupled model instance (their mutual inductance).
                 DeviceKind::Spiral(_) => ("XLind_p_ind_n", "LL"),
+                DeviceKind::Pmos(_) | DeviceKind::Rppd(_) => panic!("{}: the SRO core has no PMOS or rppd", d.name),
             };
             let card = if letter == "LL" { x.to_string() } else { format!("{x}{}", d.name) };
             match d.kind {
@@ -600,5 +601,83 @@ mod tests {
         let mut twice = lay.pins.clone();
         twice.push(lay.pins[0].clone());
         assert!(b.check_pins(&twice, "full").unwrap_err().contains("2 pins"));
+    }
+
+    /// The primitives block: its faults are the flow's, each plants something (a twin redraws the
+    /// same geometry, its fault moves it), and only the *-both twins change the netlist.
+    #[test]
+    fn primitives_faults_are_the_flows_and_each_is_planted() {
+        let tsv = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../../blocks/primitives/faults.tsv")).unwrap();
+        let mut rows: Vec<(String, String)> = tsv
+            .lines()
+            .filter(|l| !l.starts_with('#') && !l.starts_with("case\t"))
+            .map(|l| {
+                let f: Vec<&str> = l.split('\t').collect();
+                (f[0].to_string(), f[5].to_string())
+            })
+            .filter(|(c, _)| c != "none")
+            .collect();
+        rows.sort();
+        let mut ours: Vec<(String, String)> = primitives::FAULTS.iter().map(|(n, d)| (n.to_string(), d.to_string())).collect();
+        ours.sort();
+        assert_eq!(ours, rows);
+
+        let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
+        let b = Block::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../../blocks/primitives/block.toml"))).unwrap();
+        assert!(cell_function(&b).is_ok());
+        let sizes = primitives::Sizes::new(&tech);
+        let build = |f: &primitives::Faults| primitives::build(&tech, &sizes, &b.port_names(), f).unwrap();
+        let geometry = |c: &sg13g2_tech::Cell| {
+            let mut v: Vec<String> = c.flatten().shapes.iter().map(|s| format!("{:?}", s)).collect();
+            v.sort();
+            v
+        };
+        let base = build(&primitives::Faults::default());
+        let g0 = geometry(&base.cell);
+        for (name, _) in primitives::FAULTS {
+            let mut f = primitives::Faults::default();
+            primitives_fault(name, tech.rules.grid, &mut f).unwrap();
+            let got = build(&f);
+            let twin = name.ends_with("-exact") || name.ends_with("-min");
+            // The just-inside twins of a DRC fault redraw the design's own geometry; every other case moves it.
+            assert_eq!(geometry(&got.cell) == g0, twin, "{name}");
+            assert_eq!(got.circuit != base.circuit, name.ends_with("-both"), "{name}");
+        }
+        assert!(check_fault(Some("tank-short"), &primitives::FAULTS, "primitives").unwrap_err().contains("unknown fault 'tank-short' of primitives"));
+        assert!(check_fault(Some("ntap-removed"), &FAULTS, "sro_core").is_err());
+        assert!(check_fault(Some("ntap-removed"), &primitives::FAULTS, "primitives").is_ok());
+    }
+
+    /// The block's views: a subckt per cell, children before parents, the two-level cell two levels
+    /// deep; a GDS struct per cell; the declared ports and pins.
+    #[test]
+    fn primitives_views_are_hierarchical() {
+        let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
+        let b = Block::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../../blocks/primitives/block.toml"))).unwrap();
+        let sizes = primitives::Sizes::new(&tech);
+        let built = primitives::build(&tech, &sizes, &b.port_names(), &primitives::Faults::default()).unwrap();
+        b.check_circuit_but(&built.circuit, &built.bare).unwrap();
+        b.check_pins(&built.pins, "layout").unwrap();
+        // A tap ring's port is no device's net; check_circuit alone refuses it.
+        assert!(b.check_circuit(&built.circuit).unwrap_err().contains("port ntap_min is not a net"));
+        let cdl = views::cdl::netlist(&built.circuit, "t").unwrap();
+        let at = |s: &str| cdl.find(s).unwrap_or_else(|| panic!("no {s} in\n{cdl}"));
+        assert!(at(".SUBCKT rppd_typ a b sub") < at(".SUBCKT rpair a b sub"));
+        assert!(at(".SUBCKT rpair a b sub") < at(".SUBCKT primitives VSS"));
+        assert!(cdl.contains("Xr1 a mid sub rppd_typ\nXr2 mid b sub rppd_typ\n"), "{cdl}");
+        assert!(cdl.contains("RRr0 a b sub rppd w=1u l=10u b=0 m=1\n"), "{cdl}");
+        assert!(cdl.contains("MMm0 d g s b sg13_lv_pmos W=4u L=0.5u ng=2 m=1\n"), "{cdl}");
+        assert!(cdl.contains("Xrpair rpair_a rpair_b VSS rpair\n"), "{cdl}");
+        assert_eq!(cdl.matches(".SUBCKT ").count(), 11);
+        let spice = views::spice::netlist(&tech, &built.circuit, &views::spice::SpiralText::default(), "t", &views::estimate::Parasitics::none()).unwrap();
+        assert!(spice.contains("XRr0 a b sub rppd w=1u l=10u b=0 m=1\n"), "{spice}");
+        assert_eq!(spice.matches("sg13_lv_pmos w=2u l=0.5u ng=1").count(), 2, "typical PMOS: one card per finger");
+        let names: Vec<&str> = built.cell.cells().unwrap().iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names.last(), Some(&"primitives"));
+        let rpair = built.cell.cells().unwrap().into_iter().find(|c| c.name == "rpair").unwrap().clone();
+        assert_eq!(rpair.insts.len(), 2);
+        assert!(rpair.insts.iter().all(|i| i.cell.name == "rppd_typ"));
+        let lib = views::gds::cell_library(&built.cell).unwrap();
+        assert_eq!(lib.structs.len(), names.len());
     }
 }

@@ -30,7 +30,7 @@ generator) and with Python's `tomllib` in the flow (`flow/blocks.py`): one file,
 
 | command | what it does |
 |---|---|
-| `make sro` | Every built block through its flow, in order: the analysis model's reference case; the views; DRC; LVS; RC extraction; the block's benches, calibration and checks; its specification table; its cross-checks and plots; the LEF routed by OpenROAD; its datasheet. Then the stage times and the one summary. |
+| `make sro` | Every built block through its flow, in order: the analysis model's reference case; the views; DRC; LVS; RC extraction; the block's benches, calibration and checks; its specification table; its cross-checks and plots; the LEF routed by OpenROAD (not for `primitives`, a test vehicle placed in no design whose pins sit on the devices' own metal: its stage says so, and its LEF is checked against the GDS, the CDL and its README); its datasheet. Then the stage times and the one summary. |
 | `make test` | `make unit` (the Rust crates' tests and every `tests/test_*.py` against committed cases), then every built block's flow plus a repeat extraction that must be byte-identical (`pexrepeat`) and its planted faults (`faults`), then the one gate table, the stage times and the summary. `.ci/run` calls exactly this. |
 | `make BLOCK=<name> views drc lvs pex sim spec` | One built block's stages (default `BLOCK=sro_core`); any stage name of the Makefile or of `blocks/<name>/block.mk` works the same way (`datasheet`, `faults`, `route`, ...). |
 
@@ -64,6 +64,7 @@ The generator alone: `target/release/sro-gen --block sro_core --out DIR` writes 
 
 | block | status | what it is | README |
 |---|---|---|---|
+| `primitives` | built | the device drawers proven on their own: `sg13_lv_nmos`, `sg13_lv_pmos` with its n-well tap, the n-well tap ring and `rppd`, each at its smallest, a typical and its largest size, and a two-level cell; each drawn device held against the kit's model after extraction | [blocks/primitives/README.md](blocks/primitives/README.md) |
 | `sro_core` | built | SRO core: NMOS cross-coupled negative-gm pair, LC tank of two drawn spirals and a 5-bit trim bank, differential input pair; the quench current enters at `q` | [blocks/sro_core/README.md](blocks/sro_core/README.md) |
 | `quench` | not built (this release) | sawtooth quench generator: a current-charged cap_cmim ramp reset by a switch, turned into current by an OTA-driven transconductor with an rppd feedback resistor | [blocks/quench/README.md](blocks/quench/README.md) |
 | `sro` | not built (this release) | the SRO: `sro_core` and `quench` laid out whole as one block, where the specification's binding rows hold | [blocks/sro/README.md](blocks/sro/README.md) |
@@ -106,10 +107,10 @@ that a factor of 2 fails.
 | path | what |
 |---|---|
 | `crates/sro_model` | the analysis model and `sro-model` |
-| `crates/sg13g2_tech` | the technology, read from the kit at run time (rules, layers, metal stack) and the device drawers |
-| `crates/sro_gen/src/cells` | the cells: pair (with tail, mirror, input pair, guard ring), trim bank, spirals, the spiral model, the core |
-| `crates/sro_gen/src/views` | the view writers: SPICE, CDL, GDS, LEF, the per-finger MOS cards and the wiring estimate |
+| `crates/sg13g2_tech` | the technology, read from the kit at run time (rules, layers, metal stack), the device drawers (NMOS, PMOS with its n-well tap, p+ and n-well tap rings, rppd, cap_cmim, vias), each with a stated range checked before drawing, and the layout hierarchy (`Cell`, placements, orientations, flattening) |
+| `crates/sro_gen/src/cells` | the cells: pair (with tail, mirror, input pair, guard ring), trim bank, spirals, the spiral model, the core; the primitives block's device cells and its two-level cell |
+| `crates/sro_gen/src/views` | the view writers: SPICE, CDL, GDS, LEF, the per-finger MOS cards and the wiring estimate; a circuit that places circuits is written as subckts (children first) with X calls, a cell that places cells as a GDS struct per cell with references; the LEF describes the top |
 | `blocks/<name>/` | one block each: `block.toml` (top cell, ports, benches, corner sets), `spec.tsv`, `faults.tsv`, `benches/`, `README.md`, and `block.mk` (its own stages) |
 | `flow/` | the flow package (declarations, spec tables, corners, bench and runner, screening view, spec table, summary, datasheet, faults, gates) and `flow/corners.tsv` |
-| `signoff/` | the DRC, LVS and PEX wrappers (the extracted netlist in canonical order), the klayout-pex venv, the OpenROAD route check of a LEF |
+| `signoff/` | the DRC, LVS and PEX wrappers (LVS of a hierarchical layout against the hierarchical CDL, every device compared and no black box; extraction flattens a hierarchical layout for klayout-pex and writes the extracted netlist in canonical order), the klayout-pex venv, the OpenROAD route check of a LEF |
 | `tests/` | tests of the flow: `tests/cases/` holds inputs we write, `tests/fixtures/` files from elsewhere (the measured IHP spiral) |
