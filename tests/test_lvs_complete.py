@@ -13,18 +13,13 @@ Runs with $PYTHON_EXE (or python3) when this Python lacks the klayout module. Pr
 failure.
 """
 import os
-import subprocess
 import sys
 import tempfile
 
-try:
-    import klayout.db as db
-except ImportError:
-    py = os.environ.get("PYTHON_EXE", "python3")
-    if os.path.realpath(py) == os.path.realpath(sys.executable):
-        print("test_lvs_complete: no klayout module (set PYTHON_EXE)")
-        sys.exit(1)
-    sys.exit(subprocess.call([py, os.path.abspath(__file__)]))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from klayout_python import klayout_db  # noqa: E402
+
+db = klayout_db(__file__, "test_lvs_complete")
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "signoff"))

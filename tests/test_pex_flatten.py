@@ -13,19 +13,14 @@ Runs with $PYTHON_EXE (or python3) when this Python lacks the klayout module. Pr
 failure.
 """
 import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-try:
-    import klayout.db as db
-except ImportError:
-    py = os.environ.get("PYTHON_EXE", "python3")
-    if os.path.realpath(py) == os.path.realpath(sys.executable):
-        print("test_pex_flatten: no klayout module (set PYTHON_EXE)")
-        sys.exit(1)
-    sys.exit(subprocess.call([py, os.path.abspath(__file__)]))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from klayout_python import klayout_db  # noqa: E402
+
+db = klayout_db(__file__, "test_pex_flatten")
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "signoff"))

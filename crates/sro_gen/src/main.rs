@@ -532,11 +532,11 @@ mod tests {
         assert!(p.set("pair_w", 20000).is_ok());
     }
 
-    #[test]
-    fn the_fault_names_and_words_are_the_flows() {
-        // blocks/sro_core/faults.tsv: every case but `none` is a fault of FAULTS, in the same words.
-        let tsv = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../../blocks/sro_core/faults.tsv")).unwrap();
-        let mut rows: Vec<(String, String)> = tsv
+    /// A block's faults.tsv: (case, change) of every case but `none`, sorted.
+    fn faults_tsv(block: &str) -> Vec<(String, String)> {
+        let path = format!("{}/../../blocks/{block}/faults.tsv", env!("CARGO_MANIFEST_DIR"));
+        let mut rows: Vec<(String, String)> = std::fs::read_to_string(path)
+            .unwrap()
             .lines()
             .filter(|l| !l.starts_with('#') && !l.starts_with("case\t"))
             .map(|l| {
@@ -546,9 +546,19 @@ mod tests {
             .filter(|(c, _)| c != "none")
             .collect();
         rows.sort();
-        let mut ours: Vec<(String, String)> = FAULTS.iter().map(|(n, d)| (n.to_string(), d.to_string())).collect();
-        ours.sort();
-        assert_eq!(ours, rows);
+        rows
+    }
+
+    fn sorted_faults(list: FaultList) -> Vec<(String, String)> {
+        let mut v: Vec<(String, String)> = list.iter().map(|(n, d)| (n.to_string(), d.to_string())).collect();
+        v.sort();
+        v
+    }
+
+    #[test]
+    fn the_fault_names_and_words_are_the_flows() {
+        // blocks/sro_core/faults.tsv: every case but `none` is a fault of FAULTS, in the same words.
+        assert_eq!(sorted_faults(&FAULTS), faults_tsv("sro_core"));
     }
 
     #[test]
@@ -607,20 +617,7 @@ mod tests {
     /// same geometry, its fault moves it), and only the *-both twins change the netlist.
     #[test]
     fn primitives_faults_are_the_flows_and_each_is_planted() {
-        let tsv = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../../blocks/primitives/faults.tsv")).unwrap();
-        let mut rows: Vec<(String, String)> = tsv
-            .lines()
-            .filter(|l| !l.starts_with('#') && !l.starts_with("case\t"))
-            .map(|l| {
-                let f: Vec<&str> = l.split('\t').collect();
-                (f[0].to_string(), f[5].to_string())
-            })
-            .filter(|(c, _)| c != "none")
-            .collect();
-        rows.sort();
-        let mut ours: Vec<(String, String)> = primitives::FAULTS.iter().map(|(n, d)| (n.to_string(), d.to_string())).collect();
-        ours.sort();
-        assert_eq!(ours, rows);
+        assert_eq!(sorted_faults(&primitives::FAULTS), faults_tsv("primitives"));
 
         let tech = Tech::from_env().expect("nokit: set PDK_ROOT");
         let b = Block::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../../blocks/primitives/block.toml"))).unwrap();

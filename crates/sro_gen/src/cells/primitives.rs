@@ -137,21 +137,24 @@ fn sd_bars(t: &Tech, l: &mut Layout, sd: &[Rect]) -> Result<((Metal, Rect), (Met
     Ok(((Metal::M2, s_bar), (Metal::M2, d_bar)))
 }
 
+/// A cell of one device `dev` of `kind` whose terminals are the cell's `ports` in order: the layout
+/// `l` with a net-name text on each terminal's metal.
+fn device_cell(t: &Tech, name: &str, dev: &str, kind: DeviceKind, ports: &[&str], mut l: Layout, terms: Vec<(String, Metal, Rect)>) -> DevCell {
+    for (n, m, r) in &terms {
+        label(t, &mut l, *m, *r, n);
+    }
+    let nets = ports.iter().map(|p| p.to_string()).collect();
+    let c = Circuit::new(name, ports, vec![Device { name: dev.into(), kind, nets }]);
+    DevCell { circuit: Rc::new(c), cell: Rc::new(Cell::new(name, l)), terms }
+}
+
 /// An NMOS cell: the device (ports d g s b; b is the substrate).
 fn nmos_cell(t: &Tech, name: &str, p: MosParams) -> Result<DevCell, String> {
     let d = draw::nmos_standalone(t, p)?;
     let mut l = d.layout.clone();
     let (s, dr) = sd_bars(t, &mut l, &d.sd)?;
     let terms = vec![("d".to_string(), dr.0, dr.1), ("g".to_string(), Metal::M1, d.gate), ("s".to_string(), s.0, s.1)];
-    for (n, m, r) in &terms {
-        label(t, &mut l, *m, *r, n);
-    }
-    let c = Circuit::new(name, &["d", "g", "s", "b"], vec![Device {
-        name: "m0".into(),
-        kind: DeviceKind::Nmos(p),
-        nets: ["d", "g", "s", "b"].map(String::from).to_vec(),
-    }]);
-    Ok(DevCell { circuit: Rc::new(c), cell: Rc::new(Cell::new(name, l)), terms })
+    Ok(device_cell(t, name, "m0", DeviceKind::Nmos(p), &["d", "g", "s", "b"], l, terms))
 }
 
 /// A PMOS cell: the device with its own n-well tap (ports d g s b; b is the tap). `drawn` is what
@@ -195,15 +198,7 @@ fn pmos_cell(t: &Tech, name: &str, p: MosParams, drawn: MosParams, f: &Faults, f
         ("s".to_string(), s.0, s.1),
         ("b".to_string(), Metal::M1, d.tap),
     ];
-    for (n, m, r) in &terms {
-        label(t, &mut l, *m, *r, n);
-    }
-    let c = Circuit::new(name, &["d", "g", "s", "b"], vec![Device {
-        name: "m0".into(),
-        kind: DeviceKind::Pmos(p),
-        nets: ["d", "g", "s", "b"].map(String::from).to_vec(),
-    }]);
-    Ok(DevCell { circuit: Rc::new(c), cell: Rc::new(Cell::new(name, l)), terms })
+    Ok(device_cell(t, name, "m0", DeviceKind::Pmos(p), &["d", "g", "s", "b"], l, terms))
 }
 
 /// An rppd cell (ports a b sub; sub is the substrate under it).
@@ -218,15 +213,7 @@ fn rppd_cell(t: &Tech, name: &str, p: RppdParams, drawn: RppdParams, contact_shi
         l.rect(cont, c0.shift(dx, 0));
     }
     let terms = vec![("a".to_string(), Metal::M1, d.term[0]), ("b".to_string(), Metal::M1, d.term[1])];
-    for (n, m, r) in &terms {
-        label(t, &mut l, *m, *r, n);
-    }
-    let c = Circuit::new(name, &["a", "b", "sub"], vec![Device {
-        name: "r0".into(),
-        kind: DeviceKind::Rppd(p),
-        nets: ["a", "b", "sub"].map(String::from).to_vec(),
-    }]);
-    Ok(DevCell { circuit: Rc::new(c), cell: Rc::new(Cell::new(name, l)), terms })
+    Ok(device_cell(t, name, "r0", DeviceKind::Rppd(p), &["a", "b", "sub"], l, terms))
 }
 
 /// The two-level cell rpair: two placements of `unit` (an rppd cell along x, terminal a left, b

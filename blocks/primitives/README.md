@@ -40,7 +40,8 @@ The minimum of each range is the kit's (read at run time), the maximum ours:
   from the SalBlock (the kit states Rppd.c as both minimum and maximum), Metal1 over it.
 - `nmos_standalone`: the SRO core's `nmos` finger pattern with its strips and gate bar lengthened to Metal1's
   minimum area where a device of one finger or one contact per column falls short (the core's `nmos` keeps its
-  drawing: its routing joins those shapes).
+  drawing: its routing joins those shapes). The strips grow downwards only and the gate pad upwards only, away
+  from each other, so the gate's poly stays as short as the contacts allow (`pmos` draws the same way).
 
 ## The cells
 
@@ -67,8 +68,11 @@ one flat cell).
 
 ## The comparisons (`spec.tsv`, `compare.py`)
 
-The model is the kit's device card at the sizes the CDL states (the schematic view `primitives.spice`, a card per
-device); the extracted view is klayout-pex's RC netlist. Both run the same benches at the same corner:
+The model is the kit's device cards at the drawn sizes: the schematic view `primitives.spice`, which writes a MOSFET
+as one card per finger with its drawn diffusions (`views::fingers`, as the SRO core's schematic and the extraction
+do: the kit's model scales the outer gate fringe as 1/ng, so one `ng=2` card has 12 % less gate capacitance than
+two one-finger cards) and an rppd as the kit's `rppd` card; the CDL holds the LVS cards (W, L, ng). The extracted
+view is klayout-pex's RC netlist. Both run the same benches at the same corner:
 
 - `dc`: every MOSFET at |Vgs| = |Vds| = `v_bias` (PMOS: source and n-well at `vdd`), its drain current; every rppd
   and the two-level cell at `v_r`, its resistance.
@@ -89,6 +93,32 @@ with the hand figure within 3 %, or the stage fails: a bench that measures the w
 swapped terminal or bias) is caught there, not in the comparison. `tests/test_primitives_compare.py` plants a
 figure just past and just inside each tolerance, on each side, with the other rows exact.
 
+**The rppd's contacts, counted once.** klayout-pex puts the ContBar's via resistance (15 ohm um^2 over the bar's
+area, 6.7 ohm at w = 0.5 um) between the resistor's poly terminal and its Metal1; the kit's rppd model already
+holds each end's contact head (r3_cmc's end resistance rc = rzspec / w, 70 ohm at w = 0.5 um), fitted from metal to
+metal. Counted twice, the smallest resistor read 3.4 % high (407.2 against 393.9 ohm). `signoff/pex.py` drops that
+one R at each rppd terminal and says so in the extracted netlist's header (`tests/test_pex_rppd.py`); the SRO core
+has no rppd and its extraction is unchanged byte for byte.
+
+**The smallest devices' gate capacitance: not met, out of reach.** A one-finger 0.3/0.13 µm device has 0.48 fF
+(NMOS) / 0.40 fF (PMOS) of gate capacitance in the model; the gate's own contact adds what no model card carries:
+the poly end cap (Gat.c) and the poly from Activ to the contact, the poly contact pad (Cont with its Cnt.d
+enclosure), and the Metal1 pad at Metal1's minimum area (M1.d). The extraction puts 0.14 fF on that net (to the
+substrate 0.067 fF from the Metal1 pad and 0.057 fF from the poly, 0.015 fF to drain and source; the PMOS's poly
+also couples to its n-well), +29 % against the row's 10 %. By hand the bound is about the same: 0.12 um^2 of field
+poly with 2 um of edge and a 0.09 um^2 Metal1 pad hold about 0.1 fF at this process's plate and fringe capacitance,
+over 20 % of the device, whatever the drawing. Three drawings were tried (NMOS / PMOS error):
+
+| attempt | drawing | nmos_cg_min | pmos_cg_min |
+|---|---|---|---|
+| 1 | strips lengthened up and down to M1.d (the gate pad pushed up with them), gate bar lengthened sideways to M1.d | +36.7 % | +43.5 % |
+| 2 (kept) | strips lengthened downwards only, gate pad grown upwards only, the gate poly as short as Cnt.e allows | +29.1 % | +35.0 % |
+| 3 | as 2 with a square gate pad (0.30 x 0.30 µm) | +29.5 % | +35.4 % |
+
+The typical and largest devices hold the row (+5.7 % / +3.5 % typical, -0.4 % / -0.2 % largest): the contact
+structure is fixed while the gate grows with W L. Both rows stay in UNMET with their best figure; a block that
+uses a minimum-size device must take its gate load from the extracted view, not from the card.
+
 ## Planted faults (`faults.tsv`)
 
 Each is planted through the generator (`sro-gen --block primitives --fault CASE`) and judged by the check's normal
@@ -96,7 +126,7 @@ exit; each has a just-inside twin that must pass:
 
 | case | check | twin |
 |---|---|---|
-| `rppd-contact-moved`: typical rppd's ContBar one grid step towards the SalBlock | DRC, Rppd.c | `rppd-contact-exact`: the same ContBar redrawn by the same path at exactly Rppd.c (the rule is both minimum and maximum) |
+| `rppd-contact-moved`: typical rppd's ContBar one grid step towards the SalBlock | DRC, Rppd.c | `rppd-contact-exact`: the same ContBar redrawn by the same path at exactly Rppd.c (the rule is both minimum and maximum, so no other position passes) |
 | `pmos-nwell-cut`: typical PMOS's NWell one grid step short of NW.c on the left | DRC, NW.c | `pmos-nwell-min`: the same edge at exactly NW.c |
 | `ntap-removed`: typical PMOS's n+ tap left out | DRC, LU.a | `ntap-short`: the tap cut to one contact at its left end |
 | `rppd-double-length`: typical rppd drawn at twice the netlist's length | LVS | `rppd-double-both`: drawn and netlisted at twice its length |
