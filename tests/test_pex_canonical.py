@@ -158,7 +158,11 @@ def extraction(views, top, work, kpex):
     for r in runs:
         raw_ports, raw_n = counts(r / "pex" / f"{top}_kpex.spice", top)
         core_ports, core_n = counts(r / out, f"{top}_pex_core")
-        case(f"{r.name}: counts as kpex's", str(raw_n), check(raw_n == core_n, f"{r}: element counts raw {raw_n} != canonical {core_n}"), str(core_n))
+        # pex.py drops the ContBar R at each rppd terminal (the model holds the contact) and says how many.
+        dropped = re.search(r"^\* rppd: (\d+) ContBar resistances removed", (r / out).read_text(), re.M)
+        want = dict(raw_n, R=raw_n["R"] - int(dropped.group(1))) if dropped else raw_n
+        case(f"{r.name}: counts as kpex's" + (f" less {dropped.group(1)} rppd ContBar R" if dropped else ""), str(want),
+             check(want == core_n, f"{r}: element counts raw {raw_n} (expected {want}) != canonical {core_n}"), str(core_n))
         case(f"{r.name}: core ports in schematic order", "yes", check(core_ports[:len(cdl_ports)] == cdl_ports, f"{r}: core ports {core_ports} not in schematic order"))
         case(f"{r.name}: ports kept", "yes", check(sorted(raw_ports) == sorted(core_ports), f"{r}: ports changed: {raw_ports} -> {core_ports}"))
         head = (r / out).read_text().split(".SUBCKT", 1)[0]
