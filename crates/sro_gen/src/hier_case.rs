@@ -305,3 +305,46 @@ mod tests {
         }
     }
 }
+
+/// Another block's circuit and layout placed as instances: the SRO core (its declared ports, its
+/// flat layout as one cell) placed twice in a wrapper, as the whole SRO will place the core and
+/// the quench generator. The CDL writes the core's .SUBCKT once, before the wrapper's two X
+/// calls; the GDS holds the core's struct once and two references to it.
+#[cfg(test)]
+mod another_block {
+    use crate::block;
+    use crate::cells::core::{self, CoreParams, LayoutFaults, View};
+    use crate::circuit::Circuit;
+    use crate::views;
+    use sg13g2_tech::{pt, Cell, Layout, Orient, Tech};
+    use std::rc::Rc;
+
+    #[test]
+    fn a_block_is_placed_in_another() {
+        let t = Tech::from_env().expect("nokit: set PDK_ROOT");
+        let ports = block::sro_core().port_names();
+        let c = Rc::new(core::circuit(&CoreParams::default(), &t.cmim, &ports));
+        let lay = core::layout(&t, &c, &LayoutFaults::default(), View::Full).unwrap();
+        let cell = Rc::new(Cell::new(core::CELL, lay.layout.clone()));
+        let mut wrap = Circuit::new("two_cores", &["VDD", "VSS"], vec![]);
+        let mut wcell = Cell::new("two_cores", Layout::new());
+        let w = cell.bbox().unwrap().w();
+        for (k, orient) in [(0, Orient::R0), (1, Orient::MY)] {
+            let nets: Vec<String> = ports.iter().map(|p| if p == "VDD" || p == "VSS" { p.clone() } else { format!("c{k}_{p}") }).collect();
+            let refs: Vec<&str> = nets.iter().map(|s| s.as_str()).collect();
+            wrap.add_instance(&format!("core{k}"), &c, &refs).unwrap();
+            wcell.place(&cell, &format!("core{k}"), pt(k as i64 * (2 * w + 10_000), 0), orient);
+        }
+        let cdl = views::cdl::netlist(&wrap, "t").unwrap();
+        assert_eq!(cdl.matches(".SUBCKT sro_core ").count(), 1, "{cdl}");
+        assert!(cdl.find(".SUBCKT sro_core ").unwrap() < cdl.find(".SUBCKT two_cores ").unwrap());
+        assert!(cdl.contains("\nXcore0 VDD VSS c0_outp c0_outn "), "{cdl}");
+        assert!(cdl.contains("\nXcore1 VDD VSS c1_outp c1_outn "), "{cdl}");
+        let lib = views::gds::cell_library(&wcell).unwrap();
+        let names: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).collect();
+        assert_eq!(names, ["sro_core", "two_cores"]);
+        // Flattened, the wrapper holds both cores' shapes; the core's own views stay what they are.
+        assert_eq!(wcell.flatten().shapes.len(), 2 * lay.layout.shapes.len());
+        assert_eq!(wrap.flattened().unwrap().devices.len(), 2 * c.devices.len());
+    }
+}

@@ -58,7 +58,9 @@ Outputs go to `build/`, never committed: per block `build/<block>/` holds `views
 The generator alone: `target/release/sro-gen --block sro_core --out DIR` writes the views of the top cell
 `sro_core`; `--list-faults` prints the fault names (their descriptions and the check that must catch each are in
 `blocks/sro_core/faults.tsv`), `--fault NAME` plants one, `--param name=value` changes a size for sizing studies
-(never for sign-off; each parameter has a stated range). A failed run leaves no view behind.
+(never for sign-off; each parameter has a stated range). A failed run leaves no view behind. `--block primitives`
+writes the drawers' proof block the same way (hierarchical views; its faults in `blocks/primitives/faults.tsv`; no
+`--param`: its sizes are the ends of the drawers' stated ranges and a typical size).
 
 ## Blocks
 
