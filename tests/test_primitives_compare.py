@@ -9,7 +9,9 @@ cell 2 %, drain current 3 %, gate capacitance 10 %, the spread rows 100 % of the
 corner while the other corner stays exact). Expected: that row alone FAIL (past) or every row pass (inside). The
 tolerances are read from the specification table, so a limit that moved would be seen. Then the independent check
 (compare.check_independent): a bench 0.51 % off the bare-card deck in current, 1.01 % in capacitance, 3.01 % off the
-hand resistance must be reported, 0.49 % / 0.99 % / 2.99 % must not. Prints a table; exit 1 on any failure.
+hand resistance must be reported, 0.49 % / 0.99 % / 2.99 % must not; the extracted view's gate capacitance 2.01 %
+off the model's plus its gate net's capacitance, and its resistance 3.01 % off the hand figure, likewise. Prints a
+table; exit 1 on any failure.
 """
 import importlib.util
 import os
@@ -130,6 +132,28 @@ for key, tol, what in (((NOM, "pmos_typ_id"), compare.TOL_DECK["id"], "drain cur
         # the bench is pct off the independent figure: independent = bench / (1 + pct)
         ind[key] = IND[key] / (1 + pct / 100.0)
         probs, _ = compare.check_independent(nominal_meas, ind, NOM, SPREAD)
+        hit = bool(probs)
+        table.append((f"independent {what}", key[0], f"{pct:+.2f} %", "reported" if want else "quiet",
+                      "reported" if hit else "quiet", "yes" if hit == want else "NO"))
+        if hit != want:
+            bad.append(f"independent {what} at {pct:+.2f} %: {'reported' if hit else 'quiet'}")
+
+# The extracted view's figures in the independent check: gate C against the model's plus the gate net's C cards
+# (2 %), resistance against the hand figure (3 %).
+WIRING = {f"{d_}_{s}_g": 0.1e-15 for d_ in compare.MOS for s in compare.SIZES}
+ext_meas = dict(nominal_meas)
+for (v, c, n), x in nominal_meas.items():
+    ext_meas[("extracted", c, n)] = x + (WIRING[n.replace("_cg_", "_") + "_g"] if "_cg_" in n else 0.0)
+probs, _ = compare.check_independent(ext_meas, IND, NOM, SPREAD, WIRING)
+if probs:
+    bad.append(f"independent check of the extracted view on consistent figures: {probs}")
+for key, tol, what in (((NOM, "pmos_cg_min"), compare.TOL_EXT_CG, "extracted gate capacitance"),
+                       ((SPREAD[0], "rppd_r_max"), compare.TOL_HAND_R, "extracted resistance by hand")):
+    for pct, want in ((tol + 0.01, True), (-(tol + 0.01), True), (tol - 0.01, False), (-(tol - 0.01), False)):
+        m = dict(ext_meas)
+        k = ("extracted",) + key
+        m[k] = ext_meas[k] * (1 + pct / 100.0)
+        probs, _ = compare.check_independent(m, IND, NOM, SPREAD, WIRING)
         hit = bool(probs)
         table.append((f"independent {what}", key[0], f"{pct:+.2f} %", "reported" if want else "quiet",
                       "reported" if hit else "quiet", "yes" if hit == want else "NO"))

@@ -26,4 +26,4 @@ sim: views pex
 	        --view schematic=$(VIEWS)/$(TOP).spice --view extracted=$(PEXNET):$(TOP)_pex \
 	        --corners $(RESSET) --benches dc,ac --out $(B)/sim_rows.tsv --sim-dir $(B)/sim && \
 	    python3 $(PR)/compare.py --meas $(B)/sim/meas.tsv --cdl $(VIEWS)/$(TOP).cdl --out $(RES)/compare.tsv \
-	        --table $(B)/tables/compare.tsv --work $(B)/independent"
+	        --table $(B)/tables/compare.tsv --pex $(PEXNET) --work $(B)/independent"

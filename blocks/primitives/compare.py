@@ -19,14 +19,18 @@ blocks/primitives/spec.tsv (`row view corner value`, view `extracted`):
 and OUT/compare.tsv, the table a designer reads: device, size, corner, quantity, unit, model, extracted, error,
 limit (the spec table's; printed too).
 
-The independent check (skipped with --no-independent, for the tests' planted cases): a deck of bare kit cards at the
+The independent check (skipped with --no-independent, for the tests' planted cases; --pex gives the extracted
+netlist): a deck of bare kit cards at the
 CDL's sizes (a MOSFET as one card per finger, W/ng wide), written and run here, gives each MOSFET's drain current
 and the gate capacitance the model itself reports at the operating point (cgg + cgsol + cgdol of each finger's PSP
 device, summed), and each rppd's resistance at every corner (twice the typical one for the two-level cell);
 the resistance is also computed by hand from the kit's model files (rsh of the corner's section of cornerRES.lib,
 plus the head resistance rzspec / w at each end). The schematic benches must agree with the deck (0.5 % in current
 and resistance, 1 % in capacitance) and with the hand figure (3 %), or the script exits 1: a bench that measures the
-wrong quantity (a factor of 2, a swapped terminal or bias) is caught here, not in the comparison.
+wrong quantity (a factor of 2, a swapped terminal or bias) is caught here, not in the comparison. The extracted view
+is held the same way: its gate capacitance against the model's operating-point capacitance plus the C cards the
+extracted netlist puts on the gate net, summed from the netlist (2 %), and its resistance against the hand figure
+(3 %).
 Exit 0 when every figure could be computed and the independent check holds; 1 otherwise (a missing or non-positive
 figure is an error); 2 on bad input.
 """
@@ -49,6 +53,9 @@ KIT = "ihp-sg13g2"
 # Tolerances of the independent check (the bench against a deck of bare cards; by hand).
 TOL_DECK = {"id": 0.5, "r": 0.5, "cg": 1.0}
 TOL_HAND_R = 3.0
+# The extracted view's gate capacitance against the model's operating-point capacitance plus the capacitance the
+# extracted netlist puts on the gate net (its C cards, summed).
+TOL_EXT_CG = 2.0
 
 
 def read_meas(path):
@@ -229,8 +236,28 @@ def independent(cdl, corner_names, work, bias):
     return out
 
 
-def check_independent(meas, ind, nominal, spread):
-    """The schematic benches against the independent deck and the hand figure: a list of problems."""
+def gate_wiring(pex, cell):
+    """{port: F} the capacitance of the extracted netlist's C cards from each port's net (the port and every node
+    joined to it by R cards) to any other node, from .SUBCKT `cell` of the netlist `pex`."""
+    sys.path.insert(0, os.path.join(ROOT, "signoff"))
+    from pexcanon import parse_subckt
+    ports, elements = parse_subckt(open(pex).read(), cell)
+    out = {}
+    for p in ports:
+        group, grew = {p}, True
+        while grew:
+            grew = False
+            for e in elements:
+                if e["kind"] == "R" and (e["nets"][0] in group) != (e["nets"][1] in group):
+                    group |= set(e["nets"])
+                    grew = True
+        out[p] = sum(e["value"] for e in elements if e["kind"] == "C" and (e["nets"][0] in group) != (e["nets"][1] in group))
+    return out
+
+
+def check_independent(meas, ind, nominal, spread, wiring=None):
+    """The schematic benches against the independent deck and the hand figure, and (with `wiring`, the gate nets'
+    extracted capacitance) the extracted view's gate capacitance and resistance likewise: (problems, lines)."""
     bad, lines = [], []
 
     def hold(what, bench, other, tol, corner):
@@ -258,6 +285,18 @@ def check_independent(meas, ind, nominal, spread):
         # The two-level cell is two typical rppd cells in series.
         typ = ind.get((c, "rppd_typ_r"))
         hold("rpair resistance (ohm)", sch.get((c, "rpair_r")), None if typ is None else 2 * typ, TOL_DECK["r"], c)
+    if wiring is not None:
+        ext = {k[1:]: v for k, v in meas.items() if k[0] == "extracted"}
+        for d in MOS:
+            for s in SIZES:
+                model = ind.get((nominal, f"{d}_{s}_cg"))
+                w = wiring.get(f"{d}_{s}_g")
+                hold(f"{d}_{s} extracted gate C = model + gate-net C cards (F)", ext.get((nominal, f"{d}_cg_{s}")),
+                     None if model is None or w is None else model + w, TOL_EXT_CG, nominal)
+        for c in [nominal] + list(spread):
+            for s in SIZES:
+                hold(f"rppd_{s} extracted resistance by hand (ohm)", ext.get((c, f"rppd_r_{s}")),
+                     ind.get((c, f"rppd_{s}_r_hand")), TOL_HAND_R, c)
     return bad, lines
 
 
@@ -268,6 +307,7 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--table", required=True)
     ap.add_argument("--work", default=None)
+    ap.add_argument("--pex", default=None, help="the extracted netlist (its gate nets' C cards, for the independent check)")
     ap.add_argument("--no-independent", action="store_true")
     a = ap.parse_args()
     block = blocks.load(BLOCK)
@@ -293,13 +333,18 @@ def main():
         lim = limits[r]["limit"] if r in limits else "-"
         print(f"  {r:18s} {c:16s} {u:5s} {m:12.5g} {e:12.5g} {v:+9.3f}  {lim}")
     if not a.no_independent:
-        if not a.cdl or not a.work:
-            ap.error("the independent check needs --cdl and --work")
+        if not a.cdl or not a.work or not a.pex:
+            ap.error("the independent check needs --cdl, --pex and --work")
         bias = spec.load(BLOCK)[1]
         ind = independent(a.cdl, [nominal] + spread, a.work, bias)
-        bad, lines = check_independent(meas, ind, nominal, spread)
+        try:
+            wiring = gate_wiring(a.pex, f"{block.top}_pex_core")
+        except (OSError, ValueError) as e:
+            ap.error(f"--pex {a.pex}: {e}")
+        bad, lines = check_independent(meas, ind, nominal, spread, wiring)
         title = ("Independent check: the schematic benches against bare kit cards (the model's own operating-point "
-                 "capacitances) and the resistance by hand")
+                 "capacitances) and the resistance by hand; the extracted view's gate capacitance against the "
+                 "model's plus the extracted netlist's C cards on the gate net, its resistance by hand")
         print(title + ":")
         for what, corner, bench, other, e, tol, ok in lines:
             print(f"  {what:34s} {corner:16s} bench {bench:.6g}  independent {other:.6g}  {e:+.3f} % (<= {tol} %)"

@@ -90,7 +90,10 @@ corner: each MOSFET's drain current, the gate capacitance the PSP model itself r
 files (rsh of the corner's section of `cornerRES.lib` times l / w, plus the head resistance rzspec / w at each
 end). The schematic benches must agree with the deck within 0.5 % (current, resistance) and 1 % (capacitance) and
 with the hand figure within 3 %, or the stage fails: a bench that measures the wrong quantity (a factor of 2, a
-swapped terminal or bias) is caught there, not in the comparison. `tests/test_primitives_compare.py` plants a
+swapped terminal or bias) is caught there, not in the comparison. The extracted view is held the same way: its
+gate capacitance against the model's operating-point capacitance plus the C cards the extracted netlist puts on the
+gate net, summed from the netlist (2 %; the smallest NMOS: 0.6215 fF by the bench, 0.4815 + 0.1401 fF by the sum),
+and its resistance against the hand figure (3 %). `tests/test_primitives_compare.py` plants a
 figure just past and just inside each tolerance, on each side, with the other rows exact.
 
 **The rppd's contacts, counted once.** klayout-pex puts the ContBar's via resistance (15 ohm um^2 over the bar's
