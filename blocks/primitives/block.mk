@@ -9,7 +9,7 @@ RESSET   := $(shell $(DECL) get $(BLOCK) corners.resistor)
 
 BLOCK_SPEC := sim
 BLOCK_FLOW :=
-# The block is a test vehicle placed in no design: every pin sits on its device terminal's own metal, with no lead,
+# The block is a test vehicle placed in no design: every pin sits on its device terminal's own metal, with no wire to it,
 # so that the comparisons see the device and its own contacts alone, and a router has no access to most of them.
 # Its LEF is still written and checked (views: flow/lef_check.py against the GDS, the CDL and README.md).
 BLOCK_ROUTE := noroute
@@ -17,7 +17,7 @@ BLOCK_ROUTE := noroute
 .PHONY: sim noroute
 
 noroute: views
-	@$(STAGE) route echo "route: not run for $(BLOCK), a test vehicle placed in no design (pins on the devices' own metal, no leads); its LEF is checked by flow/lef_check.py"
+	@$(STAGE) route echo "route: not run for $(BLOCK), a test vehicle placed in no design (pins on the devices' own metal, no wires to them); its LEF is checked by flow/lef_check.py"
 
 # dc and ac at the corners of the `resistor` set (the nominal corner and the resistor corners at 27 C), on both views; then the comparison table and the
 # independent check (bare kit cards, the model's own operating-point capacitances, the resistance by hand).

@@ -3,7 +3,7 @@
 //! device in a cell of its own (its circuit a subckt of one device), the n-well tap rings drawn
 //! in the top, and a two-level cell `rpair`: two placements of the typical rppd cell in series,
 //! joined in the parent. Every device terminal is a pin of the top, drawn on the terminal's own
-//! metal (no lead), so the extracted layout can be measured against the kit's model device by
+//! metal (no wire to it), so the extracted layout can be measured against the kit's model device by
 //! device. Each device cell stands in a p+ guard ring of its own; the rings are joined by Metal1
 //! into the substrate net VSS.
 

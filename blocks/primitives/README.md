@@ -56,7 +56,7 @@ The minimum of each range is the kit's (read at run time), the maximum ours:
 A device of more than one finger joins its sources by a Metal2 bar over the strips' lower ends and its drains by one
 over their upper ends (a column of Via1 on each strip), each bar half the finger's height less a Metal2 space, so
 that the bar's resistance in series with every finger stays small; a one-finger device's terminals are its two
-strips. Every terminal's pin is drawn on the terminal's own metal in the top (no lead: the comparison sees the
+strips. Every terminal's pin is drawn on the terminal's own metal in the top (no wire: the comparison sees the
 device and its own contacts, not a wire). Each cell stands in a p+ guard ring of its own, 1.5 µm clear; the rings
 are joined into `VSS` by a Metal1 bar along each row's ring bottoms and one up the left column. Rows, bottom to
 top: NMOS, PMOS, rppd with `rpair`, tap rings.
