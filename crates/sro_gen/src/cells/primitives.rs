@@ -248,6 +248,45 @@ fn rpair_cell(t: &Tech, unit: &DevCell, gap: Nm) -> Result<DevCell, String> {
     })
 }
 
+/// The top's floorplan: windows left to right in rows, each in a p+ guard ring of its own.
+struct Floorplan {
+    ring_w: Nm,
+    /// From a window's content to its ring's inner edge.
+    clear: Nm,
+    /// Between two rings, and between two rows.
+    gap: Nm,
+    x: Nm,
+    y: Nm,
+    /// The outer edges of the current row's rings.
+    row: Vec<Rect>,
+    /// Each finished row's first ring.
+    firsts: Vec<Rect>,
+}
+
+impl Floorplan {
+    /// The next window for content `w` x `h` in the current row: its guard ring drawn into `l`;
+    /// returns where the content's lower-left corner goes (and its extent).
+    fn window(&mut self, t: &Tech, l: &mut Layout, w: Nm, h: Nm) -> Rect {
+        let (rw, c) = (self.ring_w, self.clear);
+        let inner = Rect::new(self.x + rw, self.y + rw, self.x + rw + w + 2 * c, self.y + rw + h + 2 * c);
+        let (ring, outer) = draw::ptap_ring(t, inner, rw);
+        l.append(ring);
+        self.row.push(outer);
+        self.x = outer.x1 + self.gap;
+        Rect::new(inner.x0 + c, inner.y0 + c, inner.x1 - c, inner.y1 - c)
+    }
+
+    /// Close the row: a Metal1 bar along its rings' bottom sides; the next row starts above it.
+    fn end_row(&mut self, t: &Tech, l: &mut Layout) {
+        let (first, last) = (self.row[0], *self.row.last().unwrap());
+        l.rect(Metal::M1.drawing(t), Rect::new(first.x0, first.y0, last.x1, first.y0 + self.ring_w));
+        self.y = self.row.iter().map(|r| r.y1).max().unwrap() + self.gap;
+        self.x = 0;
+        self.firsts.push(first);
+        self.row.clear();
+    }
+}
+
 /// The whole block: the circuit, the layout (hierarchical) and its pins.
 pub struct Built {
     pub circuit: Circuit,
@@ -306,7 +345,6 @@ pub fn build(t: &Tech, sizes: &Sizes, ports: &[String], f: &Faults) -> Result<Bu
         }
         devs.push((name, c, nets));
     }
-    let g = t.rules.grid;
     let ring_w = t.rules.snap_up((t.nm("Cnt_a") + 2 * t.nm("Cnt_c")).max(Metal::M1.min_width(t)));
     let clear = 1500;
     let pair = rpair_cell(t, rppd_typ.as_ref().unwrap(), 500)?;
@@ -317,81 +355,43 @@ pub fn build(t: &Tech, sizes: &Sizes, ports: &[String], f: &Faults) -> Result<Bu
     ));
 
     // Floorplan: one row per drawer (NMOS, PMOS, rppd with the two-level cell, tap rings), each
-    // item in a p+ guard ring of its own at `clear` from its cell; rings `gap` apart, bottoms
-    // aligned in a row, rows stacked; a Metal1 bar along each row's ring bottoms and one up the
-    // left column join every ring into VSS.
-    let gap = 1000;
+    // item in a p+ guard ring of its own at `clear` from it; rings `gap` apart, bottoms aligned in
+    // a row, rows stacked; a Metal1 bar along each row's ring bottoms and one up the left column
+    // join every ring into VSS.
     let mut top = Cell::new(CELL, Layout::new());
     let mut circuit = Circuit::new(CELL, &ports.iter().map(|p| p.as_str()).collect::<Vec<_>>(), vec![]);
     let mut pins: Vec<Pin> = Vec::new();
-    let mut y = 0;
-    let rows: [&[usize]; 3] = [&[0, 1, 2], &[3, 4, 5], &[6, 7, 8, 9]];
-    let mut first_ring_left: Vec<Rect> = Vec::new();
-    for row in rows {
-        let mut x = 0;
-        let mut row_top = y;
-        let mut row_rings = Vec::new();
-        for &i in row {
-            let (name, dc, nets) = &devs[i];
+    let mut fp = Floorplan { ring_w, clear, gap: 1000, x: 0, y: 0, row: Vec::new(), firsts: Vec::new() };
+    for row in [&devs[0..3], &devs[3..6], &devs[6..10]] {
+        for (name, dc, nets) in row {
             let bb = dc.cell.bbox().ok_or("empty cell")?;
-            // Window inside the ring; the cell's bbox at `clear` inside it.
-            let inner_w = bb.w() + 2 * clear;
-            let inner_h = bb.h() + 2 * clear;
-            let inner = Rect::new(x + ring_w, y + ring_w, x + ring_w + inner_w, y + ring_w + inner_h);
-            let (ring, outer) = draw::ptap_ring(t, inner, ring_w);
-            top.layout.append(ring);
-            let at = pt(inner.x0 + clear - bb.x0, inner.y0 + clear - bb.y0);
+            let inner = fp.window(t, &mut top.layout, bb.w(), bb.h());
+            let at = pt(inner.x0 - bb.x0, inner.y0 - bb.y0);
             top.place(&dc.cell, name, at, Orient::R0);
             let net_refs: Vec<&str> = nets.iter().map(|(_, n)| n.as_str()).collect();
             circuit.add_instance(name, &dc.circuit, &net_refs)?;
-            for (port, net) in nets {
-                if net == "VSS" {
-                    continue;
-                }
+            for (port, net) in nets.iter().filter(|(_, n)| n != "VSS") {
                 let (m, r) = dc.term(port);
                 pins.push(Pin::new(net, m, r.placed(Orient::R0, at)));
             }
-            row_rings.push(outer);
-            x = outer.x1 + gap;
-            row_top = row_top.max(outer.y1);
         }
-        let left = row_rings[0];
-        let right = *row_rings.last().unwrap();
-        top.layout.rect(Metal::M1.drawing(t), Rect::new(left.x0, left.y0, right.x1, left.y0 + ring_w));
-        first_ring_left.push(left);
-        y = row_top + gap;
+        fp.end_row(t, &mut top.layout);
     }
-    // Tap rings: a row of their own, each in a guard ring.
-    let mut x = 0;
-    let mut row_rings = Vec::new();
-    let mut row_top = y;
+    // The tap rings, drawn in the top (no device: the ring and its well are one net, a bare port).
+    let nwell_grow = t.nm("NW_e");
     for (k, s) in SIZES.iter().enumerate() {
         let (side, width) = sizes.ntap[k];
-        let nclear = clear;
-        let outer_n = side + 2 * width;
-        let nwell_grow = t.nm("NW_e");
-        let inner = Rect::new(x + ring_w, y + ring_w, x + ring_w + outer_n + 2 * (nwell_grow + nclear), y + ring_w + outer_n + 2 * (nwell_grow + nclear));
-        let (ring, outer) = draw::ptap_ring(t, inner, ring_w);
-        top.layout.append(ring);
-        let (nx, ny) = (inner.x0 + nclear + nwell_grow + width, inner.y0 + nclear + nwell_grow + width);
-        let ni = Rect::new(nx, ny, nx + side, ny + side);
+        let edge = width + nwell_grow;
+        let inner = fp.window(t, &mut top.layout, side + 2 * edge, side + 2 * edge);
+        let ni = Rect::new(inner.x0 + edge, inner.y0 + edge, inner.x0 + edge + side, inner.y0 + edge + side);
         let (nl, nr) = draw::ntap_ring(t, ni, width)?;
         top.layout.append(nl);
         pins.push(Pin::new(&format!("ntap_{s}"), Metal::M1, nr.m1[0]));
-        row_rings.push(outer);
-        x = outer.x1 + gap;
-        row_top = row_top.max(outer.y1);
     }
-    let left = row_rings[0];
-    let right = *row_rings.last().unwrap();
-    top.layout.rect(Metal::M1.drawing(t), Rect::new(left.x0, left.y0, right.x1, left.y0 + ring_w));
-    first_ring_left.push(left);
-    let _ = (row_top, g);
+    fp.end_row(t, &mut top.layout);
     // The left column: every row's first ring joined by a Metal1 bar over their left sides.
-    let bottom = first_ring_left[0];
-    let topmost = *first_ring_left.last().unwrap();
-    let vbar = Rect::new(bottom.x0, bottom.y0, bottom.x0 + ring_w, topmost.y1);
-    top.layout.rect(Metal::M1.drawing(t), vbar);
+    let (bottom, topmost) = (fp.firsts[0], *fp.firsts.last().unwrap());
+    top.layout.rect(Metal::M1.drawing(t), Rect::new(bottom.x0, bottom.y0, bottom.x0 + ring_w, topmost.y1));
     pins.push(Pin::new("VSS", Metal::M1, Rect::new(bottom.x0, bottom.y0, bottom.x0 + ring_w, bottom.y0 + ring_w)));
     for p in &pins {
         p.draw(t, &mut top.layout);
