@@ -120,11 +120,23 @@ sro:
 	@for b in $(BUILT); do $(MAKE) --no-print-directory BLOCK=$$b flow; done
 	@$(MAKE) --no-print-directory stages summary
 
+# The built blocks are independent of one another: `make test` runs them side by side, one make per block (its own
+# stages in order), each block's output printed whole when it ends (--output-sync); the shared tools (the
+# Rust build, the klayout-pex venv) are made first. A block's simulations take JOBS workers each; where one block
+# waits on a single long run, the other's stages take the idle core.
 test:
 	@rm -f build/stages.tsv
-	@$(MAKE) --no-print-directory unit
-	@for b in $(BUILT); do $(MAKE) --no-print-directory BLOCK=$$b flow pexrepeat faults; done
+	@$(MAKE) --no-print-directory unit kpex
+	@$(MAKE) --no-print-directory -j$(words $(BUILT)) --output-sync=recurse $(addprefix test-,$(BUILT))
 	@$(MAKE) --no-print-directory gates stages summary
+
+test-%:
+	@$(MAKE) --no-print-directory BLOCK=$* flow pexrepeat faults
+
+# A block's stages run in order, one at a time, whatever -j says (a stage's own runs share out the cores).
+ifeq ($(origin BLOCK),command line)
+.NOTPARALLEL:
+endif
 
 stages:
 	@echo "Stage wall times (s):"; awk -F'\t' '{printf "  %-24s %7s  %s\n", $$1, $$2, $$3}' build/stages.tsv

@@ -526,13 +526,14 @@ pub fn ring_clearance(t: &Tech) -> Nm {
     t.nm("pSD_d") + t.nm("pSD_c1")
 }
 
-/// Widest n-well tap ring `ntap_ring` accepts: 5 um (14 contact rows). The ring ties the
-/// well of the PMOS inside it; past a few rows its Metal1 and contacts no longer set the tie's
-/// resistance, and the contact count grows with the width.
-pub const NTAP_RING_MAX_WIDTH: Nm = 5_000;
-/// Largest inner side of an n-well tap ring: 200 um, room for a quench generator's OTA and mirrors,
-/// and a bound on the ring's contact count (a few 10^4 at the widest ring).
-pub const NTAP_RING_MAX_INNER: Nm = 200_000;
+/// Widest n-well tap ring `ntap_ring` accepts: 2 um (5 contact rows). The ring ties the well of
+/// the PMOS inside it; past a few rows its Metal1 and contacts no longer set the tie's resistance,
+/// and the contact count grows with the width.
+pub const NTAP_RING_MAX_WIDTH: Nm = 2_000;
+/// Largest inner side of an n-well tap ring: 50 um, room for the quench generator's PMOS devices
+/// (OTA, mirrors) in one well: the whole SRO is held to 0.1 mm2, so a larger well is not drawn in
+/// one ring (two rings, or two wells, serve); it also bounds the ring's contact count.
+pub const NTAP_RING_MAX_INNER: Nm = 50_000;
 
 /// The stated range of `ntap_ring` (inclusive, nm): the ring's width and each side of its inner edge.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]

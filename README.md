@@ -31,7 +31,7 @@ generator) and with Python's `tomllib` in the flow (`flow/blocks.py`): one file,
 | command | what it does |
 |---|---|
 | `make sro` | Every built block through its flow, in order: the analysis model's reference case; the views; DRC; LVS; RC extraction; the block's benches, calibration and checks; its specification table; its cross-checks and plots; the LEF routed by OpenROAD (not for `primitives`, a test vehicle placed in no design whose pins sit on the devices' own metal: its stage says so, and its LEF is checked against the GDS, the CDL and its README); its datasheet. Then the stage times and the one summary. |
-| `make test` | `make unit` (the Rust crates' tests and every `tests/test_*.py` against committed cases), then every built block's flow plus a repeat extraction that must be byte-identical (`pexrepeat`) and its planted faults (`faults`), then the one gate table, the stage times and the summary. `.ci/run` calls exactly this. |
+| `make test` | `make unit` (the Rust crates' tests and every `tests/test_*.py` against committed cases), then every built block's flow plus a repeat extraction that must be byte-identical (`pexrepeat`) and its planted faults (`faults`), the blocks side by side (one make per block, its stages in order, its output printed whole when it ends), then the one gate table, the stage times and the summary. `.ci/run` calls exactly this. |
 | `make BLOCK=<name> views drc lvs pex sim spec` | One built block's stages (default `BLOCK=sro_core`); any stage name of the Makefile or of `blocks/<name>/block.mk` works the same way (`datasheet`, `faults`, `route`, ...). |
 
 What they print: for every block its own specification table (each row with its unit, the specification's figure,

@@ -26,8 +26,8 @@ The minimum of each range is the kit's (read at run time), the maximum ours:
 | `nmos_standalone`, `pmos` | finger width W/ng | Cnt.a + 2 Cnt.c (0.30 µm) .. 10 µm | a longer finger only adds strip and poly resistance; a wider device takes more fingers |
 | | L | Gat.a (0.13 µm) .. 10 µm | long-channel mirrors; longer ones are devices in series |
 | | ng | 1 .. 16 | enough to interdigitate an OTA's input pair or a mirror |
-| `ntap_ring` | ring width | Cnt.a + 2 Cnt.c (0.30 µm) .. 5 µm | past a few rows the contacts no longer set the tie's resistance |
-| | inner side | 0.56 µm .. 200 µm | room for a quench generator's OTA and mirrors |
+| `ntap_ring` | ring width | Cnt.a + 2 Cnt.c (0.30 µm) .. 2 µm | past a few rows the contacts no longer set the tie's resistance |
+| | inner side | 0.56 µm .. 50 µm | room for the quench generator's PMOS devices in one well; the whole SRO is held to 0.1 mm2 |
 | `rppd` | w | Rppd.a (0.5 µm) .. 10 µm | |
 | | l | Rppd.e (0.5 µm) .. 50 µm | about 13 kOhm at 1 µm wide: the quench generator's feedback resistor with margin |
 
@@ -51,7 +51,7 @@ The minimum of each range is the kit's (read at run time), the maximum ours:
 | `pmos_<size>` | one `sg13_lv_pmos` with its n-well tap (ports d g s b) | 0.3/0.13 µm, 1 finger; 4/0.5 µm, 2 fingers; 160/10 µm, 16 fingers |
 | `rppd_<size>` | one `rppd` (ports a b sub) | 0.5 × 0.5 µm; 1 × 10 µm; 10 × 50 µm |
 | `rpair` | the two-level cell: two placements of `rppd_typ` in series, the second mirrored (MY) above the first, joined by a Metal1 link in `rpair` (ports a b sub) | - |
-| tap rings | drawn in the top, each with its pin `ntap_<size>` | inner side 0.56 / 10 / 200 µm, width 0.30 / 1 / 5 µm |
+| tap rings | drawn in the top, each with its pin `ntap_<size>` | inner side 0.56 / 10 / 50 µm, width 0.30 / 1 / 2 µm |
 
 A device of more than one finger joins its sources by a Metal2 bar over the strips' lower ends and its drains by one
 over their upper ends (a column of Via1 on each strip), each bar half the finger's height less a Metal2 space, so
@@ -143,7 +143,7 @@ The block is a test vehicle and is placed in no design; its LEF is checked like 
 KLayout reads it back, its macro is the GDS's bounding box, its pins are the CDL's ports and are what this section
 says) and routed by OpenROAD (`make BLOCK=primitives route`).
 
-`build/primitives/views/primitives.lef` describes macro `primitives`, CLASS BLOCK, 237.460 × 260.130 µm. Its origin is the
+`build/primitives/views/primitives.lef` describes macro `primitives`, CLASS BLOCK, 183.970 × 104.130 µm. Its origin is the
 lower-left corner. `FOREIGN primitives -0.030 -0.030` gives that corner in the GDS cell's coordinates. Every pin lies on
 its device terminal's own metal inside the block, with the frame the LEF writer keeps clear around it.
 
@@ -183,4 +183,4 @@ Pins, in macro coordinates (µm), as the LEF gives them:
 | rpair_b | inout, analog | Metal1 | (79.990, 34.940)–(80.250, 35.900) | terminal b Metal1 |
 | ntap_min | inout, analog | Metal1 | (2.070, 48.060)–(3.230, 48.360) | bottom side of the tap ring |
 | ntap_typ | inout, analog | Metal1 | (8.310, 48.060)–(20.310, 49.060) | bottom side of the tap ring |
-| ntap_max | inout, analog | Metal1 | (25.390, 48.060)–(235.390, 53.060) | bottom side of the tap ring |
+| ntap_max | inout, analog | Metal1 | (25.390, 48.060)–(79.390, 50.060) | bottom side of the tap ring |
